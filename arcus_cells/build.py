@@ -1,0 +1,50 @@
+"""A description to its views: GDS, SPICE, LEF and the description beside them."""
+
+import json
+import os
+from pathlib import Path
+
+from .describe import to_dict
+from .primitives import matched_pair, mosfet
+from .views import gds, lef, spice
+
+DRAWERS = {"mosfet": mosfet.draw, "pair": matched_pair.draw}
+VIEWS = {"gds": "gds", "spice": "spice", "lef": "lef", "desc": "json"}
+GENERATOR = "arcus-cells build"
+
+
+def draw(description):
+    return DRAWERS[description.primitive](description)
+
+
+def targets(name, out):
+    out = Path(out)
+    return {view: out / view / f"{name}.{suffix}" for view, suffix in VIEWS.items()}
+
+
+def write_views(description, drawing, out):
+    """Write every view under a temporary name, then rename them all."""
+    final = targets(description.name, out)
+    staged = {}
+    try:
+        for view, path in final.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            staged[view] = path.with_name(f".part.{path.name}")
+        gds.write(drawing, staged["gds"])
+        spice.write(drawing, staged["spice"], GENERATOR)
+        lef.write(drawing, staged["lef"], GENERATOR)
+        staged["desc"].write_text(json.dumps(to_dict(description), indent=2) + "\n")
+    except Exception:
+        for path in staged.values():
+            if path.exists():
+                path.unlink()
+        raise
+    for view, path in staged.items():
+        os.replace(path, final[view])
+    return final
+
+
+def build(descriptions, out="build"):
+    """Draw every cell first, so one bad description leaves all earlier outputs in place."""
+    drawings = [(description, draw(description)) for description in descriptions]
+    return [write_views(description, drawing, out) for description, drawing in drawings]

@@ -1,0 +1,2 @@
+def check_cell(cell, out):
+    raise NotImplementedError

@@ -1,0 +1,41 @@
+"""arcus-cells build FILE.toml, arcus-cells check CELL."""
+
+import argparse
+import sys
+
+from . import build, check, reader
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arcus-cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="write the views of every cell in a description file")
+    make.add_argument("files", nargs="+")
+    make.add_argument("--out", default="build")
+    judge = commands.add_parser("check", help="the own layout check of a built cell")
+    judge.add_argument("cells", nargs="+")
+    judge.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        try:
+            descriptions = [d for path in args.files for d in reader.read(path)]
+            for views in build.build(descriptions, args.out):
+                print(" ".join(str(path) for path in views.values()))
+        except ValueError as error:
+            print(f"arcus-cells build: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    failed = False
+    for cell in args.cells:
+        faults = check.check_cell(cell, args.out)
+        for fault in faults:
+            print(f"{cell}: {fault}")
+        print(f"{cell}: {'FAIL' if faults else 'PASS'}")
+        failed |= bool(faults)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

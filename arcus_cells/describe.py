@@ -1,0 +1,127 @@
+"""Typed descriptions of the primitives. Construction checks every field."""
+
+from dataclasses import dataclass, fields
+
+from . import kit
+
+KINDS = ("nfet", "pfet")
+PATTERNS = ("abba",)
+
+
+def on_grid(value):
+    steps = value / kit.GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def fail(owner, field, value, reason):
+    raise ValueError(f"{owner}.{field} = {value!r}: {reason}")
+
+
+def check_name(owner, value):
+    if not isinstance(value, str) or not value.isidentifier():
+        fail(owner, "name", value, "a cell name must be a plain identifier")
+
+
+def check_kit(owner, value):
+    if value != kit.NAME:
+        fail(owner, "kit", value, f"only the {kit.NAME} kit is drawn")
+
+
+def check_kind(owner, value):
+    if value not in KINDS:
+        fail(owner, "kind", value, "kind must be nfet or pfet (nfet_01v8, pfet_01v8)")
+
+
+def check_length(owner, field, value, least, rule_name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        fail(owner, field, value, "must be a number in um")
+    if value < least - 1e-9:
+        fail(owner, field, value, f"rule {rule_name}: at least {least} um")
+    if not on_grid(value):
+        fail(owner, field, value, f"rule x.1b: not on the {kit.GRID} um grid")
+
+
+def check_count(owner, field, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        fail(owner, field, value, "must be a whole number")
+    if value < least:
+        fail(owner, field, value, f"at least {least}")
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    kit: str = kit.NAME
+
+    primitive = "mosfet"
+
+    def __post_init__(self):
+        owner = type(self).__name__
+        check_name(owner, self.name)
+        check_kit(owner, self.kit)
+        check_kind(owner, self.kind)
+        check_length(owner, "w", self.w, kit.rule("difftap.2"), "difftap.2")
+        check_length(owner, "l", self.l, kit.rule("poly.1a"), "poly.1a")
+        check_count(owner, "fingers", self.fingers, 1)
+
+    @property
+    def ports(self):
+        return ("d", "g", "s", "b")
+
+
+@dataclass(frozen=True)
+class MatchedPair:
+    """Devices A and B in a common-centroid pattern on a shared source."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int = 2            # per unit
+    units: int = 2              # per device
+    dummies: int = 1            # at each row end
+    pattern: str = "abba"
+    kit: str = kit.NAME
+
+    primitive = "pair"
+
+    def __post_init__(self):
+        owner = type(self).__name__
+        check_name(owner, self.name)
+        check_kit(owner, self.kit)
+        check_kind(owner, self.kind)
+        check_length(owner, "w", self.w, kit.rule("difftap.2"), "difftap.2")
+        check_length(owner, "l", self.l, kit.rule("poly.1a"), "poly.1a")
+        check_count(owner, "fingers", self.fingers, 1)
+        check_count(owner, "units", self.units, 2)
+        check_count(owner, "dummies", self.dummies, 1)
+        if self.pattern not in PATTERNS:
+            fail(owner, "pattern", self.pattern, "the one-row pattern is abba")
+        if self.units % 2:
+            fail(owner, "units", self.units, "abba needs an even unit count per device")
+        # Odd units in one row leave the end strips to device A's drain (design review finding 5)
+        if self.fingers % 2:
+            fail(owner, "fingers", self.fingers,
+                 "a one-row pattern needs an even finger count per unit, so every drain is inner")
+
+    @property
+    def ports(self):
+        return ("da", "db", "ga", "gb", "s", "b")
+
+
+PRIMITIVES = {cls.primitive: cls for cls in (Mosfet, MatchedPair)}
+
+
+def field_names(cls):
+    return [f.name for f in fields(cls)]
+
+
+def to_dict(description):
+    data = {"primitive": description.primitive}
+    data.update({name: getattr(description, name) for name in field_names(type(description))})
+    data["ports"] = list(description.ports)
+    data["ring"] = {"net": "b", "tap": "ptap" if description.kind == "nfet" else "ntap"}
+    return data

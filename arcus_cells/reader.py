@@ -1,0 +1,51 @@
+"""Descriptions from TOML, through the same dataclasses and so the same checks."""
+
+import tomllib
+from pathlib import Path
+
+from .describe import PRIMITIVES, field_names
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DescriptionError(f"{path}: no such description file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DescriptionError(f"{path}: not valid TOML: {error}") from None
+
+    descriptions = []
+    for table, entries in data.items():
+        cls = PRIMITIVES.get(table)
+        if cls is None:
+            raise DescriptionError(f"{path}: key '{table}': unknown primitive, "
+                                   f"expected one of {', '.join(sorted(PRIMITIVES))}")
+        if not isinstance(entries, list):
+            raise DescriptionError(f"{path}: key '{table}': write it as an array of tables, [[{table}]]")
+        known = field_names(cls)
+        for number, entry in enumerate(entries, 1):
+            where = f"{path}: [[{table}]] {number}"
+            for key in entry:
+                if key not in known:
+                    raise DescriptionError(f"{where}: key '{key}': unknown, expected one of {', '.join(known)}")
+            try:
+                descriptions.append(cls(**entry))
+            except TypeError as error:
+                missing = [key for key in known if key not in entry and
+                           cls.__dataclass_fields__[key].default is cls.__dataclass_fields__[key].default_factory]
+                raise DescriptionError(f"{where}: key '{missing[0] if missing else '?'}': missing ({error})") from None
+            except ValueError as error:
+                key = str(error).split(" = ")[0].split(".")[-1]
+                raise DescriptionError(f"{where}: key '{key}': {error}") from None
+    names = [d.name for d in descriptions]
+    for name in names:
+        if names.count(name) > 1:
+            raise DescriptionError(f"{path}: key 'name': cell {name} is described twice")
+    if not descriptions:
+        raise DescriptionError(f"{path}: describes no cell")
+    return descriptions

@@ -1,0 +1,66 @@
+"""LEF abstract: size, met1 pins on their own nets, and an obstruction over all other metal."""
+
+import klayout.db as db
+
+from .. import kit
+
+OBSTRUCTED = ("li1", "met1")
+
+
+def um(value):
+    return f"{value * kit.DBU:.3f}"
+
+
+def boxes(region):
+    """Rectangles covering a Manhattan region, in horizontal slabs."""
+    slabs = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    return sorted((polygon.bbox() for polygon in slabs.each()), key=lambda box: (box.bottom, box.left))
+
+
+def rect_line(box):
+    return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
+
+
+def text(drawing, generator):
+    left, bottom, right, top = drawing.bbox()
+    if (left, bottom) != (0, 0):
+        raise ValueError(f"{drawing.name}: the cell's lower left corner is not at the origin")
+    pin_shapes = {}
+    for rect in drawing.pins:
+        pin_shapes.setdefault(rect.net, db.Region()).insert(db.Box(*rect.box))
+    pinned = db.Region()
+    for region in pin_shapes.values():
+        pinned += region
+
+    lines = [f"# {drawing.name}, written by {generator} from its description",
+             "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
+             f"MACRO {drawing.name}",
+             "    CLASS BLOCK ;",
+             "    ORIGIN 0 0 ;",
+             f"    SIZE {um(right)} BY {um(top)} ;"]
+    for port in drawing.ports:
+        region = pin_shapes.get(port)
+        if region is None:
+            raise ValueError(f"{drawing.name}: port {port} has no met1 pin")
+        direction = "INOUT"
+        lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", "        USE SIGNAL ;",
+                  "        PORT", "        LAYER met1 ;"]
+        lines += ["    " + rect_line(box) for box in boxes(region)]
+        lines += ["        END", f"    END {port}"]
+    lines.append("    OBS")
+    for layer in OBSTRUCTED:
+        region = db.Region()
+        for rect in drawing.on(layer):
+            region.insert(db.Box(*rect.box))
+        if layer == "met1":
+            region -= pinned
+        if region.is_empty():
+            continue
+        lines.append(f"        LAYER {layer} ;")
+        lines += [rect_line(box) for box in boxes(region)]
+    lines += ["    END", f"END {drawing.name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write(drawing, path, generator="arcus_cells.views.lef"):
+    path.write_text(text(drawing, generator))
