@@ -1,2 +1,260 @@
-def check_cell(cell, out):
-    raise NotImplementedError
+"""The own layout check: what sign-off does not judge, read back from the built GDS and description."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+CENTROID_LIMIT = 5          # nm, in x and in y
+RULES = ("input", "ring.missing", "ring.open", "ring.enclosure", "dummy.missing", "centroid.x",
+         "centroid.y", "drain.area", "drain.perimeter", "drain.gate_edges", "drain.dummy_adjacency")
+
+
+@dataclass(frozen=True)
+class Fault:
+    rule: str
+    x: float                    # um
+    y: float
+    text: str
+
+    def __str__(self):
+        return f"{self.rule} at ({self.x:.3f}, {self.y:.3f}): {self.text}"
+
+
+class InputError(Exception):
+    pass
+
+
+def centre(box):
+    return ((box.left + box.right) / 2 * kit.DBU, (box.bottom + box.top) / 2 * kit.DBU)
+
+
+# INPUTS
+
+def read_description(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no description, build the cell first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: not a readable description: {error}") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: not a readable description")
+    required = {"primitive": str, "name": str, "kind": str, "ports": list, "ring": dict}
+    if data.get("primitive") == "pair":
+        required.update(dummies=int, units=int, fingers=int)
+    for key, kind in required.items():
+        if not isinstance(data.get(key), kind):
+            raise InputError(f"{path}: key '{key}' is missing or not a {kind.__name__}")
+    for key in ("net", "tap"):
+        if not isinstance(data["ring"].get(key), str):
+            raise InputError(f"{path}: key 'ring.{key}' is missing")
+    return data
+
+
+def read_layout(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no layout, build the cell first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: not a readable GDS: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise InputError(f"{path}: holds no cell {name}")
+    return layout, cell
+
+
+class Shapes:
+    """The cell's layers as merged regions, and its nets through the contacts."""
+
+    def __init__(self, layout, cell):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for name in ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "psdm", "nsdm"):
+            self.layers[name] = self.l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
+        label = self.l2n.make_text_layer(layout.layer(*kit.LAYERS["met1.label"]), "met1_label")
+        diff, poly = self.layers["diff"], self.layers["poly"]
+        self.gates = diff & poly
+        self.strips = diff - poly
+        self.l2n.register(self.gates, "gate")
+        self.l2n.register(self.strips, "strip")
+
+        # CONNECTIVITY
+        for name in ("strip", "tap", "poly", "licon1", "li1", "mcon", "met1"):
+            region = self.strips if name == "strip" else self.layers[name]
+            self.l2n.connect(region)
+        self.l2n.connect(self.gates, poly)
+        for lower, upper in ((self.strips, "licon1"), (self.layers["tap"], "licon1"), (poly, "licon1"),
+                             (self.layers["licon1"], "li1"), (self.layers["li1"], "mcon"),
+                             (self.layers["mcon"], "met1")):
+            self.l2n.connect(lower, self.layers[upper])
+        self.l2n.connect(self.layers["met1"], label)
+        self.l2n.extract_netlist()
+
+    def __getitem__(self, name):
+        return self.layers[name]
+
+    def net(self, region, polygon):
+        """Name of the net of one polygon of a connected layer, or '' when it has no label."""
+        box = polygon.bbox()
+        inside = db.Region(polygon) & db.Region(box.enlarged(-1, -1))
+        point = (inside.bbox() if not inside.is_empty() else box).center()
+        net = self.l2n.probe_net(region, point)
+        if net is None:
+            return ""
+        return net.name or ""
+
+
+# RING
+
+def ring_faults(shapes, description):
+    faults = []
+    tap, diff = shapes["tap"], shapes["diff"]
+    implant = shapes["psdm"] if description["ring"]["tap"] == "ptap" else shapes["nsdm"]
+    ring = tap & implant
+    if description["ring"]["tap"] == "ntap":
+        ring &= shapes["nwell"]
+    outline = (diff + tap).bbox()
+    if ring.is_empty():
+        x, y = centre(outline) if not outline.empty() else (0.0, 0.0)
+        return [Fault("ring.missing", x, y, f"no {description['ring']['tap']} tap ring around the devices")]
+
+    holes = db.Region()
+    for polygon in ring.merged().each():
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    if holes.is_empty():
+        x, y = gap(ring)
+        return [Fault("ring.open", x, y, "the tap ring does not close")]
+
+    outside = diff - holes
+    for polygon in outside.merged().each():
+        x, y = centre(polygon.bbox())
+        faults.append(Fault("ring.enclosure", x, y, "diffusion outside the tap ring"))
+    return faults
+
+
+def gap(ring):
+    """Where an open ring breaks: the largest piece of its closed frame that the tap lacks."""
+    box = ring.bbox()
+    half_perimeter = box.width() + box.height()
+    width = (half_perimeter - math.sqrt(max(half_perimeter ** 2 - 4 * ring.area(), 0))) / 4
+    width = max(int(width), 1)
+    frame = db.Region(box) - db.Region(box.enlarged(-width, -width))
+    missing = sorted((frame - ring).merged().each(), key=lambda polygon: -polygon.area())
+    return centre(missing[0].bbox() if missing else box)
+
+
+# MATCHED PAIR
+
+@dataclass
+class Gate:
+    box: db.Box
+    net: str
+    row: int
+
+
+def pair_gates(shapes):
+    rows = list(shapes["diff"].merged().each())
+    gates = []
+    for polygon in shapes.gates.merged().each():
+        row = next(index for index, diffusion in enumerate(rows) if diffusion.bbox().contains(polygon.bbox().center()))
+        gates.append(Gate(polygon.bbox(), shapes.net(shapes["poly"], polygon), row))
+    return sorted(gates, key=lambda gate: (gate.row, gate.box.left))
+
+
+def dummy_faults(gates, description):
+    faults = []
+    count, net = description["dummies"], description["ring"]["net"]
+    for row in sorted({gate.row for gate in gates}):
+        in_row = [gate for gate in gates if gate.row == row]
+        for end, side in ((in_row[:count], "left"), (in_row[::-1][:count], "right")):
+            wrong = [gate for gate in end if gate.net != net]
+            if len(end) < count or wrong:
+                x, y = centre((wrong[0] if wrong else in_row[0 if side == "left" else -1]).box)
+                faults.append(Fault("dummy.missing", x, y,
+                                    f"the {side} end of row {row + 1} lacks its {count} dummies on {net}"))
+    return faults
+
+
+def centroid_faults(gates):
+    found = {}
+    for net in ("ga", "gb"):
+        boxes = [gate.box for gate in gates if gate.net == net]
+        if not boxes:
+            return [Fault("centroid.x", 0.0, 0.0, f"no gate on {net}")]
+        area = sum(box.area() for box in boxes)
+        found[net] = (sum(box.center().x * box.area() for box in boxes) / area,
+                      sum(box.center().y * box.area() for box in boxes) / area)
+    a, b = found["ga"], found["gb"]
+    faults = []
+    for axis, index in (("x", 0), ("y", 1)):
+        apart = abs(a[index] - b[index])           # database units, 1 nm
+        if apart > CENTROID_LIMIT:
+            faults.append(Fault(f"centroid.{axis}", a[0] * kit.DBU, a[1] * kit.DBU,
+                                f"A at ({a[0] * kit.DBU:.3f}, {a[1] * kit.DBU:.3f}) and B at "
+                                f"({b[0] * kit.DBU:.3f}, {b[1] * kit.DBU:.3f}) are {apart:.0f} nm apart in {axis}"))
+    return faults
+
+
+def drain_figures(shapes, gates, net, dummy_net):
+    """Drawn area (um2), perimeter (um), gate edges and dummy-gate edges of one drain net."""
+    area = perimeter = edges = dummies = 0
+    strips = [polygon for polygon in shapes.strips.merged().each() if shapes.net(shapes.strips, polygon) == net]
+    for polygon in strips:
+        area += polygon.area()
+        perimeter += polygon.perimeter()
+        touching = [gate for gate in gates if polygon.bbox().enlarged(1, 0).overlaps(gate.box)]
+        edges += len(touching)
+        dummies += sum(gate.net == dummy_net for gate in touching)
+    return {"area": area * kit.DBU ** 2, "perimeter": perimeter * kit.DBU, "gate_edges": edges,
+            "dummy_adjacency": dummies, "strips": strips}
+
+
+def drain_faults(shapes, gates, description):
+    dummy_net = description["ring"]["net"]
+    a = drain_figures(shapes, gates, "da", dummy_net)
+    b = drain_figures(shapes, gates, "db", dummy_net)
+    if not a["strips"] or not b["strips"]:
+        return [Fault("drain.area", 0.0, 0.0, "a drain of the pair has no diffusion")]
+    faults = []
+    units = {"area": " um2", "perimeter": " um", "gate_edges": "", "dummy_adjacency": ""}
+    for figure, unit in units.items():
+        if abs(a[figure] - b[figure]) > 1e-6:
+            larger = a if a[figure] > b[figure] else b
+            x, y = centre(larger["strips"][0].bbox())
+            faults.append(Fault(f"drain.{figure}", x, y,
+                                f"da has {a[figure]:.6g}{unit} and db {b[figure]:.6g}{unit}"))
+    return faults
+
+
+# CHECK
+
+def check(gds, desc):
+    """Every fault of one built cell; an unreadable input is a fault too."""
+    try:
+        description = read_description(desc)
+        layout, cell = read_layout(gds, description["name"])
+    except InputError as error:
+        return [Fault("input", 0.0, 0.0, str(error))]
+    shapes = Shapes(layout, cell)
+    faults = ring_faults(shapes, description)
+    if description["primitive"] == "pair":
+        gates = pair_gates(shapes)
+        faults += dummy_faults(gates, description)
+        faults += centroid_faults(gates)
+        faults += drain_faults(shapes, gates, description)
+    return faults
+
+
+def check_cell(name, out="build"):
+    out = Path(out)
+    return check(out / "gds" / f"{name}.gds", out / "desc" / f"{name}.json")

@@ -10,6 +10,8 @@ IMPLANT = dbu(kit.rule("nsd.5a"))
 WELL = dbu(kit.rule("difftap.10"))
 CONTACT_SPACE = dbu(kit.rule("licon.2"))
 MCON_SPACE = dbu(kit.rule("ct.2"))
+CONTACT_END = dbu(max(kit.rule("licon.7"), kit.rule("li.5")))
+MCON_END = dbu(kit.rule("m1.5"))
 
 
 def sides(left, bottom, right, top, width):
@@ -38,9 +40,9 @@ def draw_ring(drawing, inner, kind, net):
     # CONTACTS along each side, the horizontal sides running into the corners
     middle = WIDTH // 2
     for y in (bottom - middle, top + middle):
-        for x in along(left - WIDTH, right + WIDTH, CONTACT, CONTACT_SPACE, 60):
+        for x in along(left - WIDTH, right + WIDTH, CONTACT, CONTACT_SPACE, CONTACT_END):
             centred(drawing, "licon1", x, y, CONTACT, CONTACT, net)
-        for x in along(left - WIDTH, right + WIDTH, MCON, MCON_SPACE, 60):
+        for x in along(left - WIDTH, right + WIDTH, MCON, MCON_SPACE, MCON_END):
             centred(drawing, "mcon", x, y, MCON, MCON, net)
     for x in (left - middle, right + middle):
         for y in along(bottom, top, CONTACT, CONTACT_SPACE, CONTACT_SPACE):

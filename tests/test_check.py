@@ -1,0 +1,266 @@
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from arcus_cells import build, check, cli, kit, reader
+from arcus_cells.geometry import Drawing
+from arcus_cells.primitives.device_array import draw_row
+from arcus_cells.primitives.mosfet import ringed
+from arcus_cells.views import gds
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLES = ROOT / "designs" / "library" / "samples.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("built")
+    build.build(reader.read(SAMPLES), out)
+    return out
+
+
+@pytest.fixture
+def pair(built, tmp_path):
+    """A private copy of the built pair_n, for one test to damage."""
+    for view in ("gds", "desc"):
+        (tmp_path / view).mkdir()
+    shutil.copy(built / "gds" / "pair_n.gds", tmp_path / "gds")
+    shutil.copy(built / "desc" / "pair_n.json", tmp_path / "desc")
+    return tmp_path
+
+
+def rules(out, name="pair_n"):
+    return [fault.rule for fault in check.check_cell(name, out)]
+
+
+def edit(out, name, change):
+    """Apply change(layout, cell) to a built GDS in place."""
+    path = out / "gds" / f"{name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(name))
+    layout.write(str(path))
+
+
+def region(layout, cell, layer):
+    return db.Region(cell.shapes(layout.layer(*kit.LAYERS[layer])))
+
+
+def replace(layout, cell, layer, shapes):
+    index = layout.layer(*kit.LAYERS[layer])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(shapes)
+
+
+def gates_on(out, name, net):
+    layout, cell = check.read_layout(out / "gds" / f"{name}.gds", name)
+    shapes = check.Shapes(layout, cell)
+    return [gate.box for gate in check.pair_gates(shapes) if gate.net == net]
+
+
+# SAMPLES
+
+@pytest.mark.parametrize("name", ["pair_n", "nmos_sample", "pmos_sample"])
+def test_samples_pass(built, name):
+    assert check.check_cell(name, built) == []
+
+
+def test_command_line(built, capsys):
+    assert cli.main(["check", "pair_n", "--out", str(built)]) == 0
+    assert "pair_n: PASS" in capsys.readouterr().out
+
+
+# RING
+
+def test_closed_ring_passes(pair):
+    assert rules(pair) == []
+
+
+def test_ring_with_5nm_gap_fails(pair):
+    def cut(layout, cell):
+        tap = region(layout, cell, "tap")
+        box = tap.bbox()
+        middle = (box.bottom + box.top) // 2
+        replace(layout, cell, "tap", tap - db.Region(db.Box(box.left, middle, box.left + 1000, middle + 5)))
+    edit(pair, "pair_n", cut)
+    faults = check.check_cell("pair_n", pair)
+    assert [fault.rule for fault in faults] == ["ring.open"]
+    assert faults[0].x < 0.5
+
+
+def test_deleted_ring_fails(pair, capsys):
+    edit(pair, "pair_n", lambda layout, cell: replace(layout, cell, "tap", db.Region()))
+    assert rules(pair) == ["ring.missing"]
+    assert cli.main(["check", "pair_n", "--out", str(pair)]) == 1
+    assert "ring.missing" in capsys.readouterr().out
+
+
+def test_ring_of_wrong_implant_fails(pair):
+    def swap(layout, cell):
+        tap = region(layout, cell, "tap")
+        replace(layout, cell, "psdm", region(layout, cell, "psdm") - tap.sized(200))
+    edit(pair, "pair_n", swap)
+    assert rules(pair) == ["ring.missing"]
+
+
+def test_diffusion_outside_ring_fails(pair):
+    def grow(layout, cell):
+        tap = region(layout, cell, "tap")
+        box = tap.bbox()
+        stray = db.Box(box.right + 500, box.bottom, box.right + 1500, box.bottom + 1000)
+        replace(layout, cell, "diff", region(layout, cell, "diff") + db.Region(stray))
+    edit(pair, "pair_n", grow)
+    faults = check.check_cell("pair_n", pair)
+    assert "ring.enclosure" in [fault.rule for fault in faults]
+    assert faults[0].x > 14.8
+
+
+# CENTROIDS
+
+def shift_gates(out, net, dx):
+    """Move the poly of one device's gates by dx nm, bars and pads with them."""
+    boxes = gates_on(out, "pair_n", net)
+
+    def move(layout, cell):
+        poly = region(layout, cell, "poly")
+        moved = db.Region()
+        kept = db.Region()
+        for polygon in poly.each():
+            if any(polygon.bbox().overlaps(box) for box in boxes):
+                moved.insert(polygon.moved(dx, 0))
+            else:
+                kept.insert(polygon)
+        replace(layout, cell, "poly", kept + moved)
+    edit(out, "pair_n", move)
+
+
+def shorten_gates(out, net, dy):
+    """Notch the diffusion under one device's gates at the top by 2 dy, so their centres drop by dy."""
+    boxes = gates_on(out, "pair_n", net)
+
+    def notch(layout, cell):
+        diff = region(layout, cell, "diff")
+        for box in boxes:
+            diff -= db.Region(db.Box(box.left, box.top - 2 * dy, box.right, box.top))
+        replace(layout, cell, "diff", diff)
+    edit(out, "pair_n", notch)
+
+
+@pytest.mark.parametrize("net", ["ga", "gb"])
+def test_centroids_10nm_apart_in_x_fail(pair, net):
+    shift_gates(pair, net, 10)
+    assert rules(pair) == ["centroid.x"]
+
+
+@pytest.mark.parametrize("net", ["ga", "gb"])
+def test_centroids_10nm_apart_in_y_fail(pair, net):
+    shorten_gates(pair, net, 10)
+    assert rules(pair) == ["centroid.y"]
+
+
+def test_centroids_5nm_apart_in_x_pass(pair):
+    shift_gates(pair, "gb", 5)
+    assert rules(pair) == []
+
+
+def test_centroids_5nm_apart_in_y_pass(pair):
+    shorten_gates(pair, "gb", 5)
+    assert rules(pair) == []
+
+
+# DUMMIES AND DRAIN BALANCE
+
+BALANCED = (["b", "s", "da", "s", "db", "s", "db", "s", "da", "s", "b"],
+            ["b", "ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga", "b"])
+SINGLE_AB = (["b", "da", "s", "db", "s", "da", "b"], ["b", "ga", "gb", "gb", "ga", "b"])
+SINGLE_BA = (["b", "db", "s", "da", "s", "db", "b"], ["b", "gb", "ga", "ga", "gb", "b"])
+UNDUMMIED = (["s", "da", "s", "db", "s", "db", "s", "da", "s"], ["ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga"])
+
+
+def one_row(out, pattern, fingers):
+    """A pair row drawn straight from the row drawer, past the description's own rules."""
+    strips, gates = pattern
+    drawing = Drawing("row_pair", ("da", "db", "ga", "gb", "s", "b"))
+    names = [f"M{index}" for index in range(len(gates))]
+    row = draw_row(drawing, "nfet", 1.0, 1.0, strips, gates, names, {"s"},
+                   top=["da", "db", "s"], bottom=["ga", "gb"], ring="b")
+    drawing = ringed(drawing, row, "nfet")
+    for view in ("gds", "desc"):
+        (out / view).mkdir(exist_ok=True)
+    gds.write(drawing, out / "gds" / "row_pair.gds")
+    description = {"primitive": "pair", "name": "row_pair", "kind": "nfet", "w": 1.0, "l": 1.0,
+                   "fingers": fingers, "units": 2, "dummies": 1, "pattern": "abba", "kit": "sky130",
+                   "ports": list(drawing.ports), "ring": {"net": "b", "tap": "ptap"}}
+    (out / "desc" / "row_pair.json").write_text(json.dumps(description))
+
+
+def drains(out):
+    layout, cell = check.read_layout(out / "gds" / "row_pair.gds", "row_pair")
+    shapes = check.Shapes(layout, cell)
+    gates = check.pair_gates(shapes)
+    return [check.drain_figures(shapes, gates, net, "b") for net in ("da", "db")]
+
+
+def test_balanced_two_finger_row_passes(tmp_path):
+    one_row(tmp_path, BALANCED, 2)
+    assert rules(tmp_path, "row_pair") == []
+
+
+@pytest.mark.parametrize("pattern, heavy", [(SINGLE_AB, 0), (SINGLE_BA, 1)])
+def test_single_finger_row_is_unbalanced(tmp_path, pattern, heavy):
+    one_row(tmp_path, pattern, 1)
+    found = rules(tmp_path, "row_pair")
+    assert {"drain.perimeter", "drain.dummy_adjacency"} <= set(found)
+    assert all(rule.startswith("drain.") for rule in found)
+    figures = drains(tmp_path)
+    assert figures[heavy]["dummy_adjacency"] == 2 and figures[1 - heavy]["dummy_adjacency"] == 0
+    assert figures[heavy]["perimeter"] > figures[1 - heavy]["perimeter"]
+
+
+def test_missing_dummies_fail(tmp_path):
+    one_row(tmp_path, UNDUMMIED, 2)
+    assert set(rules(tmp_path, "row_pair")) == {"dummy.missing"}
+
+
+# INPUTS
+
+def test_missing_gds_fails(pair):
+    (pair / "gds" / "pair_n.gds").unlink()
+    faults = check.check_cell("pair_n", pair)
+    assert [fault.rule for fault in faults] == ["input"]
+    assert "no layout" in faults[0].text
+
+
+def test_garbled_gds_fails(pair):
+    path = pair / "gds" / "pair_n.gds"
+    path.write_bytes(path.read_bytes()[:200])
+    assert rules(pair) == ["input"]
+
+
+def test_missing_description_fails(pair):
+    (pair / "desc" / "pair_n.json").unlink()
+    assert rules(pair) == ["input"]
+
+
+def test_garbled_description_fails(pair):
+    path = pair / "desc" / "pair_n.json"
+    path.write_text(path.read_text()[:40])
+    assert rules(pair) == ["input"]
+
+
+def test_description_without_key_fails(pair):
+    path = pair / "desc" / "pair_n.json"
+    data = json.loads(path.read_text())
+    del data["dummies"]
+    path.write_text(json.dumps(data))
+    faults = check.check_cell("pair_n", pair)
+    assert [fault.rule for fault in faults] == ["input"]
+    assert "dummies" in faults[0].text
+
+
+def test_unknown_cell_fails(built, capsys):
+    assert cli.main(["check", "no_such_cell", "--out", str(built)]) == 1
+    assert "input" in capsys.readouterr().out
