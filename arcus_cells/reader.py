@@ -1,5 +1,6 @@
 """Descriptions from TOML, through the same dataclasses and so the same checks."""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -10,14 +11,27 @@ class DescriptionError(ValueError):
     pass
 
 
+def garbled_key(text, error):
+    """The key on the line where the TOML parser stopped, if that line has one."""
+    found = re.search(r"at line (\d+)", str(error))
+    lines = text.splitlines()
+    if not found or int(found.group(1)) > len(lines):
+        return ""
+    key = re.match(r"\s*([A-Za-z0-9_-]+)\s*=", lines[int(found.group(1)) - 1])
+    return f" key '{key.group(1)}':" if key else ""
+
+
 def read(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_text()
+        data = tomllib.loads(text)
     except FileNotFoundError:
         raise DescriptionError(f"{path}: no such description file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except UnicodeDecodeError as error:
         raise DescriptionError(f"{path}: not valid TOML: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}:{garbled_key(text, error)} not valid TOML: {error}") from None
 
     descriptions = []
     for table, entries in data.items():

@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := .venv
+RUN := $(VENV)/bin/python
+SITE = $(shell $(RUN) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")
+CELLS := pair_n nmos_sample pmos_sample
+DESCRIPTIONS := designs/library/samples.toml
+CONFIGS := signoff/library.toml
+
+.PHONY: all views check test clean
+
+all: views
+
+# The project's own dependencies only, read from pyproject.toml; the source tree goes on the path
+# through a .pth file, so no build backend is fetched.
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --no-cache-dir --quiet $$($(RUN) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
+	echo "$(CURDIR)" > "$(SITE)/arcus_cells.pth"
+	touch $@
+
+views: $(VENV)/.installed
+	$(RUN) -m arcus_cells build $(DESCRIPTIONS)
+
+check: views
+	$(RUN) -m arcus_cells check $(CELLS)
+
+test: views
+	$(RUN) -m pytest -q
+	$(RUN) -m arcus_cells check $(CELLS)
+	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

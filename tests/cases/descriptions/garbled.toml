@@ -1,0 +1,6 @@
+[[mosfet]]
+name = "nmos_minimum"
+kind = "nfet"
+w = 0.42 um
+l = 0.15
+fingers = 4
