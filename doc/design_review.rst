@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any drawing, and a second review of the plan and the specification followed. Each finding below gives the case that fails, how serious it is, what we changed or why we changed nothing, and what now covers it. A finding whose part is not built yet names its row in ``signoff/pending``, which stays until that part exists and the covering test or run passes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A cross-coupled pair with one source port ties P to Q in the NMOS latch, so no input difference reaches the latch and LVS merges the two nets.
+     - high
+     - The pair gets separate sources, ports ``d1 d2 s1 s2 b``. The PMOS latch ties both sources to vdd at block level.
+     - Not built: ``build:primitive:cross_coupled_pair``. A test that s1 and s2 stay distinct in the SPICE view and the extracted GDS comes with it.
+   * - 2
+     - The offset budget left out the kit's size factor on nfet_01v8 Vt mismatch. A 2 um by 0.55 um device as two 1 um fingers has F = 1.48 and a pair sigma of 6.7 mV, past the 6 mV row.
+     - high
+     - Budgets use the kit's expression at each instance's own w and l. Fingers are wide and few, and latch and switch devices get budget lines of their own.
+     - Not built: ``build:bench:pair_sigma`` (the library's pair_sigma stretch row against the 3.2 mV hand estimate) and ``build:study:sizing``.
+   * - 3
+     - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
+     - high
+     - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
+     - Not built: ``comparator:spec:kickback``, ``build:study:extracted_kickback``.
+   * - 4
+     - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
+     - high
+     - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. An edge-aligned drive is part of the study.
+     - Not built: ``build:comparator:benches``, ``build:study:sizing``.
+   * - 5
+     - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
+     - high
+     - Fixed. A one-row pair description with an odd finger count per unit is refused, so every drain is inner and the row ends sit on the shared source. The own check compares drain area, perimeter, gate-edge count and dummy adjacency, and the SPICE view carries AD, AS, PD and PS.
+     - ``tests/test_describe.py::test_odd_fingers_in_one_row``. ``tests/test_check.py::test_single_finger_row_is_unbalanced`` with A and B in both orders, and ``test_balanced_two_finger_row_passes``. The extracted offset with mismatch off stays under ``comparator:spec:offset_mean``.
+   * - 6
+     - An exact mirror check of a cross-coupled pair cannot pass, because the mirror image of the X route is the Y route on the same layer.
+     - medium
+     - The mirror check covers device layers only, and the two cross routes must have equal length and area on each layer, crossing the axis on different layers.
+     - Not built: ``build:primitive:cross_coupled_pair``.
+   * - 7
+     - 18 and 20 search steps for 40 samples at three corners come to 4.6 to 6.7 hours of CI on two cores.
+     - high
+     - 13 steps over +-400 mV, input changes by ``alter``, one ngspice thread a run, and a CI budget written from the measured time of one extracted sample with the fault runs counted.
+     - Not built: ``build:comparator:benches``.
+   * - 8
+     - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
+     - high
+     - Size for a true sigma of at most 4.9 mV and a systematic offset of at most 0.45 mV from 400 samples outside CI. CI keeps 40 fixed-seed samples.
+     - Not built: ``build:study:sizing``.
+   * - 9
+     - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
+     - medium
+     - Stretch rows are never listed. A release needs a list with no row but binding rows shown out of reach by analysis and three recorded attempts.
+     - The Release section of the README. The library's two stretch rows are not listed, and ``library:spec:run`` stands only for the missing benches.
+   * - 10
+     - With outp's inverter on P, LVS is clean, every search walks to -400 mV, sigma reads zero and delay 0.5 ns.
+     - high
+     - An evaluate counts only with exactly one output above 0.9 vdd and the other below 0.1 vdd. The delay bench requires outp to rise for +1 mV and outn for -1 mV. A search that ends within one step of its range prints no figure.
+     - Not built: ``build:fault:output_on_p``, ``build:comparator:benches``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A one-row ABBA pair needs at least four fingers per device. At the kickback-limited size near W = 2.76 um and L = 0.67 um the kit's factor is F = 1.61 for 0.69 um fingers, and the pair sigma misses the 4.9 mV target, while the same W and L in two fingers meets it. A schematic sized with fewer fingers than the layout would pass the sizing study and fail in step 4.
+     - high
+     - A two-row AB over BA pattern with one single-finger unit of each device per row, and a sizing schematic with the same finger instances as the layout. The case held in the run below.
+     - Not built: ``build:primitive:pair_two_rows``. The run ``python3 studies/pair_fingers/run.py``.
+   * - S2
+     - With a small input both outputs can rise through vdd/2 while the latch is still balanced. A delay bench that times only the winner's rise passes a comparator whose decision comes 4 ns later.
+     - high
+     - Every delay measurement also requires the losing output to stay below vdd/2 for the whole evaluate phase, or the delay row fails and the yield sample counts as 0.
+     - Not built: written into ``build:comparator:benches``.
+   * - S3
+     - Clock current integrated between the clock's vdd/2 crossings returns on the falling edge most of the charge taken on the rising edge. A 46 fF clock load costs 0.15 pJ at 1.8 V that such a bench would not see.
+     - high
+     - The clock integral runs from the start of the rising ramp, with clk at 0 V, to just before the falling ramp starts, with clk still at vdd.
+     - Not built: written into ``build:comparator:benches``.
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The guard ring of pair_n had its corner contacts 0.06 um from the tap's end on both sides, against licon.7 (0.12 um in one direction) and li.5 in KLayout and Magic. The MOSFET samples passed only because their contacts happened to fall further in.
+     - medium
+     - The contacts of the horizontal ring sides keep 0.12 um from the ends, the larger of licon.7 and li.5.
+     - The drc item of every sample in ``signoff run signoff/library.toml``.
