@@ -2,8 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
 SITE = $(shell $(RUN) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")
-CELLS := pair_n nmos_sample pmos_sample
-DESCRIPTIONS := designs/library/samples.toml
+CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd pair_nmin pair_pbig pair_nodd
+DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 CONFIGS := signoff/library.toml
 
 .PHONY: all views check test clean

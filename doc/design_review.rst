@@ -79,10 +79,10 @@ Second review
      - Fix or reason for none
      - Covered by
    * - S1
-     - A one-row ABBA pair needs at least four fingers per device. At the kickback-limited size near W = 2.76 um and L = 0.67 um the kit's factor is F = 1.61 for 0.69 um fingers, and the pair sigma misses the 4.9 mV target, while the same W and L in two fingers meets it. A schematic sized with fewer fingers than the layout would pass the sizing study and fail in step 4.
-     - high
-     - A two-row AB over BA pattern with one single-finger unit of each device per row, and a sizing schematic with the same finger instances as the layout. The case held in the run below.
-     - Not built: ``build:primitive:pair_two_rows``. The run ``python3 studies/pair_fingers/run.py``.
+     - A one-row ABBA pair needs at least four fingers per device. The case takes the kit's size factor F of the plan's mismatch budget, which is 1.61 for 0.69 um fingers at L = 0.67 um against 1.32 for 1.38 um fingers, and finds the pair sigma at 5.6 mV for four fingers and 4.6 mV for two, against the 4.9 mV target.
+     - none
+     - None needed. The case does not hold for the kit on this machine (see D2). A tt_mm run of 400 diode-connected pairs of each drawing at 20 uA gave a pair sigma of 4.11 mV for 4 x 0.69/0.67 um and 4.26 mV for 2 x 1.38/0.67 um, the same within the 3.5% scatter of 400 samples. The ABBA over BAAB pattern is still part of the plan.
+     - The run ``python3 studies/pair_fingers/run.py``, seeds 1 to 20. The pattern itself stays as ``build:primitive:pair_two_rows``.
    * - S2
      - With a small input both outputs can rise through vdd/2 while the latch is still balanced. A delay bench that times only the winner's rise passes a comparator whose decision comes 4 ns later.
      - high
@@ -111,3 +111,8 @@ Found while drawing
      - medium
      - The contacts of the horizontal ring sides keep 0.12 um from the ends, the larger of licon.7 and li.5.
      - The drc item of every sample in ``signoff run signoff/library.toml``.
+   * - D2
+     - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for pair_n against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
+     - medium
+     - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves.
+     - The run ``python3 studies/pair_fingers/run.py``. ``build:study:sizing`` and ``build:bench:pair_sigma``.

@@ -50,6 +50,8 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | nmos_sample | one nfet_01v8 of two 1 um fingers at L = 0.5 um, in a p+ ring |
 | pmos_sample | one pfet_01v8 of two 1 um fingers at L = 0.5 um, in an n+ ring |
 
+`designs/library/sizes.toml` adds seven cells at the edges of the descriptions (the least w and l, one finger, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side), and sign-off judges them with the samples.
+
 ## Own layout check
 
 `python -m arcus_cells check CELL` reads `build/gds/CELL.gds` and `build/desc/CELL.json` and judges what sign-off does not. It prints each fault as its rule, a location in um and the reason, and exits 1 on any fault or on a missing or unreadable input.
