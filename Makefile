@@ -6,7 +6,7 @@ CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd pair_nmin pa
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 CONFIGS := signoff/library.toml
 
-.PHONY: all views check test clean
+.PHONY: all views publish check test clean
 
 all: views
 
@@ -20,6 +20,11 @@ $(VENV)/.installed: pyproject.toml
 
 views: $(VENV)/.installed
 	$(RUN) -m arcus_cells build $(DESCRIPTIONS)
+
+# Refresh the committed SPICE and LEF views; sign-off compares them with a fresh build.
+publish: views
+	mkdir -p views
+	cp $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef) views/
 
 check: views
 	$(RUN) -m arcus_cells check $(CELLS)

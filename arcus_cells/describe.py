@@ -48,6 +48,18 @@ def check_count(owner, field, value, least):
         fail(owner, field, value, f"at least {least}")
 
 
+def check_device(description):
+    """The fields every primitive shares; returns the owner's name for further messages."""
+    owner = type(description).__name__
+    check_name(owner, description.name)
+    check_kit(owner, description.kit)
+    check_kind(owner, description.kind)
+    check_length(owner, "w", description.w, kit.rule("difftap.2"), "difftap.2")
+    check_length(owner, "l", description.l, kit.rule("poly.1a"), "poly.1a")
+    check_count(owner, "fingers", description.fingers, 1)
+    return owner
+
+
 @dataclass(frozen=True)
 class Mosfet:
     name: str
@@ -60,13 +72,7 @@ class Mosfet:
     primitive = "mosfet"
 
     def __post_init__(self):
-        owner = type(self).__name__
-        check_name(owner, self.name)
-        check_kit(owner, self.kit)
-        check_kind(owner, self.kind)
-        check_length(owner, "w", self.w, kit.rule("difftap.2"), "difftap.2")
-        check_length(owner, "l", self.l, kit.rule("poly.1a"), "poly.1a")
-        check_count(owner, "fingers", self.fingers, 1)
+        check_device(self)
 
     @property
     def ports(self):
@@ -89,13 +95,7 @@ class MatchedPair:
     primitive = "pair"
 
     def __post_init__(self):
-        owner = type(self).__name__
-        check_name(owner, self.name)
-        check_kit(owner, self.kit)
-        check_kind(owner, self.kind)
-        check_length(owner, "w", self.w, kit.rule("difftap.2"), "difftap.2")
-        check_length(owner, "l", self.l, kit.rule("poly.1a"), "poly.1a")
-        check_count(owner, "fingers", self.fingers, 1)
+        owner = check_device(self)
         check_count(owner, "units", self.units, 2)
         check_count(owner, "dummies", self.dummies, 1)
         if self.pattern not in PATTERNS:

@@ -161,6 +161,16 @@ def test_centroids_10nm_apart_in_y_fail(pair, net):
     assert rules(pair) == ["centroid.y"]
 
 
+def test_centroids_6nm_apart_in_x_fail(pair):
+    shift_gates(pair, "gb", 6)
+    assert rules(pair) == ["centroid.x"]
+
+
+def test_centroids_6nm_apart_in_y_fail(pair):
+    shorten_gates(pair, "ga", 6)
+    assert rules(pair) == ["centroid.y"]
+
+
 def test_centroids_5nm_apart_in_x_pass(pair):
     shift_gates(pair, "gb", 5)
     assert rules(pair) == []
@@ -218,6 +228,9 @@ def test_single_finger_row_is_unbalanced(tmp_path, pattern, heavy):
     figures = drains(tmp_path)
     assert figures[heavy]["dummy_adjacency"] == 2 and figures[1 - heavy]["dummy_adjacency"] == 0
     assert figures[heavy]["perimeter"] > figures[1 - heavy]["perimeter"]
+    fault = next(fault for fault in check.check_cell("row_pair", tmp_path) if fault.rule == "drain.perimeter")
+    point = db.Point(round(fault.x / kit.DBU), round(fault.y / kit.DBU))
+    assert any(strip.bbox().contains(point) for strip in figures[heavy]["strips"])
 
 
 def test_missing_dummies_fail(tmp_path):

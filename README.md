@@ -18,6 +18,8 @@ make test   # runs the tests, the own layout check and sign-off, then prints sig
 .venv/bin/python -m arcus_cells check pair_n
 ```
 
+`views/` holds the committed SPICE and LEF views of every signed-off cell, written by `make publish` from a fresh build. Sign-off fails when a committed view differs from the one just built, so run `make publish` after any change to the drawing and commit the result.
+
 `build` writes `build/gds/CELL.gds`, `build/spice/CELL.spice`, `build/lef/CELL.lef` and `build/desc/CELL.json` for every cell of the file. Every view goes to a temporary name first and the four are renamed together, so a file that does not parse, names an unknown key or breaks a rule stops with the file, the key and the reason, and leaves earlier outputs untouched.
 
 A description holds these fields. Lengths are in um on the 5 nm grid.
