@@ -4,9 +4,10 @@ RUN := $(VENV)/bin/python
 SITE = $(shell $(RUN) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")
 CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd pair_nmin pair_pbig pair_nodd
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
+PAIRS := pair_n pair_nmin pair_pbig pair_nodd
 CONFIGS := signoff/library.toml
 
-.PHONY: all views publish check test clean
+.PHONY: all views publish check balance test clean
 
 all: views
 
@@ -29,9 +30,15 @@ publish: views
 check: views
 	$(RUN) -m arcus_cells check $(CELLS)
 
+# Magic's extraction through signoff, then the drain wiring of every pair
+balance: views
+	signoff extract signoff/library.toml $(PAIRS)
+	$(RUN) -m arcus_cells balance $(PAIRS)
+
 test: views
 	$(RUN) -m pytest -q
 	$(RUN) -m arcus_cells check $(CELLS)
+	$(MAKE) --no-print-directory balance
 	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import build, check, reader
+from . import build, check, parasitics, reader
 
 
 def main(argv=None):
@@ -15,7 +15,22 @@ def main(argv=None):
     judge = commands.add_parser("check", help="the own layout check of a built cell")
     judge.add_argument("cells", nargs="+")
     judge.add_argument("--out", default="build")
+    balance = commands.add_parser("balance", help="drain wiring balance of an extracted pair")
+    balance.add_argument("cells", nargs="+")
+    balance.add_argument("--extracted", default="build/extracted")
     args = parser.parse_args(argv)
+
+    if args.command == "balance":
+        failed = False
+        for cell in args.cells:
+            try:
+                a, b, fault = parasitics.drain_balance(f"{args.extracted}/{cell}.spice")
+                print(f"{cell}: {fault or 'PASS'} (da {a:.3f} fF, db {b:.3f} fF)")
+            except parasitics.NetlistError as error:
+                fault = f"input: {error}"
+                print(f"{cell}: {fault}")
+            failed |= bool(fault)
+        return 1 if failed else 0
 
     if args.command == "build":
         try:

@@ -27,10 +27,14 @@ def along(low, high, size, space, margin):
     return [start + size // 2 + index * (size + space) for index in range(count)]
 
 
-def track(drawing, y, xs, width, net, overhang):
-    """A horizontal met1 track through the contact centres xs, with an mcon at each."""
-    left = min(xs) - MCON // 2 - overhang
-    right = max(xs) + MCON // 2 + overhang
+def track(drawing, y, xs, width, net, overhang, span=()):
+    """A horizontal met1 track through the contact centres xs, with an mcon at each.
+
+    span widens the track to reach further contact centres, so that matched nets get tracks of
+    equal length over the same structures.
+    """
+    left = min(list(xs) + list(span)) - MCON // 2 - overhang
+    right = max(list(xs) + list(span)) + MCON // 2 + overhang
     wire = drawing.add("met1", left, y - width // 2, right, y + width // 2, net)
     for x in xs:
         mcon(drawing, x, y, net)

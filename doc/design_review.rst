@@ -116,3 +116,8 @@ Found while drawing
      - medium
      - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves.
      - The run ``python3 studies/pair_fingers/run.py``. ``build:study:sizing`` and ``build:bench:pair_sigma``.
+   * - D3
+     - The first pair_n passed DRC, LVS and the own check, but Magic's extraction gave da 1.20 fF of wiring and db 0.81 fF, leaving out their shared 0.35 fF. The da track ran the whole row to reach the outer A units while the db track spanned only the middle, and each A unit's gate pad sat under its drain while the B units shared one pad under a source. About 0.4 fF more on P than on Q is the offset of finding 5 again, which no drawn-diffusion check can see.
+     - high
+     - The drain tracks of A and B share one length and lie between two source tracks, every riser of a matched net reaches as far as its partner's, and every unit has its own poly bar and pad under its drain. pair_n now extracts to 1.571 fF on da and 1.581 fF on db.
+     - ``make balance``, which extracts every pair sample through ``signoff extract`` and fails when one drain carries more than 2% more wiring than the other. ``tests/test_parasitics.py`` holds cases just past and just inside 2% in both orders.

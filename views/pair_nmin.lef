@@ -6,13 +6,13 @@ DIVIDERCHAR "/" ;
 MACRO pair_nmin
     CLASS BLOCK ;
     ORIGIN 0 0 ;
-    SIZE 6.320 BY 4.590 ;
+    SIZE 6.320 BY 5.050 ;
     PIN da
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 1.655 2.795 4.665 3.055 ;
+            RECT 1.655 3.255 4.665 3.515 ;
         END
     END da
     PIN db
@@ -20,7 +20,7 @@ MACRO pair_nmin
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 2.535 3.255 3.785 3.515 ;
+            RECT 1.655 3.715 4.665 3.975 ;
         END
     END db
     PIN ga
@@ -36,7 +36,7 @@ MACRO pair_nmin
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 2.975 0.615 3.345 0.875 ;
+            RECT 1.655 0.615 4.665 0.875 ;
         END
     END gb
     PIN s
@@ -44,7 +44,8 @@ MACRO pair_nmin
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 1.215 3.715 5.105 3.975 ;
+            RECT 1.215 2.795 5.105 3.055 ;
+            RECT 1.215 4.175 5.105 4.435 ;
         END
     END s
     PIN b
@@ -53,33 +54,34 @@ MACRO pair_nmin
         PORT
         LAYER met1 ;
             RECT 0.125 0.125 6.195 0.415 ;
-            RECT 0.125 0.415 0.415 4.175 ;
-            RECT 5.905 0.415 6.195 4.465 ;
-            RECT 0.125 4.175 5.905 4.465 ;
+            RECT 0.125 0.415 0.415 4.635 ;
+            RECT 5.905 0.415 6.195 4.925 ;
+            RECT 0.125 4.635 5.905 4.925 ;
         END
     END b
     OBS
         LAYER li1 ;
         RECT 0.125 0.125 6.195 0.415 ;
-        RECT 0.125 0.415 0.415 4.175 ;
+        RECT 0.125 0.415 0.415 4.635 ;
         RECT 1.095 0.415 1.265 1.855 ;
         RECT 5.055 0.415 5.225 1.855 ;
-        RECT 5.905 0.415 6.195 4.465 ;
-        RECT 3.075 0.660 3.245 1.855 ;
-        RECT 1.755 1.120 1.925 1.855 ;
-        RECT 4.395 1.120 4.565 1.855 ;
-        RECT 0.875 2.150 1.045 4.175 ;
-        RECT 1.315 2.150 1.485 3.930 ;
-        RECT 1.755 2.150 1.925 3.010 ;
-        RECT 2.195 2.150 2.365 3.930 ;
-        RECT 2.635 2.150 2.805 3.470 ;
-        RECT 3.075 2.150 3.245 3.930 ;
-        RECT 3.515 2.150 3.685 3.470 ;
-        RECT 3.955 2.150 4.125 3.930 ;
-        RECT 4.395 2.150 4.565 3.010 ;
-        RECT 4.835 2.150 5.005 3.930 ;
-        RECT 5.275 2.150 5.445 4.175 ;
-        RECT 0.125 4.175 5.905 4.465 ;
+        RECT 5.905 0.415 6.195 4.925 ;
+        RECT 1.755 0.660 1.925 1.855 ;
+        RECT 2.635 0.660 2.805 1.855 ;
+        RECT 3.515 0.660 3.685 1.855 ;
+        RECT 4.395 0.660 4.565 1.855 ;
+        RECT 0.875 2.150 1.045 4.635 ;
+        RECT 1.315 2.150 1.485 4.390 ;
+        RECT 1.755 2.150 1.925 3.930 ;
+        RECT 2.195 2.150 2.365 4.390 ;
+        RECT 2.635 2.150 2.805 3.930 ;
+        RECT 3.075 2.150 3.245 4.390 ;
+        RECT 3.515 2.150 3.685 3.930 ;
+        RECT 3.955 2.150 4.125 4.390 ;
+        RECT 4.395 2.150 4.565 3.930 ;
+        RECT 4.835 2.150 5.005 4.390 ;
+        RECT 5.275 2.150 5.445 4.635 ;
+        RECT 0.125 4.635 5.905 4.925 ;
     END
 END pair_nmin
 

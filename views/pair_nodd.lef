@@ -6,13 +6,13 @@ DIVIDERCHAR "/" ;
 MACRO pair_nodd
     CLASS BLOCK ;
     ORIGIN 0 0 ;
-    SIZE 13.750 BY 5.555 ;
+    SIZE 13.750 BY 6.015 ;
     PIN da
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 4.155 3.760 9.595 4.020 ;
+            RECT 4.155 4.220 9.595 4.480 ;
         END
     END da
     PIN db
@@ -20,7 +20,7 @@ MACRO pair_nodd
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 5.845 4.220 7.905 4.480 ;
+            RECT 4.155 4.680 9.595 4.940 ;
         END
     END db
     PIN ga
@@ -36,7 +36,7 @@ MACRO pair_nodd
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 6.690 0.615 7.060 0.875 ;
+            RECT 4.155 0.615 9.595 0.875 ;
         END
     END gb
     PIN s
@@ -44,7 +44,8 @@ MACRO pair_nodd
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 3.310 4.680 10.440 4.940 ;
+            RECT 3.310 3.760 10.440 4.020 ;
+            RECT 3.310 5.140 10.440 5.400 ;
         END
     END s
     PIN b
@@ -53,37 +54,38 @@ MACRO pair_nodd
         PORT
         LAYER met1 ;
             RECT 0.125 0.125 13.625 0.415 ;
-            RECT 0.125 0.415 0.415 5.140 ;
-            RECT 13.335 0.415 13.625 5.430 ;
-            RECT 0.125 5.140 13.335 5.430 ;
+            RECT 0.125 0.415 0.415 5.600 ;
+            RECT 13.335 0.415 13.625 5.890 ;
+            RECT 0.125 5.600 13.335 5.890 ;
         END
     END b
     OBS
         LAYER li1 ;
         RECT 0.125 0.125 13.625 0.415 ;
-        RECT 0.125 0.415 0.415 5.140 ;
+        RECT 0.125 0.415 0.415 5.600 ;
         RECT 2.140 0.415 2.310 1.855 ;
         RECT 11.435 0.415 11.605 1.855 ;
-        RECT 13.335 0.415 13.625 5.430 ;
-        RECT 6.790 0.660 6.960 1.855 ;
-        RECT 4.255 1.120 4.425 1.855 ;
-        RECT 9.325 1.120 9.495 1.855 ;
-        RECT 0.875 2.120 1.045 5.140 ;
-        RECT 1.720 2.120 1.890 5.140 ;
-        RECT 2.565 2.120 2.735 5.140 ;
-        RECT 3.410 2.120 3.580 4.895 ;
-        RECT 4.255 2.120 4.425 3.975 ;
-        RECT 5.100 2.120 5.270 4.895 ;
-        RECT 5.945 2.120 6.115 4.435 ;
-        RECT 6.790 2.120 6.960 4.895 ;
-        RECT 7.635 2.120 7.805 4.435 ;
-        RECT 8.480 2.120 8.650 4.895 ;
-        RECT 9.325 2.120 9.495 3.975 ;
-        RECT 10.170 2.120 10.340 4.895 ;
-        RECT 11.015 2.120 11.185 5.140 ;
-        RECT 11.860 2.120 12.030 5.140 ;
-        RECT 12.705 2.120 12.875 5.140 ;
-        RECT 0.125 5.140 13.335 5.430 ;
+        RECT 13.335 0.415 13.625 5.890 ;
+        RECT 4.255 0.660 4.425 1.855 ;
+        RECT 5.945 0.660 6.115 1.855 ;
+        RECT 7.635 0.660 7.805 1.855 ;
+        RECT 9.325 0.660 9.495 1.855 ;
+        RECT 0.875 2.120 1.045 5.600 ;
+        RECT 1.720 2.120 1.890 5.600 ;
+        RECT 2.565 2.120 2.735 5.600 ;
+        RECT 3.410 2.120 3.580 5.355 ;
+        RECT 4.255 2.120 4.425 4.895 ;
+        RECT 5.100 2.120 5.270 5.355 ;
+        RECT 5.945 2.120 6.115 4.895 ;
+        RECT 6.790 2.120 6.960 5.355 ;
+        RECT 7.635 2.120 7.805 4.895 ;
+        RECT 8.480 2.120 8.650 5.355 ;
+        RECT 9.325 2.120 9.495 4.895 ;
+        RECT 10.170 2.120 10.340 5.355 ;
+        RECT 11.015 2.120 11.185 5.600 ;
+        RECT 11.860 2.120 12.030 5.600 ;
+        RECT 12.705 2.120 12.875 5.600 ;
+        RECT 0.125 5.600 13.335 5.890 ;
     END
 END pair_nodd
 

@@ -36,11 +36,11 @@ def contact_rows(width):
     return along(0, width, CONTACT, CONTACT_SPACE, CONTACT_END)
 
 
-def gate_groups(gates):
-    """Runs of neighbouring gates on one net, joined by one poly bar."""
+def gate_groups(gates, breaks=()):
+    """Runs of neighbouring gates on one net, joined by one poly bar; a run also ends before each break."""
     groups = []
     for index, net in enumerate(gates):
-        if groups and groups[-1][0] == net and groups[-1][2] == index - 1:
+        if groups and groups[-1][0] == net and groups[-1][2] == index - 1 and index not in breaks:
             groups[-1][2] = index
         else:
             groups.append([net, index, index])
@@ -56,13 +56,16 @@ def diffusion_shares(strips, gate_count):
     return shares
 
 
-def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ring, x0=0, y0=0):
+def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ring, x0=0, y0=0,
+             matched=(), breaks=()):
     """Draw one row.
 
     strips are the nets of the n + 1 source and drain strips, gates the nets of the n fingers.
-    Strips run up to the met1 track of their net in top, gates down to theirs in bottom, and a
+    Strips run up to the met1 tracks of their net in top, gates down to theirs in bottom, and a
     strip or gate on the ring net runs to the ring instead, which the caller draws later at
-    the returned extent.
+    the returned extent. A net may have more than one track. The nets of each group in matched
+    get tracks of one common length and risers of one common reach, so that their wiring
+    capacitances match. A new poly bar starts at every gate index in breaks.
     """
     assert len(strips) == len(gates) + 1 == len(names) + 1
     width, length = dbu(w), dbu(l)
@@ -75,12 +78,19 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
     strip_x = [x0 + index * pitch + STRIP // 2 for index in range(len(strips))]
     gate_x = [x0 + STRIP + index * pitch for index in range(len(gates))]
     rows = [y0 + y for y in contact_rows(width)]
-    top_y = {net: y0 + width + TOP_TRACK_GAP + index * TRACK_PITCH for index, net in enumerate(top)}
-    bottom_y = {net: y0 + BOTTOM_TRACK - index * TRACK_PITCH for index, net in enumerate(bottom)}
+    top_y, bottom_y = {}, {}
+    for index, net in enumerate(top):
+        top_y.setdefault(net, []).append(y0 + width + TOP_TRACK_GAP + index * TRACK_PITCH)
+    for index, net in enumerate(bottom):
+        bottom_y.setdefault(net, []).append(y0 + BOTTOM_TRACK - index * TRACK_PITCH)
     ring_top = y0 + width + TOP_TRACK_GAP + (len(top) - 1) * TRACK_PITCH + TRACK // 2 + 200
     ring_bottom = y0 + BOTTOM_TRACK - (len(bottom) - 1) * TRACK_PITCH - TRACK // 2 - 200
-    top_taps = {net: [] for net in top}
-    bottom_taps = {net: [] for net in bottom}
+    top_taps = {net: [] for net in top_y}
+    bottom_taps = {net: [] for net in bottom_y}
+    partners = {net: [other for group in matched if net in group for other in group] or [net]
+                for net in list(top_y) + list(bottom_y)}
+    top_reach = {net: max(y for other in partners[net] for y in top_y[other]) for net in top_y}
+    bottom_reach = {net: min(y for other in partners[net] for y in bottom_y[other]) for net in bottom_y}
 
     # SOURCE AND DRAIN STRIPS
     li_low = min(rows) - CONTACT // 2 - LI_END
@@ -90,7 +100,7 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
         if net == ring:
             high = ring_top + RING_WIDTH // 2
         else:
-            high = top_y[net] + MCON // 2
+            high = top_reach[net] + MCON // 2
             top_taps[net].append(x)
         drawing.add("li1", x - CONTACT // 2, li_low, x + CONTACT // 2, high, net)
 
@@ -100,7 +110,7 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
     for index, x in enumerate(gate_x):
         drawing.add("poly", x, bar_top, x + length, y0 + width + ENDCAP, gates[index])
     pads = []
-    for net, first, last in gate_groups(gates):
+    for net, first, last in gate_groups(gates, breaks):
         left, end = gate_x[first], gate_x[last] + length
         least = CONTACT + 2 * PAD_POLY_SIDE
         if end - left < least:
@@ -112,7 +122,7 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
         y = bar_top - PAD_POLY_END - CONTACT // 2
         centred(drawing, "licon1", x, y, CONTACT, CONTACT, net)
         pads.append(x)
-        low = ring_bottom - RING_WIDTH // 2 if net == ring else bottom_y[net] - MCON // 2
+        low = ring_bottom - RING_WIDTH // 2 if net == ring else bottom_reach[net] - MCON // 2
         if net != ring:
             bottom_taps[net].append(x)
         drawing.add("li1", x - CONTACT // 2, low, x + CONTACT // 2, bar_top - PAD_POLY_END + LI_END, net)
@@ -121,12 +131,12 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
                 max(pads) + CONTACT // 2 + NPC_ENCLOSURE, pad_y + CONTACT // 2 + NPC_ENCLOSURE)
 
     # TRACKS
-    for net, xs in top_taps.items():
-        wire = track(drawing, top_y[net], xs, TRACK, net, TRACK_OVERHANG)
-        drawing.pin(wire, net)
-    for net, xs in bottom_taps.items():
-        wire = track(drawing, bottom_y[net], xs, TRACK, net, TRACK_OVERHANG)
-        drawing.pin(wire, net)
+    taps = {**top_taps, **bottom_taps}
+    for side, heights in ((top_taps, top_y), (bottom_taps, bottom_y)):
+        for net, xs in side.items():
+            span = [x for other in partners[net] for x in taps[other]]
+            for y in heights[net]:
+                drawing.pin(track(drawing, y, xs, TRACK, net, TRACK_OVERHANG, span), net)
 
     # DEVICES, one per finger
     shares = diffusion_shares(strips, len(gates))

@@ -30,6 +30,11 @@ def draw(description):
     for index in range(description.dummies):
         finger("b", "b", "dummy")
 
+    # Each unit gets its own poly bar and pad, and the drain tracks sit between two source
+    # tracks, so that A and B see the same wiring capacitance.
+    breaks = {description.dummies + unit * description.fingers
+              for unit in range(len(unit_sequence(description)))}
     row = draw_row(drawing, description.kind, description.w, description.l, strips, gates, names,
-                   {"s"}, top=["da", "db", "s"], bottom=["ga", "gb"], ring="b")
+                   {"s"}, top=["s", "da", "db", "s"], bottom=["ga", "gb"], ring="b",
+                   matched=[("da", "db"), ("ga", "gb")], breaks=breaks)
     return ringed(drawing, row, description.kind)

@@ -6,7 +6,7 @@ arcus-cells is a Python library of layout primitives for the SkyWater sky130 pro
 
 ```
 make        # builds every view from source into build/
-make test   # runs the tests, the own layout check and sign-off, then prints signoff/pending
+make test   # runs the tests, the own layout check, the pair wiring balance and sign-off, then prints signoff/pending
 ```
 
 `make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest) and puts this tree on its path. The machine must also have ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
@@ -40,7 +40,7 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | primitive | drawn as | ports |
 |---|---|---|
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
-| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring | da db ga gb s b |
+| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain | da db ga gb s b |
 
 The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
 
@@ -67,6 +67,8 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | centroid.x, centroid.y | the gate centroids of A and B are more than 5 nm apart |
 | drain.area, drain.perimeter, drain.gate_edges, drain.dummy_adjacency | the drains of A and B differ |
 | input | the GDS or the description is missing or unreadable |
+
+The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `python -m arcus_cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, their shared coupling left out.
 
 ## Sign-off and the pending list
 
