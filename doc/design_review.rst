@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any drawing, and a second review of the plan and the specification followed. Each finding below gives the case that fails, how serious it is, what we changed or why we changed nothing, and what now covers it. A finding whose part is not built yet names its row in ``signoff/pending``, which stays until that part exists and the covering test or run passes.
+A first review of the plan came before any drawing, and a second review of the plan and the specification followed. Each finding below gives the case that fails, how serious it is, what we changed or why we changed nothing, and what now covers it. A finding whose part is not built yet names its row in ``signoff/pending``, which stays until that part exists and the covering test or run passes.
 
 First review
 ------------
@@ -121,3 +121,8 @@ Found while drawing
      - high
      - The drain tracks of A and B share one length and lie between two source tracks, every riser of a matched net reaches as far as its partner's, and every unit has its own poly bar and pad under its drain. pair_n now extracts to 1.571 fF on da and 1.581 fF on db.
      - ``make balance``, which extracts every pair sample through ``signoff extract`` and fails when one drain carries more than 2% more wiring than the other. ``tests/test_parasitics.py`` holds cases just past and just inside 2% in both orders.
+   * - D4
+     - After the D3 fix pair_n extracts to 2.05 fF of wiring on ga and 2.55 fF on gb, leaving out their shared 1.11 fF. The gb track lies next to the guard ring and the ga track next to the gate pads. A 0.8 um gap to the ring brought them to 2.00 and 2.08 fF at the cost of about 9 um2.
+     - low
+     - None. The gates of the comparator's input pair are driven through the 5 pF CDAC, where 0.5 fF is a part in 10,000, and the amplifier's input pair works at biopotential frequencies. The area goes to the comparator instead.
+     - ``make balance`` prints only the drains. The gate figures come from ``signoff extract signoff/library.toml pair_n``.
