@@ -10,8 +10,6 @@ import klayout.db as db
 from . import kit
 
 CENTROID_LIMIT = 5          # nm, in x and in y
-RULES = ("input", "ring.missing", "ring.open", "ring.enclosure", "dummy.missing", "centroid.x",
-         "centroid.y", "drain.area", "drain.perimeter", "drain.gate_edges", "drain.dummy_adjacency")
 
 
 @dataclass(frozen=True)
@@ -104,10 +102,9 @@ class Shapes:
 
     def net(self, region, polygon):
         """Name of the net of one polygon of a connected layer, or '' when it has no label."""
-        box = polygon.bbox()
-        inside = db.Region(polygon) & db.Region(box.enlarged(-1, -1))
-        point = (inside.bbox() if not inside.is_empty() else box).center()
-        net = self.l2n.probe_net(region, point)
+        # The centre of a box of the polygon's own slabs lies inside it, even where its bbox centre does not
+        slab = next(db.Region(polygon).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
+        net = self.l2n.probe_net(region, slab.bbox().center())
         if net is None:
             return ""
         return net.name or ""

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 BALANCE = 0.02              # largest drain wiring difference, as a share of the larger
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)(?:[fF])?\s*$")
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$")      # farads, no suffix
 
 
 class NetlistError(Exception):

@@ -29,7 +29,8 @@ def test_shared_coupling_is_left_out():
     assert parasitics.load(capacitances, "da", "db") == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("case", ["garbled.spice", "unended.spice", "no_drain.spice", "absent.spice"])
+@pytest.mark.parametrize("case", ["garbled.spice", "unended.spice", "no_drain.spice", "suffixed.spice",
+                                  "absent.spice"])
 def test_bad_netlist_fails(case):
     with pytest.raises(parasitics.NetlistError):
         parasitics.drain_balance(CASES / case)
