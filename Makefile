@@ -1,22 +1,25 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
-SITE = $(shell $(RUN) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")
-CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd pair_nmin pair_pbig pair_nodd
+CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
-PAIRS := pair_n pair_nmin pair_pbig pair_nodd
+PAIRS := pair_n pair_nmin pair_pbig pair_nodd pair_row64
 CONFIGS := signoff/library.toml
 
 .PHONY: all views publish check balance test clean
 
 all: views
 
-# The project's own dependencies only, read from pyproject.toml; the source tree goes on the path
-# through a .pth file, so no build backend is fetched.
+# The project's own dependencies only, read from pyproject.toml. The source tree goes on the path
+# through a .pth file and the entry point is written as pip would, so no build backend is fetched.
+# The site folder is asked for only once the venv exists.
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(RUN) -m pip install --no-cache-dir --quiet $$($(RUN) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
-	echo "$(CURDIR)" > "$(SITE)/arcus_cells.pth"
+	site=$$($(RUN) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])") && \
+	    test -d "$$site" && echo "$(CURDIR)" > "$$site/arcus_cells.pth"
+	printf '#!%s\nimport sys\nfrom arcus_cells.cli import main\nsys.exit(main())\n' "$(CURDIR)/$(RUN)" > $(VENV)/bin/arcus-cells
+	chmod +x $(VENV)/bin/arcus-cells
 	touch $@
 
 views: $(VENV)/.installed

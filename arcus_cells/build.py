@@ -46,5 +46,9 @@ def write_views(description, drawing, out):
 
 def build(descriptions, out="build"):
     """Draw every cell first, so one bad description leaves all earlier outputs in place."""
+    names = [description.name for description in descriptions]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ValueError(f"cell {twice[0]} is described twice, and its views would overwrite each other")
     drawings = [(description, draw(description)) for description in descriptions]
     return [write_views(description, drawing, out) for description, drawing in drawings]

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit
+from .describe import PRIMITIVES, field_names, to_dict
 
 CENTROID_LIMIT = 5          # nm, in x and in y
 
@@ -43,16 +44,38 @@ def read_description(path):
         raise InputError(f"{path}: not a readable description: {error}") from None
     if not isinstance(data, dict):
         raise InputError(f"{path}: not a readable description")
-    required = {"primitive": str, "name": str, "kind": str, "ports": list, "ring": dict}
-    if data.get("primitive") == "pair":
-        required.update(dummies=int, units=int, fingers=int)
-    for key, kind in required.items():
-        if not isinstance(data.get(key), kind):
-            raise InputError(f"{path}: key '{key}' is missing or not a {kind.__name__}")
-    for key in ("net", "tap"):
-        if not isinstance(data["ring"].get(key), str):
-            raise InputError(f"{path}: key 'ring.{key}' is missing")
+
+    # The description must be exactly what a valid one builds, so no field is taken on trust
+    cls = PRIMITIVES.get(data.get("primitive"))
+    if cls is None:
+        raise InputError(f"{path}: key 'primitive': {data.get('primitive')!r} is not one of "
+                         f"{', '.join(sorted(PRIMITIVES))}")
+    missing = [key for key in field_names(cls) if key not in data]
+    if missing:
+        raise InputError(f"{path}: key '{missing[0]}' is missing")
+    try:
+        expected = to_dict(cls(**{key: data[key] for key in field_names(cls)}))
+    except (TypeError, ValueError) as error:
+        raise InputError(f"{path}: {error}") from None
+    extra = sorted(set(data) - set(expected))
+    if extra:
+        raise InputError(f"{path}: key '{extra[0]}' is not part of a {cls.primitive} description")
+    for key in sorted(expected):
+        if data.get(key) != expected[key]:
+            raise InputError(f"{path}: key '{key}' is {data.get(key)!r}, where a {cls.primitive} "
+                             f"description gives {expected[key]!r}")
     return data
+
+
+def pin_faults(layout, cell, description):
+    """The met1 labels of the layout must name exactly the description's ports."""
+    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["met1.label"])))
+    labels = {text.string for text in texts.each()}
+    if labels == set(description["ports"]):
+        return []
+    x, y = centre(cell.bbox())
+    return [Fault("pins", x, y, f"the layout labels {', '.join(sorted(labels)) or 'nothing'} where the "
+                                f"{description['primitive']} has ports {', '.join(description['ports'])}")]
 
 
 def read_layout(path, name):
@@ -242,8 +265,9 @@ def check(gds, desc):
         layout, cell = read_layout(gds, description["name"])
     except InputError as error:
         return [Fault("input", 0.0, 0.0, str(error))]
+    faults = pin_faults(layout, cell, description)
     shapes = Shapes(layout, cell)
-    faults = ring_faults(shapes, description)
+    faults += ring_faults(shapes, description)
     if description["primitive"] == "pair":
         gates = pair_gates(shapes)
         faults += dummy_faults(gates, description)

@@ -34,7 +34,7 @@ def main(argv=None):
 
     if args.command == "build":
         try:
-            descriptions = [d for path in args.files for d in reader.read(path)]
+            descriptions = reader.read_files(args.files)
             for views in build.build(descriptions, args.out):
                 print(" ".join(str(path) for path in views.values()))
         except ValueError as error:

@@ -1,11 +1,13 @@
 """Typed descriptions of the primitives. Construction checks every field."""
 
+import math
 from dataclasses import dataclass, fields
 
 from . import kit
 
 KINDS = ("nfet", "pfet")
 PATTERNS = ("abba",)
+ROW_GATES = 64              # gates in one row, dummies included; sizes.toml draws a row at this bound
 
 
 def on_grid(value):
@@ -18,8 +20,8 @@ def fail(owner, field, value, reason):
 
 
 def check_name(owner, value):
-    if not isinstance(value, str) or not value.isidentifier():
-        fail(owner, "name", value, "a cell name must be a plain identifier")
+    if not isinstance(value, str) or not value.isascii() or not value.isidentifier():
+        fail(owner, "name", value, "a cell name must be a plain ASCII identifier")
 
 
 def check_kit(owner, value):
@@ -33,19 +35,21 @@ def check_kind(owner, value):
 
 
 def check_length(owner, field, value, least, rule_name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        fail(owner, field, value, "must be a number in um")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        fail(owner, field, value, "must be a finite number in um")
     if value < least - 1e-9:
         fail(owner, field, value, f"rule {rule_name}: at least {least} um")
     if not on_grid(value):
         fail(owner, field, value, f"rule x.1b: not on the {kit.GRID} um grid")
 
 
-def check_count(owner, field, value, least):
+def check_count(owner, field, value, least, most=ROW_GATES):
     if isinstance(value, bool) or not isinstance(value, int):
         fail(owner, field, value, "must be a whole number")
     if value < least:
         fail(owner, field, value, f"at least {least}")
+    if value > most:
+        fail(owner, field, value, f"at most {most}, the gates of one row")
 
 
 def check_device(description):
@@ -106,6 +110,11 @@ class MatchedPair:
         if self.fingers % 2:
             fail(owner, "fingers", self.fingers,
                  "a one-row pattern needs an even finger count per unit, so every drain is inner")
+        gates = 2 * self.units * self.fingers + 2 * self.dummies
+        if gates > ROW_GATES:
+            fail(owner, "fingers", self.fingers,
+                 f"the row holds 2 x {self.units} units x {self.fingers} fingers and 2 x {self.dummies} "
+                 f"dummies, {gates} gates, at most {ROW_GATES}")
 
     @property
     def ports(self):

@@ -44,6 +44,8 @@ def read(path):
         known = field_names(cls)
         for number, entry in enumerate(entries, 1):
             where = f"{path}: [[{table}]] {number}"
+            if not isinstance(entry, dict):
+                raise DescriptionError(f"{where}: key '{table}': {entry!r} is not a table")
             for key in entry:
                 if key not in known:
                     raise DescriptionError(f"{where}: key '{key}': unknown, expected one of {', '.join(known)}")
@@ -56,10 +58,25 @@ def read(path):
             except ValueError as error:
                 key = str(error).split(" = ")[0].split(".")[-1]
                 raise DescriptionError(f"{where}: key '{key}': {error}") from None
-    names = [d.name for d in descriptions]
-    for name in names:
-        if names.count(name) > 1:
-            raise DescriptionError(f"{path}: key 'name': cell {name} is described twice")
     if not descriptions:
         raise DescriptionError(f"{path}: describes no cell")
+    refuse_twice([(path, description) for description in descriptions])
     return descriptions
+
+
+def refuse_twice(placed):
+    """Refuse a cell name that two (file, description) entries share, in one file or across files."""
+    first = {}
+    for path, description in placed:
+        if description.name in first:
+            earlier = first[description.name]
+            where = "twice" if earlier == path else f"in {earlier} too"
+            raise DescriptionError(f"{path}: key 'name': cell {description.name} is described {where}")
+        first[description.name] = path
+
+
+def read_files(paths):
+    """Every description of one build, each cell name once across all the files."""
+    placed = [(Path(path), description) for path in paths for description in read(path)]
+    refuse_twice(placed)
+    return [description for _, description in placed]

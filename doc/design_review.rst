@@ -112,7 +112,7 @@ Found while drawing
      - The contacts of the horizontal ring sides keep 0.12 um from the ends, the larger of licon.7 and li.5.
      - The drc item of every sample in ``signoff run signoff/library.toml``.
    * - D2
-     - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for pair_n against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
+     - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for four bare 1 um by 1 um fingers a device. Run again on the committed pair_n subcircuit (review case R7), it gives 2.735 mV over 400 pairs, against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
      - medium
      - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves.
      - The run ``python3 studies/pair_fingers/run.py``. ``build:study:sizing`` and ``build:bench:pair_sigma``.
@@ -126,3 +126,53 @@ Found while drawing
      - low
      - None. The gates of the comparator's input pair are driven through the 5 pF CDAC, where 0.5 fF is a part in 10,000, and the amplifier's input pair works at biopotential frequencies. The area goes to the comparator instead.
      - ``make balance`` prints only the drains. The gate figures come from ``signoff extract signoff/library.toml pair_n``.
+
+Review of step 1
+----------------
+
+The library core was tried from a clean clone and probed with inputs outside ``tests/cases``. Each case below failed on the step 1 code and is now a test that passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The SPICE view's PD and PS counted only a strip's ends, 0.29 um against Magic's 1.29 um on a shared strip of pair_n and 1.58 against 2.58 um at a row end. The kit's models set permod = 1, so every schematic simulation saw less junction capacitance than the layout has.
+     - high
+     - PD and PS run round the whole strip, gate edge included, split between the fingers that share it.
+     - ``tests/test_extracted.py``, which holds every finger's W, L, AD, AS, PD and PS of all twelve samples against ``signoff extract`` within 1%.
+   * - R2
+     - ``make`` asked the venv for its site folder before the venv existed, wrote the path file to the file system root, and left no ``arcus-cells`` command.
+     - medium
+     - The site folder is asked for inside the recipe, and the entry point is written into the venv.
+     - ``tests/test_install.py``, which imports the package and runs ``arcus-cells`` from a folder outside the tree.
+   * - R3
+     - The balance reader took a continued ``+ m=2`` capacitor as 1 fF, missed ``DA``, dropped the load behind a resistor on da, added capacitors from after ``.ends`` or another subcircuit, and raised a traceback on ``1..5e-15``.
+     - high
+     - Continuation lines are joined and names folded first. Only the cell's own subcircuit is read. An extra token, a resistor on a drain or its pieces, an element outside any subcircuit and a number that does not parse stop it with rule input.
+     - ``tests/test_parasitics.py`` with the cases in ``tests/cases/extracted``.
+   * - R4
+     - The own check took the ``primitive`` field on trust, so a pair with B moved by 10 nm passed when its description said ``Pair`` or ``mosfet``.
+     - high
+     - The description is rebuilt through its dataclass and must equal what the dataclass writes, and the layout's met1 labels must be exactly the description's ports (rule pins).
+     - ``tests/test_check.py::test_moved_pair_under_another_primitive_fails`` and the tests after it.
+   * - R5
+     - ``w = nan``, ``w = inf`` and ``mosfet = [1, 2]`` ended in tracebacks or an unreadable message.
+     - low
+     - Lengths must be finite numbers, and every entry must be a table.
+     - ``tests/test_describe.py::test_bad_file``.
+   * - R6
+     - One cell name in two description files built without complaint, the second overwriting the first.
+     - medium
+     - A name may appear once in all the files of one build, and ``build.build`` refuses a repeated name too.
+     - ``tests/test_describe.py::test_cell_in_two_files_refused`` in both file orders.
+   * - R7
+     - A non-ASCII cell name was written into every view. ``fingers = 100000`` built for 21 s in 846 MB. The finger study named bare devices pair_n. The balance rule divided by the larger drain while the README said more than 2% more than the other.
+     - low
+     - Names are ASCII identifiers. A row holds at most 64 gates, dummies included, and ``n_row64`` and ``pair_row64`` in ``designs/library/sizes.toml`` are drawn at that bound under sign-off. The study instantiates the committed pair_n subcircuit and names its bare drawings as such. The balance rule takes 2% of the lighter drain.
+     - ``tests/test_describe.py``, ``tests/test_parasitics.py::test_two_percent_more_than_the_lighter_fails`` and ``test_just_under_two_percent_more_passes`` in both orders, and the run ``python3 studies/pair_fingers/run.py``.

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from arcus_cells import build, check, cli, kit, reader
+from arcus_cells.describe import MatchedPair, Mosfet, to_dict
 from arcus_cells.geometry import Drawing
 from arcus_cells.primitives.device_array import draw_row
 from arcus_cells.primitives.mosfet import ringed
@@ -190,8 +191,11 @@ SINGLE_BA = (["b", "db", "s", "da", "s", "db", "b"], ["b", "gb", "ga", "ga", "gb
 UNDUMMIED = (["s", "da", "s", "db", "s", "db", "s", "da", "s"], ["ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga"])
 
 
-def one_row(out, pattern, fingers):
-    """A pair row drawn straight from the row drawer, past the description's own rules."""
+def one_row(out, pattern):
+    """A pair row drawn straight from the row drawer, past the description's own rules.
+
+    The description beside it is a valid two-finger pair, which a single-finger drawing departs from.
+    """
     strips, gates = pattern
     drawing = Drawing("row_pair", ("da", "db", "ga", "gb", "s", "b"))
     names = [f"M{index}" for index in range(len(gates))]
@@ -201,9 +205,7 @@ def one_row(out, pattern, fingers):
     for view in ("gds", "desc"):
         (out / view).mkdir(exist_ok=True)
     gds.write(drawing, out / "gds" / "row_pair.gds")
-    description = {"primitive": "pair", "name": "row_pair", "kind": "nfet", "w": 1.0, "l": 1.0,
-                   "fingers": fingers, "units": 2, "dummies": 1, "pattern": "abba", "kit": "sky130",
-                   "ports": list(drawing.ports), "ring": {"net": "b", "tap": "ptap"}}
+    description = to_dict(MatchedPair("row_pair", "nfet", 1.0, 1.0, fingers=2, units=2, dummies=1))
     (out / "desc" / "row_pair.json").write_text(json.dumps(description))
 
 
@@ -215,13 +217,13 @@ def drains(out):
 
 
 def test_balanced_two_finger_row_passes(tmp_path):
-    one_row(tmp_path, BALANCED, 2)
+    one_row(tmp_path, BALANCED)
     assert rules(tmp_path, "row_pair") == []
 
 
 @pytest.mark.parametrize("pattern, heavy", [(SINGLE_AB, 0), (SINGLE_BA, 1)])
 def test_single_finger_row_is_unbalanced(tmp_path, pattern, heavy):
-    one_row(tmp_path, pattern, 1)
+    one_row(tmp_path, pattern)
     found = rules(tmp_path, "row_pair")
     assert {"drain.perimeter", "drain.dummy_adjacency"} <= set(found)
     assert all(rule.startswith("drain.") for rule in found)
@@ -234,7 +236,7 @@ def test_single_finger_row_is_unbalanced(tmp_path, pattern, heavy):
 
 
 def test_missing_dummies_fail(tmp_path):
-    one_row(tmp_path, UNDUMMIED, 2)
+    one_row(tmp_path, UNDUMMIED)
     assert set(rules(tmp_path, "row_pair")) == {"dummy.missing"}
 
 
@@ -277,3 +279,38 @@ def test_description_without_key_fails(pair):
 def test_unknown_cell_fails(built, capsys):
     assert cli.main(["check", "no_such_cell", "--out", str(built)]) == 1
     assert "input" in capsys.readouterr().out
+
+
+def rewrite(out, name, **change):
+    path = out / "desc" / f"{name}.json"
+    data = json.loads(path.read_text())
+    data.update(change)
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("primitive", ["Pair", "mosfet", "nokit", None])
+def test_moved_pair_under_another_primitive_fails(pair, primitive):
+    """B units 10 nm off centre, and a description that would no longer look at the pattern"""
+    shift_gates(pair, "gb", 10)
+    assert rules(pair) == ["centroid.x"]
+    rewrite(pair, "pair_n", primitive=primitive)
+    faults = check.check_cell("pair_n", pair)
+    assert [fault.rule for fault in faults] == ["input"]
+    assert "key 'primitive'" in faults[0].text or "not part of a mosfet" in faults[0].text
+
+
+@pytest.mark.parametrize("change, key", [(dict(dummies=0), "dummies"), (dict(fingers=1), "fingers"),
+                                         (dict(ports=["da", "db", "g", "s", "b"]), "ports"),
+                                         (dict(ring={"net": "b", "tap": "ntap"}), "ring")])
+def test_description_that_no_pair_builds_fails(pair, change, key):
+    rewrite(pair, "pair_n", **change)
+    faults = check.check_cell("pair_n", pair)
+    assert [fault.rule for fault in faults] == ["input"]
+    assert key in faults[0].text
+
+
+def test_valid_mosfet_description_of_a_pair_layout_fails(pair):
+    mosfet = to_dict(Mosfet("pair_n", "nfet", 1.0, 1.0, fingers=8))
+    (pair / "desc" / "pair_n.json").write_text(json.dumps(mosfet))
+    faults = check.check_cell("pair_n", pair)
+    assert "pins" in [fault.rule for fault in faults]

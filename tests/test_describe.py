@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from arcus_cells import build, cli, kit, reader
-from arcus_cells.describe import MatchedPair, Mosfet
+from arcus_cells.describe import ROW_GATES, MatchedPair, Mosfet
 from arcus_cells.views import lef
 
 from conftest import CASES, SAMPLES, contents
@@ -31,6 +31,12 @@ BAD_FILES = [
     ("nokit.toml", "kit", "'nokit'", f"only the {kit.NAME} kit"),
     ("unknown_key.toml", "multiplier", "", "unknown"),
     ("garbled.toml", "w", "", "not valid TOML"),
+    ("nan_width.toml", "w", "nan", "finite number"),
+    ("inf_width.toml", "w", "inf", "finite number"),
+    ("not_table.toml", "mosfet", "1", "not a table"),
+    ("non_ascii.toml", "name", "'ñ'", "ASCII identifier"),
+    ("fingers_past.toml", "fingers", "65", f"at most {ROW_GATES}"),
+    ("row_past.toml", "fingers", "16", "66 gates"),
 ]
 
 
@@ -61,6 +67,29 @@ def test_odd_fingers_in_one_row(fingers):
     assert f"MatchedPair.fingers = {fingers}" in text
     assert "even finger count" in text
     assert made(MatchedPair, fingers=fingers + 1).fingers == fingers + 1
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+@pytest.mark.parametrize("field", ["w", "l"])
+def test_length_not_finite(field, value):
+    assert "finite number" in message(Mosfet, **{field: value})
+
+
+@pytest.mark.parametrize("name", ["ñ", "pair_ñ", "Ωmega", "a-b", "1pair", ""])
+def test_name_not_an_ascii_identifier(name):
+    assert "ASCII identifier" in message(Mosfet, name=name)
+
+
+def test_fingers_at_and_past_the_row_bound():
+    assert made(Mosfet, fingers=ROW_GATES).fingers == ROW_GATES
+    assert f"at most {ROW_GATES}" in message(Mosfet, fingers=ROW_GATES + 1)
+
+
+def test_pair_row_at_and_past_the_bound():
+    """2 x 2 units x 14 fingers and 2 x 4 dummies fill 64 gates; one more dummy a side is past"""
+    assert made(MatchedPair, fingers=14, units=2, dummies=4).dummies == 4
+    assert "66 gates" in message(MatchedPair, fingers=14, units=2, dummies=5)
+    assert "66 gates" in message(MatchedPair, fingers=2, units=16, dummies=1)
 
 
 def test_odd_fingers_allowed_for_mosfet():
@@ -96,6 +125,29 @@ def test_bad_file(name, key, value, reason):
     assert f"key '{key}'" in text
     assert value in text
     assert reason in text
+
+
+@pytest.mark.parametrize("order", [("twin_a.toml", "twin_b.toml"), ("twin_b.toml", "twin_a.toml")])
+def test_cell_in_two_files_refused(order, tmp_path, capsys):
+    paths = [CASES / name for name in order]
+    with pytest.raises(reader.DescriptionError) as caught:
+        reader.read_files(paths)
+    assert f"{paths[1]}: key 'name': cell twin is described in {paths[0]} too" == str(caught.value)
+    out = tmp_path / "build"
+    assert cli.main(["build", *map(str, paths), "--out", str(out)]) == 1
+    assert "cell twin" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_same_file_twice_refused():
+    with pytest.raises(reader.DescriptionError, match="described twice"):
+        reader.read_files([CASES / "twin_a.toml", CASES / "twin_a.toml"])
+
+
+def test_build_refuses_one_name_twice(tmp_path):
+    with pytest.raises(ValueError, match="twin is described twice"):
+        build.build([made(Mosfet, name="twin"), made(Mosfet, name="twin", w=0.5)], tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_missing_file(tmp_path):

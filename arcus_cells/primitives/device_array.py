@@ -144,9 +144,9 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
     for index, gate in enumerate(gates):
         sides = []
         for strip in (index, index + 1):
-            outer = strip in (0, len(strips) - 1)
+            # The kit's models take permod = 1, so PD and PS run along the gate edge too
             area = STRIP * width * um * um / shares[strip]
-            perimeter = (2 * STRIP + (width if outer else 0)) * um / shares[strip]
+            perimeter = 2 * (STRIP + width) * um / shares[strip]
             sides.append((strips[strip], area, perimeter))
         if sides[0][0] in sources:
             source, drain = sides

@@ -1,4 +1,8 @@
-"""Pair sigma of one input-device size drawn as four or two fingers, from tt_mm operating points."""
+"""Pair sigma from tt_mm operating points: one gate area as four or as two bare fingers, and pair_n itself.
+
+The bare drawings are plain nfet_01v8 instances with no junction figures. pair_n is the committed
+subcircuit views/pair_n.spice, dummies and AD to PS included, with da on ga and db on gb.
+"""
 
 import os
 import re
@@ -11,25 +15,31 @@ PAIRS = 20                  # pairs of each drawing in one run, each with its ow
 RUNS = 20                   # seeds 1 to RUNS; one run of many more pairs grows slower than linearly
 WORKERS = 6
 CURRENT = "20u"             # per device, diode connected
-DRAWINGS = {                # name: (fingers per device, finger w, l)
-    "four": (4, 0.69, 0.67),
-    "two": (2, 1.38, 0.67),
-    "pair_n": (4, 1.0, 1.0),
+BARE = {                    # name: (fingers per device, finger w, l)
+    "bare_four": (4, 0.69, 0.67),
+    "bare_two": (2, 1.38, 0.67),
 }
+CELL = "pair_n"
+VIEW = Path(__file__).resolve().parents[2] / "views" / f"{CELL}.spice"
+DRAWINGS = [*BARE, CELL]
 
 
 def deck(seed):
     lines = ["* pair sigma by finger count",
              f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice tt_mm",
+             f".include {VIEW}",
              f".option seed={seed}",
              ".temp 27"]
-    for name, (fingers, w, l) in DRAWINGS.items():
+    for name, (fingers, w, l) in BARE.items():
         for pair in range(PAIRS):
             for side in "ab":
                 node = f"{name}_{pair}_{side}"
                 lines.append(f"I{node} 0 {node} {CURRENT}")
                 for finger in range(fingers):
                     lines.append(f"X{node}_{finger} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l}")
+    for pair in range(PAIRS):
+        a, b = f"{CELL}_{pair}_a", f"{CELL}_{pair}_b"
+        lines += [f"I{a} 0 {a} {CURRENT}", f"I{b} 0 {b} {CURRENT}", f"X{CELL}_{pair} {a} {b} {a} {b} 0 0 {CELL}"]
     lines += [".control", "op"]
     for name in DRAWINGS:
         for pair in range(PAIRS):
@@ -63,9 +73,14 @@ def main(folder):
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: run(folder, seed), range(1, RUNS + 1)))
-    for name, (fingers, w, l) in DRAWINGS.items():
+    for name in DRAWINGS:
         values = [value for result in results for value in result[name]]
-        print(f"{name}: {fingers} x {w}/{l} um, {len(values)} pairs at {CURRENT}A: "
+        if name in BARE:
+            fingers, w, l = BARE[name]
+            drawn = f"{fingers} bare fingers of {w}/{l} um"
+        else:
+            drawn = f"the subcircuit in views/{VIEW.name}"
+        print(f"{name}: {drawn}, {len(values)} pairs at {CURRENT}A per device: "
               f"mean {statistics.mean(values):.3f} mV, sigma {statistics.stdev(values):.3f} mV")
 
 

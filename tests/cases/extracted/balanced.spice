@@ -1,5 +1,5 @@
 * balanced pair wiring, written for the balance tests
-.subckt pair da db ga gb s b
+.subckt balanced da db ga gb s b
 X0 da ga s b sky130_fd_pr__nfet_01v8 w=1 l=1
 X1 db gb s b sky130_fd_pr__nfet_01v8 w=1 l=1
 C0 da s 1.000e-15
@@ -7,4 +7,4 @@ C1 db s 1.010e-15
 C2 da db 0.870e-15
 C3 da ga 0.200e-15
 C4 db gb 0.200e-15
-.ends pair
+.ends balanced

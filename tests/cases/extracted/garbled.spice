@@ -1,5 +1,5 @@
 * a capacitor line cut short
-.subckt pair da db ga gb s b
+.subckt garbled da db ga gb s b
 C0 da s 1.000e-15
 C1 db s
-.ends pair
+.ends garbled

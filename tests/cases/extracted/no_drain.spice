@@ -1,5 +1,5 @@
 * no capacitance on db
-.subckt pair da db ga gb s b
+.subckt no_drain da db ga gb s b
 C0 da s 1.000e-15
 C1 ga s 1.000e-15
-.ends pair
+.ends no_drain

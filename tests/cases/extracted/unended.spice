@@ -1,4 +1,4 @@
 * the subcircuit never ends
-.subckt pair da db ga gb s b
+.subckt unended da db ga gb s b
 C0 da s 1.000e-15
 C1 db s 1.000e-15

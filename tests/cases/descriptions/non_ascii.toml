@@ -1,0 +1,5 @@
+[[mosfet]]
+name = "ñ"
+kind = "nfet"
+w = 0.42
+l = 0.15

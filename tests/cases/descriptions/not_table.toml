@@ -1,0 +1,1 @@
+mosfet = [1, 2]

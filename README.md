@@ -9,31 +9,33 @@ make        # builds every view from source into build/
 make test   # runs the tests, the own layout check, the pair wiring balance and sign-off, then prints signoff/pending
 ```
 
-`make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest) and puts this tree on its path. The machine must also have ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
+`make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest), puts this tree on the venv's path and writes the `.venv/bin/arcus-cells` command, so the package imports from any folder. The machine must also have ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
 
 ## Use
 
 ```
-.venv/bin/python -m arcus_cells build designs/library/samples.toml   # or arcus-cells build FILE.toml once installed with pip
-.venv/bin/python -m arcus_cells check pair_n
+.venv/bin/arcus-cells build designs/library/samples.toml
+.venv/bin/arcus-cells check pair_n
 ```
 
 `views/` holds the committed SPICE and LEF views of every signed-off cell, written by `make publish` from a fresh build. Sign-off fails when a committed view differs from the one just built, so run `make publish` after any change to the drawing and commit the result.
 
-`build` writes `build/gds/CELL.gds`, `build/spice/CELL.spice`, `build/lef/CELL.lef` and `build/desc/CELL.json` for every cell of the file. Every view goes to a temporary name first and the four are renamed together, so a file that does not parse, names an unknown key or breaks a rule stops with the file, the key and the reason, and leaves earlier outputs untouched.
+`build` writes `build/gds/CELL.gds`, `build/spice/CELL.spice`, `build/lef/CELL.lef` and `build/desc/CELL.json` for every cell of the files. Every view goes to a temporary name first and the four are renamed together, so a file that does not parse, names an unknown key or breaks a rule stops with the file, the key and the reason, and leaves earlier outputs untouched. A cell name may appear once in all the files of one build.
 
 A description holds these fields. Lengths are in um on the 5 nm grid.
 
 | field | rule |
 |---|---|
-| name | a plain identifier, the cell's name |
+| name | a plain ASCII identifier, the cell's name |
 | kind | `nfet` or `pfet` (nfet_01v8, pfet_01v8) |
-| w | finger width, at least 0.42 (difftap.2) |
-| l | gate length, at least 0.15 (poly.1a) |
-| fingers | per device or per unit, at least 1; even in a one-row pair |
+| w | finger width, a finite number of at least 0.42 (difftap.2) |
+| l | gate length, a finite number of at least 0.15 (poly.1a) |
+| fingers | per device or per unit, 1 to 64; even in a one-row pair |
 | units | units per device of a pair, even |
 | dummies | dummy fingers at each row end of a pair, at least 1 |
 | kit | `sky130` |
+
+A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fingers + 2 x dummies up to 64.
 
 ## Primitives
 
@@ -42,7 +44,7 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
 | `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain | da db ga gb s b |
 
-The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
+The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
 
 ## Samples
 
@@ -52,11 +54,11 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | nmos_sample | one nfet_01v8 of two 1 um fingers at L = 0.5 um, in a p+ ring |
 | pmos_sample | one pfet_01v8 of two 1 um fingers at L = 0.5 um, in an n+ ring |
 
-`designs/library/sizes.toml` adds seven cells at the edges of the descriptions (the least w and l, one finger, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side), and sign-off judges them with the samples.
+`designs/library/sizes.toml` adds nine cells at the edges of the descriptions (the least w and l, one finger, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, and a MOSFET and a pair that fill a row of 64 gates), and sign-off judges them with the samples.
 
 ## Own layout check
 
-`python -m arcus_cells check CELL` reads `build/gds/CELL.gds` and `build/desc/CELL.json` and judges what sign-off does not. It prints each fault as its rule, a location in um and the reason, and exits 1 on any fault or on a missing or unreadable input.
+`arcus-cells check CELL` reads `build/gds/CELL.gds` and `build/desc/CELL.json` and judges what sign-off does not. It prints each fault as its rule, a location in um and the reason, and exits 1 on any fault or on a missing or unreadable input. The description is read back through its dataclass and must equal what that dataclass writes, so a description that names no primitive or breaks a field's rule is an input fault.
 
 | rule | fails when |
 |---|---|
@@ -66,9 +68,10 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | dummy.missing | a row end of a pair lacks its dummies on the bulk net |
 | centroid.x, centroid.y | the gate centroids of A and B are more than 5 nm apart |
 | drain.area, drain.perimeter, drain.gate_edges, drain.dummy_adjacency | the drains of A and B differ |
-| input | the GDS or the description is missing or unreadable |
+| pins | the layout's met1 labels are not exactly the description's ports |
+| input | the GDS or the description is missing, unreadable or not what a valid description writes |
 
-The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `python -m arcus_cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, their shared coupling left out.
+The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `arcus-cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, that is when the difference exceeds 2% of the lighter drain, their shared coupling left out. It reads only the subcircuit named CELL, joins continuation lines and folds names to lower case. A capacitor that is not two nets and one plain number, a resistor on a drain net or its pieces, and any element outside the subcircuit stop it with rule input and exit 1.
 
 ## Sign-off and the pending list
 
