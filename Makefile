@@ -4,7 +4,7 @@ RUN := $(VENV)/bin/python
 CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 PAIRS := pair_n pair_nmin pair_pbig pair_nodd pair_row64
-CONFIGS := signoff/library.toml
+CONFIGS := signoff/library.toml signoff/comparator.toml
 
 .PHONY: all views publish check balance test clean
 

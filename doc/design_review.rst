@@ -24,17 +24,17 @@ First review
      - The offset budget left out the kit's size factor on nfet_01v8 Vt mismatch. A 2 um by 0.55 um device as two 1 um fingers has F = 1.48 and a pair sigma of 6.7 mV, past the 6 mV row.
      - high
      - Budgets use the kit's expression at each instance's own w and l. Fingers are wide and few, and latch and switch devices get budget lines of their own.
-     - Not built: ``build:bench:pair_sigma`` (the library's pair_sigma stretch row against the 3.2 mV hand estimate) and ``build:study:sizing``.
+     - ``doc/comparator_sizing.rst``: 400 samples of the chosen schematic give 3.93 mV at ss_hot, and its hand calculation 2 holds the input pair's Monte Carlo against the kit's expression. Not built: ``build:bench:pair_sigma``, the library's stretch row.
    * - 3
      - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
      - high
      - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
-     - Not built: ``comparator:spec:kickback``, ``build:study:extracted_kickback``.
+     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.528 mV at ss_hot, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.7 fC, 2.35 mV, against 2.20 mV from the bench without compensation). Not built: the extracted row (``comparator:spec:kickback``) and ``build:study:extracted_kickback``.
    * - 4
      - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
      - high
-     - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. An edge-aligned drive is part of the study.
-     - Not built: ``build:comparator:benches``, ``build:study:sizing``.
+     - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. The compensation is driven by the clock through two inverters, so that its charge arrives with the input pair's draw (row Z1).
+     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.07 to 1.45 mV on the chosen pair against 0.528 mV. Not built: ``build:study:extracted_kickback``.
    * - 5
      - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
      - high
@@ -49,12 +49,12 @@ First review
      - 18 and 20 search steps for 40 samples at three corners come to 4.6 to 6.7 hours of CI on two cores.
      - high
      - 13 steps over +-400 mV, input changes by ``alter``, one ngspice thread a run, and a CI budget written from the measured time of one extracted sample with the fault runs counted.
-     - Not built: ``build:comparator:benches``.
+     - ``benches/comparator/offset.sp``. On the schematic one sample takes 2.4 to 3.5 s and the whole comparator sign-off 29 min of CPU, about 15 min on two cores (``doc/comparator_sizing.rst``). The time of an extracted sample comes with the layout (``build:comparator:layout``).
    * - 8
      - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
      - high
      - Size for a true sigma of at most 4.9 mV and a systematic offset of at most 0.45 mV from 400 samples outside CI. CI keeps 40 fixed-seed samples.
-     - Not built: ``build:study:sizing``.
+     - ``doc/comparator_sizing.rst``: 3.93 mV from 400 samples at the worst corner and a systematic offset within half a search step. Not built: ``build:study:seed_sets``, the ten seed sets on the extracted netlist.
    * - 9
      - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
      - medium
@@ -64,7 +64,7 @@ First review
      - With outp's inverter on P, LVS is clean, every search walks to -400 mV, sigma reads zero and delay 0.5 ns.
      - high
      - An evaluate counts only with exactly one output above 0.9 vdd and the other below 0.1 vdd. The delay bench requires outp to rise for +1 mV and outn for -1 mV. A search that ends within one step of its range prints no figure.
-     - Not built: ``build:fault:output_on_p``, ``build:comparator:benches``.
+     - The three benches, with ``tests/test_benches.py`` on a behavioural stand-in, and the fault output_on_p, which fails offset_sigma/schematic and delay/schematic in ``signoff run signoff/comparator.toml``. Not built: its layout half (``build:fault:output_on_p``).
 
 Second review
 -------------
@@ -87,12 +87,12 @@ Second review
      - With a small input both outputs can rise through vdd/2 while the latch is still balanced. A delay bench that times only the winner's rise passes a comparator whose decision comes 4 ns later.
      - high
      - Every delay measurement also requires the losing output to stay below vdd/2 for the whole evaluate phase, or the delay row fails and the yield sample counts as 0.
-     - Not built: written into ``build:comparator:benches``.
+     - ``benches/comparator/decision.sp`` and ``offset.sp``, and ``tests/test_benches.py::test_loser_above_half_the_supply_prints_no_figure``.
    * - S3
      - Clock current integrated between the clock's vdd/2 crossings returns on the falling edge most of the charge taken on the rising edge. A 46 fF clock load costs 0.15 pJ at 1.8 V that such a bench would not see.
      - high
      - The clock integral runs from the start of the rising ramp, with clk at 0 V, to just before the falling ramp starts, with clk still at vdd.
-     - Not built: written into ``build:comparator:benches``.
+     - ``benches/comparator/decision.sp``, and ``tests/test_benches.py::test_energy_against_hand_calculation``, where 100 fF on the clock must add 0.324 pJ.
 
 Found while drawing
 -------------------
@@ -115,7 +115,7 @@ Found while drawing
      - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for four bare 1 um by 1 um fingers a device. Run again on the committed pair_n subcircuit (review case R7), it gives 2.735 mV over 400 pairs, against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
      - medium
      - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves.
-     - The run ``python3 studies/pair_fingers/run.py``. ``build:study:sizing`` and ``build:bench:pair_sigma``.
+     - The run ``python3 studies/pair_fingers/run.py``, the sizing study ``doc/comparator_sizing.rst`` and ``build:bench:pair_sigma``.
    * - D3
      - The first pair_n passed DRC, LVS and the own check, but Magic's extraction gave da 1.20 fF of wiring and db 0.81 fF, leaving out their shared 0.35 fF. The da track ran the whole row to reach the outer A units while the db track spanned only the middle, and each A unit's gate pad sat under its drain while the B units shared one pad under a source. About 0.4 fF more on P than on Q is the offset of finding 5 again, which no drawn-diffusion check can see.
      - high
@@ -176,3 +176,31 @@ The library core was tried from a clean clone and probed with inputs outside ``t
      - low
      - Names are ASCII identifiers. A row holds at most 64 gates, dummies included, and ``n_row64`` and ``pair_row64`` in ``designs/library/sizes.toml`` are drawn at that bound under sign-off. The study instantiates the committed pair_n subcircuit and names its bare drawings as such. The balance rule takes 2% of the lighter drain.
      - ``tests/test_describe.py``, ``tests/test_parasitics.py::test_two_percent_more_than_the_lighter_fails`` and ``test_just_under_two_percent_more_passes`` in both orders, and the run ``python3 studies/pair_fingers/run.py``.
+
+Found while sizing
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - Compensation on the clock only halves the kick. Its devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down, so the peak is the compensation step or the pair's remaining draw. At WL = 3 um2 the best size gave 1.04 mV at ss_hot against the 0.75 mV target.
+     - high
+     - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.528 mV.
+     - ``doc/comparator_sizing.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
+   * - Z2
+     - The nfet_01v8 bin of the input pair (L = 0.5 um, W from 1.26 to 1.68 um) has nfactor 5.04, so voff mismatch counts in moderate inversion, and the pair sigma is about 1.5 times its vth0 term (4.02 mV against 2.74 mV), where pair_n's was 1.15 times.
+     - medium
+     - Sized from Monte Carlo on the model as installed, as D2 asked. WL = 3 um2 a device gives 3.93 mV over 400 samples.
+     - Hand calculation 2 of ``doc/comparator_sizing.rst``.
+   * - Z3
+     - Kickback is sharp in the compensation size: 10% more or less width or length of MC1 and MC2 moves it from 0.53 mV to 0.63 to 0.69 mV.
+     - medium
+     - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
+     - ``build:study:extracted_kickback`` and the extracted row ``comparator:spec:kickback``.

@@ -1,0 +1,68 @@
+decision: clock to output at +1 mV and -1 mV, and energy per decision
+.csparam supply = {vdd}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+Vinp inp 0 {vdd/2}
+Vinn inn 0 {vdd/2}
+Xdut clk inp inn outp outn vdd vss comparator
+Cloadp outp 0 10f
+Cloadn outn 0 10f
+
+.control
+setplot const
+let half = supply / 2
+let invalid = 0
+let delay_worst = 0
+let energy_worst = 0
+setplot
+
+* the rising edge starts at 2 ns, the evaluate phase ends at 12 ns and the period at 22 ns
+foreach sign 1 -1
+  if $sign > 0
+    set win = outp
+    set lose = outn
+  else
+    set win = outn
+    set lose = outp
+  end
+  let level = half + $sign * 0.5e-3
+  alter vinp dc = level
+  let level = half - $sign * 0.5e-3
+  alter vinn dc = level
+  tran 10p 22n
+  meas tran win_end find v($win) at=11.99n
+  meas tran lose_end find v($lose) at=11.99n
+  meas tran lose_peak max v($lose) from=2n to=12n
+  meas tran q_vdd integ i(vdd) from=2n to=22n
+  meas tran q_clk integ i(vclk) from=2n to=12n
+
+  * the winner must rise and the loser stay below vdd/2 through the whole evaluate phase
+  if win_end > 0.9 * supply & lose_end < 0.1 * supply & lose_peak < half
+    meas tran t_clk when v(clk)=$&half rise=1
+    meas tran t_win when v($win)=$&half rise=1
+    let delay = t_win - t_clk
+    if delay > delay_worst
+      let delay_worst = delay
+    end
+  else
+    let invalid = invalid + 1
+  end
+
+  * the clock charge counts only up to the falling ramp, as a CMOS driver gives it back to vss
+  let energy = -supply * (q_vdd + q_clk)
+  if energy > energy_worst
+    let energy_worst = energy
+  end
+  destroy all
+end
+
+if invalid = 0
+  let delay_ns = delay_worst * 1e9
+  let energy_pj = energy_worst * 1e12
+  echo "delay_ns = $&delay_ns"
+  echo "energy_pj = $&energy_pj"
+else
+  echo "decision: $&invalid of 2 evaluates without the right output winning, so no figure"
+end
+.endc

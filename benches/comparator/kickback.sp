@@ -1,0 +1,68 @@
+kickback: disturbance of inp floating on 5 pF, with inn at vdd/2 -1 mV and +1 mV
+.csparam supply = {vdd}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} 4n 100p 100p 9.9n 20n)
+Vcm cm 0 {vdd/2}
+Vhold hold 0 pwl(0 1 1.99n 1 2n 0)
+Ssample cm inp hold 0 sample
+.model sample sw vt=0.5 vh=0.1 ron=100 roff=1e15
+Csample inp 0 5p
+Vinn inn 0 {vdd/2}
+Xdut clk inp inn outp outn vdd vss comparator
+Cloadp outp 0 10f
+Cloadn outn 0 10f
+
+.control
+setplot const
+let half = supply / 2
+let invalid = 0
+let kick_worst = 0
+let reset_worst = 0
+setplot
+
+* the switch opens at 2 ns, the rising edge starts at 4 ns, the evaluate phase ends at 14 ns
+* and the next rising edge starts at 24 ns
+foreach sign -1 1
+  let level = half + $sign * 1e-3
+  alter vinn dc = level
+  tran 10p 24n
+  meas tran before find v(inp) at=3.99n
+  meas tran eval_high max v(inp) from=4n to=14n
+  meas tran eval_low min v(inp) from=4n to=14n
+  meas tran reset_high max v(inp) from=14n to=24n
+  meas tran reset_low min v(inp) from=14n to=24n
+  meas tran next find v(inp) at=23.99n
+  meas tran end_p find v(outp) at=13.99n
+  meas tran end_n find v(outn) at=13.99n
+
+  * a valid decision of either polarity
+  let p_wins = end_p gt 0.9 * supply and end_n lt 0.1 * supply
+  let n_wins = end_n gt 0.9 * supply and end_p lt 0.1 * supply
+  if p_wins = 0 & n_wins = 0
+    let invalid = invalid + 1
+  end
+
+  * worst of the evaluate peak and the residual, and the reset excursion on its own
+  foreach kick eval_high-before before-eval_low abs(next-before)
+    if $kick > kick_worst
+      let kick_worst = $kick
+    end
+  end
+  foreach excursion reset_high-before before-reset_low
+    if $excursion > reset_worst
+      let reset_worst = $excursion
+    end
+  end
+  destroy all
+end
+
+if invalid = 0
+  let kick_mv = kick_worst * 1e3
+  let kick_reset_mv = reset_worst * 1e3
+  echo "kick_mv = $&kick_mv"
+  echo "kick_reset_mv = $&kick_reset_mv"
+else
+  echo "kickback: $&invalid of 2 evaluates without a valid decision, so no figure"
+end
+.endc

@@ -1,0 +1,62 @@
+* StrongARM comparator with kickback compensation and output inverters
+* Sizes from doc/comparator_sizing.rst (candidate i4w15_t1s3_c4_1_0.5). One instance per finger;
+* AD to PS are those of fingers sharing 0.29 um inner strips, as the library draws them.
+.subckt comparator clk inp inn outp outn vdd vss
+
+* TAIL
+XM0 t clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT PAIR
+XM1_0 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM1_1 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+XM1_2 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+XM1_3 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM2_0 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM2_1 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+XM2_2 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+XM2_3 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+
+* LATCH, sources of the NMOS pair on P and Q
+XM3_0 x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM3_1 x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM4_0 y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM4_1 y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM5_0 x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM5_1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM6_0 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM6_1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+
+* RESET
+XS1 p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS2 q clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS3 x clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT INVERTERS, outp high when inp is above inn
+XMIN1 outp x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP1 outp x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN2 outn y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP2 outn y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* KICKBACK COMPENSATION
+* The channels of MC1 and MC2 vanish as drive rises, which returns charge to the inputs while the
+* input pair draws it. drive is the clock through two inverters, so that it rises with the tail node's fall.
+XMC1_0 drive inp drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMC1_1 drive inp drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMC1_2 drive inp drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMC1_3 drive inp drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMC2_0 drive inn drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMC2_1 drive inn drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMC2_2 drive inn drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMC2_3 drive inn drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+
+* COMPENSATION DRIVE
+XMB1N_0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+XMB1N_1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+XMB1P_0 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMB1P_1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMB2N_0 drive clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+XMB2N_1 drive clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+XMB2P_0 drive clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMB2P_1 drive clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+.ends comparator

@@ -1,0 +1,155 @@
+Comparator sizing
+=================
+
+The comparator is a StrongARM latch with output inverters and kickback compensation. The input pair M1 M2 discharges P and Q from the tail M0, the NMOS latch M3 M4 sits on P and Q under the PMOS latch M5 M6, and S1 to S4 reset P, Q, X and Y to vdd while clk is low. outp is X inverted, so outp rises when inp is above inn. The compensation devices MC1 and MC2 are nfet_01v8 with their gates on inp and inn and their sources and drains on ``drive``, which is clk through two inverters (MB1, MB2). Every figure below was measured on the schematic ``designs/comparator/comparator.spice`` or on a candidate written by ``studies/comparator_sizing/candidates.py``, through the benches of ``signoff/comparator.toml``. No layout exists yet, so no figure here is extracted.
+
+Chosen sizes
+------------
+
+The chosen candidate is ``i4w15_t1s3_c4_1_0.5``. ``tests/test_comparator.py`` holds the hand-written schematic to it instance by instance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 36
+
+   * - device
+     - kind
+     - fingers x w/l (um)
+     - note
+   * - M1, M2 input pair
+     - nfet
+     - 4 x 1.5/0.5
+     - WL = 3 um2 a device, two units of two fingers in one ABBA row
+   * - M0 tail
+     - nfet
+     - 1 x 1/0.15
+     - small, so that the pair draws its charge over the drive's edge
+   * - M3, M4 latch
+     - nfet
+     - 2 x 1/0.15
+     - sources on P and Q
+   * - M5, M6 latch
+     - pfet
+     - 2 x 1/0.15
+     -
+   * - S1 to S4 reset
+     - pfet
+     - 1 x 0.5/0.15
+     -
+   * - MIN1, MIN2 and MIP1, MIP2 output inverters
+     - nfet, pfet
+     - 1 x 0.5/0.15, 1 x 1/0.15
+     - 10 fF load each
+   * - MC1, MC2 compensation
+     - nfet
+     - 4 x 1/0.5
+     - gate on inp or inn, source and drain on drive
+   * - MB1, MB2 drive inverters
+     - nfet, pfet
+     - 2 x 0.5/0.15, 2 x 1/0.15 each
+     - clk to clkb to drive
+
+Figures and margins
+-------------------
+
+The design targets come from the Budgets section of the plan. The sigma target is checked on 400 samples, and every other figure is the worst of the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 12 14 28
+
+   * - row
+     - figure on the schematic
+     - target
+     - limit
+     - margin to the target
+     - run
+   * - kickback
+     - 0.528 mV at ss_hot
+     - 0.75 mV
+     - 0.88 mV
+     - 0.22 mV (30%)
+     - ``signoff run signoff/comparator.toml``
+   * - offset sigma
+     - 3.93 mV at ss_hot, 400 samples
+     - 4.9 mV
+     - 6 mV
+     - 0.97 mV (20%)
+     - (1)
+   * - offset sigma, 40 samples
+     - 4.10 mV at ss_hot
+     -
+     - 6 mV
+     - 1.90 mV to the limit
+     - ``signoff run signoff/comparator.toml``
+   * - systematic offset
+     - within 0.049 mV, half a search step, at every corner
+     - 0.45 mV
+     -
+     - 0.40 mV
+     - (2)
+   * - offset mean, 40 samples
+     - -0.471 mV at tt
+     -
+     - +-2 mV
+     - 1.53 mV to the limit
+     - ``signoff run signoff/comparator.toml``
+   * - delay at 1.5 V
+     - 1.334 ns at ss_hot
+     -
+     - 5 ns
+     - 3.67 ns
+     - ``signoff run signoff/comparator.toml``
+   * - energy at 1.8 V
+     - 0.274 pJ at ss_hot
+     -
+     - 0.5 pJ
+     - 0.226 pJ
+     - ``signoff run signoff/comparator.toml``
+   * - yield at 1.5 V
+     - 1 in all 40 samples at every corner
+     -
+     - 0.95
+     -
+     - ``signoff run signoff/comparator.toml``
+
+(1) ``signoff sim studies/comparator_sizing/study.toml offset --schematic -D candidate=i4w15_t1s3_c4_1_0.5 --samples 400 --at vdd=1.8``. The sigma was 3.878 mV at tt, 3.929 mV at ss_hot and 3.830 mV at ff_cold, and the means 0.18 to 0.20 mV, inside the standard error of 0.2 mV. The first 40 of these samples give 4.07 to 4.10 mV, as in CI.
+
+(2) ``python3 studies/comparator_sizing/run.py ... --benches offset --table doc/comparator_systematic.rst``, the nominal rows of the table there.
+
+The smallest margin is the sigma target, 20%, then kickback, 30%. The 0.13 mV between the kickback target and its limit is kept for the extracted wiring of step 4. Kickback is sharp in the compensation size (0.53 mV at 4 x 1/0.5, 0.63 to 0.69 mV at 10% more or less width or length, table below), so the layout must keep the compensation devices and the drive as drawn here, and the extracted kickback is a row of its own in the pending list.
+
+How the sizing was found
+------------------------
+
+The base candidate is the plan's first guess: an input pair of 4 x 1/0.5, a tail of 4 x 1/0.15, and compensation of 2 x 1/0.5 on the clock itself. Its kickback was 0.69 mV, but 40 samples at tt gave a sigma of 5.36 mV, past the target.
+
+The offset comes from the input pair. On the base sizing, a 10 mV shift on the gate of one device at a time moved the trip point by 10.0 mV for M1, 1.0 mV for M3, 0.24 to 0.44 mV for M5 and no more than half a search step for S1, S3 and MC1 (``doc/comparator_systematic.rst``). Doubling the latch devices left the sigma at 5.25 mV, and doubling the input area brought it to 3.6 to 3.9 mV (``doc/comparator_sigma_tt.rst``). The sigma falls as 1/sqrt(WL), so the target wants about 3 um2 a device. The kit's nfet_01v8 bin at L = 0.5 um has nfactor 5.04, so voff mismatch counts in the input pair's moderate inversion, and the pair sigma is about 1.5 times its vth0 term (hand calculation 2 below).
+
+At WL = 3 um2 the uncompensated kick is 2.20 mV at ss_hot. With the compensation on the clock the best size gave 1.04 mV, half of it, as the plan expects: the compensation devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down. Driving the compensation through two inverters moves its edge behind the pair's draw, and with the tail cut to one 1 um finger the pair draws its charge over the drive's edge instead of ahead of it. The evaluate peak then falls to 0.50 mV up and 0.53 mV down, and the residual at the next edge is 0.19 mV. The same chosen pair with the compensation on the clock gives 1.07 to 1.45 mV (candidates ``i4w15_t1_clk_*``). A larger pair (7 or 8 fingers of 1/0.5) did not come under 0.74 mV.
+
+The one-row ABBA pair needs an even finger count in each of two units, so the six-finger pair of the search was redrawn as four fingers of 1.5/0.5, which kept its kickback and sigma. The static preamplifier of the plan was not evaluated, because the compensated StrongARM meets every target.
+
+Every candidate tried is in the table below, written by ``python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst``. Each figure is the worst over tt, ss_hot and ff_cold with its corner. The 40-sample sigma runs are in ``doc/comparator_sigma_tt.rst`` and ``doc/comparator_sigma.rst``.
+
+.. include:: comparator_candidates.rst
+
+Hand calculations
+-----------------
+
+``python3 studies/comparator_sizing/hand.py`` prints both.
+
+1. Kickback charge of M1 at ss and 125 C. The channel draws Cox W L (vdd/2 - Vth), the drain overlap cgdo W times the swing of P (1.8 V), and the source overlap cgso W times the swing of the tail node from its reset level (0.708 V, read from the kickback run at 3.99 ns). With toxe 4.299 nm (Cox 8.03 fF/um2), Vth 0.568 V at vgs = vdd/2, and cgdo = cgso = 0.249 fF/um, W = 6 um and L = 0.5 um give 7.99 fC, 2.69 fC and 1.06 fC, in all 11.73 fC or 2.35 mV on 5 pF. The kickback bench gives 2.20 mV at ss_hot for the chosen sizing without its compensation (candidate ``i4w15_t1s3_nocomp``), 6% under the hand figure, which leaves out the charge that the latch and the gate-bulk capacitance keep.
+2. Pair sigma of M1 from the kit's mismatch expression. Each finger draws vth0 with 3.356 mV um / sqrt(w l), voff with 7 mV um / sqrt(w l) and toxe with 0.3443% / sqrt(w l). For four fingers of 1.5/0.5 and the difference of two devices that is 2.74 mV of vth0, 0.04 mV from toxe at 0.265 V of overdrive, and 5.72 mV of voff if voff counted in full. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, between the 2.74 mV without voff and the 6.35 mV with voff at full weight, which puts voff at about half weight in this bin. The comparator's 400-sample sigma is 3.93 mV, the pair's own.
+
+Run time and the CI budget
+--------------------------
+
+On this machine (8 cores), one offset sample, 13 search transients and two at the overdrive, took 3.5 s of one core at 1.8 V and 2.4 s at 1.5 V (the yield sample), of which 0.4 s is reading the models. ``signoff run signoff/comparator.toml`` took 5 min 24 s, 29 min of CPU: the spec check 132 s and the three faults 190 s. CI runs the 40 samples at three corners at both supplies (240 offset runs), and the faults add 240 more (120 for output on P, which still searches every step, and 120 for half input width). At 3 s a run that is 24 min of CPU, so about 15 min on a 2-core machine with the library's run and the tests beside it, inside the 60 minutes.
+
+Not run
+-------
+
+- No extracted netlist: the layout comes in step 4, and every row stays listed until then.
+- The 400-sample runs were made at 1.8 V only. The yield at 1.5 V rests on the 40 samples of CI, all inside the window.
+- The static preamplifier, because the compensated StrongARM meets every target.

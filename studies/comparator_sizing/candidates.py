@@ -1,0 +1,184 @@
+"""Candidate sizings of the StrongARM comparator, typed out as schematics for the sizing study.
+
+Each device is (fingers, w, l) in um. The netlist has the ports, nodes and instance names of
+designs/comparator/comparator.spice, one instance per finger, and junction figures of fingers that
+share their inner strips (0.29 um strips, as the library draws them).
+"""
+
+import sys
+from pathlib import Path
+
+STRIP = 0.29
+
+# DEVICES: name, kind, drain, gate, source, bulk, size key
+DEVICES = [
+    ("M0", "n", "t", "clk", "vss", "vss", "tail"),
+    ("M1", "n", "p", "inp", "t", "vss", "input"),
+    ("M2", "n", "q", "inn", "t", "vss", "input"),
+    ("M3", "n", "x", "y", "p", "vss", "latch_n"),
+    ("M4", "n", "y", "x", "q", "vss", "latch_n"),
+    ("M5", "p", "x", "y", "vdd", "vdd", "latch_p"),
+    ("M6", "p", "y", "x", "vdd", "vdd", "latch_p"),
+    ("S1", "p", "p", "clk", "vdd", "vdd", "reset_pq"),
+    ("S2", "p", "q", "clk", "vdd", "vdd", "reset_pq"),
+    ("S3", "p", "x", "clk", "vdd", "vdd", "reset_xy"),
+    ("S4", "p", "y", "clk", "vdd", "vdd", "reset_xy"),
+    ("MIN1", "n", "outp", "x", "vss", "vss", "inverter_n"),
+    ("MIP1", "p", "outp", "x", "vdd", "vdd", "inverter_p"),
+    ("MIN2", "n", "outn", "y", "vss", "vss", "inverter_n"),
+    ("MIP2", "p", "outn", "y", "vdd", "vdd", "inverter_p"),
+    ("MC1", "n", "drive", "inp", "drive", "vss", "compensation"),
+    ("MC2", "n", "drive", "inn", "drive", "vss", "compensation"),
+]
+
+BASE = {
+    "tail": (4, 1.0, 0.15),
+    "input": (4, 1.0, 0.5),
+    "latch_n": (2, 1.0, 0.15),
+    "latch_p": (2, 1.0, 0.15),
+    "reset_pq": (1, 0.5, 0.15),
+    "reset_xy": (1, 0.5, 0.15),
+    "inverter_n": (1, 0.5, 0.15),
+    "inverter_p": (1, 1.0, 0.15),
+    "compensation": (2, 1.0, 0.5),
+    "drive": "clk",
+    "buffer1_n": (1, 0.42, 0.15),
+    "buffer1_p": (1, 0.84, 0.15),
+    "buffer2_n": (1, 0.42, 0.15),
+    "buffer2_p": (1, 0.42, 0.15),
+}
+
+def buffered(stage1, stage2, **change):
+    """A candidate whose compensation is driven through two inverters of stage1 and stage2 fingers."""
+    return {"drive": "buffer", "buffer1_n": (stage1, 0.5, 0.15), "buffer1_p": (stage1, 1.0, 0.15),
+            "buffer2_n": (stage2, 0.5, 0.15), "buffer2_p": (stage2, 1.0, 0.15), **change}
+
+
+# CANDIDATES in the order the study tried them; the names are those of doc/comparator_sizing.rst
+CANDIDATES = {
+    "base": {},
+    "in8": {"input": (8, 1.0, 0.5)},
+    "in4l1": {"input": (4, 1.0, 1.0)},
+    "latch2x": {"latch_n": (4, 1.0, 0.15), "latch_p": (4, 1.0, 0.15)},
+}
+
+# offset sensitivity: 10 mV on the gate of one device at a time
+for _device in ("M1", "M3", "M5", "S1", "S3", "MC1"):
+    CANDIDATES[f"shift_{_device}"] = {"shift": (_device, 0.01)}
+
+# kick without compensation, and clock-driven compensation at WL = 3 um2
+CANDIDATES["nocomp"] = {"compensation": None}
+CANDIDATES["in6_nocomp"] = {"input": (6, 1.0, 0.5), "compensation": None}
+for _comp in [(2, 1.0, 0.5), (3, 1.0, 0.5), (4, 1.0, 0.5), (2, 1.0, 0.75), (3, 1.0, 0.75), (2, 1.0, 1.0), (3, 1.0, 0.6)]:
+    CANDIDATES["in6_c%d_%g_%g" % _comp] = {"input": (6, 1.0, 0.5), "compensation": _comp}
+
+# drive through two inverters: a weak second stage, then stronger stages
+for _name, _p2, _l2 in [("b1", 0.42, 0.15), ("b2", 0.84, 0.15), ("b3", 0.42, 0.3), ("b4", 0.42, 0.5), ("b5", 1.0, 0.15)]:
+    for _comp in [(3, 1.0, 0.5), (4, 1.0, 0.5)]:
+        CANDIDATES[f"in6_{_name}_c%d_%g_%g" % _comp] = {
+            "input": (6, 1.0, 0.5), "compensation": _comp, "drive": "buffer",
+            "buffer1_n": (1, 0.42, 0.15), "buffer1_p": (1, 0.84, 0.15),
+            "buffer2_p": (1, _p2, _l2), "buffer2_n": (1, 0.42, _l2)}
+for _name, _stage1, _stage2 in [("s1", 1, 1), ("s2", 1, 2), ("s3", 2, 2), ("s4", 2, 4)]:
+    for _comp in [(4, 1.0, 0.5), (5, 1.0, 0.5), (6, 1.0, 0.5)]:
+        CANDIDATES[f"in6_{_name}_c%d_%g_%g" % _comp] = buffered(_stage1, _stage2, input=(6, 1.0, 0.5), compensation=_comp)
+
+# a smaller tail, so that the input pair draws its charge over the drive's edge
+for _tail_name, _tail in [("t1", (1, 1.0, 0.15)), ("t2", (2, 1.0, 0.15)), ("th", (1, 0.5, 0.15))]:
+    for _name, _stage1, _stage2 in [("s1", 1, 1), ("s3", 2, 2)]:
+        for _comp in [(4, 1.0, 0.5), (5, 1.0, 0.5), (6, 1.0, 0.5)]:
+            CANDIDATES[f"in6_{_tail_name}{_name}_c%d_%g_%g" % _comp] = buffered(
+                _stage1, _stage2, input=(6, 1.0, 0.5), tail=_tail, compensation=_comp)
+
+# larger input pairs
+for _input in (7, 8):
+    for _name, _stage1, _stage2 in [("s3", 2, 2), ("s4", 2, 3)]:
+        for _comp in [(4, 1.0, 0.5), (5, 1.0, 0.5), (6, 1.0, 0.5)]:
+            CANDIDATES[f"in{_input}_t1{_name}_c%d_%g_%g" % _comp] = buffered(
+                _stage1, _stage2, input=(_input, 1.0, 0.5), tail=(1, 1.0, 0.15), compensation=_comp)
+
+# four-finger inputs, which a one-row matched pair of two units of two fingers can draw
+for _input_name, _input in [("i4w15", (4, 1.5, 0.5)), ("i4l75", (4, 1.0, 0.75)), ("i4l6", (4, 1.25, 0.6))]:
+    for _comp in [(3, 1.0, 0.5), (4, 1.0, 0.5), (5, 1.0, 0.5)]:
+        CANDIDATES[f"{_input_name}_t1s3_c%d_%g_%g" % _comp] = buffered(
+            2, 2, input=_input, tail=(1, 1.0, 0.15), compensation=_comp)
+for _comp in [(4, 1.0, 0.45), (4, 1.0, 0.55), (4, 0.9, 0.5), (4, 1.1, 0.5), (2, 2.0, 0.5), (4, 1.0, 0.4)]:
+    CANDIDATES["i4w15_t1s3_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s3_c4_1_0.5"], "compensation": _comp}
+
+# the chosen sizing without compensation, and with the compensation on the clock itself
+CANDIDATES["i4w15_t1s3_nocomp"] = {**CANDIDATES["i4w15_t1s3_c4_1_0.5"], "compensation": None}
+for _comp in [(2, 1.0, 0.5), (3, 1.0, 0.5), (4, 1.0, 0.5)]:
+    CANDIDATES["i4w15_t1_clk_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s3_c4_1_0.5"], "drive": "clk",
+                                                    "compensation": _comp}
+
+
+def sizes(name):
+    return {**BASE, **CANDIDATES[name]}
+
+
+def finger(w, shared):
+    """ad (or as) and pd (or ps) of one side of a finger; a shared strip is split in two."""
+    share = 2 if shared else 1
+    return f"{STRIP * w / share:.6g}", f"{2 * (STRIP + w) / share:.6g}"
+
+
+def fingers_of(device, kind, d, g, s, b, fingers, w, l):
+    """One instance line per finger; the fingers alternate source and drain strips from a source end."""
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    lines = []
+    for index in range(fingers):
+        left_end, right_end = index == 0, index == fingers - 1
+        ad, pd = finger(w, not (right_end if index % 2 == 0 else left_end))
+        as_, ps = finger(w, not (left_end if index % 2 == 0 else right_end))
+        suffix = f"_{index}" if fingers > 1 else ""
+        lines.append(f"X{device}{suffix} {d} {g} {s} {b} {model} w={w:g} l={l:g} "
+                     f"ad={ad} as={as_} pd={pd} ps={ps}")
+    return lines
+
+
+def netlist(name):
+    size = sizes(name)
+    lines = [f"* comparator candidate {name}, written by studies/comparator_sizing/candidates.py",
+             ".subckt comparator clk inp inn outp outn vdd vss"]
+    drive_net, drive_lines = drives(size)
+    shifted, volts = size.get("shift", (None, 0))
+    for device, kind, d, g, s, b, key in DEVICES:
+        # A gate shift of one device, for the offset sensitivity runs only
+        if device == shifted:
+            lines.append(f"Vshift_{device} {g}_{device} {g} {volts:g}")
+            g = f"{g}_{device}"
+        if key == "compensation" and size["compensation"] is None:
+            continue
+        d, s = (drive_net if net == "drive" else net for net in (d, s))
+        lines += fingers_of(device, kind, d, g, s, b, *size[key])
+    lines += drive_lines
+    lines.append(".ends comparator")
+    return "\n".join(lines) + "\n"
+
+
+def drives(size):
+    """The net on the compensation devices' sources and drains, and the lines that make it.
+
+    "clk" puts them on the clock. "buffer" drives them from the clock through two inverters, whose
+    delay and edge are set so that the compensation charge arrives with the input devices' draw.
+    """
+    if size["drive"] == "clk":
+        return "clk", []
+    lines = []
+    for stage, (node_in, node_out) in enumerate((("clk", "clkb"), ("clkb", "drive")), 1):
+        for kind, rail in (("n", "vss"), ("p", "vdd")):
+            lines += fingers_of(f"MB{stage}{kind.upper()}", kind, node_out, node_in, rail, rail,
+                                *size[f"buffer{stage}_{kind}"])
+    return "drive", lines
+
+
+def write(name, folder):
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(name))
+    return path
+
+
+if __name__ == "__main__":
+    for candidate in sys.argv[2:] or CANDIDATES:
+        print(write(candidate, sys.argv[1] if len(sys.argv) > 1 else "build/studies/comparator_sizing"))

@@ -73,6 +73,30 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 
 The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `arcus-cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, that is when the difference exceeds 2% of the lighter drain, their shared coupling left out. It reads only the subcircuit named CELL, joins continuation lines and folds names to lower case. A capacitor that is not two nets and one plain number, a resistor on a drain net or its pieces, and any element outside the subcircuit stop it with rule input and exit 1.
 
+## Comparator
+
+`designs/comparator/comparator.spice` is the hand-written schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The layout comes in step 4, so `signoff/comparator.toml` lists the cell with `layout = ""` and every row is judged through its schematic item.
+
+| bench | prints | every evaluate |
+|---|---|---|
+| `benches/comparator/kickback.sp` | `kick_mv` (evaluate peak and residual at the next edge of inp floating on 5 pF), `kick_reset_mv` | one output above 0.9 vdd and the other below 0.1 vdd |
+| `benches/comparator/decision.sp` | `delay_ns`, `energy_pj`, worst of +1 mV and -1 mV | and the right output wins, the loser below vdd/2 throughout |
+| `benches/comparator/offset.sp` | `offset_mv` (13-step search over +-400 mV), `overdrive_delay_ns`, `in_window` | as above; a trip point at the end of the range prints no figure |
+
+A bench that finds an evaluate without a valid decision prints no figure, so its row fails. The yield window (20 mV and 10 ns) is written once, in `offset.sp`, and `tests/test_benches.py` holds it to the yield row of the limits and runs every bench on a behavioural stand-in with a set offset, delay, kick and supply charge.
+
+The faults `output_on_p` (outp's inverter on P) and `half_input_width` (M1 at half width) are patches under `tests/faults/`, and sign-off requires them to fail offset_sigma and delay, and offset_mean, through the schematic items.
+
+The sizing study runs candidates of `studies/comparator_sizing/candidates.py` through the same benches:
+
+```
+python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst
+python3 studies/comparator_sizing/run.py NAME --samples 40 --benches offset
+python3 studies/comparator_sizing/hand.py
+```
+
+`signoff run signoff/comparator.toml` took 5.4 minutes on 8 cores, 29 minutes of CPU.
+
 ## Sign-off and the pending list
 
 `signoff/library.toml` lists the samples with their built GDS, generated SPICE and LEF. It includes `signoff/library.limits.toml`, which is a copy of the locked limits, and `signoff run` compares the two. A run ends in one of these lines:
