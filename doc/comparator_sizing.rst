@@ -115,7 +115,7 @@ The design targets come from the Budgets section of the plan. The sigma target i
 
 (1) ``signoff sim studies/comparator_sizing/study.toml offset --schematic -D candidate=i4w15_t1s3_c4_1_0.5 --samples 400 --at vdd=1.8``. The sigma was 3.878 mV at tt, 3.929 mV at ss_hot and 3.830 mV at ff_cold, and the means 0.18 to 0.20 mV, inside the standard error of 0.2 mV. The first 40 of these samples give 4.07 to 4.10 mV, as in CI.
 
-(2) ``python3 studies/comparator_sizing/run.py ... --benches offset --table doc/comparator_systematic.rst``, the nominal rows of the table there.
+(2) The rows ``base`` and ``i4w15_t1s3_c4_1_0.5`` of ``doc/comparator_systematic.rst``, which has the runs without mismatch.
 
 The smallest margin is the sigma target, 20%, then kickback, 30%. The 0.13 mV between the kickback target and its limit is kept for the extracted wiring of step 4. Kickback is sharp in the compensation size (0.53 mV at 4 x 1/0.5, 0.63 to 0.69 mV at 10% more or less width or length, table below), so the layout must keep the compensation devices and the drive as drawn here, and the extracted kickback is a row of its own in the pending list.
 
@@ -130,7 +130,12 @@ At WL = 3 um2 the uncompensated kick is 2.20 mV at ss_hot. With the compensation
 
 The one-row ABBA pair needs an even finger count in each of two units, so the six-finger pair of the search was redrawn as four fingers of 1.5/0.5, which kept its kickback and sigma. The static preamplifier of the plan was not evaluated, because the compensated StrongARM meets every target.
 
-Every candidate tried is in the table below, written by ``python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst``. Each figure is the worst over tt, ss_hot and ff_cold with its corner. The 40-sample sigma runs are in ``doc/comparator_sigma_tt.rst`` and ``doc/comparator_sigma.rst``.
+Every candidate tried is in the table below. Each figure is the worst over tt, ss_hot and ff_cold with its corner. The offset tables were written by these runs:
+
+- ``python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst``, the table below;
+- ``python3 studies/comparator_sizing/run.py shift_M1 shift_M3 shift_M5 shift_S1 shift_S3 shift_MC1 base i4w15_t1s3_c4_1_0.5 --benches offset --table doc/comparator_systematic.rst``, trip points without mismatch;
+- ``python3 studies/comparator_sizing/run.py base in8 in4l1 latch2x --samples 40 --corner tt --benches offset --table doc/comparator_sigma_tt.rst``, 40 samples at tt;
+- ``python3 studies/comparator_sizing/run.py in6_t1s3_c4_1_0.5 i4w15_t1s3_c4_1_0.5 --samples 40 --benches offset --table doc/comparator_sigma.rst``, 40 samples at every corner, 4.47 to 4.54 mV for the six-finger pair and 4.03 to 4.10 mV for the chosen one.
 
 .. include:: comparator_candidates.rst
 
@@ -140,7 +145,7 @@ Hand calculations
 ``python3 studies/comparator_sizing/hand.py`` prints both.
 
 1. Kickback charge of M1 at ss and 125 C. The channel draws Cox W L (vdd/2 - Vth), the drain overlap cgdo W times the swing of P (1.8 V), and the source overlap cgso W times the swing of the tail node from its reset level (0.708 V, read from the kickback run at 3.99 ns). With toxe 4.299 nm (Cox 8.03 fF/um2), Vth 0.568 V at vgs = vdd/2, and cgdo = cgso = 0.249 fF/um, W = 6 um and L = 0.5 um give 7.99 fC, 2.69 fC and 1.06 fC, in all 11.73 fC or 2.35 mV on 5 pF. The kickback bench gives 2.20 mV at ss_hot for the chosen sizing without its compensation (candidate ``i4w15_t1s3_nocomp``), 6% under the hand figure, which leaves out the charge that the latch and the gate-bulk capacitance keep.
-2. Pair sigma of M1 from the kit's mismatch expression. Each finger draws vth0 with 3.356 mV um / sqrt(w l), voff with 7 mV um / sqrt(w l) and toxe with 0.3443% / sqrt(w l). For four fingers of 1.5/0.5 and the difference of two devices that is 2.74 mV of vth0, 0.04 mV from toxe at 0.265 V of overdrive, and 5.72 mV of voff if voff counted in full. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, between the 2.74 mV without voff and the 6.35 mV with voff at full weight, which puts voff at about half weight in this bin. The comparator's 400-sample sigma is 3.93 mV, the pair's own.
+2. Pair sigma of M1 from the kit's mismatch expression. Each finger draws vth0 with 3.356 mV um / sqrt(w l), voff with 7 mV um / sqrt(w l) and toxe with 0.3443% / sqrt(w l). For four fingers of 1.5/0.5 and the difference of two devices that is 2.74 mV of vth0, 0.37 mV from toxe at 0.265 V of overdrive, and 5.72 mV of voff if voff counted in full. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, between the 2.77 mV without voff and the 6.35 mV with voff at full weight, which puts voff at about half weight in this bin. The comparator's 400-sample sigma is 3.93 mV, the pair's own.
 
 Run time and the CI budget
 --------------------------

@@ -10,12 +10,12 @@ Cloadp outp 0 10f
 Cloadn outn 0 10f
 
 .control
-* YIELD WINDOW
 setplot const
+* YIELD WINDOW
 let window_mv = 20
 let window_ns = 10
 
-setplot const
+* SEARCH STATE
 let half = supply / 2
 let low = -0.4
 let high = 0.4
