@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
-CELLS := pair_n nmos_sample pmos_sample n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64
+CELLS := pair_n nmos_sample pmos_sample mirror_n mirror_p n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64 array_nmin array_p3 array_row64 mirror_nmin mirror_row64
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 PAIRS := pair_n pair_nmin pair_pbig pair_nodd pair_row64
 CONFIGS := signoff/library.toml signoff/comparator.toml

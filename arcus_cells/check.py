@@ -173,21 +173,26 @@ def gap(ring):
     return centre(missing[0].bbox() if missing else box)
 
 
-# MATCHED PAIR
+# ARRAYS: the matched pair, the device array and the current mirror
 
 @dataclass
 class Gate:
     box: db.Box
     net: str
     row: int
+    drain: str = ""             # the device's drain, from the strips beside the gate
 
 
 def pair_gates(shapes):
     rows = list(shapes["diff"].merged().each())
+    strips = [(polygon.bbox(), shapes.net(shapes.strips, polygon)) for polygon in shapes.strips.merged().each()]
     gates = []
     for polygon in shapes.gates.merged().each():
-        row = next(index for index, diffusion in enumerate(rows) if diffusion.bbox().contains(polygon.bbox().center()))
-        gates.append(Gate(polygon.bbox(), shapes.net(shapes["poly"], polygon), row))
+        box = polygon.bbox()
+        row = next(index for index, diffusion in enumerate(rows) if diffusion.bbox().contains(box.center()))
+        beside = {net for strip, net in strips if strip.enlarged(1, 0).overlaps(box)}
+        drains = sorted(beside - {"s"})
+        gates.append(Gate(box, shapes.net(shapes["poly"], polygon), row, drains[0] if len(drains) == 1 else ""))
     return sorted(gates, key=lambda gate: (gate.row, gate.box.left))
 
 
@@ -205,23 +210,34 @@ def dummy_faults(gates, description):
     return faults
 
 
-def centroid_faults(gates):
+def device_keys(description):
+    """(gate net, drain net) of every device of the description, in its order."""
+    cls = PRIMITIVES[description["primitive"]]
+    built = cls(**{key: description[key] for key in field_names(cls)})
+    return [(gate, drain) for drain, gate in built.nets.values()]
+
+
+def centroid_faults(gates, keys):
+    """Every device's gate centroid must lie within 5 nm of the first device's, in x and in y."""
     found = {}
-    for net in ("ga", "gb"):
-        boxes = [gate.box for gate in gates if gate.net == net]
+    for gate_net, drain in keys:
+        boxes = [gate.box for gate in gates if gate.net == gate_net and gate.drain == drain]
         if not boxes:
-            return [Fault("centroid.x", 0.0, 0.0, f"no gate on {net}")]
+            return [Fault("centroid.x", 0.0, 0.0, f"no gate on {gate_net} beside {drain}")]
         area = sum(box.area() for box in boxes)
-        found[net] = (sum(box.center().x * box.area() for box in boxes) / area,
-                      sum(box.center().y * box.area() for box in boxes) / area)
-    a, b = found["ga"], found["gb"]
+        found[drain] = (sum(box.center().x * box.area() for box in boxes) / area,
+                        sum(box.center().y * box.area() for box in boxes) / area)
     faults = []
-    for axis, index in (("x", 0), ("y", 1)):
-        apart = abs(a[index] - b[index])           # database units, 1 nm
-        if apart > CENTROID_LIMIT:
-            faults.append(Fault(f"centroid.{axis}", a[0] * kit.DBU, a[1] * kit.DBU,
-                                f"A at ({a[0] * kit.DBU:.3f}, {a[1] * kit.DBU:.3f}) and B at "
-                                f"({b[0] * kit.DBU:.3f}, {b[1] * kit.DBU:.3f}) are {apart:.0f} nm apart in {axis}"))
+    first, *others = found
+    a = found[first]
+    for other in others:
+        b = found[other]
+        for axis, index in (("x", 0), ("y", 1)):
+            apart = abs(a[index] - b[index])           # database units, 1 nm
+            if apart > CENTROID_LIMIT:
+                faults.append(Fault(f"centroid.{axis}", a[0] * kit.DBU, a[1] * kit.DBU,
+                                    f"{first} at ({a[0] * kit.DBU:.3f}, {a[1] * kit.DBU:.3f}) and {other} at "
+                                    f"({b[0] * kit.DBU:.3f}, {b[1] * kit.DBU:.3f}) are {apart:.0f} nm apart in {axis}"))
     return faults
 
 
@@ -268,10 +284,11 @@ def check(gds, desc):
     faults = pin_faults(layout, cell, description)
     shapes = Shapes(layout, cell)
     faults += ring_faults(shapes, description)
-    if description["primitive"] == "pair":
+    if description["primitive"] in ("pair", "array", "mirror"):
         gates = pair_gates(shapes)
         faults += dummy_faults(gates, description)
-        faults += centroid_faults(gates)
+        faults += centroid_faults(gates, device_keys(description))
+    if description["primitive"] == "pair":
         faults += drain_faults(shapes, gates, description)
     return faults
 

@@ -117,11 +117,144 @@ class MatchedPair:
                  f"dummies, {gates} gates, at most {ROW_GATES}")
 
     @property
+    def sequence(self):
+        return "abba" * (self.units // 2)
+
+    @property
+    def nets(self):
+        return {"a": ("da", "ga"), "b": ("db", "gb")}
+
+    @property
     def ports(self):
         return ("da", "db", "ga", "gb", "s", "b")
 
 
-PRIMITIVES = {cls.primitive: cls for cls in (Mosfet, MatchedPair)}
+def check_units(owner, units, fingers, dummies):
+    """Row bound of a one-row array of units, dummies included."""
+    if fingers % 2:
+        fail(owner, "fingers", fingers,
+             "a one-row array needs an even finger count per unit, so every drain is inner")
+    check_count(owner, "dummies", dummies, 1)
+    gates = units * fingers + 2 * dummies
+    if gates > ROW_GATES:
+        fail(owner, "fingers", fingers, f"the row holds {units} units x {fingers} fingers and 2 x {dummies} "
+                                        f"dummies, {gates} gates, at most {ROW_GATES}")
+
+
+def pattern_faults(owner, pattern, counts, field="pattern"):
+    """The pattern must hold each device's units and nothing else, with one centroid for all."""
+    if not isinstance(pattern, str) or not pattern:
+        fail(owner, field, pattern, "a string of device letters, one per unit")
+    found = {letter: pattern.count(letter) for letter in set(pattern)}
+    if found != counts:
+        fail(owner, field, pattern, f"holds {dict(sorted(found.items()))} units where the devices have "
+                                    f"{dict(sorted(counts.items()))}")
+    middle = (len(pattern) - 1) / 2
+    for letter in counts:
+        places = [index for index, unit in enumerate(pattern) if unit == letter]
+        if abs(sum(places) / len(places) - middle) > 1e-9:
+            fail(owner, field, pattern, f"the units of {letter} are not centred on the row, so the array "
+                                        f"is not common centroid")
+
+
+@dataclass(frozen=True)
+class DeviceArray:
+    """Named devices of one w, l and finger count in one common-centroid row on a shared source.
+
+    devices maps a one-letter name to its unit count; the pattern places the units by name.
+    """
+    name: str
+    kind: str
+    w: float
+    l: float
+    devices: dict
+    pattern: str
+    fingers: int = 2            # per unit
+    dummies: int = 1            # at each row end
+    kit: str = kit.NAME
+
+    primitive = "array"
+
+    def __post_init__(self):
+        owner = check_device(self)
+        if not isinstance(self.devices, dict) or not 1 <= len(self.devices) <= 8:
+            fail(owner, "devices", self.devices, "a table of one to eight devices, name = units")
+        for letter, units in self.devices.items():
+            if not (isinstance(letter, str) and len(letter) == 1 and "a" <= letter <= "z"):
+                fail(owner, "devices", letter, "a device is named by one lower-case letter")
+            check_count(owner, "devices", units, 1)
+        pattern_faults(owner, self.pattern, self.devices)
+        check_units(owner, len(self.pattern), self.fingers, self.dummies)
+
+    @property
+    def sequence(self):
+        return self.pattern
+
+    @property
+    def nets(self):
+        """Drain and gate net of each device."""
+        return {letter: (f"d{letter}", f"g{letter}") for letter in self.devices}
+
+    @property
+    def ports(self):
+        return tuple(net for letter in self.devices for net in self.nets[letter]) + ("s", "b")
+
+
+@dataclass(frozen=True)
+class CurrentMirror:
+    """A reference and outputs of integer unit counts on one gate, in one common-centroid row.
+
+    The reference is diode connected where the mirror is used, by tying dref to g.
+    """
+    name: str
+    kind: str
+    w: float
+    l: float
+    reference: int              # units
+    outputs: list               # units of each output
+    pattern: str                # r for the reference, a, b, ... for the outputs
+    fingers: int = 2            # per unit
+    dummies: int = 1
+    kit: str = kit.NAME
+
+    primitive = "mirror"
+
+    def __post_init__(self):
+        owner = check_device(self)
+        check_count(owner, "reference", self.reference, 1)
+        if not isinstance(self.outputs, (list, tuple)) or not 1 <= len(self.outputs) <= 7:
+            fail(owner, "outputs", self.outputs, "a list of one to seven unit counts")
+        for units in self.outputs:
+            check_count(owner, "outputs", units, 1)
+        object.__setattr__(self, "outputs", list(self.outputs))
+        pattern_faults(owner, self.pattern, self.devices)
+        check_units(owner, len(self.pattern), self.fingers, self.dummies)
+
+    @property
+    def devices(self):
+        return {"r": self.reference, **{chr(ord("a") + index): units for index, units in enumerate(self.outputs)}}
+
+    @property
+    def sequence(self):
+        return self.pattern
+
+    @property
+    def outputs_named(self):
+        if len(self.outputs) == 1:
+            return ["dout"]
+        return [f"dout{index + 1}" for index in range(len(self.outputs))]
+
+    @property
+    def nets(self):
+        drains = ["dref"] + self.outputs_named
+        return {letter: (drain, "g") for letter, drain in zip(self.devices, drains)}
+
+    @property
+    def ports(self):
+        return ("dref", *self.outputs_named, "g", "s", "b")
+
+
+PRIMITIVES = {cls.primitive: cls for cls in (Mosfet, MatchedPair, DeviceArray, CurrentMirror)}
 
 
 def field_names(cls):

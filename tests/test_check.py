@@ -314,3 +314,69 @@ def test_valid_mosfet_description_of_a_pair_layout_fails(pair):
     (pair / "desc" / "pair_n.json").write_text(json.dumps(mosfet))
     faults = check.check_cell("pair_n", pair)
     assert "pins" in [fault.rule for fault in faults]
+
+
+# ARRAYS AND MIRRORS
+
+SIZES = ROOT / "designs" / "library" / "sizes.toml"
+
+
+@pytest.fixture(scope="module")
+def arrays(tmp_path_factory):
+    out = tmp_path_factory.mktemp("arrays")
+    build.build([d for d in reader.read(SIZES) if d.primitive in ("array", "mirror")], out)
+    return out
+
+
+@pytest.fixture
+def array_copy(built, arrays, tmp_path):
+    """Private copies of mirror_p and array_p3."""
+    for view in ("gds", "desc"):
+        (tmp_path / view).mkdir()
+        shutil.copy(built / view / f"mirror_p.{'gds' if view == 'gds' else 'json'}", tmp_path / view)
+        shutil.copy(arrays / view / f"array_p3.{'gds' if view == 'gds' else 'json'}", tmp_path / view)
+    return tmp_path
+
+
+def shift_device(out, name, drain, dx):
+    """Move the poly of one device's gates, found by the drain beside them, by dx nm."""
+    layout, cell = check.read_layout(out / "gds" / f"{name}.gds", name)
+    boxes = [gate.box for gate in check.pair_gates(check.Shapes(layout, cell)) if gate.drain == drain]
+    assert boxes
+
+    def move(layout, cell):
+        poly = region(layout, cell, "poly")
+        moved, kept = db.Region(), db.Region()
+        for polygon in poly.each():
+            (moved if any(polygon.bbox().overlaps(box) for box in boxes) else kept).insert(polygon)
+        replace(layout, cell, "poly", kept + moved.moved(dx, 0))
+    edit(out, name, move)
+
+
+@pytest.mark.parametrize("name", ["mirror_n", "mirror_p", "mirror_nmin", "mirror_row64", "array_nmin", "array_p3",
+                                  "array_row64"])
+def test_arrays_pass(built, arrays, name):
+    out = built if (built / "gds" / f"{name}.gds").exists() else arrays
+    assert check.check_cell(name, out) == []
+
+
+@pytest.mark.parametrize("name, drain, faults", [("mirror_p", "dref", 2), ("mirror_p", "dout1", 1),
+                                                 ("mirror_p", "dout2", 1), ("array_p3", "da", 2), ("array_p3", "dc", 1)])
+def test_one_device_6nm_off_centre_fails(array_copy, name, drain, faults):
+    """Each device is held against the first, so moving the first puts every other one off"""
+    shift_device(array_copy, name, drain, 6)
+    assert rules(array_copy, name) == ["centroid.x"] * faults
+
+
+@pytest.mark.parametrize("name, drain", [("mirror_p", "dout2"), ("array_p3", "dc")])
+def test_one_device_5nm_off_centre_passes(array_copy, name, drain):
+    shift_device(array_copy, name, drain, 5)
+    assert rules(array_copy, name) == []
+
+
+def test_mirror_under_a_pair_description_fails(array_copy):
+    path = array_copy / "desc" / "mirror_p.json"
+    data = json.loads(path.read_text())
+    data["primitive"] = "pair"
+    path.write_text(json.dumps(data))
+    assert rules(array_copy, "mirror_p") == ["input"]

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from arcus_cells import build, cli, kit, reader
-from arcus_cells.describe import ROW_GATES, MatchedPair, Mosfet
+from arcus_cells.describe import ROW_GATES, CurrentMirror, DeviceArray, MatchedPair, Mosfet
 from arcus_cells.views import lef
 
 from conftest import CASES, SAMPLES, contents
@@ -11,6 +11,9 @@ from conftest import CASES, SAMPLES, contents
 GOOD = {
     Mosfet: dict(name="nmos_minimum", kind="nfet", w=0.42, l=0.15, fingers=4),
     MatchedPair: dict(name="pair_minimum", kind="nfet", w=0.42, l=0.15, fingers=2, units=2, dummies=1),
+    DeviceArray: dict(name="array_minimum", kind="nfet", w=0.42, l=0.15, devices={"a": 2, "b": 1}, pattern="aba"),
+    CurrentMirror: dict(name="mirror_minimum", kind="nfet", w=0.42, l=0.15, reference=1, outputs=[4],
+                        pattern="aaraa"),
 }
 
 # field, a value that passes, a value that fails, the rule the message must name
@@ -52,7 +55,7 @@ def message(cls, **change):
 
 # DATACLASSES
 
-@pytest.mark.parametrize("cls", [Mosfet, MatchedPair])
+@pytest.mark.parametrize("cls", [Mosfet, MatchedPair, DeviceArray, CurrentMirror])
 @pytest.mark.parametrize("field, good, bad, rule", LIMITS)
 def test_limit(cls, field, good, bad, rule):
     assert getattr(made(cls, **{field: good}), field) == good
@@ -92,6 +95,46 @@ def test_pair_row_at_and_past_the_bound():
     assert "66 gates" in message(MatchedPair, fingers=2, units=16, dummies=1)
 
 
+# ARRAYS AND MIRRORS
+
+@pytest.mark.parametrize("cls, change, reason", [
+    (DeviceArray, dict(pattern="aab"), "not centred"),
+    (DeviceArray, dict(pattern="bab"), "holds"),
+    (DeviceArray, dict(pattern="abca"), "holds"),
+    (DeviceArray, dict(pattern=""), "a string of device letters"),
+    (DeviceArray, dict(devices={"A": 1}, pattern="A"), "one lower-case letter"),
+    (DeviceArray, dict(devices={"ab": 1}, pattern="ab"), "one lower-case letter"),
+    (DeviceArray, dict(devices={"a": 0}, pattern=""), "at least 1"),
+    (DeviceArray, dict(devices=[("a", 1)], pattern="a"), "a table of one to eight devices"),
+    (DeviceArray, dict(fingers=1), "even finger count"),
+    (CurrentMirror, dict(pattern="raaaa"), "not centred"),
+    (CurrentMirror, dict(pattern="aaaa"), "holds"),
+    (CurrentMirror, dict(outputs=[]), "one to seven"),
+    (CurrentMirror, dict(outputs=[0]), "at least 1"),
+    (CurrentMirror, dict(reference=0), "at least 1"),
+    (CurrentMirror, dict(fingers=3), "even finger count"),
+    (CurrentMirror, dict(dummies=0), "at least 1"),
+])
+def test_array_rule(cls, change, reason):
+    assert reason in message(cls, **change)
+
+
+@pytest.mark.parametrize("cls, change", [
+    (DeviceArray, dict(devices={"a": 2, "b": 2}, pattern="abba", fingers=14, dummies=4)),
+    (CurrentMirror, dict(fingers=12, dummies=2)),
+])
+def test_array_row_at_and_past_the_bound(cls, change):
+    assert made(cls, **change).fingers == change["fingers"]
+    assert "gates, at most 64" in message(cls, **{**change, "dummies": change["dummies"] + 1})
+
+
+def test_array_ports():
+    assert made(DeviceArray).ports == ("da", "ga", "db", "gb", "s", "b")
+    assert made(CurrentMirror).ports == ("dref", "dout", "g", "s", "b")
+    assert made(CurrentMirror, reference=2, outputs=[2, 4], pattern="babrrbab").ports == (
+        "dref", "dout1", "dout2", "g", "s", "b")
+
+
 def test_odd_fingers_allowed_for_mosfet():
     assert made(Mosfet, fingers=3).fingers == 3
 
@@ -106,7 +149,7 @@ def test_frozen():
 
 def test_samples_read():
     names = [description.name for description in reader.read(SAMPLES)]
-    assert names == ["pair_n", "nmos_sample", "pmos_sample"]
+    assert names == ["pair_n", "nmos_sample", "pmos_sample", "mirror_n", "mirror_p"]
 
 
 def test_file_gives_same_dataclass():

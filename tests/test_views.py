@@ -67,9 +67,9 @@ def read_spice(path):
 
 
 def expected_count(description):
-    if description.primitive == "pair":
-        return 2 * description.units * description.fingers + 2 * description.dummies
-    return description.fingers
+    if description.primitive == "mosfet":
+        return description.fingers
+    return len(description.sequence) * description.fingers + 2 * description.dummies
 
 
 @pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda description: description.name)
@@ -219,3 +219,15 @@ def test_gds_truncated_or_missing(out, tmp_path):
         differences(lef_path, truncated)
     with pytest.raises(RuntimeError):
         differences(lef_path, tmp_path / "absent.gds")
+
+
+ARRAYS = [description for description in DESCRIPTIONS if description.primitive in ("array", "mirror")]
+
+
+@pytest.mark.parametrize("description", ARRAYS, ids=lambda description: description.name)
+def test_array_devices_have_their_units(out, description):
+    instances = read_spice(view(out, description, "spice")).instances
+    for letter, (drain, gate) in description.nets.items():
+        fingers = [instance for instance in instances if instance.d == drain]
+        assert len(fingers) == description.devices[letter] * description.fingers, drain
+        assert {(instance.g, instance.s) for instance in fingers} == {(gate, "s")}

@@ -1,7 +1,7 @@
 * pair_pbig, written by arcus-cells build from its description
 .subckt pair_pbig da db ga gb s b
-XMD0 b b b b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.2001 as=0.10005 pd=1.96 ps=0.98
-XMD1 b b s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
+XMDUMMY0 b b b b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.2001 as=0.10005 pd=1.96 ps=0.98
+XMDUMMY1 b b s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
 XMA0 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
 XMA1 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
 XMA2 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
@@ -34,6 +34,6 @@ XMA12 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0
 XMA13 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
 XMA14 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
 XMA15 da ga s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
-XMD2 b b s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
-XMD3 b b b b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.2001 pd=0.98 ps=1.96
+XMDUMMY2 b b s b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.10005 pd=0.98 ps=0.98
+XMDUMMY3 b b b b sky130_fd_pr__pfet_01v8 w=0.69 l=0.67 ad=0.10005 as=0.2001 pd=0.98 ps=1.96
 .ends

@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from .. import kit
-from ..geometry import Device, dbu
+from ..geometry import Device, Drawing, dbu
 from ..route import CONTACT, MCON, along, centred, track
-from .guard_ring import WIDTH as RING_WIDTH
+from .guard_ring import WIDTH as RING_WIDTH, ringed
 
 STRIP = dbu(kit.rule("licon.1") + 2 * 0.06)        # contacted source or drain, licon.11 with margin
 CONTACT_SPACE = dbu(kit.rule("licon.2"))
@@ -157,3 +157,46 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
             round(drain[1], 6), round(source[1], 6), round(drain[2], 6), round(source[2], 6)))
 
     return Row(diff=diff.box, routed=(x0, ring_bottom, right, ring_top))
+
+
+def draw_units(drawing, description, nets):
+    """One row of units in the order of the description's sequence, dummies at both ends, on a shared source.
+
+    nets maps each letter of the sequence to its (drain, gate) nets. Every unit is an even finger count
+    around private drains, so the row ends and the dummies sit on the source, and each unit gets its
+    own poly bar and pad under its drain.
+    """
+    strips, gates, names = ["b"], [], []
+    count = {}
+
+    def finger(gate, right, label):
+        gates.append(gate)
+        strips.append(right)
+        names.append(f"M{label.upper()}{count.get(label, 0)}")
+        count[label] = count.get(label, 0) + 1
+
+    # DUMMIES, UNITS, DUMMIES
+    dummies, fingers = description.dummies, description.fingers
+    for index in range(dummies):
+        finger("b", "b" if index < dummies - 1 else "s", "dummy")
+    for unit in description.sequence:
+        drain, gate = nets[unit]
+        for index in range(fingers):
+            finger(gate, drain if index % 2 == 0 else "s", unit)
+    for index in range(dummies):
+        finger("b", "b", "dummy")
+
+    # The drain tracks sit between two source tracks, with one length for every drain and every gate
+    drains = list(dict.fromkeys(drain for drain, _ in nets.values()))
+    gate_nets = list(dict.fromkeys(gate for _, gate in nets.values()))
+    breaks = {dummies + unit * fingers for unit in range(len(description.sequence))}
+    return draw_row(drawing, description.kind, description.w, description.l, strips, gates, names, {"s"},
+                    top=["s", *drains, "s"], bottom=gate_nets, ring="b",
+                    matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks)
+
+
+def draw(description):
+    """A matched pair, a device array or a current mirror, each a row of units inside its ring."""
+    drawing = Drawing(description.name, description.ports)
+    row = draw_units(drawing, description, description.nets)
+    return ringed(drawing, row, description.kind)

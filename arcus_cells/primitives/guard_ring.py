@@ -53,3 +53,13 @@ def draw_ring(drawing, inner, kind, net):
     if kind == "ntap":
         drawing.add("nwell", outer[0] - WELL, outer[1] - WELL, outer[2] + WELL, outer[3] + WELL, net)
     return outer
+
+
+def ringed(drawing, row, kind):
+    """Close the cell with its ring and move its lower left corner to the origin."""
+    left, _, right, _ = row.diff
+    _, bottom, _, top = row.routed
+    draw_ring(drawing, (left - CLEARANCE, bottom, right + CLEARANCE, top),
+              "ptap" if kind == "nfet" else "ntap", "b")
+    x, y, _, _ = drawing.bbox()
+    return drawing.moved(-x, -y)

@@ -2,7 +2,7 @@
 
 from ..geometry import Drawing
 from .device_array import draw_row
-from .guard_ring import CLEARANCE, draw_ring
+from .guard_ring import ringed
 
 
 def draw(description):
@@ -13,13 +13,3 @@ def draw(description):
     row = draw_row(drawing, description.kind, description.w, description.l, strips, ["g"] * fingers,
                    names, {"s"}, top=["d", "s"], bottom=["g"], ring="b")
     return ringed(drawing, row, description.kind)
-
-
-def ringed(drawing, row, kind):
-    """Close the cell with its ring and move its lower left corner to the origin."""
-    left, _, right, _ = row.diff
-    _, bottom, _, top = row.routed
-    draw_ring(drawing, (left - CLEARANCE, bottom, right + CLEARANCE, top),
-              "ptap" if kind == "nfet" else "ntap", "b")
-    x, y, _, _ = drawing.bbox()
-    return drawing.moved(-x, -y)

@@ -30,9 +30,12 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | kind | `nfet` or `pfet` (nfet_01v8, pfet_01v8) |
 | w | finger width, a finite number of at least 0.42 (difftap.2) |
 | l | gate length, a finite number of at least 0.15 (poly.1a) |
-| fingers | per device or per unit, 1 to 64; even in a one-row pair |
+| fingers | per device or per unit, 1 to 64; even in a one-row pair, array or mirror |
 | units | units per device of a pair, even |
-| dummies | dummy fingers at each row end of a pair, at least 1 |
+| devices | of an array, one lower-case letter for each device and its unit count |
+| reference, outputs | of a mirror, the unit counts of the reference and of each output |
+| pattern | of an array or a mirror, one letter per unit, every device centred on the row |
+| dummies | dummy fingers at each row end of a pair, array or mirror, at least 1 |
 | kit | `sky130` |
 
 A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fingers + 2 x dummies up to 64.
@@ -43,6 +46,8 @@ A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fin
 |---|---|---|
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
 | `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain | da db ga gb s b |
+| `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in one common-centroid row, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
+| `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in one common-centroid row; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
 
 The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
 
@@ -53,8 +58,10 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | pair_n | two nfet_01v8 devices of four 1 um fingers at L = 1 um, two units of two fingers each, in a p+ ring |
 | nmos_sample | one nfet_01v8 of two 1 um fingers at L = 0.5 um, in a p+ ring |
 | pmos_sample | one pfet_01v8 of two 1 um fingers at L = 0.5 um, in an n+ ring |
+| mirror_n | 1:4 nfet_01v8 mirror of two-finger 1 um units at L = 1 um, pattern aaraa, in a p+ ring |
+| mirror_p | pfet_01v8 mirror of two-finger 1 um units at L = 1 um, reference 2 units and outputs of 2 and 4, pattern babrrbab, in an n+ ring |
 
-`designs/library/sizes.toml` adds nine cells at the edges of the descriptions (the least w and l, one finger, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, and a MOSFET and a pair that fill a row of 64 gates), and sign-off judges them with the samples.
+`designs/library/sizes.toml` adds fourteen cells at the edges of the descriptions (the least w and l, one finger, one unit, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, a PMOS array of three devices, and a MOSFET, a pair, an array and a mirror that fill a row of 64 gates), and sign-off judges them with the samples.
 
 ## Own layout check
 
@@ -65,8 +72,8 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | ring.missing | no tap of the ring's kind (p+ outside an n-well, n+ inside one) |
 | ring.open | the tap does not close around a hole |
 | ring.enclosure | a diffusion lies outside the ring's hole |
-| dummy.missing | a row end of a pair lacks its dummies on the bulk net |
-| centroid.x, centroid.y | the gate centroids of A and B are more than 5 nm apart |
+| dummy.missing | a row end of a pair, array or mirror lacks its dummies on the bulk net |
+| centroid.x, centroid.y | the gate centroid of any device of a pair, array or mirror lies more than 5 nm from the first device's; a gate belongs to the device whose drain lies beside it |
 | drain.area, drain.perimeter, drain.gate_edges, drain.dummy_adjacency | the drains of A and B differ |
 | pins | the layout's met1 labels are not exactly the description's ports |
 | input | the GDS or the description is missing, unreadable or not what a valid description writes |
