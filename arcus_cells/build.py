@@ -5,10 +5,11 @@ import os
 from pathlib import Path
 
 from .describe import to_dict
-from .primitives import device_array, mosfet
+from .primitives import cross_pair, device_array, mosfet
 from .views import gds, lef, spice
 
-DRAWERS = {"mosfet": mosfet.draw, "pair": device_array.draw, "array": device_array.draw, "mirror": device_array.draw}
+DRAWERS = {"mosfet": mosfet.draw, "pair": device_array.draw, "array": device_array.draw, "mirror": device_array.draw,
+           "cross": cross_pair.draw}
 VIEWS = {"gds": "gds", "spice": "spice", "lef": "lef", "desc": "json"}
 GENERATOR = "arcus-cells build"
 

@@ -97,9 +97,10 @@ class Shapes:
     """The cell's layers as merged regions, and its nets through the contacts."""
 
     def __init__(self, layout, cell):
+        self.cell_name = cell.name
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
-        for name in ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "psdm", "nsdm"):
+        for name in ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "psdm", "nsdm"):
             self.layers[name] = self.l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
         label = self.l2n.make_text_layer(layout.layer(*kit.LAYERS["met1.label"]), "met1_label")
         diff, poly = self.layers["diff"], self.layers["poly"]
@@ -109,19 +110,28 @@ class Shapes:
         self.l2n.register(self.strips, "strip")
 
         # CONNECTIVITY
-        for name in ("strip", "tap", "poly", "licon1", "li1", "mcon", "met1"):
+        for name in ("strip", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2"):
             region = self.strips if name == "strip" else self.layers[name]
             self.l2n.connect(region)
         self.l2n.connect(self.gates, poly)
         for lower, upper in ((self.strips, "licon1"), (self.layers["tap"], "licon1"), (poly, "licon1"),
                              (self.layers["licon1"], "li1"), (self.layers["li1"], "mcon"),
-                             (self.layers["mcon"], "met1")):
+                             (self.layers["mcon"], "met1"), (self.layers["met1"], "via"),
+                             (self.layers["via"], "met2")):
             self.l2n.connect(lower, self.layers[upper])
         self.l2n.connect(self.layers["met1"], label)
         self.l2n.extract_netlist()
 
     def __getitem__(self, name):
         return self.layers[name]
+
+    def of_net(self, name, layer):
+        """The merged shapes of a labelled net on one layer, empty where the net has none."""
+        circuit = self.l2n.netlist().circuit_by_name(self.cell_name)
+        net = circuit.net_by_name(name) if circuit else None
+        if net is None:
+            return db.Region()
+        return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
 
     def net(self, region, polygon):
         """Name of the net of one polygon of a connected layer, or '' when it has no label."""
@@ -272,6 +282,72 @@ def drain_faults(shapes, gates, description):
     return faults
 
 
+# CROSS-COUPLED PAIR
+
+DEVICE_LAYERS = ("diff", "tap", "poly", "licon1", "li1", "nsdm", "psdm", "nwell")
+ROUTE_LAYERS = ("li1", "met1", "via", "met2")
+
+
+def mirror_faults(shapes, axis):
+    """Every device layer must be its own mirror image about the vertical line x = axis (dbu)."""
+    faults = []
+    flip = db.ICplxTrans(1, 180, True, 0, 0) * db.ICplxTrans(1, 0, False, -axis, 0)
+    back = db.ICplxTrans(1, 0, False, axis, 0)
+    for layer in DEVICE_LAYERS:
+        region = shapes[layer].merged()
+        mirror = region.transformed(back * flip)
+        odd = (region ^ mirror).merged()
+        if not odd.is_empty():
+            x, y = centre(odd.bbox())
+            faults.append(Fault("cross.mirror", x, y, f"{layer} is not a mirror image about x = {axis * kit.DBU:.3f}"))
+    return faults
+
+
+def route_faults(shapes):
+    """d1 and d2 must have equal area and perimeter on every routing layer."""
+    faults = []
+    for layer in ROUTE_LAYERS:
+        one, two = shapes.of_net("d1", layer), shapes.of_net("d2", layer)
+        for figure, a, b, unit, scale in (("area", one.area(), two.area(), "um2", kit.DBU ** 2),
+                                          ("perimeter", one.perimeter(), two.perimeter(), "um", kit.DBU)):
+            if a != b:
+                longer = one if a > b else two
+                x, y = centre(longer.bbox())
+                faults.append(Fault("cross.route", x, y, f"{layer} {figure} of d1 is {a * scale:.6g} {unit} "
+                                                         f"and of d2 {b * scale:.6g} {unit}"))
+    return faults
+
+
+def axis_faults(shapes, axis, bbox):
+    """The two cross routes must cross the axis on different layers, one layer each."""
+    line = db.Region(db.Box(axis - 1, bbox.bottom, axis + 1, bbox.top))
+    crossing = {net: [layer for layer in ("met1", "met2") if not (shapes.of_net(net, layer) & line).is_empty()]
+                for net in ("d1", "d2")}
+    if len(crossing["d1"]) == 1 and len(crossing["d2"]) == 1 and crossing["d1"] != crossing["d2"]:
+        return []
+    x, y = centre(bbox)
+    return [Fault("cross.axis", axis * kit.DBU, y, f"d1 crosses the axis on {crossing['d1'] or 'no layer'} and "
+                                                   f"d2 on {crossing['d2'] or 'no layer'}")]
+
+
+def source_faults(shapes, bbox):
+    """s1 and s2 are two nets."""
+    one, two = shapes.of_net("s1", "met1"), shapes.of_net("s2", "met1")
+    if one.is_empty() or two.is_empty() or not (one & two).is_empty():
+        x, y = centre(bbox)
+        return [Fault("cross.sources", x, y, "s1 and s2 are not two separate nets")]
+    return []
+
+
+def cross_faults(shapes, cell):
+    bbox = cell.bbox()
+    axis = (bbox.left + bbox.right) // 2
+    if (bbox.left + bbox.right) % 2:
+        return [Fault("cross.mirror", 0.0, 0.0, "the cell has no axis on the database grid")]
+    return (mirror_faults(shapes, axis) + route_faults(shapes) + axis_faults(shapes, axis, bbox)
+            + source_faults(shapes, bbox))
+
+
 # CHECK
 
 def check(gds, desc):
@@ -290,6 +366,8 @@ def check(gds, desc):
         faults += centroid_faults(gates, device_keys(description))
     if description["primitive"] == "pair":
         faults += drain_faults(shapes, gates, description)
+    if description["primitive"] == "cross":
+        faults += cross_faults(shapes, cell)
     return faults
 
 

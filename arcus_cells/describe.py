@@ -254,7 +254,41 @@ class CurrentMirror:
         return ("dref", *self.outputs_named, "g", "s", "b")
 
 
-PRIMITIVES = {cls.primitive: cls for cls in (Mosfet, MatchedPair, DeviceArray, CurrentMirror)}
+@dataclass(frozen=True)
+class CrossPair:
+    """Devices 1 and 2, each gate on the other's drain, mirrored about the cell's vertical axis."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int = 2            # per device
+    dummies: int = 1            # at each outer end
+    kit: str = kit.NAME
+
+    primitive = "cross"
+
+    def __post_init__(self):
+        owner = check_device(self)
+        # An even count puts a source strip at the inner end of each device, next to the axis
+        if self.fingers % 2:
+            fail(owner, "fingers", self.fingers, "each device needs an even finger count, so both ends are sources")
+        check_count(owner, "dummies", self.dummies, 1)
+        gates = 2 * (self.fingers + self.dummies)
+        if gates > ROW_GATES:
+            fail(owner, "fingers", self.fingers, f"the row holds 2 x ({self.fingers} fingers + {self.dummies} "
+                                                 f"dummies), {gates} gates, at most {ROW_GATES}")
+
+    @property
+    def nets(self):
+        """Drain and gate net of each device; each gate is the other device's drain."""
+        return {"1": ("d1", "d2"), "2": ("d2", "d1")}
+
+    @property
+    def ports(self):
+        return ("d1", "d2", "s1", "s2", "b")
+
+
+PRIMITIVES = {cls.primitive: cls for cls in (Mosfet, MatchedPair, DeviceArray, CurrentMirror, CrossPair)}
 
 
 def field_names(cls):

@@ -26,6 +26,8 @@ LAYERS = {
     "met1": (68, 20),
     "met1.label": (68, 5),
     "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
     "prbndry": (235, 4),
 }
 
@@ -71,6 +73,12 @@ RULES = {
     "m1.4": 0.03,           # met1 enclosure of mcon
     "m1.5": 0.06,           # met1 enclosure of mcon on one of two adjacent sides
     "m1.6": 0.083,          # met1 area, um2
+    "via.1a": 0.15,         # via size
+    "via.2": 0.17,          # via spacing
+    "via.5a": 0.085,        # met1 enclosure of via on one of two adjacent sides
+    "m2.1": 0.14,           # met2 width
+    "m2.2": 0.14,           # met2 spacing
+    "m2.5": 0.085,          # met2 enclosure of via on one of two adjacent sides
 }
 
 

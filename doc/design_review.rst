@@ -19,7 +19,7 @@ First review
      - A cross-coupled pair with one source port ties P to Q in the NMOS latch, so no input difference reaches the latch and LVS merges the two nets.
      - high
      - The pair gets separate sources, ports ``d1 d2 s1 s2 b``. The PMOS latch ties both sources to vdd at block level.
-     - Not built: ``build:primitive:cross_coupled_pair``. A test that s1 and s2 stay distinct in the SPICE view and the extracted GDS comes with it.
+     - ``tests/test_extracted.py::test_cross_sources_stay_apart`` on the SPICE view and Magic's extraction of cross_n and cross_p, the own check's rule cross.sources, and LVS of both samples in ``signoff run signoff/library.toml``.
    * - 2
      - The offset budget left out the kit's size factor on nfet_01v8 Vt mismatch. A 2 um by 0.55 um device as two 1 um fingers has F = 1.48 and a pair sigma of 6.7 mV, past the 6 mV row.
      - high
@@ -43,8 +43,8 @@ First review
    * - 6
      - An exact mirror check of a cross-coupled pair cannot pass, because the mirror image of the X route is the Y route on the same layer.
      - medium
-     - The mirror check covers device layers only, and the two cross routes must have equal length and area on each layer, crossing the axis on different layers.
-     - Not built: ``build:primitive:cross_coupled_pair``.
+     - The mirror check covers device layers only, and the two cross routes must have equal length and area on each layer, crossing the axis on different layers. d1 runs down on met1, crosses on met1 and turns to met2 past the axis; d2 does the same with the layers swapped, and the height of the crossing is set so that each route has one length on met1 and one on met2.
+     - The own check's rules cross.mirror, cross.route and cross.axis, with ``tests/test_check.py`` cases 5 nm past each, and the fault lengthened_cross_route in ``signoff run signoff/library.toml``.
    * - 7
      - 18 and 20 search steps for 40 samples at three corners come to 4.6 to 6.7 hours of CI on two cores.
      - high

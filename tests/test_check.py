@@ -380,3 +380,86 @@ def test_mirror_under_a_pair_description_fails(array_copy):
     data["primitive"] = "pair"
     path.write_text(json.dumps(data))
     assert rules(array_copy, "mirror_p") == ["input"]
+
+
+# CROSS-COUPLED PAIR
+
+@pytest.fixture
+def cross(built, tmp_path):
+    """A private copy of the built cross_n."""
+    for view, suffix in (("gds", "gds"), ("desc", "json")):
+        (tmp_path / view).mkdir()
+        shutil.copy(built / view / f"cross_n.{suffix}", tmp_path / view)
+    return tmp_path
+
+
+def net_shapes(out, net, layer):
+    layout, cell = check.read_layout(out / "gds" / "cross_n.gds", "cross_n")
+    return check.Shapes(layout, cell).of_net(net, layer)
+
+
+@pytest.mark.parametrize("name", ["cross_n", "cross_p"])
+def test_cross_samples_pass(built, name):
+    assert check.check_cell(name, built) == []
+
+
+@pytest.mark.parametrize("name", ["cross_nmin", "cross_pwide", "cross_row64"])
+def test_cross_sizes_pass(tmp_path, name):
+    build.build([d for d in reader.read(SIZES) if d.name == name], tmp_path)
+    assert check.check_cell(name, tmp_path) == []
+
+
+def test_gate_5nm_off_its_mirror_fails(cross):
+    def move(layout, cell):
+        poly = region(layout, cell, "poly")
+        first = min(poly.each(), key=lambda polygon: polygon.bbox().left)
+        replace(layout, cell, "poly", (poly - db.Region(first)) + db.Region(first).moved(5, 0))
+    edit(cross, "cross_n", move)
+    assert set(rules(cross, "cross_n")) == {"cross.mirror"}
+
+
+@pytest.mark.parametrize("net", ["d1", "d2"])
+def test_route_5nm_longer_on_one_layer_fails(cross, net):
+    """One grid step more met2 on either net, in both orders"""
+    route = net_shapes(cross, net, "met2").bbox()
+
+    def grow(layout, cell):
+        cell.shapes(layout.layer(*kit.LAYERS["met2"])).insert(
+            db.Box(route.left, route.bottom - 5, route.left + 320, route.bottom))
+    edit(cross, "cross_n", grow)
+    faults = check.check_cell("cross_n", cross)
+    assert {fault.rule for fault in faults} == {"cross.route"}
+    assert all("met2" in fault.text for fault in faults)
+
+
+def test_both_routes_across_the_axis_on_one_layer_fail(cross):
+    """A met1 branch of d2, joined to its met2 by a via, that crosses the axis beside d1's met1"""
+    route = net_shapes(cross, "d2", "met2").bbox()
+    x, y = route.right - 160, route.bottom + 320 + 80          # above d1's met1 crossing, under the tracks
+
+    def branch(layout, cell):
+        axis = (cell.bbox().left + cell.bbox().right) // 2
+        cell.shapes(layout.layer(*kit.LAYERS["met1"])).insert(db.Box(axis - 200, y - 50, x + 160, y + 50))
+        cell.shapes(layout.layer(*kit.LAYERS["via"])).insert(db.Box(x - 75, y - 50, x + 75, y + 50))
+    edit(cross, "cross_n", branch)
+    found = check.check_cell("cross_n", cross)
+    assert "cross.axis" in [fault.rule for fault in found]
+    assert "d2 on ['met1', 'met2']" in next(fault.text for fault in found if fault.rule == "cross.axis")
+
+
+def test_sources_shorted_fail(cross):
+    one, two = net_shapes(cross, "s1", "met1").bbox(), net_shapes(cross, "s2", "met1").bbox()
+
+    def short(layout, cell):
+        top = min(one.top, two.top)
+        cell.shapes(layout.layer(*kit.LAYERS["met1"])).insert(db.Box(one.right - 10, top - 260, two.left + 10, top))
+    edit(cross, "cross_n", short)
+    assert "cross.sources" in rules(cross, "cross_n")
+
+
+def test_lengthened_route_fault_is_caught(cross):
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, ROOT / "tests" / "faults" / "lengthen_cross_route.py",
+                    cross / "gds" / "cross_n.gds", "cross_n"], check=True)
+    assert set(rules(cross, "cross_n")) == {"cross.route"}

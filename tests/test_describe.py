@@ -149,7 +149,7 @@ def test_frozen():
 
 def test_samples_read():
     names = [description.name for description in reader.read(SAMPLES)]
-    assert names == ["pair_n", "nmos_sample", "pmos_sample", "mirror_n", "mirror_p"]
+    assert names == ["pair_n", "nmos_sample", "pmos_sample", "mirror_n", "mirror_p", "cross_n", "cross_p"]
 
 
 def test_file_gives_same_dataclass():

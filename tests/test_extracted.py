@@ -110,3 +110,18 @@ def test_missing_finger_found(project, tmp_path):
 def test_missing_extraction_fails(project):
     with pytest.raises(FileNotFoundError):
         departures(project / "build" / "spice" / "pair_n.spice", project / "build" / "extracted" / "absent.spice")
+
+
+@pytest.mark.parametrize("name", ["cross_n", "cross_p"])
+def test_cross_sources_stay_apart(project, name):
+    """s1 and s2 of a cross-coupled pair are two nets in the view and after Magic's extraction"""
+    for path in (project / "build" / "spice" / f"{name}.spice", project / "build" / "extracted" / f"{name}.spice"):
+        lines = [line.split() for line in path.read_text().splitlines() if line[:1] in "Xx"]
+        head = next(line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt"))
+        assert {"s1", "s2"} <= set(head[2:]), path
+        for source in ("s1", "s2"):
+            fingers = [words for words in lines if source in words[1:4] and words[2] != "b"]
+            assert len(fingers) == 2, (path, source)
+            drains = {net for words in fingers for net in (words[1], words[3]) if net != source}
+            gates = {words[2] for words in fingers}
+            assert len(drains) == 1 and len(gates) == 1 and drains != gates

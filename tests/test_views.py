@@ -69,6 +69,8 @@ def read_spice(path):
 def expected_count(description):
     if description.primitive == "mosfet":
         return description.fingers
+    if description.primitive == "cross":
+        return 2 * (description.fingers + description.dummies)
     return len(description.sequence) * description.fingers + 2 * description.dummies
 
 

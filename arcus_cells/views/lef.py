@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import kit
 
-OBSTRUCTED = ("li1", "met1")
+OBSTRUCTED = ("li1", "met1", "met2")
 
 
 def um(value):

@@ -47,6 +47,7 @@ A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fin
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
 | `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain | da db ga gb s b |
 | `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in one common-centroid row, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
+| `cross` | devices 1 and 2, each gate on the other's drain, in two diffusions mirrored about the cell's vertical axis with dummies at the outer ends; d1 crosses the axis on met1 and d2 on met2, and each route has the same length on met1 and on met2 | d1 d2 s1 s2 b |
 | `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in one common-centroid row; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
 
 The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
@@ -58,10 +59,12 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | pair_n | two nfet_01v8 devices of four 1 um fingers at L = 1 um, two units of two fingers each, in a p+ ring |
 | nmos_sample | one nfet_01v8 of two 1 um fingers at L = 0.5 um, in a p+ ring |
 | pmos_sample | one pfet_01v8 of two 1 um fingers at L = 0.5 um, in an n+ ring |
+| cross_n | nfet_01v8 cross-coupled pair of two 1 um fingers a device at L = 0.15 um, the latch size, in a p+ ring |
+| cross_p | the same in pfet_01v8, in an n+ ring |
 | mirror_n | 1:4 nfet_01v8 mirror of two-finger 1 um units at L = 1 um, pattern aaraa, in a p+ ring |
 | mirror_p | pfet_01v8 mirror of two-finger 1 um units at L = 1 um, reference 2 units and outputs of 2 and 4, pattern babrrbab, in an n+ ring |
 
-`designs/library/sizes.toml` adds fourteen cells at the edges of the descriptions (the least w and l, one finger, one unit, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, a PMOS array of three devices, and a MOSFET, a pair, an array and a mirror that fill a row of 64 gates), and sign-off judges them with the samples.
+`designs/library/sizes.toml` adds seventeen cells at the edges of the descriptions (the least w and l, one finger, one unit, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, a PMOS array of three devices, a wide PMOS cross-coupled pair, and a MOSFET, a pair, an array, a mirror and a cross-coupled pair that fill a row of 64 gates), and sign-off judges them with the samples.
 
 ## Own layout check
 
@@ -75,6 +78,10 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | dummy.missing | a row end of a pair, array or mirror lacks its dummies on the bulk net |
 | centroid.x, centroid.y | the gate centroid of any device of a pair, array or mirror lies more than 5 nm from the first device's; a gate belongs to the device whose drain lies beside it |
 | drain.area, drain.perimeter, drain.gate_edges, drain.dummy_adjacency | the drains of A and B differ |
+| cross.mirror | a device layer (diff, tap, poly, licon, li1, implants, n-well) of a cross-coupled pair is not its own mirror image about the cell's vertical axis |
+| cross.route | d1 and d2 differ in area or perimeter on li1, met1, via or met2 |
+| cross.axis | d1 and d2 do not cross the axis on one layer each, and on different layers |
+| cross.sources | s1 and s2 are not two nets |
 | pins | the layout's met1 labels are not exactly the description's ports |
 | input | the GDS or the description is missing, unreadable or not what a valid description writes |
 
