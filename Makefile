@@ -1,9 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
-CELLS := pair_n nmos_sample pmos_sample mirror_n mirror_p n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64 array_nmin array_p3 array_row64 mirror_nmin mirror_row64
+CELLS := pair_n nmos_sample pmos_sample mirror_n mirror_p cross_n cross_p pair_n2 pair_p n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64 array_nmin array_p3 array_row64 mirror_nmin mirror_row64 cross_nmin cross_pwide cross_row64 pair_n2min pair_row64two array_two mirror_two
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
-PAIRS := pair_n pair_nmin pair_pbig pair_nodd pair_row64
+PAIRS := pair_n pair_n2 pair_p pair_nmin pair_pbig pair_nodd pair_row64 pair_n2min pair_row64two
 CONFIGS := signoff/library.toml signoff/comparator.toml
 
 .PHONY: all views publish check balance test clean

@@ -6,8 +6,9 @@ from dataclasses import dataclass, fields
 from . import kit
 
 KINDS = ("nfet", "pfet")
-PATTERNS = ("abba",)
+PATTERNS = ("abba", "abba/baab")
 ROW_GATES = 64              # gates in one row, dummies included; sizes.toml draws a row at this bound
+SINGLE_FINGER_LENGTH = 0.19     # um, 0.27 um gate pads at a pitch of 0.29 um + l keep poly.2
 
 
 def on_grid(value):
@@ -103,22 +104,33 @@ class MatchedPair:
         check_count(owner, "units", self.units, 2)
         check_count(owner, "dummies", self.dummies, 1)
         if self.pattern not in PATTERNS:
-            fail(owner, "pattern", self.pattern, "the one-row pattern is abba")
-        if self.units % 2:
-            fail(owner, "units", self.units, "abba needs an even unit count per device")
-        # Odd units in one row leave the end strips to device A's drain (design review finding 5)
-        if self.fingers % 2:
-            fail(owner, "fingers", self.fingers,
-                 "a one-row pattern needs an even finger count per unit, so every drain is inner")
-        gates = 2 * self.units * self.fingers + 2 * self.dummies
+            fail(owner, "pattern", self.pattern, "abba in one row, or abba/baab in two")
+        if self.pattern == "abba":
+            if self.units % 2:
+                fail(owner, "units", self.units, "abba needs an even unit count per device")
+            # Odd units in one row leave the end strips to device A's drain (design review finding 5)
+            if self.fingers % 2:
+                fail(owner, "fingers", self.fingers,
+                     "a one-row pattern needs an even finger count per unit, so every drain is inner")
+        elif self.units % 4:
+            fail(owner, "units", self.units, "abba over baab needs a unit count per device that is a multiple of 4")
+        # A one-finger unit's gate pad grows to hold its contact, and the next unit's pad is one pitch on
+        least = SINGLE_FINGER_LENGTH
+        if self.fingers == 1 and self.l < least - 1e-9:
+            fail(owner, "l", self.l, f"rule poly.2: single-finger units need at least {least} um, so that "
+                                     f"neighbouring gate pads keep their spacing")
+        per_row = 2 * self.units // len(self.rows)
+        gates = per_row * self.fingers + 2 * self.dummies
         if gates > ROW_GATES:
             fail(owner, "fingers", self.fingers,
-                 f"the row holds 2 x {self.units} units x {self.fingers} fingers and 2 x {self.dummies} "
+                 f"a row holds {per_row} units x {self.fingers} fingers and 2 x {self.dummies} "
                  f"dummies, {gates} gates, at most {ROW_GATES}")
 
     @property
-    def sequence(self):
-        return "abba" * (self.units // 2)
+    def rows(self):
+        if self.pattern == "abba":
+            return ["abba" * (self.units // 2)]
+        return ["abba" * (self.units // 4), "baab" * (self.units // 4)]
 
     @property
     def nets(self):
@@ -130,10 +142,10 @@ class MatchedPair:
 
 
 def check_units(owner, units, fingers, dummies):
-    """Row bound of a one-row array of units, dummies included."""
+    """Row bound of an array of units, dummies included, for the units of one row."""
     if fingers % 2:
         fail(owner, "fingers", fingers,
-             "a one-row array needs an even finger count per unit, so every drain is inner")
+             "an array needs an even finger count per unit, so every drain is inner")
     check_count(owner, "dummies", dummies, 1)
     gates = units * fingers + 2 * dummies
     if gates > ROW_GATES:
@@ -142,19 +154,25 @@ def check_units(owner, units, fingers, dummies):
 
 
 def pattern_faults(owner, pattern, counts, field="pattern"):
-    """The pattern must hold each device's units and nothing else, with one centroid for all."""
-    if not isinstance(pattern, str) or not pattern:
-        fail(owner, field, pattern, "a string of device letters, one per unit")
-    found = {letter: pattern.count(letter) for letter in set(pattern)}
+    """The pattern must hold each device's units and nothing else, in rows of one length split by /,
+    with one centroid for all devices."""
+    if not isinstance(pattern, str) or not pattern.replace("/", ""):
+        fail(owner, field, pattern, "a string of device letters, one per unit, rows split by /")
+    rows = pattern.split("/")
+    if len({len(row) for row in rows}) != 1 or len(rows) > 4:
+        fail(owner, field, pattern, "one to four rows of one length")
+    letters = pattern.replace("/", "")
+    found = {letter: letters.count(letter) for letter in set(letters)}
     if found != counts:
         fail(owner, field, pattern, f"holds {dict(sorted(found.items()))} units where the devices have "
                                     f"{dict(sorted(counts.items()))}")
-    middle = (len(pattern) - 1) / 2
+    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
     for letter in counts:
-        places = [index for index, unit in enumerate(pattern) if unit == letter]
-        if abs(sum(places) / len(places) - middle) > 1e-9:
-            fail(owner, field, pattern, f"the units of {letter} are not centred on the row, so the array "
-                                        f"is not common centroid")
+        places = [(index, row) for row, units in enumerate(rows) for index, unit in enumerate(units) if unit == letter]
+        for axis in (0, 1):
+            if abs(sum(place[axis] for place in places) / len(places) - middle[axis]) > 1e-9:
+                fail(owner, field, pattern, f"the units of {letter} are not centred on the array, so it "
+                                            f"is not common centroid")
 
 
 @dataclass(frozen=True)
@@ -184,11 +202,11 @@ class DeviceArray:
                 fail(owner, "devices", letter, "a device is named by one lower-case letter")
             check_count(owner, "devices", units, 1)
         pattern_faults(owner, self.pattern, self.devices)
-        check_units(owner, len(self.pattern), self.fingers, self.dummies)
+        check_units(owner, len(self.rows[0]), self.fingers, self.dummies)
 
     @property
-    def sequence(self):
-        return self.pattern
+    def rows(self):
+        return self.pattern.split("/")
 
     @property
     def nets(self):
@@ -228,15 +246,15 @@ class CurrentMirror:
             check_count(owner, "outputs", units, 1)
         object.__setattr__(self, "outputs", list(self.outputs))
         pattern_faults(owner, self.pattern, self.devices)
-        check_units(owner, len(self.pattern), self.fingers, self.dummies)
+        check_units(owner, len(self.rows[0]), self.fingers, self.dummies)
 
     @property
     def devices(self):
         return {"r": self.reference, **{chr(ord("a") + index): units for index, units in enumerate(self.outputs)}}
 
     @property
-    def sequence(self):
-        return self.pattern
+    def rows(self):
+        return self.pattern.split("/")
 
     @property
     def outputs_named(self):

@@ -1,5 +1,10 @@
 """sky130 layers and the design rules that the drawing uses, under the kit's rule names."""
 
+import math
+import os
+import re
+from pathlib import Path
+
 NAME = "sky130"
 PDK = "sky130A"
 GRID = 0.005                # um, manufacturing grid
@@ -88,3 +93,31 @@ def rule(name):
 
 def model(kind):
     return MODELS[kind]
+
+
+def vth0_sigma(kind, w, l):
+    """Sigma in V of one nfet_01v8 finger's threshold in the kit's combined library, which sign-off simulates.
+
+    Its one mismatch draw is on vth0: a slope over sqrt(w l), times the geometry factor of three
+    terms in 1/l, 1/w and 1/(w l) by which delvto multiplies it. pfet_01v8 writes its factor in
+    another form, which this does not read.
+    """
+    models = Path(os.environ["PDK_ROOT"]) / PDK / "libs.tech" / "combined" / "continuous"
+    name = MODELS[kind]
+    slope = re.search(rf"(?m)^\+ sw_mm_vth0_{name} = (\S+) ;", (models / "models_global.spice").read_text())
+    cell = re.search(rf"(?ms)^\.subckt +{name} +d g s b .*?^\.ends {name}$", (models / "models_fet.spice").read_text())
+    if not slope or not cell:
+        raise ValueError(f"{models}: no mismatch slope or subcircuit for {name}")
+    draws = [line for line in cell[0].splitlines() if "AGAUSS" in line and not line.startswith("*")]
+    if len(draws) != 1 or f"sw_mm_vth0_{name}*" not in draws[0]:
+        raise ValueError(f"{name}: the subcircuit draws {len(draws)} mismatch terms, not one on vth0")
+    term = r"\(([-\d.]+)\*([-\d.]+)/{}\+([-\d.]+)\)"
+    terms = r"\*".join(term.format(size) for size in ("l", "w", r"\(w\*l\)"))
+    found = re.search(rf"(?m)^\+ delvto = \{{swx_vth\*{terms}\}}$", cell[0])
+    if not found:
+        raise ValueError(f"{name}: delvto is not the three-term geometry factor")
+    values = [float(value) for value in found.groups()]
+    factor = 1.0
+    for (scale, size, offset), divisor in zip((values[0:3], values[3:6], values[6:9]), (l, w, w * l)):
+        factor *= scale * size / divisor + offset
+    return float(slope[1]) / math.sqrt(w * l) * factor

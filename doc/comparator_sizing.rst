@@ -124,7 +124,7 @@ How the sizing was found
 
 The base candidate is the plan's first guess: an input pair of 4 x 1/0.5, a tail of 4 x 1/0.15, and compensation of 2 x 1/0.5 on the clock itself. Its kickback was 0.69 mV, but 40 samples at tt gave a sigma of 5.36 mV, past the target.
 
-The offset comes from the input pair. On the base sizing, a 10 mV shift on the gate of one device at a time moved the trip point by 10.0 mV for M1, 1.0 mV for M3, 0.24 to 0.44 mV for M5 and no more than half a search step for S1, S3 and MC1 (``doc/comparator_systematic.rst``). Doubling the latch devices left the sigma at 5.25 mV, and doubling the input area brought it to 3.6 to 3.9 mV (``doc/comparator_sigma_tt.rst``). The sigma falls as 1/sqrt(WL), so the target wants about 3 um2 a device. The kit's nfet_01v8 bin at L = 0.5 um has nfactor 5.04, so voff mismatch counts in the input pair's moderate inversion, and the pair sigma is about 1.5 times its vth0 term (hand calculation 2 below).
+The offset comes from the input pair. On the base sizing, a 10 mV shift on the gate of one device at a time moved the trip point by 10.0 mV for M1, 1.0 mV for M3, 0.24 to 0.44 mV for M5 and no more than half a search step for S1, S3 and MC1 (``doc/comparator_systematic.rst``). Doubling the latch devices left the sigma at 5.25 mV, and doubling the input area brought it to 3.6 to 3.9 mV (``doc/comparator_sigma_tt.rst``). The sigma falls as 1/sqrt(WL), so the target wants about 3 um2 a device. In the kit's combined library, which sign-off loads, the only mismatch draw of nfet_01v8 is on vth0, times a size factor that grows as the finger gets shorter or narrower (hand calculation 2 below), so short fingers cost more than their area suggests.
 
 At WL = 3 um2 the uncompensated kick is 2.20 mV at ss_hot. With the compensation on the clock the best size gave 1.04 mV, half of it, as the plan expects: the compensation devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down. Driving the compensation through two inverters moves its edge behind the pair's draw, and with the tail cut to one 1 um finger the pair draws its charge over the drive's edge instead of ahead of it. The evaluate peak then falls to 0.50 mV up and 0.53 mV down, and the residual at the next edge is 0.19 mV. The same chosen pair with the compensation on the clock gives 1.07 to 1.45 mV (candidates ``i4w15_t1_clk_*``). A larger pair (7 or 8 fingers of 1/0.5) did not come under 0.74 mV.
 
@@ -145,7 +145,7 @@ Hand calculations
 ``python3 studies/comparator_sizing/hand.py`` prints both.
 
 1. Kickback charge of M1 at ss and 125 C. The channel draws Cox W L (vdd/2 - Vth), the drain overlap cgdo W times the swing of P (1.8 V), and the source overlap cgso W times the swing of the tail node from its reset level (0.708 V, read from the kickback run at 3.99 ns). With toxe 4.299 nm (Cox 8.03 fF/um2), Vth 0.568 V at vgs = vdd/2, and cgdo = cgso = 0.249 fF/um, W = 6 um and L = 0.5 um give 7.99 fC, 2.69 fC and 1.06 fC, in all 11.73 fC or 2.35 mV on 5 pF. The kickback bench gives 2.20 mV at ss_hot for the chosen sizing without its compensation (candidate ``i4w15_t1s3_nocomp``), 6% under the hand figure, which leaves out the charge that the latch and the gate-bulk capacitance keep.
-2. Pair sigma of M1 from the kit's mismatch expression. Each finger draws vth0 with 3.356 mV um / sqrt(w l), voff with 7 mV um / sqrt(w l) and toxe with 0.3443% / sqrt(w l). For four fingers of 1.5/0.5 and the difference of two devices that is 2.74 mV of vth0, 0.37 mV from toxe at 0.265 V of overdrive, and 5.72 mV of voff if voff counted in full. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, between the 2.77 mV without voff and the 6.35 mV with voff at full weight, which puts voff at about half weight in this bin. The comparator's 400-sample sigma is 3.93 mV, the pair's own.
+2. Pair sigma of M1 from the kit's mismatch expression. The combined library draws each nfet_01v8 finger's vth0 with 3.356 mV um / sqrt(w l) times the factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), 1.357 for 1.5/0.5 fingers, and has no other mismatch term. Four fingers halve the finger's 5.26 mV and the difference of two devices multiplies it by sqrt(2), 3.72 mV. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, 8% above the hand figure, which is more than the 3.5% scatter of 400 pairs. The runs here do not explain the rest. The comparator's 400-sample sigma is 3.93 mV, the pair's own, so the latch and the switches add little.
 
 Run time and the CI budget
 --------------------------

@@ -82,7 +82,7 @@ Second review
      - A one-row ABBA pair needs at least four fingers per device. The case takes the kit's size factor F of the plan's mismatch budget, which is 1.61 for 0.69 um fingers at L = 0.67 um against 1.32 for 1.38 um fingers, and finds the pair sigma at 5.6 mV for four fingers and 4.6 mV for two, against the 4.9 mV target.
      - none
      - None needed. The case does not hold for the kit on this machine (see D2). A tt_mm run of 400 diode-connected pairs of each drawing at 20 uA gave a pair sigma of 4.11 mV for 4 x 0.69/0.67 um and 4.26 mV for 2 x 1.38/0.67 um, the same within the 3.5% scatter of 400 samples. The ABBA over BAAB pattern is still part of the plan.
-     - The run ``python3 studies/pair_fingers/run.py``, seeds 1 to 20. The pattern itself stays as ``build:primitive:pair_two_rows``.
+     - The run ``python3 studies/pair_fingers/run.py``, seeds 1 to 20. That run read the wrong library (row Z2). Run again on the combined library that sign-off loads, it gives 6.07 mV for 4 x 0.69/0.67 um, 4.56 mV for 2 x 1.38/0.67 um and 3.12 mV for pair_n, so the case holds. The two-row pattern is drawn now (pair_n2, pair_p), so a pair can use wide single-finger units.
    * - S2
      - With a small input both outputs can rise through vdd/2 while the latch is still balanced. A delay bench that times only the winner's rise passes a comparator whose decision comes 4 ns later.
      - high
@@ -114,7 +114,7 @@ Found while drawing
    * - D2
      - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for four bare 1 um by 1 um fingers a device. Run again on the committed pair_n subcircuit (review case R7), it gives 2.735 mV over 400 pairs, against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
      - medium
-     - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves.
+     - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves. This row read the wrong library, see Z2.
      - The run ``python3 studies/pair_fingers/run.py``, the sizing study ``doc/comparator_sizing.rst`` and ``build:bench:pair_sigma``.
    * - D3
      - The first pair_n passed DRC, LVS and the own check, but Magic's extraction gave da 1.20 fF of wiring and db 0.81 fF, leaving out their shared 0.35 fF. The da track ran the whole row to reach the outer A units while the db track spanned only the middle, and each A unit's gate pad sat under its drain while the B units shared one pad under a source. About 0.4 fF more on P than on Q is the offset of finding 5 again, which no drawn-diffusion check can see.
@@ -195,10 +195,10 @@ Found while sizing
      - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.528 mV.
      - ``doc/comparator_sizing.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
    * - Z2
-     - The nfet_01v8 bin of the input pair (L = 0.5 um, W from 1.26 to 1.68 um) has nfactor 5.04, so voff mismatch counts in moderate inversion, and the pair sigma is about 1.5 times its vth0 term (4.02 mV against 2.74 mV), where pair_n's was 1.15 times.
-     - medium
-     - Sized from Monte Carlo on the model as installed, as D2 asked. WL = 3 um2 a device gives 3.93 mV over 400 samples.
-     - Hand calculation 2 of ``doc/comparator_sizing.rst``.
+     - Row D2 does not hold for the models that sign-off simulates. Sign-off loads ``libs.tech/combined``, whose nfet_01v8 draws vth0 mismatch alone, times the size factor F of finding 2 (1.348 for pair_n's 1 um fingers, 1.357 for the input pair's 1.5/0.5 fingers). D2 was read from ``libs.ref``, which ``libs.tech/ngspice`` loads, with vth0, voff and toxe terms and no F. The step 1 finger study ran on that library too, so its 2.68 to 2.74 mV for pair_n is not the figure sign-off sees. Run again on the combined library, ``python3 studies/pair_fingers/run.py`` gives 3.12 mV for pair_n over 400 pairs, and sign-off's pair bench 3.42 mV over 40 samples, against 3.20 mV from the expression. Row S1 holds after all.
+     - high
+     - ``studies/pair_fingers/run.py`` now loads the combined library. ``arcus_cells.kit.vth0_sigma`` reads the slope and F from the combined library's files, and the hand figures of ``doc/comparator_sizing.rst`` and ``doc/library_benches.rst`` use it. The comparator was sized on sign-off's own benches, so its figures stand. The plan's Budgets section, which follows D2, is for the plan to mend.
+     - ``tests/test_kit.py``, ``tests/test_library_benches.py::test_pair_sigma_against_the_kit_mismatch_expression``, and the pair_sigma stretch row of ``signoff run signoff/library.toml``.
    * - Z3
      - Kickback is sharp in the compensation size: 10% more or less width or length of MC1 and MC2 moves it from 0.53 mV to 0.63 to 0.69 mV.
      - medium

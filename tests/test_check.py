@@ -463,3 +463,41 @@ def test_lengthened_route_fault_is_caught(cross):
     subprocess.run([sys.executable, ROOT / "tests" / "faults" / "lengthen_cross_route.py",
                     cross / "gds" / "cross_n.gds", "cross_n"], check=True)
     assert set(rules(cross, "cross_n")) == {"cross.route"}
+
+
+# TWO ROWS
+
+@pytest.fixture
+def two_rows(built, tmp_path):
+    for view, suffix in (("gds", "gds"), ("desc", "json")):
+        (tmp_path / view).mkdir()
+        shutil.copy(built / view / f"pair_n2.{suffix}", tmp_path / view)
+    return tmp_path
+
+
+@pytest.mark.parametrize("name", ["pair_n2", "pair_p"])
+def test_two_row_samples_pass(built, name):
+    assert check.check_cell(name, built) == []
+
+
+@pytest.mark.parametrize("name", ["pair_n2min", "pair_row64two", "array_two", "mirror_two"])
+def test_two_row_sizes_pass(tmp_path, name):
+    build.build([d for d in reader.read(SIZES) if d.name == name], tmp_path)
+    assert check.check_cell(name, tmp_path) == []
+
+
+@pytest.mark.parametrize("drain, dx, found", [("da", 6, ["centroid.x"]), ("db", 6, ["centroid.x"]), ("db", 5, [])])
+def test_two_row_centroid_limit(two_rows, drain, dx, found):
+    shift_device(two_rows, "pair_n2", drain, dx)
+    assert [rule for rule in rules(two_rows, "pair_n2") if rule.startswith("centroid")] == found
+
+
+def test_two_row_drains_balanced(two_rows):
+    layout, cell = check.read_layout(two_rows / "gds" / "pair_n2.gds", "pair_n2")
+    shapes = check.Shapes(layout, cell)
+    gates = check.pair_gates(shapes)
+    a, b = (check.drain_figures(shapes, gates, net, "b") for net in ("da", "db"))
+    assert {row for row in (gate.row for gate in gates)} == {0, 1}
+    for figure in ("area", "perimeter", "gate_edges", "dummy_adjacency"):
+        assert a[figure] == pytest.approx(b[figure]), figure
+    assert a["dummy_adjacency"] == 2

@@ -119,6 +119,37 @@ def test_array_rule(cls, change, reason):
     assert reason in message(cls, **change)
 
 
+@pytest.mark.parametrize("change, reason", [
+    (dict(pattern="abab"), "abba in one row, or abba/baab in two"),
+    (dict(pattern="abba/baab", units=2), "a multiple of 4"),
+    (dict(pattern="abba/baab", units=6), "a multiple of 4"),
+    (dict(pattern="abba/baab", units=4, fingers=1, l=0.185), "single-finger units need at least 0.19"),
+    (dict(pattern="abba/baab", units=4, fingers=15, dummies=3), "66 gates"),
+])
+def test_two_row_pair_rule(change, reason):
+    assert reason in message(MatchedPair, **change)
+
+
+@pytest.mark.parametrize("change", [dict(pattern="abba/baab", units=4, fingers=1, l=0.19),
+                                    dict(pattern="abba/baab", units=4, fingers=3),
+                                    dict(pattern="abba/baab", units=4, fingers=15, dummies=2)])
+def test_two_row_pair_allowed(change):
+    assert made(MatchedPair, **change).rows == ["abba", "baab"]
+
+
+@pytest.mark.parametrize("pattern, reason", [("ab/ab", "not centred"), ("aa/bb", "not centred"),
+                                             ("aba/b", "one length"), ("a/b/a/b/a", "one to four rows")])
+def test_array_rows_rule(pattern, reason):
+    letters = pattern.replace("/", "")
+    devices = {letter: letters.count(letter) for letter in set(letters)}
+    assert reason in message(DeviceArray, devices=devices, pattern=pattern)
+
+
+def test_array_in_two_rows():
+    assert made(DeviceArray, devices={"a": 2, "b": 2}, pattern="ab/ba").rows == ["ab", "ba"]
+    assert made(CurrentMirror, reference=2, outputs=[2], pattern="ar/ra").rows == ["ar", "ra"]
+
+
 @pytest.mark.parametrize("cls, change", [
     (DeviceArray, dict(devices={"a": 2, "b": 2}, pattern="abba", fingers=14, dummies=4)),
     (CurrentMirror, dict(fingers=12, dummies=2)),
@@ -149,7 +180,8 @@ def test_frozen():
 
 def test_samples_read():
     names = [description.name for description in reader.read(SAMPLES)]
-    assert names == ["pair_n", "nmos_sample", "pmos_sample", "mirror_n", "mirror_p", "cross_n", "cross_p"]
+    assert names == ["pair_n", "pair_n2", "pair_p", "nmos_sample", "pmos_sample", "mirror_n", "mirror_p",
+                     "cross_n", "cross_p"]
 
 
 def test_file_gives_same_dataclass():

@@ -74,8 +74,8 @@ def test_model_value_alike_in_every_bin():
 
 
 def test_pair_sigma_expression():
-    """3.356 mV um over sqrt(0.75 um2), halved for four fingers and times sqrt(2) for the pair"""
-    vth0, beta, voff = hand.pair_sigma_hand(0.265)
-    assert vth0 == pytest.approx(2.7402, abs=1e-3)
-    assert voff == pytest.approx(5.7155, abs=1e-3)
-    assert beta == pytest.approx(2 ** 0.5 * 0.003443 / 0.75 ** 0.5 / 2 * 0.265 / 2 * 1e3, rel=1e-9)
+    """3.356 mV um over sqrt(0.75 um2) times the kit's factor 1.357, halved for four fingers and times
+    sqrt(2) for the pair"""
+    factor = (0.064 / 0.5 + 0.992) * (0.245 / 1.5 + 0.965) * (0.056 / 0.75 + 0.999)
+    assert hand.pair_sigma_hand() == pytest.approx(3.356 / 0.75 ** 0.5 * factor / 2 * 2 ** 0.5, rel=1e-6)
+    assert hand.pair_sigma_hand() == pytest.approx(3.718, abs=1e-3)

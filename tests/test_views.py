@@ -71,7 +71,8 @@ def expected_count(description):
         return description.fingers
     if description.primitive == "cross":
         return 2 * (description.fingers + description.dummies)
-    return len(description.sequence) * description.fingers + 2 * description.dummies
+    rows = description.rows
+    return sum(len(row) for row in rows) * description.fingers + 2 * description.dummies * len(rows)
 
 
 @pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda description: description.name)
@@ -94,7 +95,7 @@ def test_pair_drain_balance(out, description):
     instances = read_spice(view(out, description, "spice")).instances
     devices = {gate: [instance for instance in instances if instance.g == gate] for gate in ("ga", "gb", "b")}
     assert len(devices["ga"]) == len(devices["gb"]) == description.units * description.fingers
-    assert len(devices["b"]) == 2 * description.dummies
+    assert len(devices["b"]) == 2 * description.dummies * len(description.rows)
     assert {instance.d for instance in devices["ga"]} == {"da"}
     assert {instance.d for instance in devices["gb"]} == {"db"}
     for side in ("ad", "pd"):
@@ -185,7 +186,7 @@ def test_lef_matches_gds(out, description):
 
 
 def test_lef_departure_found(out, tmp_path):
-    description = DESCRIPTIONS[1]
+    description = next(description for description in DESCRIPTIONS if description.name == "nmos_sample")
     gds_path = view(out, description, "gds")
     text = view(out, description, "lef").read_text()
     size = re.search(r"SIZE (\S+) BY", text).group(1)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import kit
 from ..geometry import Device, Drawing, dbu
 from ..route import CONTACT, MCON, along, centred, track
-from .guard_ring import WIDTH as RING_WIDTH, ringed
+from .guard_ring import CLEARANCE, WIDTH as RING_WIDTH, ringed
 
 STRIP = dbu(kit.rule("licon.1") + 2 * 0.06)        # contacted source or drain, licon.11 with margin
 CONTACT_SPACE = dbu(kit.rule("licon.2"))
@@ -22,6 +22,9 @@ TRACK_OVERHANG = 100
 BAR_TOP = -250              # poly bar below the diffusion, clear of licon.14 and li.3
 BOTTOM_TRACK = -900
 TOP_TRACK_GAP = 400         # from the diffusion top to the first top track centre
+STRAP = 320                 # met2 between rows, wide enough to hold a via with m2.5 all round
+STRAP_PITCH = STRAP + dbu(kit.rule("m2.2"))
+VIA = dbu(kit.rule("via.1a"))
 
 
 @dataclass
@@ -57,7 +60,7 @@ def diffusion_shares(strips, gate_count):
 
 
 def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ring, x0=0, y0=0,
-             matched=(), breaks=()):
+             matched=(), breaks=(), bulk=None):
     """Draw one row.
 
     strips are the nets of the n + 1 source and drain strips, gates the nets of the n fingers.
@@ -65,7 +68,8 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
     strip or gate on the ring net runs to the ring instead, which the caller draws later at
     the returned extent. A net may have more than one track. The nets of each group in matched
     get tracks of one common length and risers of one common reach, so that their wiring
-    capacitances match. A new poly bar starts at every gate index in breaks.
+    capacitances match. A new poly bar starts at every gate index in breaks. bulk names the
+    devices' bulk where ring is no net, for rows whose bulk has tracks of its own.
     """
     assert len(strips) == len(gates) + 1 == len(names) + 1
     width, length = dbu(w), dbu(l)
@@ -153,50 +157,111 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
         else:
             drain, source = sides
         drawing.devices.append(Device(
-            names[index], kind, drain[0], gate, source[0], ring, width, length,
+            names[index], kind, drain[0], gate, source[0], bulk or ring, width, length,
             round(drain[1], 6), round(source[1], 6), round(drain[2], 6), round(source[2], 6)))
 
     return Row(diff=diff.box, routed=(x0, ring_bottom, right, ring_top))
 
 
-def draw_units(drawing, description, nets):
-    """One row of units in the order of the description's sequence, dummies at both ends, on a shared source.
+def unit_strips(sequence, nets, fingers, dummies):
+    """Strips, gates and unit labels of one row, dummies at both ends.
 
-    nets maps each letter of the sequence to its (drain, gate) nets. Every unit is an even finger count
-    around private drains, so the row ends and the dummies sit on the source, and each unit gets its
-    own poly bar and pad under its drain.
+    Units of an even finger count start and end on the source. Units of an odd count turn round from
+    one to the next, so that neighbours share either the source or one device's drain, and the row
+    starts on a drain.
     """
-    strips, gates, names = ["b"], [], []
-    count = {}
-
-    def finger(gate, right, label):
-        gates.append(gate)
-        strips.append(right)
-        names.append(f"M{label.upper()}{count.get(label, 0)}")
-        count[label] = count.get(label, 0) + 1
-
-    # DUMMIES, UNITS, DUMMIES
-    dummies, fingers = description.dummies, description.fingers
-    for index in range(dummies):
-        finger("b", "b" if index < dummies - 1 else "s", "dummy")
-    for unit in description.sequence:
+    strips, gates, labels = ["b"] * dummies, ["b"] * dummies, ["dummy"] * dummies
+    end = None
+    for unit in sequence:
         drain, gate = nets[unit]
-        for index in range(fingers):
-            finger(gate, drain if index % 2 == 0 else "s", unit)
-    for index in range(dummies):
-        finger("b", "b", "dummy")
+        drain_first = fingers % 2 == 1 and end in (None, drain)
+        if fingers % 2 and end not in (None, "s", drain):
+            raise ValueError(f"unit {unit} cannot follow a drain of another device in {sequence}")
+        own = [drain if (index % 2 == 0) == drain_first else "s" for index in range(fingers + 1)]
+        strips += own if end is None else own[1:]
+        gates += [gate] * fingers
+        labels += [unit] * fingers
+        end = own[-1]
+    strips += ["b"] * dummies
+    gates += ["b"] * dummies
+    labels += ["dummy"] * dummies
+    return strips, gates, labels
 
-    # The drain tracks sit between two source tracks, with one length for every drain and every gate
+
+def draw_units(drawing, description, nets):
+    """Rows of units in the order of the description's rows, dummies at both ends, on a shared source.
+
+    nets maps each letter of the rows to its (drain, gate) nets, and each unit gets its own poly bar
+    and pad under its drain. The drain tracks sit between two source tracks, with one length for
+    every drain and every gate. More than one row are stacked, each with tracks of its own for the
+    bulk that reach the ring's sides, and every net is joined across the rows on met2.
+    """
+    fingers, dummies = description.fingers, description.dummies
     drains = list(dict.fromkeys(drain for drain, _ in nets.values()))
     gate_nets = list(dict.fromkeys(gate for _, gate in nets.values()))
-    breaks = {dummies + unit * fingers for unit in range(len(description.sequence))}
-    return draw_row(drawing, description.kind, description.w, description.l, strips, gates, names, {"s"},
-                    top=["s", *drains, "s"], bottom=gate_nets, ring="b",
-                    matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks)
+    stacked = len(description.rows) > 1
+    top, bottom = ["s", *drains, "s"], gate_nets
+    if stacked:
+        top, bottom = top + ["b"], bottom + ["b"]
+    count = {}
+    rows, y0 = [], 0
+    for sequence in description.rows:
+        strips, gates, labels = unit_strips(sequence, nets, fingers, dummies)
+        names = []
+        for label in labels:
+            names.append(f"M{label.upper()}{count.get(label, 0)}")
+            count[label] = count.get(label, 0) + 1
+        breaks = {dummies + unit * fingers for unit in range(len(sequence))}
+        row = draw_row(drawing, description.kind, description.w, description.l, strips, gates, names, {"s"},
+                       top=top, bottom=bottom, ring="" if stacked else "b", y0=y0, bulk="b",
+                       matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks)
+        rows.append(row)
+        # The next row's lowest track keeps the margin to the ring from this row's highest one
+        y0 = row.routed[3] - (row.routed[1] - y0)
+    if not stacked:
+        return rows[0]
+    left, right = rows[0].diff[0], rows[0].diff[2]
+    bulk_tracks(drawing, left - CLEARANCE, right + CLEARANCE)
+    space = dbu(kit.rule("m1.2"))
+    # The source strap stands in the middle with the drains and then the gates on either side of it,
+    # the last device leftmost. With A's strap on the left instead, pair_n2 extracts to 3% more
+    # wiring on da than on db; this way round to 0.5% (make balance).
+    order = (gate_nets[:len(gate_nets) // 2] + drains[:len(drains) // 2] + ["s"] + drains[len(drains) // 2:]
+             + gate_nets[len(gate_nets) // 2:])[::-1]
+    straps(drawing, order, left - CLEARANCE + space, right + CLEARANCE - space)
+    return Row(diff=rows[0].diff, routed=(left, rows[0].routed[1], right, rows[-1].routed[3]))
+
+
+def bulk_tracks(drawing, left, right):
+    """Each row's bulk tracks run out to the ring's inner edges, where they join its met1."""
+    for pin in [pin for pin in drawing.pins if pin.net == "b"]:
+        drawing.pin(drawing.add("met1", left - 10, pin.bottom, right + 10, pin.top, "b"), "b", label=False)
+
+
+def straps(drawing, nets, left, right):
+    """A met2 strap for each net from its track in the lowest row to the highest, a via on every track.
+
+    Every track first runs from left to right, so that the straps can stand side by side.
+    """
+    tracks = {net: sorted((pin for pin in drawing.pins if pin.net == net), key=lambda pin: pin.bottom)
+              for net in dict.fromkeys(nets)}
+    if left + len(tracks) * STRAP_PITCH > right:
+        raise ValueError(f"{drawing.name}: no room for {len(tracks)} met2 straps across the rows")
+    for net, pins in tracks.items():
+        for pin in pins:
+            drawing.pin(drawing.add("met1", left, pin.bottom, right, pin.top, net), net, label=False)
+    for index, (net, pins) in enumerate(tracks.items()):
+        x = left + STRAP // 2 + index * STRAP_PITCH
+        low, high = pins[0], pins[-1]
+        drawing.add("met2", x - STRAP // 2, (low.bottom + low.top) // 2 - STRAP // 2,
+                    x + STRAP // 2, (high.bottom + high.top) // 2 + STRAP // 2, net)
+        for pin in pins:
+            middle = (pin.bottom + pin.top) // 2
+            drawing.add("via", x - VIA // 2, middle - VIA // 2, x + VIA // 2, middle + VIA // 2, net)
 
 
 def draw(description):
-    """A matched pair, a device array or a current mirror, each a row of units inside its ring."""
+    """A matched pair, a device array or a current mirror, each rows of units inside its ring."""
     drawing = Drawing(description.name, description.ports)
     row = draw_units(drawing, description, description.nets)
     return ringed(drawing, row, description.kind)

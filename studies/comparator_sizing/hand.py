@@ -2,8 +2,8 @@
 
 1. The charge that M1 draws from inp in one evaluate at ss and 125 C: channel, drain overlap and
    source overlap. Held against kick_mv of the comparator without its compensation.
-2. The pair sigma from the kit's mismatch expression, held against a tt_mm Monte Carlo of 400
-   diode-connected pairs of M1 alone.
+2. The pair sigma from the kit's mismatch expression in the combined library that sign-off loads,
+   held against a tt_mm Monte Carlo of 400 diode-connected pairs of M1 alone.
 
 python3 studies/comparator_sizing/hand.py [FOLDER]
 """
@@ -16,6 +16,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from arcus_cells import kit  # noqa: E402
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 LIB = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -36,11 +39,6 @@ def model_value(name, process, parameter):
     if len(values) != 1:
         raise RuntimeError(f"{name} {process}: {parameter} takes {len(values)} values across the bins")
     return float(values.pop())
-
-
-def mismatch_slope(parameter):
-    text = (MODELS / "sky130_fd_pr__nfet_01v8__mismatch.corner.spice").read_text()
-    return float(re.search(rf"nfet_01v8__{parameter}_slope\s*=\s*(\S+)", text)[1])
 
 
 def ngspice(folder, name, lines):
@@ -93,14 +91,10 @@ def kick_charge(folder):
 
 # PAIR SIGMA
 
-def pair_sigma_hand(overdrive):
-    """Pair sigma in mV of each mismatch term of the kit: per finger slope / sqrt(w l), per device
-    divided by sqrt(fingers), and sqrt(2) for the difference of two devices."""
-    scale = math.sqrt(2) / math.sqrt(W * L) / math.sqrt(FINGERS)
-    vth0 = scale * mismatch_slope("vth0") * 1e3
-    beta = scale * mismatch_slope("toxe") * overdrive / 2 * 1e3
-    voff = scale * mismatch_slope("voff") * 1e3
-    return vth0, beta, voff
+def pair_sigma_hand():
+    """Pair sigma in mV from the kit's expression: per finger sigma over sqrt(fingers) for a device,
+    and sqrt(2) for the difference of two devices."""
+    return kit.vth0_sigma("nfet", W, L) / math.sqrt(FINGERS) * math.sqrt(2) * 1e3
 
 
 def pair_run(folder, seed, current):
@@ -129,7 +123,7 @@ def bias(folder):
 
 
 def pair_sigma(folder):
-    current, overdrive = bias(folder)
+    current, _ = bias(folder)
     for label, amps in (("at vgs = vdd/2", current), ("at 20 uA", 20e-6)):
         with ThreadPoolExecutor(min(8, os.cpu_count() or 1)) as pool:
             offsets = [offset for run in pool.map(lambda seed: pair_run(folder / label.replace(" ", "_").replace("/", ""),
@@ -137,10 +131,7 @@ def pair_sigma(folder):
                        for offset in run]
         print(f"tt_mm Monte Carlo {label} ({amps * 1e6:.1f} uA a device): {len(offsets)} pairs, "
               f"sigma {statistics.stdev(offsets):.3f} mV, mean {statistics.mean(offsets):.3f} mV")
-    vth0, beta, voff = pair_sigma_hand(overdrive)
-    print(f"kit's expression: vth0 {vth0:.3f} mV, toxe at {overdrive:.3f} V overdrive {beta:.3f} mV, voff {voff:.3f} mV")
-    print(f"  without voff {math.hypot(vth0, beta):.3f} mV, with voff at full weight "
-          f"{math.sqrt(vth0 ** 2 + beta ** 2 + voff ** 2):.3f} mV")
+    print(f"kit's expression: vth0 {pair_sigma_hand():.3f} mV for the pair")
 
 
 if __name__ == "__main__":

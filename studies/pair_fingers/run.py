@@ -26,7 +26,7 @@ DRAWINGS = [*BARE, CELL]
 
 def deck(seed):
     lines = ["* pair sigma by finger count",
-             f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice tt_mm",
+             f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm",
              f".include {VIEW}",
              f".option seed={seed}",
              ".temp 27"]

@@ -30,7 +30,8 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | kind | `nfet` or `pfet` (nfet_01v8, pfet_01v8) |
 | w | finger width, a finite number of at least 0.42 (difftap.2) |
 | l | gate length, a finite number of at least 0.15 (poly.1a) |
-| fingers | per device or per unit, 1 to 64; even in a one-row pair, array or mirror |
+| fingers | per device or per unit, 1 to 64; even in a one-row pair, an array, a mirror and a cross-coupled pair; a single-finger unit needs l of 0.19 or more (poly.2 between the gate pads) |
+| pattern of a pair | `abba` in one row, or `abba/baab` in two, where units counts a multiple of 4 |
 | units | units per device of a pair, even |
 | devices | of an array, one lower-case letter for each device and its unit count |
 | reference, outputs | of a mirror, the unit counts of the reference and of each output |
@@ -45,8 +46,8 @@ A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fin
 | primitive | drawn as | ports |
 |---|---|---|
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
-| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain | da db ga gb s b |
-| `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in one common-centroid row, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
+| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain. `pattern = "abba/baab"` stacks ABBA over BAAB, where units of an odd finger count turn round so that neighbours share a source or a drain, and each row's end drains go to one device; every net is joined across the rows by a met2 strap, and each row's bulk tracks reach the ring | da db ga gb s b |
+| `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in common-centroid rows split by `/`, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
 | `cross` | devices 1 and 2, each gate on the other's drain, in two diffusions mirrored about the cell's vertical axis with dummies at the outer ends; d1 crosses the axis on met1 and d2 on met2, and each route has the same length on met1 and on met2 | d1 d2 s1 s2 b |
 | `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in one common-centroid row; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
 
@@ -57,6 +58,8 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | cell | description |
 |---|---|
 | pair_n | two nfet_01v8 devices of four 1 um fingers at L = 1 um, two units of two fingers each, in a p+ ring |
+| pair_n2 | the devices of pair_n as single-finger units, ABBA over BAAB, in a p+ ring |
+| pair_p | two pfet_01v8 devices of four 2 um fingers at L = 1 um as single-finger units, ABBA over BAAB, in an n+ ring, for the amplifier's input pair |
 | nmos_sample | one nfet_01v8 of two 1 um fingers at L = 0.5 um, in a p+ ring |
 | pmos_sample | one pfet_01v8 of two 1 um fingers at L = 0.5 um, in an n+ ring |
 | cross_n | nfet_01v8 cross-coupled pair of two 1 um fingers a device at L = 0.15 um, the latch size, in a p+ ring |
@@ -64,7 +67,7 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | mirror_n | 1:4 nfet_01v8 mirror of two-finger 1 um units at L = 1 um, pattern aaraa, in a p+ ring |
 | mirror_p | pfet_01v8 mirror of two-finger 1 um units at L = 1 um, reference 2 units and outputs of 2 and 4, pattern babrrbab, in an n+ ring |
 
-`designs/library/sizes.toml` adds seventeen cells at the edges of the descriptions (the least w and l, one finger, one unit, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, a PMOS array of three devices, a wide PMOS cross-coupled pair, and a MOSFET, a pair, an array, a mirror and a cross-coupled pair that fill a row of 64 gates), and sign-off judges them with the samples.
+`designs/library/sizes.toml` adds twenty-one cells at the edges of the descriptions (the least w and l, one finger, one unit, odd widths and lengths on the grid, five wide fingers, a PMOS pair of four units, three dummies a side, a PMOS array of three devices, a wide PMOS cross-coupled pair, a two-row pair of single-finger units at the least length they allow (0.19 um), an array and a mirror in two rows, and a MOSFET, a pair in one and in two rows, an array, a mirror and a cross-coupled pair that fill a row of 64 gates), and sign-off judges them with the samples.
 
 ## Own layout check
 
@@ -86,6 +89,10 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | input | the GDS or the description is missing, unreadable or not what a valid description writes |
 
 The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `arcus-cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, that is when the difference exceeds 2% of the lighter drain, their shared coupling left out. It reads only the subcircuit named CELL, joins continuation lines and folds names to lower case. A capacitor that is not two nets and one plain number, a resistor on a drain net or its pieces, and any element outside the subcircuit stop it with rule input and exit 1.
+
+## Library benches
+
+`benches/library/pair.sp` prints `offset_mv`, the gate difference of pair_n with each device diode connected at 20 uA, for the stretch row pair_sigma (40 samples). `benches/library/mirror.sp` prints `ratio_error_pct` of mirror_n at 10 uA a unit with dout held at the reference's drain voltage and g tied to dref on the instance, for the stretch row mirror_ratio. `doc/library_benches.rst` gives their hand figures. Sign-off fails its spec check when no binding row is measured, and the library's limits hold only these two stretch rows, so `library:spec:run` stays listed with a reason that starts with `tool:`.
 
 ## Comparator
 
