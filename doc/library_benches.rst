@@ -61,4 +61,6 @@ The test figures were printed by ``.venv/bin/python -m pytest -q -rP tests/test_
      - under 4e-11 % in magnitude, 40 uA out
      - ``signoff run signoff/library.toml``, extracted mirror_n
 
+The pair_sigma row has 40 samples and names no corners, so ``signoff run`` measures it at tt only. ``signoff sim signoff/library.toml pair --samples 40 --corner tt,ss_hot,ff_cold`` gave 3.40 to 3.46 mV over the three corners, the highest at ss_hot. The mirror row has no samples and runs at every corner.
+
 Both 40-sample sigmas lie above the 3.20 mV hand figure, by 18 % and 7 %. With 40 samples the estimate of a sigma has a spread of about 11 %.
