@@ -23,14 +23,18 @@ def built(tmp_path_factory):
     return out
 
 
+def private_copy(folder, *cells):
+    """Copies of built cells, each as (build folder, name), for one test to damage."""
+    for view, suffix in (("gds", "gds"), ("desc", "json")):
+        (folder / view).mkdir(exist_ok=True)
+        for source, name in cells:
+            shutil.copy(source / view / f"{name}.{suffix}", folder / view)
+    return folder
+
+
 @pytest.fixture
 def pair(built, tmp_path):
-    """A private copy of the built pair_n, for one test to damage."""
-    for view in ("gds", "desc"):
-        (tmp_path / view).mkdir()
-    shutil.copy(built / "gds" / "pair_n.gds", tmp_path / "gds")
-    shutil.copy(built / "desc" / "pair_n.json", tmp_path / "desc")
-    return tmp_path
+    return private_copy(tmp_path, (built, "pair_n"))
 
 
 def rules(out, name="pair_n"):
@@ -330,12 +334,7 @@ def arrays(tmp_path_factory):
 
 @pytest.fixture
 def array_copy(built, arrays, tmp_path):
-    """Private copies of mirror_p and array_p3."""
-    for view in ("gds", "desc"):
-        (tmp_path / view).mkdir()
-        shutil.copy(built / view / f"mirror_p.{'gds' if view == 'gds' else 'json'}", tmp_path / view)
-        shutil.copy(arrays / view / f"array_p3.{'gds' if view == 'gds' else 'json'}", tmp_path / view)
-    return tmp_path
+    return private_copy(tmp_path, (built, "mirror_p"), (arrays, "array_p3"))
 
 
 def shift_device(out, name, drain, dx):
@@ -386,11 +385,7 @@ def test_mirror_under_a_pair_description_fails(array_copy):
 
 @pytest.fixture
 def cross(built, tmp_path):
-    """A private copy of the built cross_n."""
-    for view, suffix in (("gds", "gds"), ("desc", "json")):
-        (tmp_path / view).mkdir()
-        shutil.copy(built / view / f"cross_n.{suffix}", tmp_path / view)
-    return tmp_path
+    return private_copy(tmp_path, (built, "cross_n"))
 
 
 def net_shapes(out, net, layer):
@@ -469,10 +464,7 @@ def test_lengthened_route_fault_is_caught(cross):
 
 @pytest.fixture
 def two_rows(built, tmp_path):
-    for view, suffix in (("gds", "gds"), ("desc", "json")):
-        (tmp_path / view).mkdir()
-        shutil.copy(built / view / f"pair_n2.{suffix}", tmp_path / view)
-    return tmp_path
+    return private_copy(tmp_path, (built, "pair_n2"))
 
 
 @pytest.mark.parametrize("name", ["pair_n2", "pair_p"])
