@@ -31,15 +31,15 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | w | finger width, a finite number of at least 0.42 (difftap.2) |
 | l | gate length, a finite number of at least 0.15 (poly.1a) |
 | fingers | per device or per unit, 1 to 64; even in a one-row pair, an array, a mirror and a cross-coupled pair; a single-finger unit needs l of 0.19 or more (poly.2 between the gate pads) |
-| pattern of a pair | `abba` in one row, or `abba/baab` in two, where units counts a multiple of 4 |
+| pattern of a pair | `abba` in one row, or `abba/baab` in two rows with a unit count that is a multiple of 4 |
 | units | units per device of a pair, even |
 | devices | of an array, one lower-case letter for each device and its unit count |
 | reference, outputs | of a mirror, the unit counts of the reference and of each output |
-| pattern | of an array or a mirror, one letter per unit, every device centred on the row |
+| pattern | of an array or a mirror, one letter per unit, rows of one length split by `/`, every device centred on the array |
 | dummies | dummy fingers at each row end of a pair, array or mirror, at least 1 |
 | kit | `sky130` |
 
-A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fingers + 2 x dummies up to 64.
+A row holds at most 64 gates, dummies included, so a one-row pair allows 2 x units x fingers + 2 x dummies up to 64.
 
 ## Primitives
 
@@ -49,9 +49,9 @@ A row holds at most 64 gates, dummies included, so a pair allows 2 x units x fin
 | `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain. `pattern = "abba/baab"` stacks ABBA over BAAB, where units of an odd finger count turn round so that neighbours share a source or a drain, and each row's end drains go to one device; every net is joined across the rows by a met2 strap, and each row's bulk tracks reach the ring | da db ga gb s b |
 | `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in common-centroid rows split by `/`, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
 | `cross` | devices 1 and 2, each gate on the other's drain, in two diffusions mirrored about the cell's vertical axis with dummies at the outer ends; d1 crosses the axis on met1 and d2 on met2, and each route has the same length on met1 and on met2 | d1 d2 s1 s2 b |
-| `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in one common-centroid row; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
+| `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in common-centroid rows; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
 
-The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1 and met1.
+The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1, met1 and met2.
 
 ## Samples
 
