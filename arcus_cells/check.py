@@ -34,6 +34,12 @@ def centre(box):
 
 # INPUTS
 
+def rebuilt(data):
+    """The dataclass that a description's fields build, with every rule of its construction."""
+    cls = PRIMITIVES[data["primitive"]]
+    return cls(**{key: data[key] for key in field_names(cls)})
+
+
 def read_description(path):
     path = Path(path)
     try:
@@ -54,7 +60,7 @@ def read_description(path):
     if missing:
         raise InputError(f"{path}: key '{missing[0]}' is missing")
     try:
-        expected = to_dict(cls(**{key: data[key] for key in field_names(cls)}))
+        expected = to_dict(rebuilt(data))
     except (TypeError, ValueError) as error:
         raise InputError(f"{path}: {error}") from None
     extra = sorted(set(data) - set(expected))
@@ -222,9 +228,7 @@ def dummy_faults(gates, description):
 
 def device_keys(description):
     """(gate net, drain net) of every device of the description, in its order."""
-    cls = PRIMITIVES[description["primitive"]]
-    built = cls(**{key: description[key] for key in field_names(cls)})
-    return [(gate, drain) for drain, gate in built.nets.values()]
+    return [(gate, drain) for drain, gate in rebuilt(description).nets.values()]
 
 
 def centroid_faults(gates, keys):

@@ -177,7 +177,7 @@ def pattern_faults(owner, pattern, counts, field="pattern"):
 
 @dataclass(frozen=True)
 class DeviceArray:
-    """Named devices of one w, l and finger count in one common-centroid row on a shared source.
+    """Named devices of one w, l and finger count in common-centroid rows on a shared source.
 
     devices maps a one-letter name to its unit count; the pattern places the units by name.
     """
@@ -220,7 +220,7 @@ class DeviceArray:
 
 @dataclass(frozen=True)
 class CurrentMirror:
-    """A reference and outputs of integer unit counts on one gate, in one common-centroid row.
+    """A reference and outputs of integer unit counts on one gate, in common-centroid rows.
 
     The reference is diode connected where the mirror is used, by tying dref to g.
     """
