@@ -31,14 +31,20 @@ def write_views(description, drawing, out):
         for view, path in final.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             staged[view] = path.with_name(f".part.{path.name}")
-        gds.write(drawing, staged["gds"])
+        try:
+            gds.write(drawing, staged["gds"])
+        except RuntimeError as error:       # klayout reports a failed write as a RuntimeError
+            raise OSError(str(error)) from None
         spice.write(drawing, staged["spice"], GENERATOR)
         lef.write(drawing, staged["lef"], GENERATOR)
         staged["desc"].write_text(json.dumps(to_dict(description), indent=2) + "\n")
     except Exception:
+        # A clean-up that fails as well must not hide the first error
         for path in staged.values():
-            if path.exists():
-                path.unlink()
+            try:
+                path.unlink(missing_ok=True)
+            except OSError:
+                pass
         raise
     for view, path in staged.items():
         os.replace(path, final[view])

@@ -40,6 +40,10 @@ def main(argv=None):
         except ValueError as error:
             print(f"arcus-cells build: {error}", file=sys.stderr)
             return 1
+        except OSError as error:
+            # A write error without a file name is placed under the output folder
+            print(f"arcus-cells build: {error.filename or args.out}: {error.strerror or error}", file=sys.stderr)
+            return 1
         return 0
 
     failed = False

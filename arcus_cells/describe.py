@@ -9,6 +9,11 @@ KINDS = ("nfet", "pfet")
 PATTERNS = ("abba", "abba/baab")
 ROW_GATES = 64              # gates in one row, dummies included; sizes.toml draws a row at this bound
 SINGLE_FINGER_LENGTH = 0.19     # um, 0.27 um gate pads at a pitch of 0.29 um + l keep poly.2
+# The kit's combined nfet_01v8 and pfet_01v8 models, which sign-off simulates, are binned up to
+# wmax = 1010 um and lmax = 20.2 um; the SPICE view gives each finger as one instance of w and l
+MOST_WIDTH = 1000.0         # um
+MOST_LENGTH = 20.0          # um
+MOST_NAME = 32              # characters, the longest structure name of the GDSII stream format
 
 
 def on_grid(value):
@@ -23,6 +28,8 @@ def fail(owner, field, value, reason):
 def check_name(owner, value):
     if not isinstance(value, str) or not value.isascii() or not value.isidentifier():
         fail(owner, "name", value, "a cell name must be a plain ASCII identifier")
+    if len(value) > MOST_NAME:
+        fail(owner, "name", value, f"{len(value)} characters, at most {MOST_NAME}, the longest GDSII structure name")
 
 
 def check_kit(owner, value):
@@ -35,11 +42,15 @@ def check_kind(owner, value):
         fail(owner, "kind", value, "kind must be nfet or pfet (nfet_01v8, pfet_01v8)")
 
 
-def check_length(owner, field, value, least, rule_name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+def check_length(owner, field, value, least, rule_name, most, reason):
+    # A whole number is finite, and one too large for a float is refused by the bound below
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or isinstance(value, float) and not math.isfinite(value)):
         fail(owner, field, value, "must be a finite number in um")
     if value < least - 1e-9:
         fail(owner, field, value, f"rule {rule_name}: at least {least} um")
+    if value > most + 1e-9:
+        fail(owner, field, value, f"at most {most:g} um, {reason}")
     if not on_grid(value):
         fail(owner, field, value, f"rule x.1b: not on the {kit.GRID} um grid")
 
@@ -59,8 +70,10 @@ def check_device(description):
     check_name(owner, description.name)
     check_kit(owner, description.kit)
     check_kind(owner, description.kind)
-    check_length(owner, "w", description.w, kit.rule("difftap.2"), "difftap.2")
-    check_length(owner, "l", description.l, kit.rule("poly.1a"), "poly.1a")
+    check_length(owner, "w", description.w, kit.rule("difftap.2"), "difftap.2", MOST_WIDTH,
+                 "the widest finger in the kit's model bins (wmax 1010 um)")
+    check_length(owner, "l", description.l, kit.rule("poly.1a"), "poly.1a", MOST_LENGTH,
+                 "the longest gate in the kit's model bins (lmax 20.2 um)")
     check_count(owner, "fingers", description.fingers, 1)
     return owner
 

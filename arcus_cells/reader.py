@@ -28,6 +28,10 @@ def read(path):
         data = tomllib.loads(text)
     except FileNotFoundError:
         raise DescriptionError(f"{path}: no such description file") from None
+    except IsADirectoryError:
+        raise DescriptionError(f"{path}: a directory, not a description file") from None
+    except OSError as error:
+        raise DescriptionError(f"{path}: cannot read the description file: {error.strerror}") from None
     except UnicodeDecodeError as error:
         raise DescriptionError(f"{path}: not valid TOML: {error}") from None
     except tomllib.TOMLDecodeError as error:

@@ -3,7 +3,8 @@ import dataclasses
 import pytest
 
 from arcus_cells import build, cli, kit, reader
-from arcus_cells.describe import ROW_GATES, CurrentMirror, DeviceArray, MatchedPair, Mosfet
+from arcus_cells.describe import (MOST_LENGTH, MOST_NAME, MOST_WIDTH, ROW_GATES, CurrentMirror, DeviceArray,
+                                  MatchedPair, Mosfet)
 from arcus_cells.views import lef
 
 from conftest import CASES, SAMPLES, contents
@@ -23,6 +24,9 @@ LIMITS = [
     ("w", 0.425, 0.4225, f"{kit.GRID} um grid"),
     ("l", 0.155, 0.1525, f"{kit.GRID} um grid"),
     ("kit", kit.NAME, "nokit", f"only the {kit.NAME} kit"),
+    ("w", MOST_WIDTH, MOST_WIDTH + kit.GRID, "widest finger in the kit's model bins"),
+    ("l", MOST_LENGTH, MOST_LENGTH + kit.GRID, "longest gate in the kit's model bins"),
+    ("name", "n" * MOST_NAME, "n" * (MOST_NAME + 1), f"at most {MOST_NAME}, the longest GDSII structure name"),
 ]
 
 # file, key, value as written in the message, reason
@@ -40,6 +44,9 @@ BAD_FILES = [
     ("non_ascii.toml", "name", "'ñ'", "ASCII identifier"),
     ("fingers_past.toml", "fingers", "65", f"at most {ROW_GATES}"),
     ("row_past.toml", "fingers", "16", "66 gates"),
+    ("wide_past.toml", "w", "1000.005", "at most 1000 um"),
+    ("long_past.toml", "l", "20.005", "at most 20 um"),
+    ("name_past.toml", "name", "'name_one_past_the_gdsii_limit_33c'", "33 characters, at most 32"),
 ]
 
 
@@ -81,6 +88,13 @@ def test_length_not_finite(field, value):
 @pytest.mark.parametrize("name", ["ñ", "pair_ñ", "Ωmega", "a-b", "1pair", ""])
 def test_name_not_an_ascii_identifier(name):
     assert "ASCII identifier" in message(Mosfet, name=name)
+
+
+@pytest.mark.parametrize("value", [1e9, 10**400], ids=["1e9", "10**400"])
+@pytest.mark.parametrize("field", ["w", "l"])
+def test_length_far_past_the_bound(field, value):
+    """1e9 um ran the drawing out of memory; a whole number too large for a float overflowed"""
+    assert "at most" in message(Mosfet, **{field: value})
 
 
 def test_fingers_at_and_past_the_row_bound():
@@ -225,6 +239,12 @@ def test_build_refuses_one_name_twice(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+def test_directory_refused():
+    with pytest.raises(reader.DescriptionError) as caught:
+        reader.read(CASES)
+    assert str(caught.value) == f"{CASES}: a directory, not a description file"
+
+
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.toml"
     with pytest.raises(reader.DescriptionError) as caught:
@@ -244,7 +264,7 @@ def earlier(tmp_path):
     return out, before
 
 
-BAD_PATHS = [CASES / name for name, *_ in BAD_FILES] + [CASES / "absent.toml"]
+BAD_PATHS = [CASES / name for name, *_ in BAD_FILES] + [CASES / "absent.toml", CASES]
 
 
 @pytest.mark.parametrize("path", BAD_PATHS, ids=lambda path: path.name)
@@ -254,6 +274,7 @@ def test_cli_keeps_earlier_outputs(earlier, path, capsys):
     assert cli.main(["build", str(path), "--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert str(path) in error
+    assert error.count("\n") == 1
     assert contents(out) == before
     assert not list(out.rglob(".part.*"))
 
@@ -280,3 +301,40 @@ def test_failed_view_keeps_earlier_outputs(earlier, monkeypatch):
         build.build([wider], out)
     assert contents(out) == before
     assert not list(out.rglob(".part.*"))
+
+
+def test_build_at_the_bounds(tmp_path):
+    """A finger of the widest w and the longest l, under the longest name, builds"""
+    out = tmp_path / "build"
+    assert cli.main(["build", str(CASES / "bounds.toml"), "--out", str(out)]) == 0
+    name = "nmos_at_bounds_w1000_l20_name_32"
+    assert sorted(path.name for path in out.rglob("*") if path.is_file()) == sorted(
+        f"{name}.{suffix}" for suffix in ("gds", "spice", "lef", "json"))
+    assert " w=1000" in (out / "spice" / f"{name}.spice").read_text()
+
+
+# WRITE ERRORS
+
+def test_cli_out_is_a_file(tmp_path, capsys):
+    """An --out that is a regular file is refused on one line naming the path, for root too"""
+    out = tmp_path / "build"
+    out.write_text("a file\n")
+    assert cli.main(["build", str(CASES / "minimum.toml"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"arcus-cells build: {out / 'gds'}: Not a directory\n"
+    assert out.read_text() == "a file\n"
+
+
+def test_cli_gds_write_fails(earlier, capsys):
+    """A GDS view that klayout cannot write is one line, and its clean-up does not fail in turn"""
+    out, before = earlier
+    blocked = out / "gds" / ".part.nmos_minimum.gds"
+    blocked.mkdir()
+    capsys.readouterr()
+    assert cli.main(["build", str(CASES / "minimum.toml"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"arcus-cells build: {out}: ")
+    assert str(blocked) in error
+    assert error.count("\n") == 1
+    assert contents(out) == before
+    assert [path for path in out.rglob(".part.*") if path.is_file()] == []
