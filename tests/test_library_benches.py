@@ -1,5 +1,3 @@
-"""The library benches run on the kit's models, the pair on its committed view and the mirror on a stand-in."""
-
 import math
 import os
 import re
@@ -18,6 +16,7 @@ from conftest import ROOT
 BENCHES = ROOT / "benches" / "library"
 PAIR = (ROOT / "views" / "pair_n.spice").read_text()
 MIRROR = (ROOT / "tests" / "cases" / "library" / "mirror_stand_in.spice").read_text()
+MIRROR_VIEW = (ROOT / "views" / "mirror_n.spice").read_text()
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "library.limits.toml").read_text())["spec"]}
 SEEDS = range(1, 41)
 PARALLEL_RUNS = min(8, os.cpu_count() or 1)       # one ngspice thread each
@@ -69,6 +68,17 @@ def without(text, instance):
     changed, count = re.subn(rf"(?m)^{instance} .*\n", "", text)
     assert count == 1, instance
     return changed
+
+
+def seeded_figures(bench, cell, name, folder):
+    """The figure of every seed on the tt_mm section, each seed in its own folder"""
+    def sample(seed):
+        return figure(simulate(bench, cell, folder / f"seed_{seed}", corner="tt_mm", seed=seed), name)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        values = list(pool.map(sample, SEEDS))
+    assert len(set(values)) == len(SEEDS)
+    return values
 
 
 # READING FIGURES
@@ -126,13 +136,7 @@ def test_pair_sigma_against_the_kit_mismatch_expression(tmp_path):
     name = figure_name("pair_sigma")
     assert ROWS["pair_sigma"]["samples"] == len(SEEDS)
 
-    def sample(seed):
-        return figure(simulate(bench, PAIR, tmp_path / f"seed_{seed}", corner="tt_mm", seed=seed), name)
-
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        offsets = list(pool.map(sample, SEEDS))
-
-    assert len(set(offsets)) == len(SEEDS)
+    offsets = seeded_figures(bench, PAIR, name, tmp_path)
     sigma_mv = statistics.stdev(offsets)
     print(f"sigma {sigma_mv:.2f} mV, mean {statistics.mean(offsets):.2f} mV of {len(offsets)} seeds, hand {hand_mv:.2f} mV")
     assert hand_mv / 1.5 <= sigma_mv <= hand_mv * 1.5, (sigma_mv, hand_mv)
@@ -179,7 +183,33 @@ def test_mirror_output_above_the_reference_drain(tmp_path):
 
 def test_mirror_ratio_on_the_drawn_view(tmp_path):
     """The committed mirror_n, dummies and junctions included, at equal drain voltages"""
-    view = (ROOT / "views" / "mirror_n.spice").read_text()
-    printed = simulate((BENCHES / "mirror.sp").read_text(), view, tmp_path)
+    printed = simulate((BENCHES / "mirror.sp").read_text(), MIRROR_VIEW, tmp_path)
     assert abs(figure(printed, figure_name("mirror_ratio"))) < 0.01
     assert figure(printed, "iout_ua") == pytest.approx(40.0, rel=1e-3)
+
+
+def test_mirror_sigma_against_the_kit_mismatch_expression(tmp_path):
+    """The output error is gm/Id times the threshold difference of the reference's two fingers and
+    the outputs' eight. gm/Id is read from one reference finger in the bench's own operating point at tt."""
+    bench = (BENCHES / "mirror.sp").read_text()
+    device = "@m.xdut.xmr0.msky130_fd_pr__nfet_01v8"
+    probe, count = re.subn(r"(?m)^\.endc$", f'let gm_over_id = {device}[gm] / {device}[id]\n'
+                                             f'echo "gm_over_id = $&gm_over_id"\n.endc', bench)
+    assert count == 1
+    gm_over_id = figure(simulate(probe, MIRROR_VIEW, tmp_path / "operating_point"), "gm_over_id")
+
+    reference = len(re.findall(r"(?m)^XMR\d+ dref g s b ", MIRROR_VIEW))
+    outputs = len(re.findall(r"(?m)^XMA\d+ dout g s b ", MIRROR_VIEW))
+    assert (reference, outputs) == (2, 8)
+    finger_v = kit.vth0_sigma("nfet", 1.0, 1.0)
+    difference_v = finger_v * math.sqrt(1 / reference + 1 / outputs)
+    hand_pct = gm_over_id * difference_v * 100
+    print(f"gm/Id {gm_over_id:.3f} /V, threshold difference {difference_v * 1e3:.3f} mV, hand {hand_pct:.3f} %")
+    assert hand_pct == pytest.approx(3.26, rel=0.03)
+
+    name = figure_name("mirror_sigma")
+    assert ROWS["mirror_sigma"]["samples"] == len(SEEDS)
+    errors = seeded_figures(bench, MIRROR_VIEW, name, tmp_path)
+    sigma_pct = statistics.stdev(errors)
+    print(f"sigma {sigma_pct:.2f} %, mean {statistics.mean(errors):.2f} % of {len(errors)} seeds, hand {hand_pct:.2f} %")
+    assert hand_pct / 1.5 <= sigma_pct <= hand_pct * 1.5, (sigma_pct, hand_pct)

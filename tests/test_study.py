@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 
 import pytest
@@ -58,6 +60,31 @@ def test_one_sample_has_no_sigma():
         run.statistics_of(run.points(CASES / "one_sample", "offset"))
 
 
+def test_unknown_candidate_stops_before_any_run(monkeypatch, capsys):
+    def no_run(*args):
+        raise AssertionError("a candidate was run")
+
+    monkeypatch.setattr(run, "run", no_run)
+    known = next(iter(run.candidates.CANDIDATES))
+    assert run.main([known, "nosuch"]) != 0
+    printed = capsys.readouterr()
+    lines = (printed.out + printed.err).splitlines()
+    assert len(lines) == 1 and "candidate nosuch" in lines[0], lines
+
+
+@pytest.mark.parametrize("pdk_root", [None, "nokit"])
+def test_hand_without_the_kit_stops_in_one_line(tmp_path, pdk_root):
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if pdk_root:
+        env["PDK_ROOT"] = str(tmp_path / pdk_root)
+    done = subprocess.run([sys.executable, str(ROOT / "studies" / "comparator_sizing" / "hand.py"), str(tmp_path / "out")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and "Traceback" not in done.stderr, done.stderr
+    assert ("PDK_ROOT" if pdk_root is None else "nokit") in done.stderr
+
+
 # HAND CALCULATIONS
 
 def test_printed_value_must_stand_once():
@@ -67,10 +94,40 @@ def test_printed_value_must_stand_once():
             hand.value(text, "vth_v")
 
 
-def test_model_value_alike_in_every_bin():
-    assert hand.model_value("nfet_01v8", "ss", "cgdo") == pytest.approx(2.4892e-10)
+def test_model_value_of_the_combined_library():
+    """Every bin gives toxe 4.148 nm and cgdo 0.2449 fF/um over the ratio of the corner's oxide
+    to 4.148 nm, which at ss is 4.300 nm"""
+    assert hand.model_value("nfet_01v8", "ss", "toxe") == pytest.approx(4.148e-9, rel=1e-9)
+    assert hand.model_value("nfet_01v8", "ss", "cgdo") == pytest.approx(2.449068e-10 * 4.148 / 4.300, rel=1e-6)
+    assert hand.model_value("nfet_01v8", "ss", "cgso") == pytest.approx(2.3625e-10, rel=1e-4)
+    assert hand.model_value("nfet_01v8", "tt", "cgdo") == pytest.approx(2.449068e-10, rel=1e-9)
+
+
+def test_model_value_must_be_alike_in_every_bin():
     with pytest.raises(RuntimeError, match="values across the bins"):
         hand.model_value("nfet_01v8", "ss", "vth0")
+
+
+def test_model_value_of_an_unknown_corner_or_device_fails():
+    with pytest.raises(RuntimeError, match="no section nosuch"):
+        hand.model_value("nfet_01v8", "nosuch", "cgdo")
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        hand.model_value("nfet_nosuch", "ss", "cgdo")
+
+
+def test_parameter_expression():
+    parameters = {"ratio": "{tox/nom}", "tox": "{4.3e-09+corner*0.0}", "nom": "4.3E-09", "corner": "1"}
+    assert hand.evaluate("{2.0e-10/ratio}", parameters) == pytest.approx(2.0e-10)
+    assert hand.evaluate("'-1.5 * -2'", {}) == 3.0
+
+
+@pytest.mark.parametrize("expression, reason", [("{agauss(0,1,1)}", "not a plain expression"),
+                                                ("{nosuch*2}", "nosuch is not set"),
+                                                ("{loop}", "loop is set from itself"),
+                                                ("{1+}", "unreadable expression")])
+def test_parameter_expression_that_cannot_be_read(expression, reason):
+    with pytest.raises(RuntimeError, match=reason):
+        hand.evaluate(expression, {"loop": "{loop+1}"})
 
 
 def test_pair_sigma_expression():

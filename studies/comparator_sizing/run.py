@@ -1,12 +1,3 @@
-"""Sizing study runs: each candidate through the comparator benches by signoff sim, one table row each.
-
-python3 studies/comparator_sizing/run.py [--samples N] [--corner C] [--benches kickback,decision,offset] CANDIDATE ...
-
-Each run writes its logs to build/studies/comparator_sizing/CANDIDATE[_sN]/ and prints the worst figure
-of every bench over the corners, with the corner. With --samples, offset_mv gives the mean and sigma at
-each corner and in_window the share of samples inside the yield window at 1.5 V.
-"""
-
 import argparse
 import math
 import re
@@ -177,6 +168,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     benches = args.benches.split(",")
     names = list(candidates.CANDIDATES) if args.candidates == ["all"] else args.candidates
+    unknown = [name for name in names if name not in candidates.CANDIDATES]
+    if unknown:
+        print(f"run.py: no candidate {' or '.join(unknown)} in candidates.py", file=sys.stderr)
+        return 2
     if args.candidates == ["all"] and "offset" not in benches:
         names = [name for name in names if "shift" not in candidates.CANDIDATES[name]]
     failed, text = False, HEADER
