@@ -24,17 +24,17 @@ First review
      - The offset budget left out the kit's size factor on nfet_01v8 Vt mismatch. A 2 um by 0.55 um device as two 1 um fingers has F = 1.48 and a pair sigma of 6.7 mV, past the 6 mV row.
      - high
      - Budgets use the kit's expression at each instance's own w and l. Fingers are wide and few, and latch and switch devices get budget lines of their own.
-     - ``doc/comparator_sizing.rst``: 400 samples of the chosen schematic give 3.93 mV at ss_hot, and its hand calculation 2 holds the input pair's Monte Carlo against the kit's expression. Not built: ``build:bench:pair_sigma``, the library's stretch row.
+     - ``doc/comparator_sizing.rst``: 400 samples of the chosen schematic give 3.93 mV at ss_hot, and its hand calculation 2 holds the input pair's Monte Carlo against the kit's expression. The library's stretch row pair_sigma runs ``benches/library/pair.sp`` on the extracted pair_n in ``signoff run signoff/library.toml``, 3.418 mV over 40 samples at tt.
    * - 3
      - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
      - high
      - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
-     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.528 mV at ss_hot, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.7 fC, 2.35 mV, against 2.20 mV from the bench without compensation). Not built: the extracted row (``comparator:spec:kickback``) and ``build:study:extracted_kickback``.
+     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.432 mV at ss_hot in clocked operation, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.48 fC, 2.30 mV, against 2.01 mV from the bench without compensation). Not built: the extracted row (``comparator:spec:kickback``) and ``build:study:extracted_kickback``.
    * - 4
      - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
      - high
      - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. The compensation is driven by the clock through two inverters, so that its charge arrives with the input pair's draw (row Z1).
-     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.07 to 1.45 mV on the chosen pair against 0.528 mV. Not built: ``build:study:extracted_kickback``.
+     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive. Not built: ``build:study:extracted_kickback``.
    * - 5
      - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
      - high
@@ -59,7 +59,7 @@ First review
      - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
      - medium
      - Stretch rows are never listed. A release needs a list with no row but binding rows shown out of reach by analysis and three recorded attempts.
-     - The Release section of the README. The library's two stretch rows are not listed, and ``library:spec:run`` stands only for the missing benches.
+     - The Release section of the README. The library's stretch rows pair_sigma and mirror_sigma are not listed. Its binding row mirror_ratio is measured at every corner (worst -3.4e-11 % at ff_cold), and ``signoff run signoff/library.toml`` ends in SIGNOFF PASS with 8 checks passed.
    * - 10
      - With outp's inverter on P, LVS is clean, every search walks to -400 mV, sigma reads zero and delay 0.5 ns.
      - high
@@ -115,7 +115,7 @@ Found while drawing
      - The plan's mismatch budget and finding 2 multiply nfet_01v8 Vt mismatch by F = (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999). The nfet_01v8 model files of the sky130A kit installed here hold no such factor. Each instance draws vth0 with a sigma of 3.356 mV um / sqrt(l w mult) (7.356 mV um in four bins at L from 4 to 8 um), voff with 7 mV um / sqrt(l w mult) and a relative toxe term, so at equal area the finger count does not change the pair sigma. The same run gave 2.68 mV for four bare 1 um by 1 um fingers a device. Run again on the committed pair_n subcircuit (review case R7), it gives 2.735 mV over 400 pairs, against the limits file's hand estimate of 3.2 mV, which is the F-weighted figure. Without F the vth0 term alone gives 2.37 mV, and the voff and toxe terms make up the rest.
      - medium
      - The step 2 sizing uses the model as installed and measures sigma by Monte Carlo. The budget's factor stays in the plan as an upper bound, so no limit moves. This row read the wrong library, see Z2.
-     - The run ``python3 studies/pair_fingers/run.py``, the sizing study ``doc/comparator_sizing.rst`` and ``build:bench:pair_sigma``.
+     - The run ``python3 studies/pair_fingers/run.py``, the sizing study ``doc/comparator_sizing.rst`` and the pair_sigma stretch row, ``benches/library/pair.sp`` in ``signoff run signoff/library.toml``.
    * - D3
      - The first pair_n passed DRC, LVS and the own check, but Magic's extraction gave da 1.20 fF of wiring and db 0.81 fF, leaving out their shared 0.35 fF. The da track ran the whole row to reach the outer A units while the db track spanned only the middle, and each A unit's gate pad sat under its drain while the B units shared one pad under a source. About 0.4 fF more on P than on Q is the offset of finding 5 again, which no drawn-diffusion check can see.
      - high
@@ -192,15 +192,43 @@ Found while sizing
    * - Z1
      - Compensation on the clock only halves the kick. Its devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down, so the peak is the compensation step or the pair's remaining draw. At WL = 3 um2 the best size gave 1.04 mV at ss_hot against the 0.75 mV target.
      - high
-     - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.528 mV.
+     - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.432 mV at ss_hot in clocked operation (row K1).
      - ``doc/comparator_sizing.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
    * - Z2
      - Row D2 does not hold for the models that sign-off simulates. Sign-off loads ``libs.tech/combined``, whose nfet_01v8 draws vth0 mismatch alone, times the size factor F of finding 2 (1.348 for pair_n's 1 um fingers, 1.357 for the input pair's 1.5/0.5 fingers). D2 was read from ``libs.ref``, which ``libs.tech/ngspice`` loads, with vth0, voff and toxe terms and no F. The step 1 finger study ran on that library too, so its 2.68 to 2.74 mV for pair_n is not the figure sign-off sees. Run again on the combined library, ``python3 studies/pair_fingers/run.py`` gives 3.12 mV for pair_n over 400 pairs, and sign-off's pair bench 3.42 mV over 40 samples, against 3.20 mV from the expression. Row S1 holds after all.
      - high
-     - ``studies/pair_fingers/run.py`` now loads the combined library. ``arcus_cells.kit.vth0_sigma`` reads the slope and F from the combined library's files, and the hand figures of ``doc/comparator_sizing.rst`` and ``doc/library_benches.rst`` use it. The comparator was sized on sign-off's own benches, so its figures stand. The plan's Budgets section, which follows D2, is for the plan to mend.
+     - ``studies/pair_fingers/run.py`` now loads the combined library, and ``studies/comparator_sizing/hand.py`` reads toxe, cgdo and cgso from its nfet_01v8 bins at the ss corner. ``arcus_cells.kit.vth0_sigma`` reads the slope and F from the combined library's files, and the hand figures of ``doc/comparator_sizing.rst`` and ``doc/library_benches.rst`` use it. The comparator was sized on sign-off's own benches, so its figures stand. The Mismatch budget in the plan's section Budgets is corrected and names the combined library (``libs.tech/combined``) that sign-off loads.
      - ``tests/test_kit.py``, ``tests/test_library_benches.py::test_pair_sigma_against_the_kit_mismatch_expression``, and the pair_sigma stretch row of ``signoff run signoff/library.toml``.
    * - Z3
-     - Kickback is sharp in the compensation size: 10% more or less width or length of MC1 and MC2 moves it from 0.53 mV to 0.63 to 0.69 mV.
+     - Kickback is sharp in the compensation size. In clocked operation 5% more or less width of MC1 and MC2 moves it from 0.432 mV to 0.494 and 0.496 mV, and 10% less width to 0.575 mV.
      - medium
      - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
      - ``build:study:extracted_kickback`` and the extracted row ``comparator:spec:kickback``.
+
+Review of steps 2 and 3
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The kickback bench opened the sampling switch 2 ns before the first clock edge, so the measured evaluate started from the DC operating point, where the tail node had charged to 0.710 V through leakage at ss and 125 C. In clocked operation it starts near 0.455 V, and the sizing chosen then kicked 0.674 mV at ss_hot, not 0.528 mV (tt 0.593 against 0.456, ff_cold 0.525 against 0.411). The margin to the 0.75 mV target fell from 30% to 10%. The energy bench took its period from the DC start as well.
+     - high
+     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gives 0.432 mV at ss_hot (``doc/comparator_sizing.rst``).
+     - ``tests/test_benches.py::test_kick_after_a_clocked_period`` and ``test_energy_after_a_clocked_period``, whose stand-in kicks and draws nothing in its first evaluate, and the kickback row at every corner in ``signoff run signoff/comparator.toml``.
+   * - B1
+     - Three edits of the benches passed every bench test: an evaluate window of the kickback bench widened into the reset phase (0.456 to about 0.59 mV on the schematic at tt), the upward kick dropped from the worst pick, and the energy of the first polarity kept instead of the larger.
+     - medium
+     - None in the benches, which were right. The stand-in gained a dip in the reset phase that recovers before the next edge, upward kicks, and an evaluate draw that depends on which output wins.
+     - ``tests/test_benches.py::test_dip_that_recovers_in_reset_is_not_the_kick``, ``test_upward_kick_counts`` and ``test_energy_is_the_larger_polarity``, the last two in both orders. Each fails on its edit.
+   * - B2
+     - A yield sample whose losing output crossed vdd/2 at the overdrive printed no figure, which voided the whole yield run, where row S2 counts such a sample as 0.
+     - medium
+     - The sample prints its trip point and ``in_window = 0``, and no delay. Only an evaluate without a valid end state voids a sample.
+     - ``tests/test_benches.py::test_loser_above_half_the_supply_fails_the_yield_window``.

@@ -1,5 +1,3 @@
-"""The comparator benches run on a behavioural stand-in whose offset, delays, kick and supply charge are set."""
-
 import re
 import subprocess
 
@@ -10,8 +8,8 @@ from conftest import ROOT
 BENCHES = ROOT / "benches" / "comparator"
 STEP_MV = 800 / 2 ** 13
 STAND_IN = (ROOT / "tests" / "cases" / "comparator" / "stand_in.spice").read_text()
-DEFAULTS = dict(vos=0.005, tdp=1e-9, tdn=1e-9, kickp=0, kickn=0, residual=0, both=0, swap=0, glitch=0,
-                rleak=1e9, cclk=1e-18)
+DEFAULTS = dict(vos=0.005, tdp=1e-9, tdn=1e-9, kickp=0, kickn=0, residual=0, dip=0, both=0, swap=0, glitch=0,
+                rleak=1e9, cclk=1e-18, rdrawp=1e12, rdrawn=1e12, first=1)
 
 
 def run(bench, tmp_path, vdd=1.8, **change):
@@ -97,12 +95,20 @@ def test_swapped_outputs_print_no_figure(tmp_path):
     assert "without the right output winning" in printed
 
 
-@pytest.mark.parametrize("bench, figure, vos", [("decision", "delay_ns", 0), ("offset", "overdrive_delay_ns", 0.005)])
-def test_loser_above_half_the_supply_prints_no_figure(tmp_path, bench, figure, vos):
+def test_loser_above_half_the_supply_prints_no_delay(tmp_path):
     """Both outputs rise with the clock, and the loser falls back only after 0.5 ns"""
-    found, printed = run(bench, tmp_path, vos=vos, glitch=1, tdp=2e-9, tdn=2e-9)
-    assert figure not in found
-    assert "without" in printed
+    found, printed = run("decision", tmp_path, vos=0, glitch=1, tdp=2e-9, tdn=2e-9)
+    assert not found.keys() & {"delay_ns", "energy_pj"}
+    assert "without the right output winning" in printed
+
+
+def test_loser_above_half_the_supply_fails_the_yield_window(tmp_path):
+    """The decision at the overdrive is valid at the end of the evaluate, so the sample keeps its trip point"""
+    found, printed = run("offset", tmp_path, vos=0.005, glitch=1, tdp=2e-9, tdn=2e-9)
+    assert found["offset_mv"] == [pytest.approx(5, abs=STEP_MV / 2)]
+    assert found["in_window"] == [0]
+    assert "overdrive_delay_ns" not in found
+    assert "crossed vdd/2 in 2 of 2" in printed
 
 
 def test_energy_against_hand_calculation(tmp_path):
@@ -112,9 +118,24 @@ def test_energy_against_hand_calculation(tmp_path):
     assert found["energy_pj"] == [pytest.approx(3.924, rel=0.005)]
 
 
+EVALUATE_DRAW_PJ = 1.8 ** 2 / 18e3 * 10e-9 * 1e12      # 18 kOhm across the supply while clk is high
+
+
+def test_energy_after_a_clocked_period(tmp_path):
+    """The draw is missing from the first evaluate only, so a bench that takes the first period reads none"""
+    found, _ = run("decision", tmp_path, vos=0, rdrawp=18e3, rdrawn=18e3, first=0)
+    assert found["energy_pj"] == [pytest.approx(EVALUATE_DRAW_PJ, rel=0.01)]
+
+
+@pytest.mark.parametrize("rdrawp, rdrawn", [(18e3, 36e3), (36e3, 18e3)])
+def test_energy_is_the_larger_polarity(tmp_path, rdrawp, rdrawn):
+    found, _ = run("decision", tmp_path, vos=0, rdrawp=rdrawp, rdrawn=rdrawn)
+    assert found["energy_pj"] == [pytest.approx(EVALUATE_DRAW_PJ, rel=0.01)]
+
+
 # KICKBACK
 
-KICK_MV = 1.8 * 10e-15 / (5e-12 + 20e-15) * 1e3        # 10 fF stepped by vdd onto 5 pF and the two 10 fF of the stand-in
+KICK_MV = 1.8 * 10e-15 / (5e-12 + 30e-15) * 1e3        # 10 fF stepped by vdd onto 5 pF and the three 10 fF of the stand-in
 
 
 @pytest.mark.parametrize("kickp, kickn", [(0.25, 0.125), (0.125, 0.25)])
@@ -128,6 +149,25 @@ def test_residual_larger_than_the_peak_counts(tmp_path):
     """A step that stays from the falling edge to the next rising edge, larger than the evaluate peak"""
     found, _ = run("kickback", tmp_path, vos=0, kickp=0.2, kickn=0.2, residual=0.5)
     assert found["kick_mv"] == [pytest.approx(0.5 * KICK_MV, rel=0.01)]
+    assert found["kick_reset_mv"] == [pytest.approx(0.5 * KICK_MV, rel=0.01)]
+
+
+@pytest.mark.parametrize("kickp, kickn", [(-0.25, -0.125), (-0.125, -0.25)])
+def test_upward_kick_counts(tmp_path, kickp, kickn):
+    found, _ = run("kickback", tmp_path, vos=0, kickp=kickp, kickn=kickn)
+    assert found["kick_mv"] == [pytest.approx(0.25 * KICK_MV, rel=0.01)]
+
+
+def test_kick_after_a_clocked_period(tmp_path):
+    """The kick is missing from the first evaluate only, so a bench that measures it reads none"""
+    found, _ = run("kickback", tmp_path, vos=0, kickp=0.25, kickn=0.25, first=0)
+    assert found["kick_mv"] == [pytest.approx(0.25 * KICK_MV, rel=0.01)]
+
+
+def test_dip_that_recovers_in_reset_is_not_the_kick(tmp_path):
+    """A dip from 36 ns to 40 ns, larger than the evaluate kick, gone before the next rising edge"""
+    found, _ = run("kickback", tmp_path, vos=0, kickp=0.2, kickn=0.2, dip=0.5)
+    assert found["kick_mv"] == [pytest.approx(0.2 * KICK_MV, rel=0.01)]
     assert found["kick_reset_mv"] == [pytest.approx(0.5 * KICK_MV, rel=0.01)]
 
 

@@ -1,4 +1,4 @@
-decision: clock to output at +1 mV and -1 mV, and energy per decision
+decision: clock to output at +1 mV and -1 mV, and energy per decision after one clocked period
 .csparam supply = {vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,7 +17,8 @@ let delay_worst = 0
 let energy_worst = 0
 setplot
 
-* the rising edge starts at 2 ns, the evaluate phase ends at 12 ns and the period at 22 ns
+* The delay is timed on the first rising edge (2 ns), from the DC operating point. Energy is taken
+* over the second period (22 ns to 42 ns), after one clocked period has set the inner nodes.
 foreach sign 1 -1
   if $sign > 0
     set win = outp
@@ -30,15 +31,20 @@ foreach sign 1 -1
   alter vinp dc = level
   let level = half - $sign * 0.5e-3
   alter vinn dc = level
-  tran 10p 22n
-  meas tran win_end find v($win) at=11.99n
-  meas tran lose_end find v($lose) at=11.99n
-  meas tran lose_peak max v($lose) from=2n to=12n
-  meas tran q_vdd integ i(vdd) from=2n to=22n
-  meas tran q_clk integ i(vclk) from=2n to=12n
+  tran 10p 42n
+  meas tran win_first find v($win) at=11.99n
+  meas tran lose_first find v($lose) at=11.99n
+  meas tran lose_first_peak max v($lose) from=2n to=12n
+  meas tran win_end find v($win) at=31.99n
+  meas tran lose_end find v($lose) at=31.99n
+  meas tran lose_peak max v($lose) from=22n to=32n
+  meas tran q_vdd integ i(vdd) from=22n to=42n
+  meas tran q_clk integ i(vclk) from=22n to=32n
 
-  * the winner must rise and the loser stay below vdd/2 through the whole evaluate phase
-  if win_end > 0.9 * supply & lose_end < 0.1 * supply & lose_peak < half
+  * in both evaluates the winner must rise and the loser stay below vdd/2 throughout
+  let first_right = win_first gt 0.9 * supply and lose_first lt 0.1 * supply and lose_first_peak lt half
+  let end_right = win_end gt 0.9 * supply and lose_end lt 0.1 * supply and lose_peak lt half
+  if first_right = 1 & end_right = 1
     meas tran t_clk when v(clk)=$&half rise=1
     meas tran t_win when v($win)=$&half rise=1
     let delay = t_win - t_clk
@@ -63,6 +69,6 @@ if invalid = 0
   echo "delay_ns = $&delay_ns"
   echo "energy_pj = $&energy_pj"
 else
-  echo "decision: $&invalid of 2 evaluates without the right output winning, so no figure"
+  echo "decision: $&invalid of 2 runs with an evaluate without the right output winning, so no figure"
 end
 .endc

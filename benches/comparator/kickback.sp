@@ -1,10 +1,10 @@
-kickback: disturbance of inp floating on 5 pF, with inn at vdd/2 -1 mV and +1 mV
+kickback: disturbance of inp floating on 5 pF, with inn at vdd/2 -1 mV and +1 mV, one clocked period first
 .csparam supply = {vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 4n 100p 100p 9.9n 20n)
 Vcm cm 0 {vdd/2}
-Vhold hold 0 pwl(0 1 1.99n 1 2n 0)
+Vhold hold 0 pwl(0 1 21.99n 1 22n 0)
 Ssample cm inp hold 0 sample
 .model sample sw vt=0.5 vh=0.1 ron=100 roff=1e15
 Csample inp 0 5p
@@ -21,22 +21,30 @@ let kick_worst = 0
 let reset_worst = 0
 setplot
 
-* the switch opens at 2 ns, the rising edge starts at 4 ns, the evaluate phase ends at 14 ns
-* and the next rising edge starts at 24 ns
+* The first period (rising edge at 4 ns) brings the tail node to its clocked level, which the
+* DC operating point misses by 0.25 V at ss and 125 C. The switch opens at 22 ns, the measured
+* rising edge starts at 24 ns, its evaluate phase ends at 34 ns and the next rising edge starts at 44 ns.
 foreach sign -1 1
   let level = half + $sign * 1e-3
   alter vinn dc = level
-  tran 10p 24n
-  meas tran before find v(inp) at=3.99n
-  meas tran eval_high max v(inp) from=4n to=14n
-  meas tran eval_low min v(inp) from=4n to=14n
-  meas tran reset_high max v(inp) from=14n to=24n
-  meas tran reset_low min v(inp) from=14n to=24n
-  meas tran next find v(inp) at=23.99n
-  meas tran end_p find v(outp) at=13.99n
-  meas tran end_n find v(outn) at=13.99n
+  tran 10p 44n
+  meas tran first_p find v(outp) at=13.99n
+  meas tran first_n find v(outn) at=13.99n
+  meas tran before find v(inp) at=23.99n
+  meas tran eval_high max v(inp) from=24n to=34n
+  meas tran eval_low min v(inp) from=24n to=34n
+  meas tran reset_high max v(inp) from=34n to=44n
+  meas tran reset_low min v(inp) from=34n to=44n
+  meas tran next find v(inp) at=43.99n
+  meas tran end_p find v(outp) at=33.99n
+  meas tran end_n find v(outn) at=33.99n
 
-  * a valid decision of either polarity
+  * a valid decision of either polarity in both evaluates
+  let p_wins = first_p gt 0.9 * supply and first_n lt 0.1 * supply
+  let n_wins = first_n gt 0.9 * supply and first_p lt 0.1 * supply
+  if p_wins = 0 & n_wins = 0
+    let invalid = invalid + 1
+  end
   let p_wins = end_p gt 0.9 * supply and end_n lt 0.1 * supply
   let n_wins = end_n gt 0.9 * supply and end_p lt 0.1 * supply
   if p_wins = 0 & n_wins = 0
@@ -63,6 +71,6 @@ if invalid = 0
   echo "kick_mv = $&kick_mv"
   echo "kick_reset_mv = $&kick_reset_mv"
 else
-  echo "kickback: $&invalid of 2 evaluates without a valid decision, so no figure"
+  echo "kickback: $&invalid of 4 evaluates without a valid decision, so no figure"
 end
 .endc

@@ -21,11 +21,12 @@ let low = -0.4
 let high = 0.4
 let step = 0.8 / 8192
 let invalid = 0
+let loser_high = 0
 let delay_worst = 0
 setplot
 
-* one reset of 1 ns and one evaluate phase, from 1 ns to 11 ns
-* SEARCH: outp wins above the trip point
+* SEARCH
+* Each step is one reset of 1 ns and one evaluate phase to 11 ns. outp wins above the trip point.
 repeat 13
   let middle = (low + high) / 2
   let level = half + middle / 2
@@ -50,7 +51,8 @@ repeat 13
 end
 let trip = (low + high) / 2
 
-* DELAY 1 mV beyond the trip point, each output winning once
+* DELAY
+* 1 mV beyond the trip point, each output winning once
 foreach sign 1 -1
   if $sign > 0
     set win = outp
@@ -67,12 +69,18 @@ foreach sign 1 -1
   meas tran win_end find v($win) at=10.99n
   meas tran lose_end find v($lose) at=10.99n
   meas tran lose_peak max v($lose) from=1n to=11n
-  if win_end > 0.9 * supply & lose_end < 0.1 * supply & lose_peak < half
-    meas tran t_clk when v(clk)=$&half rise=1
-    meas tran t_win when v($win)=$&half rise=1
-    let delay = t_win - t_clk
-    if delay > delay_worst
-      let delay_worst = delay
+  * A loser that crosses vdd/2 fails the yield window, as a late decision would. Only an
+  * evaluate without a valid end state voids the sample.
+  if win_end > 0.9 * supply & lose_end < 0.1 * supply
+    if lose_peak < half
+      meas tran t_clk when v(clk)=$&half rise=1
+      meas tran t_win when v($win)=$&half rise=1
+      let delay = t_win - t_clk
+      if delay > delay_worst
+        let delay_worst = delay
+      end
+    else
+      let loser_high = loser_high + 1
     end
   else
     let invalid = invalid + 1
@@ -82,7 +90,7 @@ end
 
 let offset_mv = trip * 1e3
 let overdrive_delay_ns = delay_worst * 1e9
-let in_window = abs(offset_mv) le window_mv and overdrive_delay_ns le window_ns
+let in_window = abs(offset_mv) le window_mv and overdrive_delay_ns le window_ns and loser_high eq 0
 if abs(trip) > 0.4 - step
   echo "offset: the trip point lies at the end of the search range, so no figure"
 else
@@ -90,7 +98,11 @@ else
     echo "offset: $&invalid evaluates without a valid decision, so no figure"
   else
     echo "offset_mv = $&offset_mv"
-    echo "overdrive_delay_ns = $&overdrive_delay_ns"
+    if loser_high = 0
+      echo "overdrive_delay_ns = $&overdrive_delay_ns"
+    else
+      echo "offset: the losing output crossed vdd/2 in $&loser_high of 2 overdrive runs, so no delay"
+    end
     echo "in_window = $&in_window"
   end
 end

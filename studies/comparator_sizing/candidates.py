@@ -111,6 +111,16 @@ for _comp in [(2, 1.0, 0.5), (3, 1.0, 0.5), (4, 1.0, 0.5)]:
     CANDIDATES["i4w15_t1_clk_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s3_c4_1_0.5"], "drive": "clk",
                                                     "compensation": _comp}
 
+# re-tune in clocked operation: narrower compensation around the chosen 4 x 1/0.5
+for _comp in [(4, 0.8, 0.5), (4, 0.85, 0.5), (4, 0.95, 0.5), (4, 0.9, 0.45), (4, 0.9, 0.55), (4, 0.81, 0.5),
+              (4, 0.99, 0.5)]:
+    CANDIDATES["i4w15_t1s3_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s3_c4_1_0.5"], "compensation": _comp}
+for _name, _stage1, _stage2 in [("s2", 1, 2), ("s5", 2, 1), ("s6", 2, 3), ("s7", 3, 2)]:
+    CANDIDATES[f"i4w15_t1{_name}_c4_0.9_0.5"] = buffered(_stage1, _stage2, input=(4, 1.5, 0.5), tail=(1, 1.0, 0.15),
+                                                      compensation=(4, 0.9, 0.5))
+for _comp in [(4, 0.8, 0.5), (4, 0.85, 0.5), (4, 0.95, 0.5), (4, 1.0, 0.5), (4, 0.9, 0.45), (4, 0.9, 0.55)]:
+    CANDIDATES["i4w15_t1s5_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s5_c4_0.9_0.5"], "compensation": _comp}
+
 
 def sizes(name):
     return {**BASE, **CANDIDATES[name]}

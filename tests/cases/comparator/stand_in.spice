@@ -1,10 +1,7 @@
-* Behavioural stand-in for the comparator, written for the bench tests. Each parameter is set by
-* tests/test_benches.py: the trip point vos, the delays of outp and outn after clk, a kick onto inp
-* for each decision, a residual step onto inp at 14.5 ns, both outputs high, swapped outputs, a loser
-* that rises with the clock for 0.5 ns before it falls back, and a leak across the supply and a
-* capacitor on the clock for the energy.
+* Behavioural stand-in for the comparator, for the bench tests
 .subckt comparator clk inp inn outp outn vdd vss
-.param vos=5m tdp=1n tdn=1n kickp=0 kickn=0 residual=0 both=0 swap=0 glitch=0 rleak=1g cclk=1e-18
+.param vos=5m tdp=1n tdn=1n kickp=0 kickn=0 residual=0 dip=0 both=0 swap=0 glitch=0 rleak=1g cclk=1e-18
++ rdrawp=1e12 rdrawn=1e12 first=1
 
 * DECISION
 Bwin win 0 V = swap + (1 - 2 * swap) * u(v(inp) - v(inn) - vos)
@@ -22,15 +19,27 @@ Bn outn_i 0 V = v(vdd) * max(u(v(clkn) - v(vdd) / 2) * max(1 - v(win), both), v(
 Rop outp_i outp 1k
 Ron outn_i outn 1k
 
-* KICK AND RESIDUAL, each a 10 fF capacitor onto inp
-Bk kick_i 0 V = -v(vdd) * u(v(clk) - v(vdd) / 2) * (kickp * v(win) + kickn * (1 - v(win)))
+* FIRST PERIOD
+* first scales the kick and the evaluate draw of the first period, so that the first evaluate can
+* differ from the ones after it.
+Blater later 0 V = first + (1 - first) * u(time - 20n)
+
+* KICK, RESIDUAL AND RESET DIP, each a 10 fF capacitor onto inp
+* A negative kickp or kickn kicks inp upwards. The residual steps at 34.5 ns and stays, and the dip
+* lasts from 36 ns to 40 ns, both in the reset phase after the kickback bench's measured evaluate.
+Bk kick_i 0 V = -v(vdd) * v(later) * u(v(clk) - v(vdd) / 2) * (kickp * v(win) + kickn * (1 - v(win)))
 Rk kick_i kick 1k
 Ck inp kick 10f
-Br rest_i 0 V = -v(vdd) * residual * u(time - 14.5n)
+Br rest_i 0 V = -v(vdd) * residual * u(time - 34.5n)
 Rr rest_i rest 1k
 Cr inp rest 10f
+Bd dip_i 0 V = -v(vdd) * dip * (u(time - 36n) - u(time - 40n))
+Rd dip_i dip 1k
+Cd inp dip 10f
 
 * SUPPLY AND CLOCK LOAD
+* the evaluate draw depends on which output wins
 Rleak vdd vss {rleak}
+Bdraw vdd vss I = v(vdd) * v(later) * u(v(clk) - v(vdd) / 2) * (v(win) / rdrawp + (1 - v(win)) / rdrawn)
 Cclk clk vss {cclk}
 .ends comparator

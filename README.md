@@ -26,10 +26,10 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 
 | field | rule |
 |---|---|
-| name | a plain ASCII identifier, the cell's name |
+| name | a plain ASCII identifier, the cell's name, of at most 32 characters: the longest structure name of the GDSII stream format, which also keeps every view's file name, `.part.` prefix included, far inside a file system's 255 bytes |
 | kind | `nfet` or `pfet` (nfet_01v8, pfet_01v8) |
-| w | finger width, a finite number of at least 0.42 (difftap.2) |
-| l | gate length, a finite number of at least 0.15 (poly.1a) |
+| w | finger width, a finite number of at least 0.42 (difftap.2) and at most 1000: the kit's combined nfet_01v8 and pfet_01v8 models, which sign-off simulates, are binned up to a finger width of 1010 (wmax), and the SPICE view gives each finger as one instance |
+| l | gate length, a finite number of at least 0.15 (poly.1a) and at most 20: the same models are binned up to a gate length of 20.2 (lmax) |
 | fingers | per device or per unit, 1 to 64; even in a one-row pair, an array, a mirror and a cross-coupled pair; a single-finger unit needs l of 0.19 or more (poly.2 between the gate pads) |
 | pattern of a pair | `abba` in one row, or `abba/baab` in two rows with a unit count that is a multiple of 4 |
 | units | units per device of a pair, even |
@@ -39,7 +39,7 @@ A description holds these fields. Lengths are in um on the 5 nm grid.
 | dummies | dummy fingers at each row end of a pair, array or mirror, at least 1 |
 | kit | `sky130` |
 
-A row holds at most 64 gates, dummies included, so a one-row pair allows 2 x units x fingers + 2 x dummies up to 64.
+A row holds at most 64 gates, dummies included. A one-row pair allows 2 x units x fingers + 2 x dummies up to 64.
 
 ## Primitives
 
@@ -92,7 +92,7 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 ## Library benches
 
-`benches/library/pair.sp` prints `offset_mv`, the gate difference of pair_n with each device diode connected at 20 uA, for the stretch row pair_sigma (40 samples). `benches/library/mirror.sp` prints `ratio_error_pct` of mirror_n at 10 uA a unit with dout held at the reference's drain voltage and g tied to dref on the instance, for the stretch row mirror_ratio. `doc/library_benches.rst` gives their hand figures. Sign-off fails its spec check when no binding row is measured, and the library's limits hold only these two stretch rows, so `library:spec:run` stays listed with a reason that starts with `tool:`.
+`benches/library/pair.sp` prints `offset_mv`, the gate difference of pair_n with each device diode connected at 20 uA, for the stretch row pair_sigma (40 samples). `benches/library/mirror.sp` prints `ratio_error_pct` of mirror_n at 10 uA a unit with dout held at the reference's drain voltage and g tied to dref on the instance, for the binding row mirror_ratio and the stretch row mirror_sigma (40 samples). `doc/library_benches.rst` gives their hand figures. Sign-off measures the binding row at every corner, and `signoff run signoff/library.toml` ends in SIGNOFF PASS with no library row in `signoff/pending`.
 
 ## Comparator
 
@@ -100,11 +100,11 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 | bench | prints | every evaluate |
 |---|---|---|
-| `benches/comparator/kickback.sp` | `kick_mv` (evaluate peak and residual at the next edge of inp floating on 5 pF), `kick_reset_mv` | one output above 0.9 vdd and the other below 0.1 vdd |
-| `benches/comparator/decision.sp` | `delay_ns`, `energy_pj`, worst of +1 mV and -1 mV | and the right output wins, the loser below vdd/2 throughout |
-| `benches/comparator/offset.sp` | `offset_mv` (13-step search over +-400 mV), `overdrive_delay_ns`, `in_window` | as above; a trip point at the end of the range prints no figure |
+| `benches/comparator/kickback.sp` | `kick_mv` (evaluate peak and residual at the next edge of inp floating on 5 pF, after one clocked period), `kick_reset_mv` | one output above 0.9 vdd and the other below 0.1 vdd |
+| `benches/comparator/decision.sp` | `delay_ns` on the first edge, `energy_pj` over the period after one clocked period, worst of +1 mV and -1 mV | and the right output wins, the loser below vdd/2 throughout |
+| `benches/comparator/offset.sp` | `offset_mv` (13-step search over +-400 mV), `overdrive_delay_ns`, `in_window` | a valid end state; a loser above vdd/2 at the overdrive sets `in_window` to 0, and a trip point at the end of the range prints no figure |
 
-A bench that finds an evaluate without a valid decision prints no figure, so its row fails. The yield window (20 mV and 10 ns) is written once, in `offset.sp`, and `tests/test_benches.py` holds it to the yield row of the limits and runs every bench on a behavioural stand-in with a set offset, delay, kick and supply charge.
+A bench that finds an evaluate without a valid decision prints no figure, and its row fails. The yield window (20 mV and 10 ns) is written once, in `offset.sp`, and `tests/test_benches.py` holds it to the yield row of the limits and runs every bench on a behavioural stand-in with a set offset, delay, kick and supply charge.
 
 The faults `output_on_p` (outp's inverter on P) and `half_input_width` (M1 at half width) are patches under `tests/faults/`, and sign-off requires them to fail offset_sigma and delay, and offset_mean, through the schematic items.
 
@@ -116,7 +116,7 @@ python3 studies/comparator_sizing/run.py NAME --samples 40 --benches offset
 python3 studies/comparator_sizing/hand.py
 ```
 
-`signoff run signoff/comparator.toml` took 5.4 minutes on 8 cores, 29 minutes of CPU.
+`signoff run signoff/comparator.toml` took 3.8 minutes on 8 cores, 19 minutes of CPU.
 
 ## Sign-off and the pending list
 
