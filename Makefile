@@ -24,14 +24,15 @@ $(VENV)/.installed: pyproject.toml
 
 views: $(VENV)/.installed
 	$(RUN) -m arcus_cells build $(DESCRIPTIONS)
+	$(RUN) designs/comparator/layout.py --out build
 
 # Refresh the committed SPICE and LEF views; sign-off compares them with a fresh build.
 publish: views
 	mkdir -p views
-	cp $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef) views/
+	cp $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef) build/lef/comparator.lef views/
 
 check: views
-	$(RUN) -m arcus_cells check $(CELLS)
+	$(RUN) -m arcus_cells check $(CELLS) comparator
 
 # Magic's extraction through signoff, then the drain wiring of every pair
 balance: views
@@ -40,7 +41,7 @@ balance: views
 
 test: views
 	$(RUN) -m pytest -q
-	$(RUN) -m arcus_cells check $(CELLS)
+	$(RUN) -m arcus_cells check $(CELLS) comparator
 	$(MAKE) --no-print-directory balance
 	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 	@echo "signoff/pending:"

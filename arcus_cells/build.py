@@ -14,8 +14,9 @@ VIEWS = {"gds": "gds", "spice": "spice", "lef": "lef", "desc": "json"}
 GENERATOR = "arcus-cells build"
 
 
-def draw(description):
-    return DRAWERS[description.primitive](description)
+def draw(description, ring=True):
+    """The primitive's drawing, inside its own guard ring, or bare for a block's region."""
+    return DRAWERS[description.primitive](description, ring)
 
 
 def targets(name, out):

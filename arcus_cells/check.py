@@ -40,7 +40,7 @@ def rebuilt(data):
     return cls(**{key: data[key] for key in field_names(cls)})
 
 
-def read_description(path):
+def load(path):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -50,38 +50,49 @@ def read_description(path):
         raise InputError(f"{path}: not a readable description: {error}") from None
     if not isinstance(data, dict):
         raise InputError(f"{path}: not a readable description")
+    return data
 
-    # The description must be exactly what a valid one builds, so no field is taken on trust
+
+def validated(data, where):
+    """The description itself, when it is exactly what a valid one builds, so no field is taken on trust."""
+    if not isinstance(data, dict):
+        raise InputError(f"{where}: not a readable description")
     cls = PRIMITIVES.get(data.get("primitive"))
     if cls is None:
-        raise InputError(f"{path}: key 'primitive': {data.get('primitive')!r} is not one of "
+        raise InputError(f"{where}: key 'primitive': {data.get('primitive')!r} is not one of "
                          f"{', '.join(sorted(PRIMITIVES))}")
     missing = [key for key in field_names(cls) if key not in data]
     if missing:
-        raise InputError(f"{path}: key '{missing[0]}' is missing")
+        raise InputError(f"{where}: key '{missing[0]}' is missing")
     try:
         expected = to_dict(rebuilt(data))
     except (TypeError, ValueError) as error:
-        raise InputError(f"{path}: {error}") from None
+        raise InputError(f"{where}: {error}") from None
     extra = sorted(set(data) - set(expected))
     if extra:
-        raise InputError(f"{path}: key '{extra[0]}' is not part of a {cls.primitive} description")
+        raise InputError(f"{where}: key '{extra[0]}' is not part of a {cls.primitive} description")
     for key in sorted(expected):
         if data.get(key) != expected[key]:
-            raise InputError(f"{path}: key '{key}' is {data.get(key)!r}, where a {cls.primitive} "
+            raise InputError(f"{where}: key '{key}' is {data.get(key)!r}, where a {cls.primitive} "
                              f"description gives {expected[key]!r}")
     return data
 
 
-def pin_faults(layout, cell, description):
-    """The met1 labels of the layout must name exactly the description's ports."""
-    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["met1.label"])))
-    labels = {text.string for text in texts.each()}
-    if labels == set(description["ports"]):
+def read_description(path):
+    return validated(load(path), path)
+
+
+def pin_faults(layout, cell, ports, owner, layers=("met1.label",)):
+    """The labels of the layout must name exactly the ports."""
+    labels = set()
+    for layer in layers:
+        texts = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[layer])))
+        labels |= {text.string for text in texts.each()}
+    if labels == set(ports):
         return []
     x, y = centre(cell.bbox())
     return [Fault("pins", x, y, f"the layout labels {', '.join(sorted(labels)) or 'nothing'} where the "
-                                f"{description['primitive']} has ports {', '.join(description['ports'])}")]
+                                f"{owner} has ports {', '.join(ports)}")]
 
 
 def read_layout(path, name):
@@ -151,17 +162,24 @@ class Shapes:
 
 # RING
 
-def ring_faults(shapes, description):
+def tap_ring(shapes, tap):
+    """The tap of one kind: p+ outside the n-well, or n+ inside it."""
+    if tap == "ptap":
+        return (shapes["tap"] & shapes["psdm"]) - shapes["nwell"]
+    return shapes["tap"] & shapes["nsdm"] & shapes["nwell"]
+
+
+def ring_faults(shapes, tap, devices, owner="the devices", around=None):
+    """The tap ring of one kind must close, and every diffusion of devices must lie in its hole.
+
+    A missing ring is reported at the centre of around, by default the devices.
+    """
     faults = []
-    tap, diff = shapes["tap"], shapes["diff"]
-    implant = shapes["psdm"] if description["ring"]["tap"] == "ptap" else shapes["nsdm"]
-    ring = tap & implant
-    if description["ring"]["tap"] == "ntap":
-        ring &= shapes["nwell"]
-    outline = (diff + tap).bbox()
+    ring = tap_ring(shapes, tap)
+    outline = (devices if around is None else around).bbox()
     if ring.is_empty():
         x, y = centre(outline) if not outline.empty() else (0.0, 0.0)
-        return [Fault("ring.missing", x, y, f"no {description['ring']['tap']} tap ring around the devices")]
+        return [Fault("ring.missing", x, y, f"no {tap} tap ring around {owner}")]
 
     holes = db.Region()
     for polygon in ring.merged().each():
@@ -169,12 +187,12 @@ def ring_faults(shapes, description):
             holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
     if holes.is_empty():
         x, y = gap(ring)
-        return [Fault("ring.open", x, y, "the tap ring does not close")]
+        return [Fault("ring.open", x, y, f"the {tap} tap ring does not close")]
 
-    outside = diff - holes
+    outside = devices - holes
     for polygon in outside.merged().each():
         x, y = centre(polygon.bbox())
-        faults.append(Fault("ring.enclosure", x, y, "diffusion outside the tap ring"))
+        faults.append(Fault("ring.enclosure", x, y, f"diffusion of {owner} outside the {tap} tap ring"))
     return faults
 
 
@@ -354,16 +372,9 @@ def cross_faults(shapes, cell):
 
 # CHECK
 
-def check(gds, desc):
-    """Every fault of one built cell; an unreadable input is a fault too."""
-    try:
-        description = read_description(desc)
-        layout, cell = read_layout(gds, description["name"])
-    except InputError as error:
-        return [Fault("input", 0.0, 0.0, str(error))]
-    faults = pin_faults(layout, cell, description)
-    shapes = Shapes(layout, cell)
-    faults += ring_faults(shapes, description)
+def device_faults(shapes, cell, description):
+    """The rules of one primitive on its own drawing."""
+    faults = []
     if description["primitive"] in ("pair", "array", "mirror"):
         gates = pair_gates(shapes)
         faults += dummy_faults(gates, description)
@@ -375,6 +386,185 @@ def check(gds, desc):
     return faults
 
 
+def check(gds, desc):
+    """Every fault of one built cell or block; an unreadable input is a fault too."""
+    try:
+        data = load(desc)
+        if "block" in data:
+            return check_block(gds, read_block(data, desc))
+        description = validated(data, desc)
+        layout, cell = read_layout(gds, description["name"])
+    except InputError as error:
+        return [Fault("input", 0.0, 0.0, str(error))]
+    faults = pin_faults(layout, cell, description["ports"], description["primitive"])
+    shapes = Shapes(layout, cell)
+    faults += ring_faults(shapes, description["ring"]["tap"], shapes["diff"], around=shapes["diff"] + shapes["tap"])
+    return faults + device_faults(shapes, cell, description)
+
+
 def check_cell(name, out="build"):
     out = Path(out)
     return check(out / "gds" / f"{name}.gds", out / "desc" / f"{name}.json")
+
+
+# BLOCK: primitive subcells placed in a top cell that holds the rings, the routes and the ports
+
+BLOCK_KEYS = ("block", "ports", "rings", "instances")
+INSTANCE_KEYS = ("name", "cell", "x", "y", "flip", "mirror", "description")
+PORT_LABELS = ("met1.label", "met2.label", "met3.label")
+RING_DEVICES = {"ptap": ("nfet", "nsdm"), "ntap": ("pfet", "psdm")}
+ROTATIONS = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90,
+             (True, True): db.Trans.R180}
+
+
+def exact_keys(data, keys, where):
+    if not isinstance(data, dict):
+        raise InputError(f"{where}: not a mapping")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise InputError(f"{where}: key '{missing[0]}' is missing")
+    extra = sorted(set(data) - set(keys))
+    if extra:
+        raise InputError(f"{where}: key '{extra[0]}' is not part of a block description")
+
+
+def distinct_names(value, where):
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(item, str) and item for item in value) or len(set(value)) != len(value)):
+        raise InputError(f"{where}: {value!r} is not a list of distinct names")
+    return value
+
+
+def database_units(value, where):
+    """um to database units, for a number that sits exactly on the database grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{where}: {value!r} is not a length in um")
+    units = round(value / kit.DBU)
+    if abs(value / kit.DBU - units) > 1e-6:
+        raise InputError(f"{where}: {value!r} um is off the database grid")
+    return units
+
+
+def read_block(data, path):
+    exact_keys(data, BLOCK_KEYS, path)
+    if not isinstance(data["block"], str) or not data["block"]:
+        raise InputError(f"{path}: key 'block' is {data['block']!r}, not a cell name")
+    distinct_names(data["ports"], f"{path}: key 'ports'")
+
+    rings = data["rings"]
+    if not isinstance(rings, list) or not rings:
+        raise InputError(f"{path}: key 'rings' is {rings!r}, not a list of rings")
+    for index, ring in enumerate(rings):
+        where = f"{path}: ring {index + 1}"
+        exact_keys(ring, ("tap", "net"), where)
+        if ring["tap"] not in RING_DEVICES:
+            raise InputError(f"{where}: tap {ring['tap']!r} is not one of {', '.join(RING_DEVICES)}")
+        if ring["net"] not in data["ports"]:
+            raise InputError(f"{where}: net {ring['net']!r} is not a port of the block")
+    taps = [ring["tap"] for ring in rings]
+    if len(set(taps)) != len(taps):
+        raise InputError(f"{path}: key 'rings' names one tap kind twice")
+
+    instances = data["instances"]
+    if not isinstance(instances, list) or not instances:
+        raise InputError(f"{path}: key 'instances' is {instances!r}, not a list of instances")
+    for index, instance in enumerate(instances):
+        where = f"{path}: instance {index + 1}"
+        exact_keys(instance, INSTANCE_KEYS, where)
+        where = f"{path}: instance {instance['name']!r}"
+        for key in ("name", "cell"):
+            if not isinstance(instance[key], str) or not instance[key]:
+                raise InputError(f"{where}: key '{key}' is {instance[key]!r}, not a name")
+        for key in ("x", "y"):
+            database_units(instance[key], f"{where}: key '{key}'")
+        for key in ("flip", "mirror"):
+            if not isinstance(instance[key], bool):
+                raise InputError(f"{where}: key '{key}' is {instance[key]!r}, not true or false")
+        validated(instance["description"], f"{where}: key 'description'")
+    for key in ("name", "cell"):
+        found = [instance[key] for instance in instances]
+        twice = sorted({value for value in found if found.count(value) > 1})
+        if twice:
+            raise InputError(f"{path}: instance {key} {twice[0]!r} is listed twice")
+    return data
+
+
+def transform(instance):
+    """The placement that the description gives an instance, in database units."""
+    rotation = ROTATIONS[(instance["flip"], instance["mirror"])]
+    return db.Trans(rotation, database_units(instance["x"], "x"), database_units(instance["y"], "y"))
+
+
+def placements(layout, top, block):
+    """Each instance's GDS placement in the top cell, which must be the one the description gives."""
+    found = {}
+    for placed in top.each_inst():
+        found.setdefault(placed.cell.name, []).append(placed)
+    result = {}
+    for instance in block["instances"]:
+        where = f"{block['block']}: instance {instance['name']}"
+        if layout.cell(instance["cell"]) is None:
+            raise InputError(f"{where}: the layout holds no cell {instance['cell']}")
+        placed = found.get(instance["cell"], [])
+        if len(placed) != 1:
+            raise InputError(f"{where}: the top cell places {instance['cell']} {len(placed)} times, not once")
+        placed = placed[0]
+        expected = transform(instance)
+        if placed.is_regular_array() or placed.cell_inst.is_complex() or placed.cell_inst.trans != expected:
+            raise InputError(f"{where}: {instance['cell']} is placed at {placed.cell_inst.trans} in the layout "
+                             f"and at {expected} in the description")
+        result[instance["name"]] = placed
+
+    listed = {instance["cell"] for instance in block["instances"]}
+    unlisted = sorted(set(found) - listed)
+    if unlisted:
+        raise InputError(f"{block['block']}: the top cell places {unlisted[0]}, which the description does not list")
+    return result
+
+
+def labelled(layout, cell, description):
+    """A copy of a subcell in a layout of its own, with the net labels of the primitive's drawing.
+
+    The subcells carry no labels, because sign-off would extract them from the flattened block.
+    """
+    # build sits above the check in the library's layering, so it is imported here, for blocks only
+    from .build import draw
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    target = copy.create_cell(cell.name)
+    target.copy_tree(cell)
+    for label in draw(rebuilt(description), ring=False).labels:
+        target.shapes(copy.layer(*kit.LAYERS[label.layer])).insert(db.Text(label.text, db.Trans(label.x, label.y)))
+    return copy, target
+
+
+def placed_fault(fault, name, placed):
+    """A fault found in a subcell, moved to the block's coordinates."""
+    point = placed.dcplx_trans * db.DPoint(fault.x, fault.y)
+    return Fault(fault.rule, point.x, point.y, f"instance {name} ({placed.cell.name}): {fault.text}")
+
+
+def check_block(gds, block):
+    layout, top = read_layout(gds, block["block"])
+    placed = placements(layout, top, block)
+    faults = pin_faults(layout, top, block["ports"], f"block {block['block']}", PORT_LABELS)
+
+    # RINGS over the flattened block
+    shapes = {name: db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+              for name in ("nwell", "diff", "tap", "psdm", "nsdm")}
+    for ring in block["rings"]:
+        kind, implant = RING_DEVICES[ring["tap"]]
+        devices = shapes["diff"] & shapes[implant]
+        for instance in block["instances"]:
+            if instance["description"]["kind"] == kind:
+                inside = placed[instance["name"]].cell
+                diffusion = db.Region(inside.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
+                devices += diffusion.transformed(placed[instance["name"]].cell_inst.trans)
+        faults += ring_faults(shapes, ring["tap"], devices.merged(), f"the {kind} devices")
+
+    # PRIMITIVES, each on its own subcell
+    for instance in block["instances"]:
+        copy, cell = labelled(layout, placed[instance["name"]].cell, instance["description"])
+        found = device_faults(Shapes(copy, cell), cell, instance["description"])
+        faults += [placed_fault(fault, instance["name"], placed[instance["name"]]) for fault in found]
+    return faults

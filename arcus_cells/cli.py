@@ -12,7 +12,7 @@ def main(argv=None):
     make = commands.add_parser("build", help="write the views of every cell in a description file")
     make.add_argument("files", nargs="+")
     make.add_argument("--out", default="build")
-    judge = commands.add_parser("check", help="the own layout check of a built cell")
+    judge = commands.add_parser("check", help="the own layout check of a built cell or block")
     judge.add_argument("cells", nargs="+")
     judge.add_argument("--out", default="build")
     balance = commands.add_parser("balance", help="drain wiring balance of an extracted pair")

@@ -89,10 +89,10 @@ class Drawing:
         return rect
 
     def pin(self, rect, text, label=True):
-        """A met1 pin of the cell, labelled at its centre."""
-        self.pins.append(Rect("met1.pin", rect.left, rect.bottom, rect.right, rect.top, text))
+        """A pin of the cell on the rectangle's metal, labelled at its centre."""
+        self.pins.append(Rect(f"{rect.layer}.pin", rect.left, rect.bottom, rect.right, rect.top, text))
         if label:
-            self.labels.append(Label("met1.label", text, (rect.left + rect.right) // 2,
+            self.labels.append(Label(f"{rect.layer}.label", text, (rect.left + rect.right) // 2,
                                      (rect.bottom + rect.top) // 2))
 
     def bbox(self):
@@ -110,3 +110,22 @@ class Drawing:
         moved.labels = [Label(a.layer, a.text, a.x + dx, a.y + dy) for a in self.labels]
         moved.devices = list(self.devices)
         return moved
+
+    def flipped(self):
+        """The mirror image about the horizontal line y = 0."""
+        flipped = Drawing(self.name, self.ports)
+        flipped.rects = [Rect(r.layer, r.left, -r.top, r.right, -r.bottom, r.net) for r in self.rects]
+        flipped.pins = [Rect(r.layer, r.left, -r.top, r.right, -r.bottom, r.net) for r in self.pins]
+        flipped.labels = [Label(a.layer, a.text, a.x, -a.y) for a in self.labels]
+        flipped.devices = list(self.devices)
+        return flipped
+
+    def mirrored(self, rename=None):
+        """The mirror image about the vertical line x = 0, with nets renamed through rename."""
+        rename = rename or {}
+        mirrored = Drawing(self.name, self.ports)
+        mirrored.rects = [Rect(r.layer, -r.right, r.bottom, -r.left, r.top, rename.get(r.net, r.net)) for r in self.rects]
+        mirrored.pins = [Rect(r.layer, -r.right, r.bottom, -r.left, r.top, rename.get(r.net, r.net)) for r in self.pins]
+        mirrored.labels = [Label(a.layer, rename.get(a.text, a.text), -a.x, a.y) for a in self.labels]
+        mirrored.devices = list(self.devices)
+        return mirrored

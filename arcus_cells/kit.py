@@ -33,6 +33,12 @@ LAYERS = {
     "met1.pin": (68, 16),
     "via": (68, 44),
     "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
     "prbndry": (235, 4),
 }
 
@@ -83,7 +89,18 @@ RULES = {
     "via.5a": 0.085,        # met1 enclosure of via on one of two adjacent sides
     "m2.1": 0.14,           # met2 width
     "m2.2": 0.14,           # met2 spacing
+    "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via on one of two adjacent sides
+    "m2.6": 0.0676,         # met2 area, um2
+    "via.4a": 0.055,        # met1 enclosure of via
+    "via2.1a": 0.2,         # via2 size
+    "via2.2": 0.2,          # via2 spacing
+    "via2.4": 0.04,         # met2 enclosure of via2
+    "via2.4a": 0.085,       # met2 enclosure of via2 on one of two adjacent sides
+    "m3.1": 0.3,            # met3 width
+    "m3.2": 0.3,            # met3 spacing
+    "m3.4": 0.065,          # met3 enclosure of via2
+    "m3.6": 0.24,           # met3 area, um2
 }
 
 

@@ -24,17 +24,17 @@ First review
      - The offset budget left out the kit's size factor on nfet_01v8 Vt mismatch. A 2 um by 0.55 um device as two 1 um fingers has F = 1.48 and a pair sigma of 6.7 mV, past the 6 mV row.
      - high
      - Budgets use the kit's expression at each instance's own w and l. Fingers are wide and few, and latch and switch devices get budget lines of their own.
-     - ``doc/comparator_sizing.rst``: 400 samples of the chosen schematic give 3.93 mV at ss_hot, and its hand calculation 2 holds the input pair's Monte Carlo against the kit's expression. The library's stretch row pair_sigma runs ``benches/library/pair.sp`` on the extracted pair_n in ``signoff run signoff/library.toml``, 3.418 mV over 40 samples at tt.
+     - ``doc/comparator_sizing.rst``: 400 samples of the chosen schematic with its row-end dummies give 4.12 mV at ss_hot, and its hand calculation 2 holds the input pair's Monte Carlo against the kit's expression. The library's stretch row pair_sigma runs ``benches/library/pair.sp`` on the extracted pair_n in ``signoff run signoff/library.toml``, 3.418 mV over 40 samples at tt.
    * - 3
      - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
      - high
      - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
-     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.432 mV at ss_hot in clocked operation, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.48 fC, 2.30 mV, against 2.01 mV from the bench without compensation). Not built: the extracted row (``comparator:spec:kickback``) and ``build:study:extracted_kickback``.
+     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.441 mV at ss_hot in clocked operation with the row-end dummies, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.47 fC, 2.30 mV, against 2.01 mV from the bench without compensation). The extracted row ``comparator:spec:kickback`` gives about 0.70 mV at every corner after extraction, under the 0.88 mV limit, but 0.26 mV above the schematic at ss_hot, past the 0.13 mV kept for wiring (``doc/comparator_sizing.rst``, After extraction). Not built: ``build:study:extracted_kickback``.
    * - 4
      - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
      - high
      - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. The compensation is driven by the clock through two inverters, so that its charge arrives with the input pair's draw (row Z1).
-     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive. Not built: ``build:study:extracted_kickback``.
+     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive (before the row-end dummies, 0.441 mV with them). Not built: ``build:study:extracted_kickback``.
    * - 5
      - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
      - high
@@ -49,12 +49,12 @@ First review
      - 18 and 20 search steps for 40 samples at three corners come to 4.6 to 6.7 hours of CI on two cores.
      - high
      - 13 steps over +-400 mV, input changes by ``alter``, one ngspice thread a run, and a CI budget written from the measured time of one extracted sample with the fault runs counted.
-     - ``benches/comparator/offset.sp``. On the schematic one sample takes 2.4 to 3.5 s and the whole comparator sign-off 29 min of CPU, about 15 min on two cores (``doc/comparator_sizing.rst``). The time of an extracted sample comes with the layout (``build:comparator:layout``).
+     - ``benches/comparator/offset.sp``. One extracted sample takes 2.3 to 3.3 s of one core, and the whole comparator sign-off on the extracted block is written in ``doc/comparator_sizing.rst``, Run time and the CI budget.
    * - 8
      - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
      - high
      - Size for a true sigma of at most 4.9 mV and a systematic offset of at most 0.45 mV from 400 samples outside CI. CI keeps 40 fixed-seed samples.
-     - ``doc/comparator_sizing.rst``: 3.93 mV from 400 samples at the worst corner and a systematic offset within half a search step. Not built: ``build:study:seed_sets``, the ten seed sets on the extracted netlist.
+     - ``doc/comparator_sizing.rst``: 4.12 mV from 400 samples of the schematic at the worst corner, a systematic offset within half a search step, and 4.57 mV over sign-off's 40 extracted samples at ss_hot. Not built: ``build:study:seed_sets``, the ten seed sets on the extracted netlist.
    * - 9
      - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
      - medium
@@ -192,7 +192,7 @@ Found while sizing
    * - Z1
      - Compensation on the clock only halves the kick. Its devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down, so the peak is the compensation step or the pair's remaining draw. At WL = 3 um2 the best size gave 1.04 mV at ss_hot against the 0.75 mV target.
      - high
-     - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.432 mV at ss_hot in clocked operation (row K1).
+     - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.432 mV at ss_hot in clocked operation (row K1), 0.441 mV with the row-end dummies.
      - ``doc/comparator_sizing.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
    * - Z2
      - Row D2 does not hold for the models that sign-off simulates. Sign-off loads ``libs.tech/combined``, whose nfet_01v8 draws vth0 mismatch alone, times the size factor F of finding 2 (1.348 for pair_n's 1 um fingers, 1.357 for the input pair's 1.5/0.5 fingers). D2 was read from ``libs.ref``, which ``libs.tech/ngspice`` loads, with vth0, voff and toxe terms and no F. The step 1 finger study ran on that library too, so its 2.68 to 2.74 mV for pair_n is not the figure sign-off sees. Run again on the combined library, ``python3 studies/pair_fingers/run.py`` gives 3.12 mV for pair_n over 400 pairs, and sign-off's pair bench 3.42 mV over 40 samples, against 3.20 mV from the expression. Row S1 holds after all.
@@ -200,7 +200,7 @@ Found while sizing
      - ``studies/pair_fingers/run.py`` now loads the combined library, and ``studies/comparator_sizing/hand.py`` reads toxe, cgdo and cgso from its nfet_01v8 bins at the ss corner. ``arcus_cells.kit.vth0_sigma`` reads the slope and F from the combined library's files, and the hand figures of ``doc/comparator_sizing.rst`` and ``doc/library_benches.rst`` use it. The comparator was sized on sign-off's own benches, so its figures stand. The Mismatch budget in the plan's section Budgets is corrected and names the combined library (``libs.tech/combined``) that sign-off loads.
      - ``tests/test_kit.py``, ``tests/test_library_benches.py::test_pair_sigma_against_the_kit_mismatch_expression``, and the pair_sigma stretch row of ``signoff run signoff/library.toml``.
    * - Z3
-     - Kickback is sharp in the compensation size. In clocked operation 5% more or less width of MC1 and MC2 moves it from 0.432 mV to 0.494 and 0.496 mV, and 10% less width to 0.575 mV.
+     - Kickback is sharp in the compensation size. In clocked operation, before the row-end dummies, 5% more or less width of MC1 and MC2 moves it from 0.432 mV to 0.494 and 0.496 mV, and 10% less width to 0.575 mV.
      - medium
      - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
      - ``build:study:extracted_kickback`` and the extracted row ``comparator:spec:kickback``.
@@ -220,7 +220,7 @@ Review of steps 2 and 3
    * - K1
      - The kickback bench opened the sampling switch 2 ns before the first clock edge, so the measured evaluate started from the DC operating point, where the tail node had charged to 0.710 V through leakage at ss and 125 C. In clocked operation it starts near 0.455 V, and the sizing chosen then kicked 0.674 mV at ss_hot, not 0.528 mV (tt 0.593 against 0.456, ff_cold 0.525 against 0.411). The margin to the 0.75 mV target fell from 30% to 10%. The energy bench took its period from the DC start as well.
      - high
-     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gives 0.432 mV at ss_hot (``doc/comparator_sizing.rst``).
+     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gives 0.432 mV at ss_hot, 0.441 mV with the row-end dummies (``doc/comparator_sizing.rst``).
      - ``tests/test_benches.py::test_kick_after_a_clocked_period`` and ``test_energy_after_a_clocked_period``, whose stand-in kicks and draws nothing in its first evaluate, and the kickback row at every corner in ``signoff run signoff/comparator.toml``.
    * - B1
      - Three edits of the benches passed every bench test: an evaluate window of the kickback bench widened into the reset phase (0.456 to about 0.59 mV on the schematic at tt), the upward kick dropped from the worst pick, and the energy of the first polarity kept instead of the larger.
@@ -232,3 +232,41 @@ Review of steps 2 and 3
      - medium
      - The sample prints its trip point and ``in_window = 0``, and no delay. Only an evaluate without a valid end state voids a sample.
      - ``tests/test_benches.py::test_loser_above_half_the_supply_fails_the_yield_window``.
+
+Review of the layout plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The row-end dummies of the input pair (source t), the compensation pair (source drive) and the NMOS latch (sources p and q) are devices to LVS, and the schematic had none, so the block could not pass LVS.
+     - high
+     - The schematic carries the six dummies at their drawn sizes, with gate and drain on vss, and its figures were run again with them (``doc/comparator_sizing.rst``).
+     - The lvs item of ``signoff run signoff/comparator.toml``, and ``tests/test_comparator.py``, which holds the six dummies and their sources.
+   * - L2
+     - The cross-coupled pairs fill the axis on met1 and met2, so a drive or clk route along the axis passes P's side or Q's.
+     - high
+     - clk and drive never run along the axis. clk comes down a met3 channel on each side and reaches the tail's gate from both ends, drive reaches the compensation pair's tracks from the left end, far from P and Q, and the tracks themselves span the axis symmetrically. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn.
+     - ``tests/test_comparator_layout.py::test_each_differential_route_mirrors_its_partner``, and the extracted offset with mismatch off, -0.34 mV at every corner (``signoff sim signoff/comparator.toml offset --samples 0``).
+   * - L3
+     - The tail, S1 to S4, the output inverters and the drive inverters are single devices, which a device array refuses.
+     - medium
+     - They are mosfet primitives, drawn at the schematic's sizes (MB1 with two fingers, every other one with one). No device needed another shape.
+     - The block's build and its LVS.
+   * - L4
+     - A patch to the pair primitive would halve the compensation pair's device A as well, and the faulted layout would fail LVS before its offset is judged.
+     - medium
+     - The patch halves device A of the input pair instance in the block assembly only, and M1 in the schematic.
+     - ``tests/test_comparator_layout.py::test_fault_copy_passes_lvs``, and the half_input_width fault of ``signoff run signoff/comparator.toml``, which fails spec:offset_mean.
+   * - L5
+     - A summed-fF balance cannot hold the 0.45 mV systematic offset target, because each net at the other plate moves the trip point by its own mV per fF.
+     - medium
+     - The deciding figure is the extracted offset with mismatch off. The first drawing gave about -3 mV. Two causes were found and mended by construction: the P and Q risers ran 0.23 um beside the NMOS latch's cross routes, which lie on met1 on one side and met2 on the other (moved 0.5 um out, -1.6 mV), and both latches had X's cross route on met1 and Y's on met2 (the PMOS latch is now placed as the NMOS latch's mirror image, which swaps the two layers, -0.34 mV). The sensitivity table and the balance report are step 4b.
+     - The extracted offset with mismatch off, -0.34 mV at tt, ss_hot and ff_cold, and the offset_mean row (-0.73 mV at ss_hot over 40 samples) of ``signoff run signoff/comparator.toml``.

@@ -54,15 +54,25 @@ def test_input_pair_matches():
     assert a == b and len(a) == 4
 
 
+def test_row_end_dummies():
+    """The dummies whose source is on a signal net are devices to LVS, and no other device has its gate on a supply"""
+    devices = statements(SCHEMATIC.read_text())[1:-1]
+    dummies = {words[0]: words[1:5] for words in devices if words[2] in ("vss", "vdd")}
+    assert dummies == {"XMD1_0": ["vss", "vss", "t", "vss"], "XMD1_1": ["vss", "vss", "t", "vss"],
+                       "XMDC_0": ["vss", "vss", "drive", "vss"], "XMDC_1": ["vss", "vss", "drive", "vss"],
+                       "XMD3": ["vss", "vss", "p", "vss"], "XMD4": ["vss", "vss", "q", "vss"]}
+
+
 @pytest.mark.parametrize("patch, changed", [("output_on_p.patch", {"XMIN1", "XMIP1"}),
                                             ("half_input_width.patch", {"XM1_0", "XM1_1", "XM1_2", "XM1_3"})])
 def test_fault_patch_applies_to_the_schematic(tmp_path, patch, changed):
     path = ROOT / "tests" / "faults" / patch
     assert "deliberate test bug" in path.read_text().splitlines()[0].lower()
-    copy = tmp_path / "designs" / "comparator"
-    copy.mkdir(parents=True)
-    (copy / "comparator.spice").write_text(SCHEMATIC.read_text())
+    # copy every file the patch names, the layout script included
+    for name in re.findall(r"(?m)^--- a/(\S+)$", path.read_text()):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
     subprocess.run(["patch", "-p1", "-i", path], cwd=tmp_path, check=True, capture_output=True)
     before = set(instances(SCHEMATIC.read_text()))
-    after = set(instances((copy / "comparator.spice").read_text()))
+    after = set(instances((tmp_path / "designs" / "comparator" / "comparator.spice").read_text()))
     assert {line.split()[0] for line in before ^ after} == changed

@@ -3,7 +3,7 @@
 from .. import kit
 from ..geometry import Device, Drawing, Label, Rect, dbu
 from .device_array import BOTTOM_TRACK, STRIP, TOP_TRACK_GAP, Row, draw_row
-from .guard_ring import ringed
+from .guard_ring import bare, ringed
 
 GAP = 450                   # axis to each device's inner diffusion edge
 WIRE = 320                  # cross routes on met1 and met2, wide enough to hold a via with m1.5 and m2.5 all round
@@ -69,7 +69,8 @@ def cross_routes(drawing, top, bottom):
     return p, q
 
 
-def draw(description):
+def draw(description, ring=True):
+    """Without the ring, the dummies' strips and gates run to met1 tracks of b above and below each device."""
     drawing = Drawing(description.name, description.ports)
     fingers, dummies = description.fingers, description.dummies
     length = dbu(description.l)
@@ -81,8 +82,9 @@ def draw(description):
     strips = ["b"] * dummies + ["s1" if index % 2 == 0 else "d1" for index in range(fingers + 1)]
     gates = ["b"] * dummies + ["d2"] * fingers
     names = [f"MDUMMY{index}" for index in range(dummies)] + [f"M1_{index}" for index in range(fingers)]
+    top_nets, bottom_nets = (["d1", "s1"], ["d2"]) if ring else (["d1", "s1", "b"], ["d2", "b"])
     row = draw_row(half, description.kind, description.w, description.l, strips, gates, names, {"s1"},
-                   top=["d1", "s1"], bottom=["d2"], ring="b", x0=x0)
+                   top=top_nets, bottom=bottom_nets, ring="b" if ring else "", x0=x0, bulk="b")
     top, bottom = width + TOP_TRACK_GAP, BOTTOM_TRACK
     p, q = cross_routes(drawing, top, bottom)
 
@@ -106,4 +108,5 @@ def draw(description):
                                       device.w, device.l, device.ad, device.as_, device.pd, device.ps))
 
     _, ring_bottom, _, ring_top = row.routed
-    return ringed(drawing, Row(diff=(x0, 0, -x0, width), routed=(x0, ring_bottom, -x0, ring_top)), description.kind)
+    row = Row(diff=(x0, 0, -x0, width), routed=(x0, ring_bottom, -x0, ring_top))
+    return ringed(drawing, row, description.kind) if ring else bare(drawing, row)

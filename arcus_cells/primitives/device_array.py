@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import kit
 from ..geometry import Device, Drawing, dbu
 from ..route import CONTACT, MCON, along, centred, track
-from .guard_ring import CLEARANCE, WIDTH as RING_WIDTH, ringed
+from .guard_ring import CLEARANCE, WIDTH as RING_WIDTH, bare, ringed
 
 STRIP = dbu(kit.rule("licon.1") + 2 * 0.06)        # contacted source or drain, licon.11 with margin
 CONTACT_SPACE = dbu(kit.rule("licon.2"))
@@ -188,7 +188,7 @@ def unit_strips(sequence, nets, fingers, dummies):
     return strips, gates, labels
 
 
-def draw_units(drawing, description, nets):
+def draw_units(drawing, description, nets, ring=True):
     """Rows of units in the order of the description's rows, dummies at both ends, on a shared source.
 
     nets maps each letter of the rows to its (drain, gate) nets, and each unit gets its own poly bar
@@ -201,7 +201,7 @@ def draw_units(drawing, description, nets):
     gate_nets = list(dict.fromkeys(gate for _, gate in nets.values()))
     stacked = len(description.rows) > 1
     top, bottom = ["s", *drains, "s"], gate_nets
-    if stacked:
+    if stacked or not ring:
         top, bottom = top + ["b"], bottom + ["b"]
     count = {}
     rows, y0 = [], 0
@@ -213,7 +213,7 @@ def draw_units(drawing, description, nets):
             count[label] = count.get(label, 0) + 1
         breaks = {dummies + unit * fingers for unit in range(len(sequence))}
         row = draw_row(drawing, description.kind, description.w, description.l, strips, gates, names, {"s"},
-                       top=top, bottom=bottom, ring="" if stacked else "b", y0=y0, bulk="b",
+                       top=top, bottom=bottom, ring="" if stacked or not ring else "b", y0=y0, bulk="b",
                        matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks)
         rows.append(row)
         # The next row's lowest track keeps the margin to the ring from this row's highest one
@@ -221,7 +221,8 @@ def draw_units(drawing, description, nets):
     if not stacked:
         return rows[0]
     left, right = rows[0].diff[0], rows[0].diff[2]
-    bulk_tracks(drawing, left - CLEARANCE, right + CLEARANCE)
+    if ring:
+        bulk_tracks(drawing, left - CLEARANCE, right + CLEARANCE)
     space = dbu(kit.rule("m1.2"))
     # The source strap stands in the middle with the drains and then the gates on either side of it,
     # the last device leftmost. With A's strap on the left instead, pair_n2 extracts to 3% more
@@ -260,8 +261,12 @@ def straps(drawing, nets, left, right):
             drawing.add("via", x - VIA // 2, middle - VIA // 2, x + VIA // 2, middle + VIA // 2, net)
 
 
-def draw(description):
-    """A matched pair, a device array or a current mirror, each rows of units inside its ring."""
+def draw(description, ring=True):
+    """A matched pair, a device array or a current mirror, each rows of units inside its ring.
+
+    Without the ring the bulk strips and the dummy gates run to met1 tracks of b, above and below
+    the row, for the block to join to its region's ring.
+    """
     drawing = Drawing(description.name, description.ports)
-    row = draw_units(drawing, description, description.nets)
-    return ringed(drawing, row, description.kind)
+    row = draw_units(drawing, description, description.nets, ring)
+    return ringed(drawing, row, description.kind) if ring else bare(drawing, row)

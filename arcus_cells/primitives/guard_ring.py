@@ -63,3 +63,10 @@ def ringed(drawing, row, kind):
               "ptap" if kind == "nfet" else "ntap", "b")
     x, y, _, _ = drawing.bbox()
     return drawing.moved(-x, -y)
+
+
+
+def bare(drawing, row):
+    """A drawing for a block's region, whose ring the block draws, moved so that its lower left corner is at the origin."""
+    x, y, _, _ = drawing.bbox()
+    return drawing.moved(-x, -y)

@@ -1,10 +1,11 @@
-"""LEF abstract: size, met1 pins on their own nets, and an obstruction over all other metal."""
+"""LEF abstract: size, pins on their own nets and metals, and an obstruction over all other metal."""
 
 import klayout.db as db
 
 from .. import kit
 
-OBSTRUCTED = ("li1", "met1", "met2")
+OBSTRUCTED = ("li1", "met1", "met2", "met3")
+PIN_METALS = ("met1", "met2", "met3")
 
 
 def um(value):
@@ -26,11 +27,11 @@ def text(drawing, generator):
     if (left, bottom) != (0, 0):
         raise ValueError(f"{drawing.name}: the cell's lower left corner is not at the origin")
     pin_shapes = {}
+    pinned = {metal: db.Region() for metal in PIN_METALS}
     for rect in drawing.pins:
-        pin_shapes.setdefault(rect.net, db.Region()).insert(db.Box(*rect.box))
-    pinned = db.Region()
-    for region in pin_shapes.values():
-        pinned += region
+        metal = rect.layer.removesuffix(".pin")
+        pin_shapes.setdefault(rect.net, {}).setdefault(metal, db.Region()).insert(db.Box(*rect.box))
+        pinned[metal].insert(db.Box(*rect.box))
 
     lines = [f"# {drawing.name}, written by {generator} from its description",
              "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
@@ -39,21 +40,23 @@ def text(drawing, generator):
              "    ORIGIN 0 0 ;",
              f"    SIZE {um(right)} BY {um(top)} ;"]
     for port in drawing.ports:
-        region = pin_shapes.get(port)
-        if region is None:
-            raise ValueError(f"{drawing.name}: port {port} has no met1 pin")
+        metals = pin_shapes.get(port)
+        if metals is None:
+            raise ValueError(f"{drawing.name}: port {port} has no pin")
         direction = "INOUT"
-        lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", "        USE SIGNAL ;",
-                  "        PORT", "        LAYER met1 ;"]
-        lines += ["    " + rect_line(box) for box in boxes(region)]
+        lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", "        USE SIGNAL ;", "        PORT"]
+        for metal in PIN_METALS:
+            if metal in metals:
+                lines.append(f"        LAYER {metal} ;")
+                lines += ["    " + rect_line(box) for box in boxes(metals[metal])]
         lines += ["        END", f"    END {port}"]
     lines.append("    OBS")
     for layer in OBSTRUCTED:
         region = db.Region()
         for rect in drawing.on(layer):
             region.insert(db.Box(*rect.box))
-        if layer == "met1":
-            region -= pinned
+        if layer in pinned:
+            region -= pinned[layer]
         if region.is_empty():
             continue
         lines.append(f"        LAYER {layer} ;")

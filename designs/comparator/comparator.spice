@@ -7,23 +7,29 @@
 XM0 t clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-XM1_0 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM1_0 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 XM1_1 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 XM1_2 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
-XM1_3 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XM2_0 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM1_3 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+XM2_0 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 XM2_1 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 XM2_2 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
-XM2_3 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+XM2_3 q inn t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+* row-end dummies of the pair, source on t, which LVS keeps as devices
+XMD1_0 vss vss t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.2175 pd=3.58 ps=1.79
+XMD1_1 vss vss t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.2175 pd=3.58 ps=1.79
 
 * LATCH, sources of the NMOS pair on P and Q
-XM3_0 x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM3_0 x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XM3_1 x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XM4_0 y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM4_0 y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XM4_1 y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XM5_0 x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* end dummies of the NMOS latch, sources on p and q (the PMOS latch has its own all on vdd, which LVS drops)
+XMD3 vss vss p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XMD4 vss vss q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XM5_0 x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XM5_1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XM6_0 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XM6_0 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XM6_1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * RESET
@@ -41,14 +47,17 @@ XMIP2 outn y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * KICKBACK COMPENSATION
 * The channels of MC1 and MC2 vanish as drive rises, which returns charge to the inputs while the
 * input pair draws it. drive is the clock through two inverters, so that it rises with the tail node's fall.
-XMC1_0 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.2755 pd=1.24 ps=2.48
+XMC1_0 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
 XMC1_1 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
 XMC1_2 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
-XMC1_3 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.2755 pd=1.24 ps=2.48
-XMC2_0 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.2755 pd=1.24 ps=2.48
+XMC1_3 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
+XMC2_0 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
 XMC2_1 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
 XMC2_2 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
-XMC2_3 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.2755 pd=1.24 ps=2.48
+XMC2_3 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.13775 as=0.13775 pd=1.24 ps=1.24
+* row-end dummies of the compensation pair, source on drive
+XMDC_0 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.2755 as=0.13775 pd=2.48 ps=1.24
+XMDC_1 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 ad=0.2755 as=0.13775 pd=2.48 ps=1.24
 
 * COMPENSATION DRIVE
 XMB1N_0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58

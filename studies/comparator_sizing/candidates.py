@@ -10,6 +10,17 @@ from pathlib import Path
 
 STRIP = 0.29
 
+# ROW-END DUMMIES
+# Candidates whose input and compensation pairs have 4 or 8 fingers and whose latches have an even count
+# are written as the library draws them: each pair one ABBA row of units of two fingers, each latch a
+# cross-coupled row, with one dummy finger at each row end and every finger on shared strips. A dummy
+# with its source on t, drive, P or Q is a device to LVS and stays in. The PMOS latch's dummies are all
+# on vdd and are left out. A candidate without compensation counts by its input pair and latches.
+# The other candidates (6 or 7 input fingers, 2, 3, 5 or 6 compensation fingers, the shift runs) keep
+# the netlist of the search.
+ROWS = {"input": "pair", "compensation": "pair", "latch_n": "latch", "latch_p": "latch"}
+DUMMIES = {"M2": ("MD1_0", "MD1_1"), "MC2": ("MDC_0", "MDC_1"), "M3": ("MD3",), "M4": ("MD4",)}
+
 # DEVICES: name, kind, drain, gate, source, bulk, size key
 DEVICES = [
     ("M0", "n", "t", "clk", "vss", "vss", "tail"),
@@ -126,24 +137,52 @@ def sizes(name):
     return {**BASE, **CANDIDATES[name]}
 
 
+def drawn_in_rows(size):
+    """True where the candidate's pairs and latches are written as rows with end dummies."""
+    if "shift" in size:
+        return False
+    pairs = [size["input"]] + ([size["compensation"]] if size["compensation"] else [])
+    latches = [size["latch_n"], size["latch_p"]]
+    return all(fingers in (4, 8) for fingers, *_ in pairs) and all(fingers % 2 == 0 for fingers, *_ in latches)
+
+
 def finger(w, shared):
     """ad (or as) and pd (or ps) of one side of a finger; a shared strip is split in two."""
     share = 2 if shared else 1
     return f"{STRIP * w / share:.6g}", f"{2 * (STRIP + w) / share:.6g}"
 
 
-def fingers_of(device, kind, d, g, s, b, fingers, w, l):
-    """One instance line per finger; the fingers alternate source and drain strips from a source end."""
+def instance(name, kind, d, g, s, b, w, l, drain_shared, source_shared):
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    ad, pd = finger(w, drain_shared)
+    as_, ps = finger(w, source_shared)
+    return f"X{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} ad={ad} as={as_} pd={pd} ps={ps}"
+
+
+def fingers_of(device, kind, d, g, s, b, fingers, w, l, row=None):
+    """One instance line per finger.
+
+    Alone, the fingers alternate source and drain strips from a source end. In a pair row every strip
+    is shared with a neighbour, and in a latch row only the last finger's source is an end strip.
+    """
     lines = []
     for index in range(fingers):
         left_end, right_end = index == 0, index == fingers - 1
-        ad, pd = finger(w, not (right_end if index % 2 == 0 else left_end))
-        as_, ps = finger(w, not (left_end if index % 2 == 0 else right_end))
+        if row == "pair":
+            drain_shared = source_shared = True
+        elif row == "latch":
+            drain_shared, source_shared = True, not right_end
+        else:
+            drain_shared = not (right_end if index % 2 == 0 else left_end)
+            source_shared = not (left_end if index % 2 == 0 else right_end)
         suffix = f"_{index}" if fingers > 1 else ""
-        lines.append(f"X{device}{suffix} {d} {g} {s} {b} {model} w={w:g} l={l:g} "
-                     f"ad={ad} as={as_} pd={pd} ps={ps}")
+        lines.append(instance(f"{device}{suffix}", kind, d, g, s, b, w, l, drain_shared, source_shared))
     return lines
+
+
+def dummies_of(device, kind, s, b, fingers, w, l):
+    """The row-end dummies beside a device: gate and drain on the bulk, source on the row's outer strip."""
+    return [instance(name, kind, b, b, s, b, w, l, False, True) for name in DUMMIES.get(device, ())]
 
 
 def netlist(name):
@@ -152,6 +191,7 @@ def netlist(name):
              ".subckt comparator clk inp inn outp outn vdd vss"]
     drive_net, drive_lines = drives(size)
     shifted, volts = size.get("shift", (None, 0))
+    rows = drawn_in_rows(size)
     for device, kind, d, g, s, b, key in DEVICES:
         # A gate shift of one device, for the offset sensitivity runs only
         if device == shifted:
@@ -160,7 +200,9 @@ def netlist(name):
         if key == "compensation" and size["compensation"] is None:
             continue
         d, s = (drive_net if net == "drive" else net for net in (d, s))
-        lines += fingers_of(device, kind, d, g, s, b, *size[key])
+        lines += fingers_of(device, kind, d, g, s, b, *size[key], row=ROWS.get(key) if rows else None)
+        if rows:
+            lines += dummies_of(device, kind, s, b, *size[key])
     lines += drive_lines
     lines.append(".ends comparator")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,306 @@
+"""Layout of the StrongARM comparator, assembled from the library's bare primitives."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from arcus_cells.block import Block  # noqa: E402
+from arcus_cells.describe import CrossPair, MatchedPair, Mosfet  # noqa: E402
+from arcus_cells.geometry import Drawing, dbu  # noqa: E402
+from arcus_cells.route import VIA, VIA_PAD, centred, via1, via2, wire  # noqa: E402
+
+PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
+
+# DEVICES, sizes of designs/comparator/comparator.spice
+INPUT = MatchedPair("input", "nfet", 1.5, 0.5, fingers=2, units=2, dummies=1)
+COMPENSATION = MatchedPair("compensation", "nfet", 0.95, 0.5, fingers=2, units=2, dummies=1)
+LATCH_N = CrossPair("latch_n", "nfet", 1.0, 0.15, fingers=2, dummies=1)
+LATCH_P = CrossPair("latch_p", "pfet", 1.0, 0.15, fingers=2, dummies=1)
+TAIL = Mosfet("tail", "nfet", 1.0, 0.15)
+RESET = Mosfet("reset", "pfet", 0.5, 0.15)
+INVERTER_N = Mosfet("inverter_n", "nfet", 0.5, 0.15)
+INVERTER_P = Mosfet("inverter_p", "pfet", 1.0, 0.15)
+DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=2)
+DRIVE1_P = Mosfet("drive1_p", "pfet", 1.0, 0.15, fingers=2)
+DRIVE2_N = Mosfet("drive2_n", "nfet", 0.5, 0.15)
+DRIVE2_P = Mosfet("drive2_p", "pfet", 1.0, 0.15)
+
+# The right half is the left half's mirror image with these nets exchanged
+SWAP = {"inp": "inn", "inn": "inp", "p": "q", "q": "p", "x": "y", "y": "x", "outp": "outn", "outn": "outp"}
+
+ROW_GAP = 400               # between the rows of a region
+REGION_GAP = 1500           # between the two rings, room for a met1 route of x and y
+RING_CLEARANCE = 400        # a region's devices and tracks to its ring's inner edge
+
+# COLUMNS left of the axis, um; the right half mirrors them
+INPUT_RISER = -1.2          # inp, met2
+P_RISER = -2.0              # p, met2, clear of the latch's own cross routes
+X_RISER = -1.0              # x, met2 between the latches and met3 above
+DRIVE_JOIN = -2.3           # the compensation pair's drive tracks, met2
+SUPPLY_STRAP = -4.7         # vss in the NMOS region, vdd in the PMOS region, met2
+X_CHANNEL = -5.2            # x to the output inverters, met2
+CLOCK_CHANNEL = -5.8        # clk, met3
+SIDE = -6.8                 # the output inverters' diffusion centre
+OUT_CHANNEL = -7.8          # outp, met2
+DRIVER = SIDE               # the drive inverters, in the rows that the output inverters leave free
+CLKB_CHANNEL = -8.5         # clkb, met2
+DRIVE_CHANNEL = -9.1        # drive, met2
+
+
+def um(value):
+    return dbu(value)
+
+
+def centre_y(pin):
+    return (pin.bottom + pin.top) // 2
+
+
+def track_via(drawing, x, pin, net):
+    """A via from a horizontal met1 track up to met2, its pads no taller than the track."""
+    y = centre_y(pin)
+    height = pin.top - pin.bottom
+    centred(drawing, "met1", x, y, VIA_PAD, height, net)
+    centred(drawing, "via", x, y, VIA, VIA, net)
+    centred(drawing, "met2", x, y, VIA_PAD, height, net)
+
+
+def extend(drawing, pin, x, net):
+    """A met1 track reaching on along its own height to x."""
+    left, right = min(pin.left, x - VIA_PAD // 2), max(pin.right, x + VIA_PAD // 2)
+    return drawing.add("met1", left, pin.bottom, right, pin.top, net)
+
+
+class Comparator:
+    def __init__(self):
+        self.block = Block("comparator", PORTS)
+        self.half = Drawing("half", PORTS)          # left-half routes, mirrored into the right half
+        self.axis = Drawing("axis", PORTS)          # routes on the axis, drawn once
+        self.place_devices()
+        self.route()
+
+    # PLACEMENT
+
+    def row(self, name, description, x, y, flip=False, mirror=False):
+        return self.block.place(name, description, x, y, flip, mirror)
+
+    def pair(self, name, description, x, y, flip=False):
+        """A half device on the left and its mirror image on the right."""
+        left = self.row(f"{name}_left", description, um(x), y, flip)
+        right = self.row(f"{name}_right", description, -um(x), y, flip, mirror=True)
+        return left, right
+
+    def top_of(self, names):
+        return max(self.block.instances[name].placed.bbox()[3] for name in names)
+
+    def place_devices(self):
+        # NMOS REGION, bottom up
+        y = 0
+        self.row("compensation", COMPENSATION, 0, y)
+        y = self.top_of(["compensation"]) + ROW_GAP
+        self.row("tail", TAIL, 0, y)
+        self.row("drive2_n", DRIVE2_N, um(DRIVER), y)
+        y = self.top_of(["tail", "drive2_n"]) + ROW_GAP
+        self.row("input", INPUT, 0, y)
+        self.row("drive1_n", DRIVE1_N, um(DRIVER), y)
+        y = self.top_of(["input", "drive1_n"]) + ROW_GAP
+        self.row("latch_n", LATCH_N, 0, y)
+        self.pair("inverter_n", INVERTER_N, SIDE, y)
+        self.nmos_top = self.top_of(["latch_n", "inverter_n_left"])
+
+        # PMOS REGION, the latch flipped so that its drain tracks face the NMOS latch
+        y = self.nmos_top + 2 * RING_CLEARANCE + REGION_GAP + 2 * 290
+        self.pmos_bottom = y
+        self.row("latch_p", LATCH_P, 0, y, flip=True, mirror=True)
+        self.pair("inverter_p", INVERTER_P, SIDE, y)
+        y = self.top_of(["latch_p", "inverter_p_left"]) + ROW_GAP
+        self.pair("reset_x", RESET, X_RISER - 0.22, y)
+        self.row("drive1_p", DRIVE1_P, um(DRIVER), y)
+        y = self.top_of(["reset_x_left", "drive1_p"]) + ROW_GAP
+        self.pair("reset_p", RESET, P_RISER - 0.22, y)
+        self.row("drive2_p", DRIVE2_P, um(DRIVER), y)
+        self.pmos_top = self.top_of(["reset_p_left", "drive2_p"])
+
+    # ROUTING
+
+    def pins(self, instance, net):
+        return self.block.pins(instance, net)
+
+    def track(self, instance, net, index=0):
+        return self.pins(instance, net)[index]
+
+    def inverter_gates(self, drawing, x, y, net, side):
+        """From a riser at x, along the gap between the rings at y, to one side's output inverters."""
+        channel = um(X_CHANNEL) if side == "left" else -um(X_CHANNEL)
+        via1(drawing, x, y, net)
+        wire(drawing, "met1", (x, y), (channel, y), net)
+        via1(drawing, channel, y, net)
+        gates = [self.track(f"inverter_n_{side}", "g"), self.track(f"inverter_p_{side}", "g")]
+        wire(drawing, "met2", (channel, centre_y(gates[0])), (channel, centre_y(gates[1])), net)
+        for pin in gates:
+            extend(drawing, pin, channel, net)
+            track_via(drawing, channel, pin, net)
+
+    def route(self):
+        block, half, axis = self.block, self.half, self.axis
+        instances = block.instances
+
+        # RINGS, symmetric about the axis so that the right half's supply routes land on them
+        devices = [instance.placed.bbox() for instance in instances.values()]
+        reach = max(max(-box[0], box[2]) for box in devices)
+        reach = max(reach, -um(DRIVE_CHANNEL) + VIA_PAD // 2) + RING_CLEARANCE
+        nmos = [instance.placed.bbox() for instance in instances.values() if instance.description.kind == "nfet"]
+        nmos_inner = (-reach, min(box[1] for box in nmos) - RING_CLEARANCE, reach, self.nmos_top + RING_CLEARANCE)
+        pmos_inner = (-reach, self.pmos_bottom - RING_CLEARANCE, reach, self.pmos_top + RING_CLEARANCE)
+        nmos_outer = block.ring(nmos_inner, "ptap", "vss")
+        pmos_outer = block.ring(pmos_inner, "ntap", "vdd")
+        bottom = nmos_outer[1] - 125              # the ring's implant edge, nsd.5a past the tap
+        top = pmos_outer[3] + 180                   # the n-well's edge, difftap.10 past the tap
+        left = pmos_outer[0] - 180
+        gap_y = (nmos_outer[3] + pmos_outer[1]) // 2
+        ring_left = nmos_inner[0] - 145             # centre of the rings' left sides
+
+        # INPUTS: inp on the left, its vias on ga of both pairs
+        input_top = max(centre_y(self.track("input", net)) for net in ("ga", "gb"))
+        x = um(INPUT_RISER)
+        wire(half, "met2", (x, bottom + VIA_PAD // 2), (x, input_top), "inp")
+        half.pin(half.add("met2", x - VIA_PAD // 2, bottom, x + VIA_PAD // 2, bottom + 600, "inp"), "inp")
+        for pair in ("compensation", "input"):
+            track_via(axis, x, self.track(pair, "ga"), "inp")
+            track_via(axis, -x, self.track(pair, "gb"), "inn")
+
+        # DRIVE: the compensation pair's tracks joined on both sides
+        drive_tracks = [self.track("compensation", net, index) for net, index in (("s", 0), ("da", 0), ("db", 0), ("s", 1))]
+        x = um(DRIVE_JOIN)
+        wire(half, "met2", (x, centre_y(drive_tracks[0])), (x, centre_y(drive_tracks[-1])), "drive")
+        for pin in drive_tracks:
+            track_via(half, x, pin, "drive")
+
+        # TAIL: t on the axis up to the input pair's sources
+        t_tracks = [self.track("tail", "d")] + self.pins("input", "s")
+        wire(axis, "met2", (0, centre_y(t_tracks[0])), (0, centre_y(t_tracks[-1])), "t")
+        for pin in t_tracks:
+            track_via(axis, 0, pin, "t")
+
+        # P AND Q from the input pair's drains through the NMOS latch's sources to the reset switches
+        x = um(P_RISER)
+        low = min(centre_y(self.track("input", net)) for net in ("da", "db"))
+        reset_p = self.track("reset_p_left", "d")
+        wire(half, "met2", (x, low), (x, centre_y(reset_p)), "p")
+        track_via(axis, x, self.track("input", "da"), "p")
+        track_via(axis, -x, self.track("input", "db"), "q")
+        extend(half, self.track("latch_n", "s1"), x, "p")
+        track_via(half, x, self.track("latch_n", "s1"), "p")
+        track_via(half, x, reset_p, "p")
+
+        # X from the NMOS latch to the PMOS latch, to the reset switch on met3 and to the inverters
+        x = um(X_RISER)
+        x_low = self.track("latch_n", "d1", -1)
+        x_high = [pin for pin in self.pins("latch_p", "d2") if pin.right <= 0 and pin.top - pin.bottom < 300]
+        x_high = min(x_high, key=lambda pin: pin.bottom)
+        # the riser ends inside each track's height, clear of the latch's own cross routes
+        half.add("met2", x - VIA_PAD // 2, x_low.bottom, x + VIA_PAD // 2, x_high.top, "x")
+        track_via(half, x, x_low, "x")
+        track_via(half, x, x_high, "x")
+        reset_x = self.track("reset_x_left", "d")
+        via1(half, x, gap_y, "x")
+        via2(half, x, gap_y, "x")
+        wire(half, "met3", (x, gap_y), (x, centre_y(reset_x)), "x")
+        via2(half, x, centre_y(reset_x), "x")
+        track_via(half, x, reset_x, "x")
+        self.inverter_gates(half, x, gap_y, "x", "left")
+
+        # OUTPUTS to the top edge
+        channel = um(OUT_CHANNEL)
+        drains = [self.track("inverter_n_left", "d"), self.track("inverter_p_left", "d")]
+        wire(half, "met2", (channel, centre_y(drains[0])), (channel, top - VIA_PAD // 2), "outp")
+        half.pin(half.add("met2", channel - VIA_PAD // 2, top - 600, channel + VIA_PAD // 2, top, "outp"), "outp")
+        for pin in drains:
+            extend(half, pin, channel, "outp")
+            track_via(half, channel, pin, "outp")
+
+        # SUPPLIES: straps beside the axis devices, side devices straight to the ring
+        strap = um(SUPPLY_STRAP)
+        for net, ring_side, tracks in (
+                ("vss", nmos_outer[1] + 145, [self.track("compensation", "b", 0), self.track("compensation", "b", 1),
+                                              self.track("input", "b", 0), self.track("input", "b", 1),
+                                              *[pin for pin in self.pins("latch_n", "b") if pin.right < 0]]),
+                ("vdd", pmos_outer[3] - 145, [*[pin for pin in self.pins("latch_p", "b") if pin.right < 0],
+                                              *[pin for pin in self.pins("latch_p", "s2")],
+                                              self.track("reset_x_left", "s"), self.track("reset_p_left", "s")])):
+            ys = [centre_y(pin) for pin in tracks] + [ring_side]
+            wire(half, "met2", (strap, min(ys)), (strap, max(ys)), net)
+            via1(half, strap, ring_side, net)
+            for pin in tracks:
+                extend(half, pin, strap, net)
+                track_via(half, strap, pin, net)
+        tail_source = self.track("tail", "s")
+        axis.add("met1", strap, tail_source.bottom, -strap, tail_source.top, "vss")
+        for x in (strap, -strap):
+            track_via(axis, x, tail_source, "vss")
+        for name, net in (("inverter_n_left", "vss"), ("inverter_p_left", "vdd")):
+            extend(half, self.track(name, "s"), ring_left, net)
+        for name, net in (("drive1_n", "vss"), ("drive2_n", "vss"), ("drive1_p", "vdd"), ("drive2_p", "vdd")):
+            extend(axis, self.track(name, "s"), ring_left, net)
+
+        # CLOCK: a met3 channel each side, joined above the reset switches, the port on the left edge
+        channel = um(CLOCK_CHANNEL)
+        tail_gate = self.track("tail", "g")
+        join = centre_y(self.track("reset_p_left", "g"))
+        wire(half, "met3", (channel, centre_y(tail_gate)), (channel, join), "clk")
+        wire(axis, "met3", (channel, join), (-channel, join), "clk")
+        axis.add("met1", channel, tail_gate.bottom, -channel, tail_gate.top, "clk")
+        for pin in (tail_gate, self.track("reset_x_left", "g"), self.track("reset_p_left", "g")):
+            if pin is not tail_gate:
+                extend(half, pin, channel, "clk")
+            track_via(half, channel, pin, "clk")
+            via2(half, channel, centre_y(pin), "clk")
+        for name in ("drive1_n", "drive1_p"):
+            pin = self.track(name, "g")
+            extend(axis, pin, channel, "clk")
+            track_via(axis, channel, pin, "clk")
+            via2(axis, channel, centre_y(pin), "clk")
+        clock_y = centre_y(tail_gate)
+        wire(axis, "met3", (left + 200, clock_y), (channel, clock_y), "clk")
+        axis.pin(axis.add("met3", left, clock_y - 200, left + 600, clock_y + 200, "clk"), "clk")
+
+        # DRIVE INVERTERS: clkb and drive on channels left of them
+        channel = um(CLKB_CHANNEL)
+        clkb = [self.track("drive1_n", "d"), self.track("drive2_n", "g"), self.track("drive1_p", "d"),
+                self.track("drive2_p", "g")]
+        wire(axis, "met2", (channel, min(map(centre_y, clkb))), (channel, max(map(centre_y, clkb))), "clkb")
+        for pin in clkb:
+            extend(axis, pin, channel, "clkb")
+            track_via(axis, channel, pin, "clkb")
+        channel = um(DRIVE_CHANNEL)
+        feed = drive_tracks[-1]
+        drive = [self.track("drive2_n", "d"), self.track("drive2_p", "d"), feed]
+        wire(axis, "met2", (channel, min(map(centre_y, drive))), (channel, max(map(centre_y, drive))), "drive")
+        for pin in drive:
+            extend(axis, pin, channel, "drive")
+            track_via(axis, channel, pin, "drive")
+
+        # HALVES
+        block.top.rects += half.rects + axis.rects + half.mirrored(SWAP).rects
+        block.top.pins += half.pins + axis.pins + half.mirrored(SWAP).pins
+        block.top.labels += half.labels + axis.labels + half.mirrored(SWAP).labels
+
+
+def build(out):
+    comparator = Comparator()
+    comparator.block.moved_to_origin()
+    return comparator.block.write(out, "designs/comparator/layout.py")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="layout.py")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    for path in build(args.out).values():
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

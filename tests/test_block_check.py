@@ -1,0 +1,304 @@
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from arcus_cells import check, cli, kit
+
+ROOT = Path(__file__).resolve().parents[1]
+NAME = "comparator"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("block")
+    subprocess.run([sys.executable, ROOT / "designs" / "comparator" / "layout.py", "--out", out],
+                   check=True, capture_output=True)
+    return out
+
+
+@pytest.fixture
+def block(built, tmp_path):
+    """A copy of the built block for one test to damage."""
+    for view, suffix in (("gds", "gds"), ("desc", "json")):
+        (tmp_path / view).mkdir()
+        shutil.copy(built / view / f"{NAME}.{suffix}", tmp_path / view)
+    return tmp_path
+
+
+def faults(out):
+    return check.check_cell(NAME, out)
+
+
+def rules(out):
+    return [fault.rule for fault in faults(out)]
+
+
+def edit(out, change):
+    """Apply change(layout, top) to the block's GDS in place."""
+    path = out / "gds" / f"{NAME}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(NAME))
+    layout.write(str(path))
+
+
+def rewrite(out, change):
+    """Apply change(data) to the block's description in place."""
+    path = out / "desc" / f"{NAME}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def described(out, name):
+    data = json.loads((out / "desc" / f"{NAME}.json").read_text())
+    return next(instance for instance in data["instances"] if instance["name"] == name)
+
+
+def region(layout, cell, layer):
+    return db.Region(cell.shapes(layout.layer(*kit.LAYERS[layer])))
+
+
+def replace(layout, cell, layer, shapes):
+    index = layout.layer(*kit.LAYERS[layer])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(shapes)
+
+
+def ring(layout, top, tap):
+    return check.tap_ring({name: region(layout, top, name) for name in ("tap", "psdm", "nsdm", "nwell")}, tap)
+
+
+def placed_box(out, name):
+    """The block-coordinate bbox of one instance, in um."""
+    layout, top = check.read_layout(out / "gds" / f"{NAME}.gds", NAME)
+    placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}")
+    return placed.dbbox()
+
+
+def subcell_shapes(out, name):
+    layout, top = check.read_layout(out / "gds" / f"{NAME}.gds", NAME)
+    copy, cell = check.labelled(layout, layout.cell(f"{NAME}_{name}"), described(out, name)["description"])
+    return check.Shapes(copy, cell)
+
+
+def assert_inside(fault, box):
+    assert box.contains(db.DPoint(fault.x, fault.y)), (fault, box)
+
+
+# BUILT BLOCK
+
+def test_block_passes(built, capsys):
+    assert faults(built) == []
+    assert cli.main(["check", NAME, "--out", str(built)]) == 0
+    assert f"{NAME}: PASS" in capsys.readouterr().out
+
+
+# RINGS
+
+def test_deleted_nmos_ring_fault_is_caught(block, capsys):
+    subprocess.run([sys.executable, ROOT / "tests" / "faults" / "delete_block_ring.py",
+                    block / "gds" / f"{NAME}.gds", NAME], check=True)
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["ring.missing"]
+    assert "ptap" in found[0].text
+    assert cli.main(["check", NAME, "--out", str(block)]) == 1
+    assert "ring.missing" in capsys.readouterr().out
+
+
+def test_deleted_pmos_ring_fails(block):
+    edit(block, lambda layout, top: replace(layout, top, "tap", region(layout, top, "tap") - ring(layout, top, "ntap")))
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["ring.missing"]
+    assert "ntap" in found[0].text
+
+
+@pytest.mark.parametrize("tap", ["ptap", "ntap"])
+def test_ring_with_5nm_gap_fails(block, tap):
+    def cut(layout, top):
+        box = ring(layout, top, tap).bbox()
+        middle = (box.bottom + box.top) // 2
+        gap = db.Region(db.Box(box.left, middle, box.left + 1000, middle + 5))
+        replace(layout, top, "tap", region(layout, top, "tap") - gap)
+    edit(block, cut)
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["ring.open"]
+    assert tap in found[0].text and found[0].x < 0.5
+
+
+@pytest.mark.parametrize("name, dx, dy, tap", [("reset_p_left", -12.0, 0.0, "ntap"), ("tail", 0.0, 20.0, "ptap")])
+def test_device_moved_out_of_its_ring_fails(block, name, dx, dy, tap):
+    """A pfet to the left of the block, and an nfet up into the n-well, in the GDS and the description alike"""
+    def move(layout, top):
+        placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}")
+        placed.transform(db.Trans(round(dx / kit.DBU), round(dy / kit.DBU)))
+
+    def shift(data):
+        instance = next(instance for instance in data["instances"] if instance["name"] == name)
+        instance["x"] = round(instance["x"] + dx, 3)
+        instance["y"] = round(instance["y"] + dy, 3)
+    edit(block, move)
+    rewrite(block, shift)
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["ring.enclosure"]
+    assert tap in found[0].text
+    assert_inside(found[0], placed_box(block, name))
+
+
+# INSTANCES, each judged on its own subcell
+
+def move_gates(out, name, net, dx):
+    """Move the poly of one device's gates in a pair's subcell by dx nm, bars and pads with them."""
+    boxes = [gate.box for gate in check.pair_gates(subcell_shapes(out, name)) if gate.net == net]
+    assert boxes
+
+    def move(layout, top):
+        cell = layout.cell(f"{NAME}_{name}")
+        moved, kept = db.Region(), db.Region()
+        for polygon in region(layout, cell, "poly").each():
+            (moved if any(polygon.bbox().overlaps(box) for box in boxes) else kept).insert(polygon)
+        replace(layout, cell, "poly", kept + moved.moved(dx, 0))
+    edit(out, move)
+
+
+@pytest.mark.parametrize("net, dx, found", [("ga", 6, ["centroid.x"]), ("gb", 6, ["centroid.x"]),
+                                            ("gb", 10, ["centroid.x"]), ("gb", 5, [])])
+def test_input_pair_centroid_limit(block, net, dx, found):
+    move_gates(block, "input", net, dx)
+    result = faults(block)
+    assert [fault.rule for fault in result] == found
+    for fault in result:
+        assert "instance input" in fault.text
+        assert_inside(fault, placed_box(block, "input"))
+
+
+@pytest.mark.parametrize("name", ["input", "compensation"])
+def test_pair_without_a_dummy_fails(block, name):
+    dummy = check.pair_gates(subcell_shapes(block, name))[0]
+    assert dummy.net == "b"
+
+    def remove(layout, top):
+        cell = layout.cell(f"{NAME}_{name}")
+        poly = region(layout, cell, "poly")
+        replace(layout, cell, "poly", db.Region([p for p in poly.each() if not p.bbox().overlaps(dummy.box)]))
+    edit(block, remove)
+    result = faults(block)
+    assert "dummy.missing" in [fault.rule for fault in result]
+    fault = next(fault for fault in result if fault.rule == "dummy.missing")
+    assert f"instance {name}" in fault.text and "left end" in fault.text
+    assert_inside(fault, placed_box(block, name))
+
+
+@pytest.mark.parametrize("name, net", [("latch_n", "d1"), ("latch_n", "d2"), ("latch_p", "d1")])
+def test_cross_route_5nm_longer_fails(block, name, net):
+    route = subcell_shapes(block, name).of_net(net, "met2").bbox()
+
+    def grow(layout, top):
+        cell = layout.cell(f"{NAME}_{name}")
+        cell.shapes(layout.layer(*kit.LAYERS["met2"])).insert(
+            db.Box(route.left, route.bottom - 5, route.left + 320, route.bottom))
+    edit(block, grow)
+    result = faults(block)
+    assert {fault.rule for fault in result} == {"cross.route"}
+    for fault in result:
+        assert f"instance {name}" in fault.text and "met2" in fault.text
+        assert_inside(fault, placed_box(block, name))
+
+
+# INPUTS
+
+def assert_input(out, words):
+    found = faults(out)
+    assert [fault.rule for fault in found] == ["input"]
+    assert words in found[0].text, found[0].text
+
+
+@pytest.mark.parametrize("key, value", [("x", 7.815), ("y", 10.3), ("flip", True), ("mirror", True)])
+def test_transform_unlike_the_gds_fails(block, key, value):
+    rewrite(block, lambda data: data["instances"][3].update({key: value}))
+    assert described(block, "input")[key] == value
+    assert_input(block, "is placed at")
+
+
+def test_instance_moved_in_the_gds_only_fails(block):
+    def move(layout, top):
+        next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_tail").transform(db.Trans(5, 0))
+    edit(block, move)
+    assert_input(block, "instance tail")
+
+
+def test_cell_missing_from_the_gds_fails(block):
+    rewrite(block, lambda data: data["instances"][0].update(cell=f"{NAME}_nothing"))
+    assert_input(block, "holds no cell")
+
+
+def test_instance_left_out_of_the_description_fails(block):
+    rewrite(block, lambda data: data["instances"].pop(1))
+    assert_input(block, "does not list")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.update(spare=1), "key 'spare'"),
+    (lambda data: data["instances"][2].update(spare=1), "key 'spare'"),
+    (lambda data: data["rings"][0].update(spare=1), "key 'spare'"),
+    (lambda data: data["instances"][2]["description"].update(spare=1), "key 'spare'"),
+    (lambda data: data.pop("rings"), "key 'rings'"),
+    (lambda data: data["instances"][2].pop("flip"), "key 'flip'"),
+    (lambda data: data["instances"][0]["description"].update(dummies=0), "dummies"),
+    (lambda data: data["instances"][0]["description"].update(primitive="mosfet"), "not part of a mosfet"),
+    (lambda data: data["instances"][0].update(x="7.81"), "key 'x'"),
+    (lambda data: data["instances"][0].update(x=7.8105), "off the database grid"),
+    (lambda data: data["rings"][1].update(tap="nokit"), "tap 'nokit'"),
+    (lambda data: data["rings"][1].update(tap="ptap"), "tap kind twice"),
+    (lambda data: data.update(ports=["clk", "clk"]), "key 'ports'"),
+])
+def test_description_read_strictly(block, change, words):
+    rewrite(block, change)
+    assert_input(block, words)
+
+
+def test_missing_gds_fails(block):
+    (block / "gds" / f"{NAME}.gds").unlink()
+    assert_input(block, "no layout")
+
+
+def test_garbled_gds_fails(block):
+    path = block / "gds" / f"{NAME}.gds"
+    path.write_bytes(path.read_bytes()[:200])
+    assert_input(block, "not a readable GDS")
+
+
+def test_missing_description_fails(block):
+    (block / "desc" / f"{NAME}.json").unlink()
+    assert_input(block, "no description")
+
+
+def test_garbled_description_fails(block):
+    path = block / "desc" / f"{NAME}.json"
+    path.write_text(path.read_text()[:200])
+    assert_input(block, "not a readable description")
+
+
+# PORTS
+
+def test_port_label_missing_fails(block):
+    def unlabel(layout, top):
+        shapes = top.shapes(layout.layer(*kit.LAYERS["met3.label"]))
+        for shape in [shape for shape in shapes.each() if shape.text_string == "clk"]:
+            shapes.erase(shape)
+    edit(block, unlabel)
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["pins"]
+    assert "clk" not in found[0].text.split(" where ")[0]
+
+
+def test_label_left_in_a_subcell_fails(block):
+    def label(layout, top):
+        layout.cell(f"{NAME}_tail").shapes(layout.layer(*kit.LAYERS["met1.label"])).insert(db.Text("d", db.Trans(0, 0)))
+    edit(block, label)
+    assert rules(block) == ["pins"]

@@ -1,0 +1,121 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from arcus_cells import kit
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "designs" / "comparator"))
+import layout  # noqa: E402
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+@pytest.fixture(scope="module")
+def comparator():
+    built = layout.Comparator()
+    built.block.moved_to_origin()
+    return built
+
+
+def rects_of(drawing, net):
+    return sorted((rect.layer, rect.box) for rect in drawing.rects if rect.net == net)
+
+
+def mirror_boxes(rects, axis):
+    return sorted((layer, (2 * axis - right, bottom, 2 * axis - left, top)) for layer, (left, bottom, right, top) in rects)
+
+
+# SYMMETRY
+
+@pytest.mark.parametrize("net", ["p", "x", "inp", "outp"])
+def test_each_differential_route_mirrors_its_partner(comparator, net):
+    """The top cell's routes of a net are its partner's mirror image. Only the vias onto the pairs' own
+    tracks may sit at another height, because A's tracks lie above or below B's."""
+    axis = comparator.block.instances["input"].placed.on("diff")[0]
+    axis = (axis.left + axis.right) // 2
+    ours = mirror_boxes(rects_of(comparator.block.top, net), axis)
+    theirs = rects_of(comparator.block.top, layout.SWAP[net])
+    assert ours
+    assert [(layer, box[0], box[2], box[3] - box[1]) for layer, box in sorted(ours, key=lambda r: (r[0], r[1][0], r[1][2], r[1][3] - r[1][1]))] == \
+        [(layer, box[0], box[2], box[3] - box[1]) for layer, box in sorted(theirs, key=lambda r: (r[0], r[1][0], r[1][2], r[1][3] - r[1][1]))]
+    moved = [(ours_box, their_box) for ours_box, their_box in zip(sorted(ours), sorted(theirs)) if ours_box != their_box]
+    assert all(layer in ("met1", "via", "met2") for (layer, _), _ in moved)
+
+
+def test_devices_of_the_differential_path_sit_on_the_axis_or_mirrored(comparator):
+    instances = comparator.block.instances
+    axis = instances["input"].placed.on("diff")[0]
+    axis = (axis.left + axis.right) // 2
+    for name in ("compensation", "tail", "latch_n", "latch_p"):
+        diff = instances[name].placed.on("diff")
+        assert min(r.left for r in diff) + max(r.right for r in diff) == 2 * axis, name
+    for name in ("inverter_n", "inverter_p", "reset_x", "reset_p"):
+        left = instances[f"{name}_left"].placed
+        right = instances[f"{name}_right"].placed
+        for layer in ("diff", "poly", "li1", "met1"):
+            assert mirror_boxes([(layer, r.box) for r in left.on(layer)], axis) == \
+                sorted((layer, r.box) for r in right.on(layer)), (name, layer)
+
+
+# PORTS
+
+def test_ports_at_the_cell_edges(comparator):
+    left, bottom, right, top = comparator.block.flat().bbox()
+    pins = {}
+    for pin in comparator.block.top.pins:
+        pins.setdefault(pin.net, []).append(pin)
+    assert set(pins) == set(layout.PORTS)
+    for net in ("inp", "inn"):
+        assert any(pin.bottom == bottom and pin.layer == "met2.pin" for pin in pins[net]), net
+    for net in ("outp", "outn"):
+        assert any(pin.top == top and pin.layer == "met2.pin" for pin in pins[net]), net
+    assert any(pin.left == left and pin.layer == "met3.pin" for pin in pins["clk"])
+    for net in ("vdd", "vss"):
+        assert all(pin.layer == "met1.pin" for pin in pins[net]), net
+
+
+def test_no_metal_above_met3(comparator):
+    layers = {rect.layer for rect in comparator.block.flat().rects}
+    assert layers <= set(kit.LAYERS) - {"met4", "met5"}
+    assert not {"via3", "met4"} & layers
+
+
+def test_lef_pins_on_their_metals(tmp_path, comparator):
+    comparator.block.write(tmp_path, "test")
+    text = (tmp_path / "lef" / "comparator.lef").read_text()
+    for port, metal in (("clk", "met3"), ("inp", "met2"), ("outn", "met2"), ("vss", "met1"), ("vdd", "met1")):
+        block = re.search(rf"(?s)PIN {port}\n.*?END {port}\n", text)[0]
+        assert re.findall(r"LAYER (\w+) ;", block) == [metal], port
+    obstruction = re.search(r"(?s)\n    OBS\n(.*?)\n    END\n", text)[1]
+    assert set(re.findall(r"LAYER (\w+) ;", obstruction)) == {"li1", "met1", "met2", "met3"}
+
+
+# FAULTS: each patched copy must still match its schematic, so that only its spec row can catch it
+
+def project_copy(tmp_path):
+    copy = tmp_path / "copy"
+    files = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    return copy
+
+
+@pytest.mark.parametrize("patch", ["half_input_width.patch", "output_on_p.patch"])
+def test_fault_copy_passes_lvs(tmp_path, patch):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, and LVS of the faulted copy cannot run")
+    copy = project_copy(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True, capture_output=True)
+    subprocess.run([sys.executable, "designs/comparator/layout.py", "--out", "build"], cwd=copy, check=True,
+                   capture_output=True)
+    done = subprocess.run(["signoff", "run", "signoff/comparator.toml", "--only", "lvs"], cwd=copy,
+                          capture_output=True, text=True, timeout=600)
+    assert re.search(r"(?m)^PASS +lvs ", done.stdout), done.stdout[-3000:]

@@ -51,7 +51,7 @@ A row holds at most 64 gates, dummies included. A one-row pair allows 2 x units 
 | `cross` | devices 1 and 2, each gate on the other's drain, in two diffusions mirrored about the cell's vertical axis with dummies at the outer ends; d1 crosses the axis on met1 and d2 on met2, and each route has the same length on met1 and on met2 | d1 d2 s1 s2 b |
 | `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in common-centroid rows; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
 
-The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1, met1 and met2.
+The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-well around PMOS, contacted on its whole length and strapped on met1. Inside a block every primitive is drawn without its ring, and its bulk strips and dummy gates run to met1 tracks of b above and below the row, which the block joins to its region's ring. The SPICE view has one instance per finger with w the finger width and AD, AS, PD and PS from the drawing, and never uses `m=`. PD and PS run round the whole strip, gate edge included, because the kit's models set permod = 1, and a strip shared by two fingers is split between them as Magic splits it. `tests/test_extracted.py` holds every finger's W, L, AD, AS, PD and PS of every sample against Magic's extraction within 1%, leaving out diffusions on the bulk net, whose junctions have no bias. The LEF holds the cell size, each pin's met1 shapes and an obstruction over all other li1, met1 and met2.
 
 ## Samples
 
@@ -88,6 +88,8 @@ The guard ring is a p+ tap in the substrate around NMOS and an n+ tap in an n-we
 | pins | the layout's met1 labels are not exactly the description's ports |
 | input | the GDS or the description is missing, unreadable or not what a valid description writes |
 
+`arcus-cells check comparator` judges the block. Its description (`build/desc/comparator.json`) lists the rings and every instance with its transform and its primitive's description, and must match the GDS's subcells and their placements exactly (rule input). Each ring must be closed and hold every diffusion of its kind, the top cell's labels on met1, met2 and met3 must be exactly the ports, and every subcell is judged by its primitive's rules, with the labels of its regenerated drawing, since the subcells carry none.
+
 The drain wiring of a pair is judged after extraction. `make balance` has `signoff extract` write Magic's netlist of every pair sample to `build/extracted/`, and `arcus-cells balance CELL` fails (rule drain.wiring) when one drain carries more than 2% more wiring capacitance than the other, that is when the difference exceeds 2% of the lighter drain, their shared coupling left out. It reads only the subcircuit named CELL, joins continuation lines and folds names to lower case. A capacitor that is not two nets and one plain number, a resistor on a drain net or its pieces, and any element outside the subcircuit stop it with rule input and exit 1.
 
 ## Library benches
@@ -96,7 +98,9 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 ## Comparator
 
-`designs/comparator/comparator.spice` is the hand-written schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The layout comes in step 4, so `signoff/comparator.toml` lists the cell with `layout = ""` and every row is judged through its schematic item.
+`designs/comparator/comparator.spice` is the hand-written schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
+
+`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the two rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn. clk comes down a met3 channel on each side, and the drive inverters and their routes sit on the left, away from the axis. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the left edge, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built.
 
 | bench | prints | every evaluate |
 |---|---|---|
@@ -106,7 +110,7 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 A bench that finds an evaluate without a valid decision prints no figure, and its row fails. The yield window (20 mV and 10 ns) is written once, in `offset.sp`, and `tests/test_benches.py` holds it to the yield row of the limits and runs every bench on a behavioural stand-in with a set offset, delay, kick and supply charge.
 
-The faults `output_on_p` (outp's inverter on P) and `half_input_width` (M1 at half width) are patches under `tests/faults/`, and sign-off requires them to fail offset_sigma and delay, and offset_mean, through the schematic items.
+The faults `output_on_p` (outp's inverter on P) and `half_input_width` (device A of the input pair at half width) are patches under `tests/faults/` to both the schematic and the block assembly, and sign-off requires them to fail offset_sigma and delay, and offset_mean, on the extracted netlist. `tests/test_comparator_layout.py` shows that each faulted copy still passes LVS. The fault `deleted_block_guard_ring` deletes the NMOS region's ring from the built GDS, and the own check must report it.
 
 The sizing study runs candidates of `studies/comparator_sizing/candidates.py` through the same benches:
 
