@@ -6,7 +6,7 @@ DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 PAIRS := pair_n pair_n2 pair_p pair_nmin pair_pbig pair_nodd pair_row64 pair_n2min pair_row64two
 CONFIGS := signoff/library.toml signoff/comparator.toml
 
-.PHONY: all views publish check balance test clean
+.PHONY: all views publish check balance plots test clean
 
 all: views
 
@@ -34,10 +34,18 @@ publish: views
 check: views
 	$(RUN) -m arcus_cells check $(CELLS) comparator
 
-# Magic's extraction through signoff, then the drain wiring of every pair
+# Magic's extraction through signoff, then the drain wiring of every pair and the comparator's balance report
 balance: views
 	signoff extract signoff/library.toml $(PAIRS)
 	$(RUN) -m arcus_cells balance $(PAIRS)
+	signoff extract signoff/comparator.toml comparator
+	$(RUN) -m arcus_cells balance-report comparator
+
+# The datasheet's plots, from extracted runs of studies/datasheet/ and the seed sets' offsets; matplotlib is
+# installed into the venv for them only, and CI does not draw them.
+plots: views
+	$(RUN) -m pip install --no-cache-dir --quiet $$($(RUN) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['optional-dependencies']['plots']))")
+	$(RUN) studies/datasheet/plots.py
 
 test: views
 	$(RUN) -m pytest -q

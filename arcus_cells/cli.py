@@ -1,9 +1,9 @@
-"""arcus-cells build FILE.toml, arcus-cells check CELL."""
+"""arcus-cells build FILE.toml, check CELL, balance PAIR, balance-report BLOCK."""
 
 import argparse
 import sys
 
-from . import build, check, parasitics, reader
+from . import balance as report, build, check, parasitics, reader
 
 
 def main(argv=None):
@@ -18,7 +18,21 @@ def main(argv=None):
     balance = commands.add_parser("balance", help="drain wiring balance of an extracted pair")
     balance.add_argument("cells", nargs="+")
     balance.add_argument("--extracted", default="build/extracted")
+    block = commands.add_parser("balance-report", help="trip point of an extracted block as its wiring moves it")
+    block.add_argument("cell", choices=["comparator"])
+    block.add_argument("--extracted", default="build/extracted")
+    block.add_argument("--weights", default="designs/comparator/sensitivity_loaded.csv")
     args = parser.parse_args(argv)
+
+    if args.command == "balance-report":
+        try:
+            lines, fault = report.report(f"{args.extracted}/{args.cell}.spice", args.weights, args.cell)
+        except parasitics.NetlistError as error:
+            print(f"{args.cell}: input: {error}")
+            return 1
+        print("\n".join(lines))
+        print(f"{args.cell}: {fault or 'PASS'}")
+        return 1 if fault else 0
 
     if args.command == "balance":
         failed = False

@@ -54,7 +54,7 @@ First review
      - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
      - high
      - Size for a true sigma of at most 4.9 mV and a systematic offset of at most 0.45 mV from 400 samples outside CI. CI keeps 40 fixed-seed samples.
-     - ``doc/comparator_sizing.rst``: 4.12 mV from 400 samples of the schematic at the worst corner, a systematic offset within half a search step, and 4.57 mV over sign-off's 40 extracted samples at ss_hot. Not built: ``build:study:seed_sets``, the ten seed sets on the extracted netlist.
+     - ``doc/comparator_sizing.rst``: 4.12 mV from 400 samples of the schematic at the worst corner, and ten independent 40-sample seed sets on the extracted block, each within the mean and sigma rows at every corner (sigmas 3.36 to 5.23 mV, means -1.16 to +0.84 mV), 4.33 mV over their 400 samples at ss_hot.
    * - 9
      - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
      - medium
@@ -220,7 +220,7 @@ Review of steps 2 and 3
    * - K1
      - The kickback bench opened the sampling switch 2 ns before the first clock edge, so the measured evaluate started from the DC operating point, where the tail node had charged to 0.710 V through leakage at ss and 125 C. In clocked operation it starts near 0.455 V, and the sizing chosen then kicked 0.674 mV at ss_hot, not 0.528 mV (tt 0.593 against 0.456, ff_cold 0.525 against 0.411). The margin to the 0.75 mV target fell from 30% to 10%. The energy bench took its period from the DC start as well.
      - high
-     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gives 0.432 mV at ss_hot, 0.441 mV with the row-end dummies (``doc/comparator_sizing.rst``).
+     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gave 0.432 mV at ss_hot, 0.441 mV with the row-end dummies. After extraction it was re-tuned again on the drawn block, to 4 x 0.9/0.5 with a three-finger first stage: 0.492 mV on the schematic and 0.528 mV extracted at ss_hot (``doc/comparator_sizing.rst``).
      - ``tests/test_benches.py::test_kick_after_a_clocked_period`` and ``test_energy_after_a_clocked_period``, whose stand-in kicks and draws nothing in its first evaluate, and the kickback row at every corner in ``signoff run signoff/comparator.toml``.
    * - B1
      - Three edits of the benches passed every bench test: an evaluate window of the kickback bench widened into the reset phase (0.456 to about 0.59 mV on the schematic at tt), the upward kick dropped from the worst pick, and the energy of the first polarity kept instead of the larger.
@@ -254,11 +254,11 @@ Review of the layout plan
      - The cross-coupled pairs fill the axis on met1 and met2, so a drive or clk route along the axis passes P's side or Q's.
      - high
      - clk and drive never run along the axis. clk comes down a met3 channel on each side and reaches the tail's gate from both ends, drive reaches the compensation pair's tracks from the left end, far from P and Q, and the tracks themselves span the axis symmetrically. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn.
-     - ``tests/test_comparator_layout.py::test_each_differential_route_mirrors_its_partner``, and the extracted offset with mismatch off, -0.34 mV at every corner (``signoff sim signoff/comparator.toml offset --samples 0``).
+     - ``tests/test_comparator_layout.py::test_each_differential_route_mirrors_its_partner``, and the extracted offset with mismatch off, -0.388 / -0.427 / -0.357 mV at tt / ss_hot / ff_cold (``signoff sim studies/comparator_sizing/extracted.toml trip``).
    * - L3
      - The tail, S1 to S4, the output inverters and the drive inverters are single devices, which a device array refuses.
      - medium
-     - They are mosfet primitives, drawn at the schematic's sizes (MB1 with two fingers, every other one with one). No device needed another shape.
+     - They are mosfet primitives, drawn at the schematic's sizes (MB1 with three fingers since the re-tune after extraction, every other one with one). No device needed another shape.
      - The block's build and its LVS.
    * - L4
      - A patch to the pair primitive would halve the compensation pair's device A as well, and the faulted layout would fail LVS before its offset is judged.
@@ -268,5 +268,5 @@ Review of the layout plan
    * - L5
      - A summed-fF balance cannot hold the 0.45 mV systematic offset target, because each net at the other plate moves the trip point by its own mV per fF.
      - medium
-     - The deciding figure is the extracted offset with mismatch off. The first drawing gave about -3 mV. Two causes were found and mended by construction: the P and Q risers ran 0.23 um beside the NMOS latch's cross routes, which lie on met1 on one side and met2 on the other (moved 0.5 um out, -1.6 mV), and both latches had X's cross route on met1 and Y's on met2 (the PMOS latch is now placed as the NMOS latch's mirror image, which swaps the two layers, -0.34 mV). The sensitivity table and the balance report are step 4b.
-     - The extracted offset with mismatch off, -0.34 mV at tt, ss_hot and ff_cold, and the offset_mean row (-0.73 mV at ss_hot over 40 samples) of ``signoff run signoff/comparator.toml``.
+     - The deciding figure is the extracted offset with mismatch off. The first drawing gave about -3 mV. Two causes were found and mended by construction: the P and Q risers ran 0.23 um beside the NMOS latch's cross routes, which lie on met1 on one side and met2 on the other (moved 0.5 um out, -1.6 mV), and both latches had X's cross route on met1 and Y's on met2 (the PMOS latch is now placed as the NMOS latch's mirror image, which swaps the two layers, -0.34 mV). The sensitivity table on the schematic gives 11.5, 24.1, 21.6, -2.9 and 7.3 mV per fF from P and 5.8 mV per fF from X at tt, near the review's figures, and the drawn wiring's own load halves them. The balance report weighs each capacitor's difference from its mirror image with the loaded table and fails past 0.45 mV.
+     - ``make balance``, whose report estimates -0.394 / -0.437 / -0.362 mV at tt / ss_hot / ff_cold against -0.388 / -0.427 / -0.357 mV from the extracted block's 18-step trip point (``doc/comparator_sizing.rst``, Offset from the layout), and ``tests/test_balance_report.py``, with cases just inside and just past 0.45 mV, both orders of the heavier side and the worst corner, and a missing or garbled netlist or table.

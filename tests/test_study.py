@@ -136,3 +136,57 @@ def test_pair_sigma_expression():
     factor = (0.064 / 0.5 + 0.992) * (0.245 / 1.5 + 0.965) * (0.056 / 0.75 + 0.999)
     assert hand.pair_sigma_hand() == pytest.approx(3.356 / 0.75 ** 0.5 * factor / 2 * 2 ** 0.5, rel=1e-6)
     assert hand.pair_sigma_hand() == pytest.approx(3.718, abs=1e-3)
+
+
+# DRAWN CANDIDATES AND THE SENSITIVITY TABLE
+
+import drawn  # noqa: E402
+import sensitivity  # noqa: E402
+
+
+@pytest.mark.parametrize("log", ["up_first.log", "up_second.log"])
+def test_drawn_kick_parts_are_the_worst_of_both_polarities_in_both_orders(log):
+    up, down = drawn.parts(CASES / "drawn" / log)
+    assert (round(up, 6), round(down, 6)) == (0.6, 0.5)
+
+
+def test_drawn_kick_parts_need_both_polarities():
+    with pytest.raises(run.RunError, match="both polarities"):
+        drawn.parts(CASES / "drawn" / "one_polarity.log")
+
+
+def test_drawn_copy_refuses_a_candidate_that_layout_py_cannot_draw():
+    with pytest.raises(run.RunError, match="layout.py draws input"):
+        drawn.layout_of("in6_t1s3_c4_1_0.5", [])
+
+
+def test_drawn_copy_sets_the_candidate_sizes_in_layout_py():
+    text = drawn.layout_of("i4w15_t1s9_c4_0.85_0.5", ["DRIVE_CHANNEL=-11.1"])
+    assert 'COMPENSATION = MatchedPair("compensation", "nfet", 0.85, 0.5,' in text
+    assert 'DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=4)' in text
+    assert 'DRIVE2_P = Mosfet("drive2_p", "pfet", 1, 0.15)\n' in text
+    assert "\nDRIVE_CHANNEL = -11.1" in text
+
+
+def test_drawn_copy_refuses_an_unknown_column():
+    with pytest.raises(run.RunError, match="0 lines match"):
+        drawn.layout_of("i4w15_t1s9_c4_0.85_0.5", ["NO_CHANNEL=-1"])
+
+
+def test_symmetric_wiring_gives_a_capacitor_without_its_image_half_on_each_side():
+    load = sensitivity.symmetric(CASES / "wiring" / "one_sided.spice")
+    assert load[("clkb", "x")] == load[("clkb", "y")] == pytest.approx(0.02)
+    assert load[("p", "vss")] == load[("q", "vss")] == pytest.approx(1.1)
+    assert load[("p", "q")] == pytest.approx(0.8)
+
+
+def test_symmetric_wiring_of_a_missing_netlist_fails():
+    with pytest.raises(sensitivity.NetlistError, match="no extracted netlist"):
+        sensitivity.symmetric(CASES / "wiring" / "absent.spice")
+
+
+def test_sensitivity_netlist_adds_the_load_and_one_capacitor_before_ends():
+    path = sensitivity.write(("p", "vss"), 2, {("clkb", "x"): 0.02}, "test_")
+    lines = path.read_text().splitlines()
+    assert lines[-3:] == ["Cwire0 clkb x 0.02f", "Cadded p vss 2f", ".ends comparator"]
+    path.unlink()

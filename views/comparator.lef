@@ -6,13 +6,13 @@ DIVIDERCHAR "/" ;
 MACRO comparator
     CLASS BLOCK ;
     ORIGIN 0 0 ;
-    SIZE 20.260 BY 34.595 ;
+    SIZE 23.060 BY 34.545 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
         LAYER met3 ;
-            RECT 0.000 6.415 0.600 6.815 ;
+            RECT 0.000 6.365 0.600 6.765 ;
         END
     END clk
     PIN inp
@@ -20,7 +20,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 8.770 0.000 9.090 0.600 ;
+            RECT 10.170 0.000 10.490 0.600 ;
         END
     END inp
     PIN inn
@@ -28,7 +28,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 11.170 0.000 11.490 0.600 ;
+            RECT 12.570 0.000 12.890 0.600 ;
         END
     END inn
     PIN outp
@@ -36,7 +36,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 2.170 33.995 2.490 34.595 ;
+            RECT 3.570 33.945 3.890 34.545 ;
         END
     END outp
     PIN outn
@@ -44,7 +44,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 17.770 33.995 18.090 34.595 ;
+            RECT 19.170 33.945 19.490 34.545 ;
         END
     END outn
     PIN vdd
@@ -52,10 +52,10 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 0.180 22.255 20.080 22.545 ;
-            RECT 0.180 22.545 0.470 34.125 ;
-            RECT 19.790 22.545 20.080 34.415 ;
-            RECT 0.180 34.125 19.790 34.415 ;
+            RECT 0.180 22.205 22.880 22.495 ;
+            RECT 0.180 22.495 0.470 34.075 ;
+            RECT 22.590 22.495 22.880 34.365 ;
+            RECT 0.180 34.075 22.590 34.365 ;
         END
     END vdd
     PIN vss
@@ -63,266 +63,268 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 0.180 0.125 20.080 0.415 ;
-            RECT 0.180 0.415 0.470 20.465 ;
-            RECT 19.790 0.415 20.080 20.465 ;
-            RECT 0.180 20.465 20.080 20.755 ;
+            RECT 0.180 0.125 22.880 0.415 ;
+            RECT 0.180 0.415 0.470 20.415 ;
+            RECT 22.590 0.415 22.880 20.705 ;
+            RECT 0.180 20.415 22.590 20.705 ;
         END
     END vss
     OBS
         LAYER li1 ;
-        RECT 0.180 0.125 20.080 0.415 ;
-        RECT 0.180 0.415 0.470 20.465 ;
-        RECT 19.790 0.415 20.080 20.465 ;
-        RECT 6.490 0.860 6.660 2.515 ;
-        RECT 13.600 0.860 13.770 2.515 ;
-        RECT 7.675 1.320 7.845 2.515 ;
-        RECT 9.255 1.320 9.425 2.515 ;
-        RECT 10.835 1.320 11.005 2.515 ;
-        RECT 12.415 1.320 12.585 2.515 ;
-        RECT 6.095 2.905 6.265 6.040 ;
-        RECT 6.885 2.905 7.055 5.580 ;
-        RECT 7.675 2.905 7.845 5.120 ;
-        RECT 8.465 2.905 8.635 5.580 ;
-        RECT 9.255 2.905 9.425 5.120 ;
-        RECT 10.045 2.905 10.215 5.580 ;
-        RECT 10.835 2.905 11.005 5.120 ;
-        RECT 11.625 2.905 11.795 5.580 ;
-        RECT 12.415 2.905 12.585 5.120 ;
-        RECT 13.205 2.905 13.375 5.580 ;
-        RECT 13.995 2.905 14.165 6.040 ;
-        RECT 3.245 6.530 3.415 7.265 ;
-        RECT 10.045 6.530 10.215 7.265 ;
-        RECT 9.825 7.510 9.995 9.460 ;
-        RECT 10.265 7.510 10.435 9.000 ;
-        RECT 3.025 7.600 3.195 8.960 ;
-        RECT 3.465 7.600 3.635 8.500 ;
-        RECT 3.245 9.950 3.415 10.685 ;
-        RECT 6.490 9.950 6.660 11.605 ;
-        RECT 13.600 9.950 13.770 11.605 ;
-        RECT 7.675 10.410 7.845 11.605 ;
-        RECT 9.255 10.410 9.425 11.605 ;
-        RECT 10.835 10.410 11.005 11.605 ;
-        RECT 12.415 10.410 12.585 11.605 ;
-        RECT 2.805 11.020 2.975 12.380 ;
-        RECT 3.245 11.020 3.415 11.920 ;
-        RECT 3.685 11.020 3.855 12.380 ;
-        RECT 6.095 11.930 6.265 15.680 ;
-        RECT 6.885 11.930 7.055 15.220 ;
-        RECT 7.675 11.930 7.845 14.760 ;
-        RECT 8.465 11.930 8.635 15.220 ;
-        RECT 9.255 11.930 9.425 14.760 ;
-        RECT 10.045 11.930 10.215 15.220 ;
-        RECT 10.835 11.930 11.005 14.760 ;
-        RECT 11.625 11.930 11.795 15.220 ;
-        RECT 12.415 11.930 12.585 14.760 ;
-        RECT 13.205 11.930 13.375 15.220 ;
-        RECT 13.995 11.930 14.165 15.680 ;
-        RECT 3.245 16.170 3.415 16.905 ;
-        RECT 8.350 16.170 8.520 17.365 ;
-        RECT 11.740 16.170 11.910 17.365 ;
-        RECT 16.845 16.170 17.015 16.905 ;
-        RECT 9.010 16.630 9.180 17.365 ;
-        RECT 11.080 16.630 11.250 17.365 ;
-        RECT 3.025 17.240 3.195 18.600 ;
-        RECT 3.465 17.240 3.635 18.140 ;
-        RECT 16.625 17.240 16.795 18.140 ;
-        RECT 17.065 17.240 17.235 18.600 ;
-        RECT 8.130 17.610 8.300 20.020 ;
-        RECT 8.570 17.610 8.740 19.560 ;
-        RECT 9.010 17.610 9.180 19.100 ;
-        RECT 9.450 17.610 9.620 19.560 ;
-        RECT 10.640 17.610 10.810 19.560 ;
-        RECT 11.080 17.610 11.250 19.100 ;
-        RECT 11.520 17.610 11.690 19.560 ;
-        RECT 11.960 17.610 12.130 20.020 ;
-        RECT 0.180 20.465 20.080 20.755 ;
-        RECT 0.180 22.255 20.080 22.545 ;
-        RECT 0.180 22.545 0.470 34.125 ;
-        RECT 19.790 22.545 20.080 34.415 ;
-        RECT 3.245 22.990 3.415 23.725 ;
-        RECT 8.130 22.990 8.300 25.400 ;
-        RECT 11.960 22.990 12.130 25.400 ;
-        RECT 16.845 22.990 17.015 23.725 ;
-        RECT 8.570 23.450 8.740 25.400 ;
-        RECT 9.450 23.450 9.620 25.400 ;
-        RECT 10.640 23.450 10.810 25.400 ;
-        RECT 11.520 23.450 11.690 25.400 ;
-        RECT 9.010 23.910 9.180 25.400 ;
-        RECT 11.080 23.910 11.250 25.400 ;
-        RECT 3.025 23.970 3.195 25.920 ;
-        RECT 3.465 23.970 3.635 25.460 ;
-        RECT 16.625 23.970 16.795 25.460 ;
-        RECT 17.065 23.970 17.235 25.920 ;
-        RECT 8.350 25.645 8.520 26.840 ;
-        RECT 9.010 25.645 9.180 26.380 ;
-        RECT 11.080 25.645 11.250 26.380 ;
-        RECT 11.740 25.645 11.910 26.840 ;
-        RECT 3.245 27.330 3.415 28.065 ;
-        RECT 8.825 27.330 8.995 28.065 ;
-        RECT 11.265 27.330 11.435 28.065 ;
-        RECT 2.805 28.310 2.975 30.260 ;
-        RECT 3.245 28.310 3.415 29.800 ;
-        RECT 3.685 28.310 3.855 30.260 ;
-        RECT 8.605 28.400 8.775 29.760 ;
-        RECT 9.045 28.400 9.215 29.300 ;
-        RECT 11.045 28.400 11.215 29.300 ;
-        RECT 11.485 28.400 11.655 29.760 ;
-        RECT 3.245 30.750 3.415 31.485 ;
-        RECT 7.825 30.750 7.995 31.485 ;
-        RECT 12.265 30.750 12.435 31.485 ;
-        RECT 3.025 31.730 3.195 33.680 ;
-        RECT 3.465 31.730 3.635 33.220 ;
-        RECT 7.605 31.820 7.775 33.180 ;
-        RECT 8.045 31.820 8.215 32.720 ;
-        RECT 12.045 31.820 12.215 32.720 ;
-        RECT 12.485 31.820 12.655 33.180 ;
-        RECT 0.180 34.125 19.790 34.415 ;
+        RECT 0.180 0.125 22.880 0.415 ;
+        RECT 0.180 0.415 0.470 20.415 ;
+        RECT 22.590 0.415 22.880 20.705 ;
+        RECT 7.890 0.860 8.060 2.515 ;
+        RECT 15.000 0.860 15.170 2.515 ;
+        RECT 9.075 1.320 9.245 2.515 ;
+        RECT 10.655 1.320 10.825 2.515 ;
+        RECT 12.235 1.320 12.405 2.515 ;
+        RECT 13.815 1.320 13.985 2.515 ;
+        RECT 7.495 2.880 7.665 5.990 ;
+        RECT 8.285 2.880 8.455 5.530 ;
+        RECT 9.075 2.880 9.245 5.070 ;
+        RECT 9.865 2.880 10.035 5.530 ;
+        RECT 10.655 2.880 10.825 5.070 ;
+        RECT 11.445 2.880 11.615 5.530 ;
+        RECT 12.235 2.880 12.405 5.070 ;
+        RECT 13.025 2.880 13.195 5.530 ;
+        RECT 13.815 2.880 13.985 5.070 ;
+        RECT 14.605 2.880 14.775 5.530 ;
+        RECT 15.395 2.880 15.565 5.990 ;
+        RECT 4.645 6.480 4.815 7.215 ;
+        RECT 11.445 6.480 11.615 7.215 ;
+        RECT 11.225 7.460 11.395 9.410 ;
+        RECT 11.665 7.460 11.835 8.950 ;
+        RECT 4.425 7.550 4.595 8.910 ;
+        RECT 4.865 7.550 5.035 8.450 ;
+        RECT 4.645 9.900 4.815 10.635 ;
+        RECT 7.890 9.900 8.060 11.555 ;
+        RECT 15.000 9.900 15.170 11.555 ;
+        RECT 9.075 10.360 9.245 11.555 ;
+        RECT 10.655 10.360 10.825 11.555 ;
+        RECT 12.235 10.360 12.405 11.555 ;
+        RECT 13.815 10.360 13.985 11.555 ;
+        RECT 3.985 10.970 4.155 12.330 ;
+        RECT 4.425 10.970 4.595 11.870 ;
+        RECT 4.865 10.970 5.035 12.330 ;
+        RECT 5.305 10.970 5.475 11.870 ;
+        RECT 7.495 11.880 7.665 15.630 ;
+        RECT 8.285 11.880 8.455 15.170 ;
+        RECT 9.075 11.880 9.245 14.710 ;
+        RECT 9.865 11.880 10.035 15.170 ;
+        RECT 10.655 11.880 10.825 14.710 ;
+        RECT 11.445 11.880 11.615 15.170 ;
+        RECT 12.235 11.880 12.405 14.710 ;
+        RECT 13.025 11.880 13.195 15.170 ;
+        RECT 13.815 11.880 13.985 14.710 ;
+        RECT 14.605 11.880 14.775 15.170 ;
+        RECT 15.395 11.880 15.565 15.630 ;
+        RECT 4.645 16.120 4.815 16.855 ;
+        RECT 9.750 16.120 9.920 17.315 ;
+        RECT 13.140 16.120 13.310 17.315 ;
+        RECT 18.245 16.120 18.415 16.855 ;
+        RECT 10.410 16.580 10.580 17.315 ;
+        RECT 12.480 16.580 12.650 17.315 ;
+        RECT 4.425 17.190 4.595 18.550 ;
+        RECT 4.865 17.190 5.035 18.090 ;
+        RECT 18.025 17.190 18.195 18.090 ;
+        RECT 18.465 17.190 18.635 18.550 ;
+        RECT 9.530 17.560 9.700 19.970 ;
+        RECT 9.970 17.560 10.140 19.510 ;
+        RECT 10.410 17.560 10.580 19.050 ;
+        RECT 10.850 17.560 11.020 19.510 ;
+        RECT 12.040 17.560 12.210 19.510 ;
+        RECT 12.480 17.560 12.650 19.050 ;
+        RECT 12.920 17.560 13.090 19.510 ;
+        RECT 13.360 17.560 13.530 19.970 ;
+        RECT 0.180 20.415 22.590 20.705 ;
+        RECT 0.180 22.205 22.880 22.495 ;
+        RECT 0.180 22.495 0.470 34.075 ;
+        RECT 22.590 22.495 22.880 34.365 ;
+        RECT 4.645 22.940 4.815 23.675 ;
+        RECT 9.530 22.940 9.700 25.350 ;
+        RECT 13.360 22.940 13.530 25.350 ;
+        RECT 18.245 22.940 18.415 23.675 ;
+        RECT 9.970 23.400 10.140 25.350 ;
+        RECT 10.850 23.400 11.020 25.350 ;
+        RECT 12.040 23.400 12.210 25.350 ;
+        RECT 12.920 23.400 13.090 25.350 ;
+        RECT 10.410 23.860 10.580 25.350 ;
+        RECT 12.480 23.860 12.650 25.350 ;
+        RECT 4.425 23.920 4.595 25.870 ;
+        RECT 4.865 23.920 5.035 25.410 ;
+        RECT 18.025 23.920 18.195 25.410 ;
+        RECT 18.465 23.920 18.635 25.870 ;
+        RECT 9.750 25.595 9.920 26.790 ;
+        RECT 10.410 25.595 10.580 26.330 ;
+        RECT 12.480 25.595 12.650 26.330 ;
+        RECT 13.140 25.595 13.310 26.790 ;
+        RECT 4.645 27.280 4.815 28.015 ;
+        RECT 10.225 27.280 10.395 28.015 ;
+        RECT 12.665 27.280 12.835 28.015 ;
+        RECT 3.985 28.260 4.155 30.210 ;
+        RECT 4.425 28.260 4.595 29.750 ;
+        RECT 4.865 28.260 5.035 30.210 ;
+        RECT 5.305 28.260 5.475 29.750 ;
+        RECT 10.005 28.350 10.175 29.710 ;
+        RECT 10.445 28.350 10.615 29.250 ;
+        RECT 12.445 28.350 12.615 29.250 ;
+        RECT 12.885 28.350 13.055 29.710 ;
+        RECT 4.645 30.700 4.815 31.435 ;
+        RECT 9.225 30.700 9.395 31.435 ;
+        RECT 13.665 30.700 13.835 31.435 ;
+        RECT 4.425 31.680 4.595 33.630 ;
+        RECT 4.865 31.680 5.035 33.170 ;
+        RECT 9.005 31.770 9.175 33.130 ;
+        RECT 9.445 31.770 9.615 32.670 ;
+        RECT 13.445 31.770 13.615 32.670 ;
+        RECT 13.885 31.770 14.055 33.130 ;
+        RECT 0.180 34.075 22.590 34.365 ;
         LAYER met1 ;
-        RECT 5.270 0.110 5.590 0.125 ;
-        RECT 14.670 0.110 14.990 0.125 ;
-        RECT 5.270 0.415 5.590 0.430 ;
-        RECT 14.670 0.415 14.990 0.430 ;
-        RECT 5.270 0.815 14.990 1.075 ;
-        RECT 7.575 1.275 12.685 1.535 ;
-        RECT 7.575 1.735 12.685 1.995 ;
-        RECT 6.785 3.985 13.475 4.245 ;
-        RECT 7.575 4.445 12.685 4.705 ;
-        RECT 7.575 4.905 12.685 5.165 ;
-        RECT 0.870 5.365 13.475 5.625 ;
-        RECT 5.270 5.825 14.990 6.085 ;
-        RECT 1.470 6.485 3.515 6.745 ;
-        RECT 4.170 6.485 16.090 6.745 ;
-        RECT 0.870 8.285 3.735 8.545 ;
-        RECT 0.165 8.745 0.180 9.005 ;
-        RECT 0.470 8.745 3.295 9.005 ;
-        RECT 9.970 8.785 10.535 9.045 ;
-        RECT 5.270 9.245 14.990 9.505 ;
-        RECT 3.145 9.905 4.490 10.165 ;
-        RECT 5.270 9.905 14.990 10.165 ;
-        RECT 7.575 10.365 12.685 10.625 ;
-        RECT 7.575 10.825 12.685 11.085 ;
-        RECT 1.470 11.705 3.515 11.965 ;
-        RECT 0.165 12.165 0.180 12.425 ;
-        RECT 0.470 12.165 3.955 12.425 ;
-        RECT 6.785 13.625 13.475 13.885 ;
-        RECT 7.575 14.085 12.685 14.345 ;
-        RECT 7.575 14.545 12.685 14.805 ;
-        RECT 6.785 15.005 13.475 15.265 ;
-        RECT 5.270 15.465 14.990 15.725 ;
-        RECT 3.145 16.125 5.090 16.385 ;
-        RECT 5.270 16.125 8.620 16.385 ;
-        RECT 11.640 16.125 14.990 16.385 ;
-        RECT 15.170 16.125 17.115 16.385 ;
-        RECT 9.020 16.555 9.340 18.725 ;
-        RECT 8.910 16.585 9.020 16.845 ;
-        RECT 10.920 16.585 11.350 16.845 ;
-        RECT 2.170 17.925 3.735 18.185 ;
-        RECT 16.525 17.925 18.090 18.185 ;
-        RECT 0.165 18.385 0.180 18.645 ;
-        RECT 0.470 18.385 3.295 18.645 ;
-        RECT 16.965 18.385 19.790 18.645 ;
-        RECT 20.080 18.385 20.095 18.645 ;
-        RECT 9.520 18.405 9.840 19.175 ;
-        RECT 9.840 18.405 11.240 18.725 ;
-        RECT 8.910 18.885 9.520 19.145 ;
-        RECT 10.420 18.885 11.350 19.145 ;
-        RECT 7.970 19.345 9.720 19.605 ;
-        RECT 10.540 19.345 12.290 19.605 ;
-        RECT 5.270 19.805 8.620 20.065 ;
-        RECT 11.640 19.805 14.990 20.065 ;
-        RECT 4.770 21.345 9.290 21.665 ;
-        RECT 10.970 21.345 15.490 21.665 ;
-        RECT 3.145 22.945 5.090 23.205 ;
-        RECT 5.270 22.945 8.620 23.205 ;
-        RECT 11.640 22.945 14.990 23.205 ;
-        RECT 15.170 22.945 17.115 23.205 ;
-        RECT 5.270 23.405 9.720 23.665 ;
-        RECT 10.540 23.405 14.990 23.665 ;
-        RECT 10.420 23.835 10.740 24.605 ;
-        RECT 8.910 23.865 9.840 24.125 ;
-        RECT 10.740 23.865 11.350 24.125 ;
-        RECT 9.020 24.285 10.420 24.605 ;
-        RECT 10.920 24.285 11.240 26.455 ;
-        RECT 2.170 25.245 3.735 25.505 ;
-        RECT 16.525 25.245 18.090 25.505 ;
-        RECT 0.165 25.705 0.180 25.965 ;
-        RECT 0.470 25.705 3.295 25.965 ;
-        RECT 16.965 25.705 19.790 25.965 ;
-        RECT 20.080 25.705 20.095 25.965 ;
-        RECT 8.910 26.165 9.340 26.425 ;
-        RECT 11.240 26.165 11.350 26.425 ;
-        RECT 5.270 26.625 8.620 26.885 ;
-        RECT 11.640 26.625 14.990 26.885 ;
-        RECT 3.145 27.285 9.095 27.545 ;
-        RECT 11.165 27.285 16.090 27.545 ;
-        RECT 8.945 29.085 9.315 29.345 ;
-        RECT 10.945 29.085 11.315 29.345 ;
-        RECT 5.270 29.545 8.875 29.805 ;
-        RECT 11.385 29.545 14.990 29.805 ;
-        RECT 1.470 29.585 3.515 29.845 ;
-        RECT 0.165 30.045 0.180 30.305 ;
-        RECT 0.470 30.045 3.955 30.305 ;
-        RECT 1.470 30.705 3.515 30.965 ;
-        RECT 4.170 30.705 8.095 30.965 ;
-        RECT 12.165 30.705 16.090 30.965 ;
-        RECT 7.945 32.505 8.315 32.765 ;
-        RECT 11.945 32.505 12.315 32.765 ;
-        RECT 5.270 32.965 7.875 33.225 ;
-        RECT 12.385 32.965 14.990 33.225 ;
-        RECT 0.870 33.005 3.735 33.265 ;
-        RECT 0.165 33.465 0.180 33.725 ;
-        RECT 0.470 33.465 3.295 33.725 ;
-        RECT 5.270 34.110 5.590 34.125 ;
-        RECT 14.670 34.110 14.990 34.125 ;
-        RECT 5.270 34.415 5.590 34.430 ;
-        RECT 14.670 34.415 14.990 34.430 ;
+        RECT 6.670 0.110 6.990 0.125 ;
+        RECT 16.070 0.110 16.390 0.125 ;
+        RECT 6.670 0.415 6.990 0.430 ;
+        RECT 16.070 0.415 16.390 0.430 ;
+        RECT 6.670 0.815 16.390 1.075 ;
+        RECT 8.975 1.275 14.085 1.535 ;
+        RECT 8.975 1.735 14.085 1.995 ;
+        RECT 8.185 3.935 14.875 4.195 ;
+        RECT 8.975 4.395 14.085 4.655 ;
+        RECT 8.975 4.855 14.085 5.115 ;
+        RECT 0.870 5.315 14.875 5.575 ;
+        RECT 6.670 5.775 16.390 6.035 ;
+        RECT 2.870 6.435 4.915 6.695 ;
+        RECT 5.570 6.435 17.490 6.695 ;
+        RECT 0.870 8.235 5.135 8.495 ;
+        RECT 0.165 8.695 0.180 8.955 ;
+        RECT 0.470 8.695 4.695 8.955 ;
+        RECT 11.370 8.735 11.935 8.995 ;
+        RECT 6.670 9.195 16.390 9.455 ;
+        RECT 4.545 9.855 5.890 10.115 ;
+        RECT 6.670 9.855 16.390 10.115 ;
+        RECT 8.975 10.315 14.085 10.575 ;
+        RECT 8.975 10.775 14.085 11.035 ;
+        RECT 2.870 11.655 5.575 11.915 ;
+        RECT 0.165 12.115 0.180 12.375 ;
+        RECT 0.470 12.115 5.135 12.375 ;
+        RECT 8.185 13.575 14.875 13.835 ;
+        RECT 8.975 14.035 14.085 14.295 ;
+        RECT 8.975 14.495 14.085 14.755 ;
+        RECT 8.185 14.955 14.875 15.215 ;
+        RECT 6.670 15.415 16.390 15.675 ;
+        RECT 4.545 16.075 6.490 16.335 ;
+        RECT 6.670 16.075 10.020 16.335 ;
+        RECT 13.040 16.075 16.390 16.335 ;
+        RECT 16.570 16.075 18.515 16.335 ;
+        RECT 10.420 16.505 10.740 18.675 ;
+        RECT 10.310 16.535 10.420 16.795 ;
+        RECT 12.320 16.535 12.750 16.795 ;
+        RECT 3.570 17.875 5.135 18.135 ;
+        RECT 17.925 17.875 19.490 18.135 ;
+        RECT 0.165 18.335 0.180 18.595 ;
+        RECT 0.470 18.335 4.695 18.595 ;
+        RECT 18.365 18.335 22.590 18.595 ;
+        RECT 22.880 18.335 22.895 18.595 ;
+        RECT 10.920 18.355 11.240 19.125 ;
+        RECT 11.240 18.355 12.640 18.675 ;
+        RECT 10.310 18.835 10.920 19.095 ;
+        RECT 11.820 18.835 12.750 19.095 ;
+        RECT 9.370 19.295 11.120 19.555 ;
+        RECT 11.940 19.295 13.690 19.555 ;
+        RECT 6.670 19.755 10.020 20.015 ;
+        RECT 13.040 19.755 16.390 20.015 ;
+        RECT 6.170 21.295 10.690 21.615 ;
+        RECT 12.370 21.295 16.890 21.615 ;
+        RECT 4.545 22.895 6.490 23.155 ;
+        RECT 6.670 22.895 10.020 23.155 ;
+        RECT 13.040 22.895 16.390 23.155 ;
+        RECT 16.570 22.895 18.515 23.155 ;
+        RECT 6.670 23.355 11.120 23.615 ;
+        RECT 11.940 23.355 16.390 23.615 ;
+        RECT 11.820 23.785 12.140 24.555 ;
+        RECT 10.310 23.815 11.240 24.075 ;
+        RECT 12.140 23.815 12.750 24.075 ;
+        RECT 10.420 24.235 11.820 24.555 ;
+        RECT 12.320 24.235 12.640 26.405 ;
+        RECT 3.570 25.195 5.135 25.455 ;
+        RECT 17.925 25.195 19.490 25.455 ;
+        RECT 0.165 25.655 0.180 25.915 ;
+        RECT 0.470 25.655 4.695 25.915 ;
+        RECT 18.365 25.655 22.590 25.915 ;
+        RECT 22.880 25.655 22.895 25.915 ;
+        RECT 10.310 26.115 10.740 26.375 ;
+        RECT 12.640 26.115 12.750 26.375 ;
+        RECT 6.670 26.575 10.020 26.835 ;
+        RECT 13.040 26.575 16.390 26.835 ;
+        RECT 4.545 27.235 10.495 27.495 ;
+        RECT 12.565 27.235 17.490 27.495 ;
+        RECT 10.345 29.035 10.715 29.295 ;
+        RECT 12.345 29.035 12.715 29.295 ;
+        RECT 6.670 29.495 10.275 29.755 ;
+        RECT 12.785 29.495 16.390 29.755 ;
+        RECT 2.870 29.535 5.575 29.795 ;
+        RECT 0.165 29.995 0.180 30.255 ;
+        RECT 0.470 29.995 5.135 30.255 ;
+        RECT 2.870 30.655 4.915 30.915 ;
+        RECT 5.570 30.655 9.495 30.915 ;
+        RECT 13.565 30.655 17.490 30.915 ;
+        RECT 9.345 32.455 9.715 32.715 ;
+        RECT 13.345 32.455 13.715 32.715 ;
+        RECT 6.670 32.915 9.275 33.175 ;
+        RECT 13.785 32.915 16.390 33.175 ;
+        RECT 0.870 32.955 5.135 33.215 ;
+        RECT 0.165 33.415 0.180 33.675 ;
+        RECT 0.470 33.415 4.695 33.675 ;
+        RECT 6.670 34.060 6.990 34.075 ;
+        RECT 16.070 34.060 16.390 34.075 ;
+        RECT 6.670 34.365 6.990 34.380 ;
+        RECT 16.070 34.365 16.390 34.380 ;
         LAYER met2 ;
-        RECT 5.270 0.110 5.590 20.095 ;
-        RECT 14.670 0.110 14.990 20.095 ;
-        RECT 8.770 0.600 9.090 11.115 ;
-        RECT 11.170 0.600 11.490 11.115 ;
-        RECT 7.670 3.955 7.990 5.655 ;
-        RECT 12.270 3.955 12.590 5.655 ;
-        RECT 0.870 5.335 1.190 33.295 ;
-        RECT 4.145 6.430 4.515 6.800 ;
-        RECT 15.745 6.430 16.115 6.800 ;
-        RECT 1.470 6.455 1.790 30.995 ;
-        RECT 9.970 8.755 10.290 15.295 ;
-        RECT 4.145 9.850 4.515 10.220 ;
-        RECT 7.970 14.055 8.290 32.795 ;
-        RECT 11.970 14.055 12.290 32.795 ;
-        RECT 4.770 16.095 5.090 23.235 ;
-        RECT 15.170 16.095 15.490 23.235 ;
-        RECT 10.920 16.555 11.240 18.725 ;
-        RECT 2.170 17.895 2.490 33.995 ;
-        RECT 17.770 17.895 18.090 33.995 ;
-        RECT 9.020 18.405 10.420 18.725 ;
-        RECT 10.420 18.405 10.740 19.175 ;
-        RECT 8.970 18.885 9.290 21.320 ;
-        RECT 10.970 18.885 11.290 21.320 ;
-        RECT 8.945 21.320 9.315 21.690 ;
-        RECT 10.945 21.320 11.315 21.690 ;
-        RECT 8.970 21.690 9.290 24.125 ;
-        RECT 10.970 21.690 11.290 24.125 ;
-        RECT 5.270 22.915 5.590 34.430 ;
-        RECT 14.670 22.915 14.990 34.430 ;
-        RECT 9.520 23.835 9.840 24.605 ;
-        RECT 9.020 24.285 9.340 26.455 ;
-        RECT 9.840 24.285 11.240 24.605 ;
-        RECT 4.145 27.230 4.515 27.600 ;
-        RECT 15.745 27.230 16.115 27.600 ;
-        RECT 8.945 29.030 9.315 29.400 ;
-        RECT 10.945 29.030 11.315 29.400 ;
-        RECT 4.145 30.650 4.515 31.020 ;
-        RECT 15.745 30.650 16.115 31.020 ;
+        RECT 6.670 0.110 6.990 20.045 ;
+        RECT 16.070 0.110 16.390 20.045 ;
+        RECT 10.170 0.600 10.490 11.065 ;
+        RECT 12.570 0.600 12.890 11.065 ;
+        RECT 9.070 3.905 9.390 5.605 ;
+        RECT 13.670 3.905 13.990 5.605 ;
+        RECT 0.870 5.285 1.190 33.245 ;
+        RECT 5.545 6.380 5.915 6.750 ;
+        RECT 17.145 6.380 17.515 6.750 ;
+        RECT 2.870 6.405 3.190 30.945 ;
+        RECT 11.370 8.705 11.690 15.245 ;
+        RECT 5.545 9.800 5.915 10.170 ;
+        RECT 9.370 14.005 9.690 32.745 ;
+        RECT 13.370 14.005 13.690 32.745 ;
+        RECT 6.170 16.045 6.490 23.185 ;
+        RECT 16.570 16.045 16.890 23.185 ;
+        RECT 12.320 16.505 12.640 18.675 ;
+        RECT 3.570 17.845 3.890 33.945 ;
+        RECT 19.170 17.845 19.490 33.945 ;
+        RECT 10.420 18.355 11.820 18.675 ;
+        RECT 11.820 18.355 12.140 19.125 ;
+        RECT 10.370 18.835 10.690 21.270 ;
+        RECT 12.370 18.835 12.690 21.270 ;
+        RECT 10.345 21.270 10.715 21.640 ;
+        RECT 12.345 21.270 12.715 21.640 ;
+        RECT 10.370 21.640 10.690 24.075 ;
+        RECT 12.370 21.640 12.690 24.075 ;
+        RECT 6.670 22.865 6.990 34.380 ;
+        RECT 16.070 22.865 16.390 34.380 ;
+        RECT 10.920 23.785 11.240 24.555 ;
+        RECT 10.420 24.235 10.740 26.405 ;
+        RECT 11.240 24.235 12.640 24.555 ;
+        RECT 5.545 27.180 5.915 27.550 ;
+        RECT 17.145 27.180 17.515 27.550 ;
+        RECT 10.345 28.980 10.715 29.350 ;
+        RECT 12.345 28.980 12.715 29.350 ;
+        RECT 5.545 30.600 5.915 30.970 ;
+        RECT 17.145 30.600 17.515 30.970 ;
         LAYER met3 ;
-        RECT 0.600 6.415 4.530 6.815 ;
-        RECT 15.730 6.415 16.130 30.635 ;
-        RECT 4.130 6.815 4.530 30.635 ;
-        RECT 8.930 21.305 9.330 29.415 ;
-        RECT 10.930 21.305 11.330 29.415 ;
-        RECT 4.130 30.635 16.130 31.035 ;
+        RECT 0.600 6.365 5.930 6.765 ;
+        RECT 17.130 6.365 17.530 30.585 ;
+        RECT 5.530 6.765 5.930 30.585 ;
+        RECT 10.330 21.255 10.730 29.365 ;
+        RECT 12.330 21.255 12.730 29.365 ;
+        RECT 5.530 30.585 17.530 30.985 ;
     END
 END comparator
 

@@ -15,15 +15,15 @@ PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 
 # DEVICES, sizes of designs/comparator/comparator.spice
 INPUT = MatchedPair("input", "nfet", 1.5, 0.5, fingers=2, units=2, dummies=1)
-COMPENSATION = MatchedPair("compensation", "nfet", 0.95, 0.5, fingers=2, units=2, dummies=1)
+COMPENSATION = MatchedPair("compensation", "nfet", 0.9, 0.5, fingers=2, units=2, dummies=1)
 LATCH_N = CrossPair("latch_n", "nfet", 1.0, 0.15, fingers=2, dummies=1)
 LATCH_P = CrossPair("latch_p", "pfet", 1.0, 0.15, fingers=2, dummies=1)
 TAIL = Mosfet("tail", "nfet", 1.0, 0.15)
 RESET = Mosfet("reset", "pfet", 0.5, 0.15)
 INVERTER_N = Mosfet("inverter_n", "nfet", 0.5, 0.15)
 INVERTER_P = Mosfet("inverter_p", "pfet", 1.0, 0.15)
-DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=2)
-DRIVE1_P = Mosfet("drive1_p", "pfet", 1.0, 0.15, fingers=2)
+DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=3)
+DRIVE1_P = Mosfet("drive1_p", "pfet", 1.0, 0.15, fingers=3)
 DRIVE2_N = Mosfet("drive2_n", "nfet", 0.5, 0.15)
 DRIVE2_P = Mosfet("drive2_p", "pfet", 1.0, 0.15)
 
@@ -46,7 +46,7 @@ SIDE = -6.8                 # the output inverters' diffusion centre
 OUT_CHANNEL = -7.8          # outp, met2
 DRIVER = SIDE               # the drive inverters, in the rows that the output inverters leave free
 CLKB_CHANNEL = -8.5         # clkb, met2
-DRIVE_CHANNEL = -9.1        # drive, met2
+DRIVE_CHANNEL = -10.5       # drive, met2, 2 um from clkb, whose coupling pulled drive down at the edge
 
 
 def um(value):

@@ -132,6 +132,16 @@ for _name, _stage1, _stage2 in [("s2", 1, 2), ("s5", 2, 1), ("s6", 2, 3), ("s7",
 for _comp in [(4, 0.8, 0.5), (4, 0.85, 0.5), (4, 0.95, 0.5), (4, 1.0, 0.5), (4, 0.9, 0.45), (4, 0.9, 0.55)]:
     CANDIDATES["i4w15_t1s5_c%d_%g_%g" % _comp] = {**CANDIDATES["i4w15_t1s5_c4_0.9_0.5"], "compensation": _comp}
 
+# re-tune after extraction: the drawn wiring on clkb and drive slows the drive's edge, and stronger stages
+# bring it back ahead of the pair's draw; these are drawn and extracted as well as run on the schematic
+for _name, _stage1, _stage2 in [("s3", 2, 2), ("s8", 3, 1), ("s7", 3, 2), ("s9", 4, 1), ("s10", 4, 2)]:
+    for _comp in [(4, 0.8, 0.5), (4, 0.85, 0.5), (4, 0.9, 0.5), (4, 0.95, 0.5), (4, 1.0, 0.5), (4, 1.05, 0.5)]:
+        CANDIDATES.setdefault(f"i4w15_t1{_name}_c%d_%g_%g" % _comp, buffered(
+            _stage1, _stage2, input=(4, 1.5, 0.5), tail=(1, 1.0, 0.15), compensation=_comp))
+
+# the chosen sizing without its compensation, for the kickback study
+CANDIDATES["i4w15_t1s8_nocomp"] = {**CANDIDATES["i4w15_t1s8_c4_0.9_0.5"], "compensation": None}
+
 
 def sizes(name):
     return {**BASE, **CANDIDATES[name]}

@@ -1,0 +1,134 @@
+"""The comparator's balance report: its trip point as the drawn wiring moves it, from the extracted netlist.
+
+The right half of the block mirrors the left with the nets of MIRROR exchanged. A capacitor from p to x
+has its mirror image from q to y, and where the two differ the trip point moves by the difference times
+the weight of that pair of nets: mV of trip point per fF, from the sensitivity table of the schematic
+(designs/comparator/sensitivity.csv, written by studies/comparator_sizing/sensitivity.py). Each pair of
+mirror images is counted once, and the estimate is the sum over all pairs at each corner.
+
+A capacitor that is its own mirror image (p to q, inp to inn) moves nothing. A difference on a pair of
+nets that the table has no weight for stops the report, as does a net that the block does not have.
+"""
+
+import csv
+import math
+from pathlib import Path
+
+from .parasitics import NetlistError, wiring
+
+TARGET = 0.45               # mV, the plan's design target for the systematic offset after extraction
+MIRROR = {"inp": "inn", "inn": "inp", "p": "q", "q": "p", "x": "y", "y": "x", "outp": "outn", "outn": "outp"}
+LEFT = ("inp", "p", "x", "outp")        # the order in which a pair's written member is chosen
+NETS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss", "p", "q", "x", "y", "t", "drive", "clkb")
+
+
+def key(a, b):
+    return tuple(sorted((a, b)))
+
+
+def mirror(pair):
+    return key(*(MIRROR.get(net, net) for net in pair))
+
+
+def written(pair):
+    """The member of a pair and its mirror image that names the first net of LEFT."""
+    image = mirror(pair)
+    for net in LEFT:
+        if net in pair:
+            return pair
+        if net in image:
+            return image
+    return pair
+
+
+def classes():
+    """Every pair of the block's nets whose mirror image is another pair, each written once."""
+    found = []
+    for index, a in enumerate(NETS):
+        for b in NETS[index + 1:]:
+            pair = key(a, b)
+            if mirror(pair) != pair and written(pair) not in found:
+                found.append(written(pair))
+    return found
+
+
+def read_weights(path):
+    """{pair: {corner: mV per fF}} from the sensitivity table's CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no sensitivity table")
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.reader(rows)
+    header = next(reader, None)
+    if not header or header[:2] != ["net_a", "net_b"] or len(header) < 3:
+        raise NetlistError(f"{path}: the first row must be net_a,net_b and the corners")
+    corners = header[2:]
+    weights = {}
+    for number, row in enumerate(reader, 2):
+        if len(row) != len(header):
+            raise NetlistError(f"{path}: row {number} has {len(row)} fields, the header {len(header)}")
+        pair = key(row[0], row[1])
+        if any(net not in NETS for net in pair) or mirror(pair) == pair:
+            raise NetlistError(f"{path}: row {number}: {row[0]}-{row[1]} is no pair of mirrored nets of the block")
+        if written(pair) in weights:
+            raise NetlistError(f"{path}: row {number}: {row[0]}-{row[1]} or its mirror image is listed twice")
+        try:
+            values = [float(value) for value in row[2:]]
+        except ValueError:
+            raise NetlistError(f"{path}: row {number}: unreadable weight in {','.join(row)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise NetlistError(f"{path}: row {number}: a weight is not finite")
+        # a row written as the mirror image carries the opposite sign
+        sign = 1 if written(pair) == pair else -1
+        weights[written(pair)] = {corner: sign * value for corner, value in zip(corners, values)}
+    if not weights:
+        raise NetlistError(f"{path}: no weights")
+    return weights
+
+
+def terms(capacitances, weights):
+    """(pair, fF, mirror fF, {corner: mV}) for every pair whose two images differ."""
+    for pair in capacitances:
+        for net in pair:
+            if net not in NETS:
+                raise NetlistError(f"net {net} is not one of the block's nets ({' '.join(NETS)})")
+    found = []
+    for pair in classes():
+        here, there = capacitances.get(pair, 0.0), capacitances.get(mirror(pair), 0.0)
+        if here == there:
+            continue
+        if pair not in weights:
+            raise NetlistError(f"{pair[0]}-{pair[1]} differs from its mirror image by {here - there:+.4f} fF "
+                               f"and the sensitivity table has no weight for it")
+        found.append((pair, here, there, {corner: weight * (here - there) for corner, weight in weights[pair].items()}))
+    return found
+
+
+def estimate(path, weights_path, cell="comparator"):
+    """(terms, {corner: estimate in mV}) from an extracted netlist and the sensitivity table."""
+    weights = read_weights(weights_path)
+    found = terms(wiring(path, cell), weights)
+    corners = next(iter(weights.values())).keys()
+    return found, {corner: sum(term[3][corner] for term in found) for corner in corners}
+
+
+def report(path, weights_path, cell="comparator", shown=12):
+    """The report's lines and its fault, '' where the estimate lies within TARGET at every corner."""
+    found, totals = estimate(path, weights_path, cell)
+    corners = list(totals)
+    lines = [f"{'pair':<14}{'fF':>8}{'mirror':>8}{'diff':>9}  " + "".join(f"{corner:>9}" for corner in corners)]
+    largest = sorted(found, key=lambda term: -max(abs(value) for value in term[3].values()))
+    for pair, here, there, moved in largest[:shown]:
+        image = mirror(pair)
+        lines.append(f"{pair[0] + '-' + pair[1]:<14}{here:8.3f}{there:8.3f}{here - there:+9.3f}  "
+                     + "".join(f"{moved[corner]:+9.3f}" for corner in corners) + f"   against {image[0]}-{image[1]}")
+    if len(largest) > shown:
+        rest = {corner: sum(term[3][corner] for term in largest[shown:]) for corner in corners}
+        lines.append(f"{len(largest) - shown} more pairs".ljust(39) + "".join(f"{rest[corner]:+9.3f}" for corner in corners))
+    lines.append("estimate, mV".ljust(39) + "".join(f"{totals[corner]:+9.3f}" for corner in corners))
+    worst = max(corners, key=lambda corner: abs(totals[corner]))
+    fault = ""
+    if abs(totals[worst]) > TARGET:
+        fault = (f"balance.offset: the wiring moves the trip point by {totals[worst]:+.3f} mV at {worst}, "
+                 f"past the {TARGET} mV target")
+    return lines, fault

@@ -1,0 +1,154 @@
+StrongARM comparator: datasheet
+===============================
+
+The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM latch with kickback compensation and output inverters, drawn in sky130 from the arcus-cells primitives with nfet_01v8 and pfet_01v8 only. Every figure of the specification below is of the extracted block (Magic's capacitance extraction) from ``signoff run signoff/comparator.toml`` on 25 December 2026, which ended in SIGNOFF PASS (``build/signoff/comparator/spec/table.md`` and ``values.csv`` of that run). How the sizes were found, with every candidate and run, is in ``doc/comparator_sizing.rst``, and the kickback analysis in ``doc/kickback_study.rst``.
+
+Circuit
+-------
+
+The input pair M1 M2 (4 x 1.5/0.5 um each) discharges P and Q from the tail M0 (1/0.15) when clk rises. The NMOS latch M3 M4 sits on P and Q under the PMOS latch M5 M6 (2 x 1/0.15 each), and S1 to S4 (0.5/0.15 pfet) reset P, Q, X and Y to vdd while clk is low. outp is X inverted and rises when inp is above inn; outn is Y inverted. MC1 and MC2 (4 x 0.9/0.5 nfet, gates on inp and inn, sources and drains on ``drive``) return charge to the inputs as ``drive``, the clock through two inverters, rises with the tail's fall. Row-end dummies on t, drive, P and Q are devices of the schematic. The schematic is ``designs/comparator/comparator.spice``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 26 52
+
+   * - port
+     - direction
+     - pin (views/comparator.lef)
+     - function
+   * - clk
+     - input
+     - met3, left edge
+     - low resets, rising edge evaluates; 50 MHz in the benches
+   * - inp
+     - input
+     - met2, bottom edge, left of the axis
+     - positive input, a gate of M1 and MC1
+   * - inn
+     - input
+     - met2, bottom edge, right of the axis
+     - negative input, a gate of M2 and MC2
+   * - outp
+     - output
+     - met2, top edge, left
+     - high after an evaluate where inp was above inn, low in reset
+   * - outn
+     - output
+     - met2, top edge, right
+     - high after an evaluate where inn was above inp, low in reset
+   * - vdd
+     - supply
+     - met1, the n+ ring of the upper region
+     - 1.8 V (1.5 V for the delay and yield rows)
+   * - vss
+     - ground
+     - met1, the p+ ring of the lower region
+     - 0 V, also the substrate tie
+
+The block is 23.06 um wide and 34.545 um tall, with nothing above met3. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``); it netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - condition
+     - value
+   * - supply
+     - 1.8 V; the delay and the yield rows at 1.5 V
+   * - corners
+     - tt at 27 C; ss_hot, ss at 125 C with high resistance and capacitance; ff_cold, ff at -40 C with low resistance and capacitance
+   * - clock
+     - 20 ns period, 10 ns high, 100 ps edges
+   * - input common mode
+     - vdd/2
+   * - input source for kickback
+     - inp floating on 5 pF after a sampling switch opens, inn held at vdd/2 +- 1 mV
+   * - loads
+     - 10 fF on outp and on outn
+
+Specification after extraction
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 13 13 14 14
+
+   * - row
+     - tt / ss_hot / ff_cold
+     - worst
+     - limit
+     - margin
+     - samples
+   * - kickback on 5 pF
+     - 0.504 / 0.528 / 0.502 mV
+     - 0.528 mV, ss_hot
+     - at most 0.88 mV
+     - 0.352 mV (40%)
+     - nominal
+   * - offset mean
+     - +0.034 / -0.005 / +0.061 mV
+     - +0.061 mV, ff_cold
+     - within +-2 mV
+     - 1.94 mV
+     - 40 a corner
+   * - offset sigma
+     - 4.69 / 4.79 / 4.60 mV
+     - 4.79 mV, ss_hot
+     - at most 6 mV
+     - 1.21 mV (20%)
+     - 40 a corner
+   * - delay at 1.5 V, 1 mV input
+     - 2.253 / 2.251 / 2.276 ns
+     - 2.276 ns, ff_cold
+     - at most 5 ns
+     - 2.72 ns (54%)
+     - nominal
+   * - energy a decision at 1.8 V
+     - 0.4346 / 0.4628 / 0.4175 pJ
+     - 0.4628 pJ, ss_hot
+     - at most 0.5 pJ
+     - 0.037 pJ (7%)
+     - nominal
+   * - yield at 1.5 V
+     - 1 / 1 / 1
+     - 1
+     - at least 0.95
+     - 0.05
+     - 40 a corner
+
+The yield is the share of samples whose trip point lies within +-20 mV and whose delay at 1 mV past it is at most 10 ns. The area, 796.61 um2, is printed against the stretch row of 400 um2 and misses it; the row gates nothing.
+
+Ten further 40-sample sets with other seeds, 400 samples a corner, gave means of -1.16 to +0.84 mV and sigmas of 3.36 to 5.23 mV, each within both rows (``doc/comparator_sizing.rst``, Ten seed sets), and a sigma of 4.26 / 4.33 / 4.18 mV over all 400. The systematic offset without mismatch is -0.388 / -0.427 / -0.357 mV, from the drawn wiring (``doc/comparator_sizing.rst``, Offset from the layout).
+
+Kickback in the reset phase
+---------------------------
+
+When clk falls, S1 to S4 recharge P, Q, X and Y and the compensation's channels return. inp moves by 0.354 / 0.489 / 0.296 mV in the reset phase (``kick_reset_mv`` of the same run), less than in the evaluate at every corner, and it has settled to within about 0.001 mV by the next rising edge, which the kickback figure includes. A decision does not see the reset excursion, but a sampling switch that closes early in the reset phase samples it.
+
+Plots
+-----
+
+``studies/datasheet/plots.py`` generated these from extracted runs (``make plots``), the histogram from the ten seed sets' trip points (``doc/plots/offset_samples.csv``).
+
+.. image:: plots/kickback_wave.png
+
+inp on 5 pF at ss_hot, the corner with the largest evaluate excursion (0.528 mV), both polarities of inn, with the clock below. The dip at the clock edge is the tail's fall through M1, the step up is the compensation's charge, and the level after 25 ns is the net kick, which the reset returns.
+
+.. image:: plots/offset_histogram.png
+
+.. image:: plots/delay_vs_input.png
+
+Clock to output against the input difference, each polarity, at both supplies and every corner. At 0.5 mV the polarity against the systematic offset is the slower, and the delay falls by about 1 ns from 0.5 to 100 mV at 1.5 V (``doc/plots/delay_vs_input.csv``).
+
+Not characterised
+-----------------
+
+- Offset and delay over the input common mode (pending row ``build:characterisation:common_mode``), and the supplies and temperatures between the corners (``build:crossings``).
+- Noise, and the wire resistance, which the extraction leaves out.
+- Metastability: the delay sweep starts at 0.5 mV.

@@ -1,0 +1,142 @@
+"""Kickback and energy of a candidate as drawn: its layout is built and extracted, and the benches run on it.
+
+The candidate's netlist (candidates.py) replaces designs/comparator/comparator.spice in a copy of the
+project under build/studies/comparator_sizing/drawn/LABEL, and the copy's layout.py is given the
+candidate's compensation size and drive stages, and any column that --set moves. signoff sim then
+extracts the copy's block and runs the benches of signoff/comparator.toml on it.
+
+    python3 studies/comparator_sizing/drawn.py i4w15_t1s5_c4_0.9_0.5 --set DRIVE_CHANNEL=-10.5
+
+prints, for each corner, the kick and its upward and downward parts, the reset excursion, and where
+decision runs, the delay and the energy; and the wiring between clkb and drive from the extraction.
+"""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import candidates
+import run
+
+sys.path.insert(0, str(run.ROOT))
+from arcus_cells.parasitics import NetlistError, wiring  # noqa: E402
+
+OUT = run.OUT / "drawn"
+# what layout.py draws, and so what a candidate must keep
+DRAWN = {"input": (4, 1.5, 0.5), "tail": (1, 1.0, 0.15), "latch_n": (2, 1.0, 0.15), "latch_p": (2, 1.0, 0.15),
+         "reset_pq": (1, 0.5, 0.15), "reset_xy": (1, 0.5, 0.15), "inverter_n": (1, 0.5, 0.15),
+         "inverter_p": (1, 1.0, 0.15)}
+LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def substitute(text, pattern, replacement):
+    changed, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise run.RunError(f"layout.py: {count} lines match {pattern!r}")
+    return changed
+
+
+def layout_of(name, settings):
+    """The copy's layout.py for one candidate."""
+    size = candidates.sizes(name)
+    for key, value in DRAWN.items():
+        if size[key] != value:
+            raise run.RunError(f"{name}: layout.py draws {key} as {value}, the candidate has {size[key]}")
+    if size["drive"] != "buffer" or size["compensation"] is None or size["compensation"][0] != 4:
+        raise run.RunError(f"{name}: layout.py draws four compensation fingers driven through two inverters")
+    text = (run.ROOT / "designs" / "comparator" / "layout.py").read_text()
+    _, w, l = size["compensation"]
+    text = substitute(text, r'^COMPENSATION = MatchedPair\("compensation", "nfet", [\d.]+, [\d.]+,',
+                      f'COMPENSATION = MatchedPair("compensation", "nfet", {w:g}, {l:g},')
+    for stage in (1, 2):
+        for kind, model in (("n", "nfet"), ("p", "pfet")):
+            fingers, w, l = size[f"buffer{stage}_{kind}"]
+            extra = f", fingers={fingers}" if fingers > 1 else ""
+            text = substitute(text, rf"^DRIVE{stage}_{kind.upper()} = Mosfet\(.*\)$",
+                              f'DRIVE{stage}_{kind.upper()} = Mosfet("drive{stage}_{kind}", "{model}", {w:g}, {l:g}{extra})')
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        float(value)
+        text = substitute(text, rf"^{key} = \S+", f"{key} = {value}")
+    return text
+
+
+def prepare(name, settings, label):
+    work = OUT / label
+    if work.exists():
+        shutil.rmtree(work)
+    ignored = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache")
+    shutil.copytree(run.ROOT, work, ignore=ignored)
+    (work / "designs" / "comparator" / "comparator.spice").write_text(candidates.netlist(name))
+    (work / "designs" / "comparator" / "layout.py").write_text(layout_of(name, settings))
+    done = subprocess.run([sys.executable, "designs/comparator/layout.py", "--out", "build"], cwd=work,
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise run.RunError(f"{label}: layout.py exited {done.returncode}: {done.stderr.strip()[-300:]}")
+    return work
+
+
+def simulate(work, bench, jobs):
+    command = ["signoff", "sim", "signoff/comparator.toml", bench, "-j", str(jobs), "--out", f"sim_{bench}"]
+    done = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / f"sim_{bench}.log").write_text(done.stdout + done.stderr)
+    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
+        raise run.RunError(f"{work.name}: {' '.join(command)} exited {done.returncode}")
+    return run.points(work / f"sim_{bench}", bench)
+
+
+def parts(log):
+    """The upward and downward parts of the kick, mV, the worst of both polarities."""
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^(before|eval_high|eval_low)\s+=\s+(\S+)", line)
+        if match:
+            values.setdefault(match[1], []).append(float(match[2]))
+    if sorted(map(len, values.values())) != [2, 2, 2]:
+        raise run.RunError(f"{log}: expected before, eval_high and eval_low for both polarities")
+    up = max(high - before for high, before in zip(values["eval_high"], values["before"]))
+    down = max(before - low for low, before in zip(values["eval_low"], values["before"]))
+    return up * 1e3, down * 1e3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="drawn.py")
+    parser.add_argument("candidate")
+    parser.add_argument("--set", action="append", default=[], help="a column of layout.py, NAME=um")
+    parser.add_argument("--benches", default="kickback")
+    parser.add_argument("--label", help="the copy's folder name, by default the candidate and its settings")
+    parser.add_argument("-j", type=int, default=3)
+    args = parser.parse_args(argv)
+    if args.candidate not in candidates.CANDIDATES:
+        print(f"drawn.py: no candidate {args.candidate} in candidates.py", file=sys.stderr)
+        return 2
+    label = args.label or "+".join([args.candidate] + [setting.replace("=", "") for setting in args.set])
+    try:
+        work = prepare(args.candidate, args.set, label)
+        words = [label]
+        for bench in args.benches.split(","):
+            for corner, volts, _, values in simulate(work, bench, args.j):
+                if bench == "kickback":
+                    up, down = parts(work / "sim_kickback" / "spec" / "kickback" / corner / "run.log")
+                    words.append(f"{corner} kick {values['kick_mv']:.3f} up {up:.3f} down {down:.3f} "
+                                 f"reset {values['kick_reset_mv']:.3f}")
+                elif bench == "decision" and volts == 1.8:
+                    words.append(f"{corner} energy {values['energy_pj']:.4f}")
+                elif bench == "decision":
+                    words.append(f"{corner} delay {values['delay_ns']:.3f} at 1.5 V")
+        subprocess.run(["signoff", "extract", "signoff/comparator.toml", "comparator"], cwd=work, check=True,
+                       capture_output=True)
+        coupling = wiring(work / "build" / "extracted" / "comparator.spice", "comparator")
+        words.append(f"clkb-drive {coupling.get(('clkb', 'drive'), 0.0):.3f} fF")
+    except (run.RunError, NetlistError, OSError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"drawn.py: {error}", file=sys.stderr)
+        return 1
+    print(" | ".join(words), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "studies" / "datasheet"))
+import plots  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+@pytest.mark.parametrize("case, expected", [("wave_up.txt", 0.5), ("wave_down.txt", 0.7)])
+def test_the_excursion_is_the_larger_of_up_and_down_within_the_evaluate(case, expected):
+    # both tables fall 1.1 mV at 36 ns, in the reset phase, which is not counted
+    assert plots.excursion(plots.table(CASES / case)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values, expected", [({"tt": 0.50, "ss_hot": 0.53}, ("ss_hot", 0.53)),
+                                              ({"ss_hot": 0.53, "tt": 0.50}, ("ss_hot", 0.53)),
+                                              ({"tt": 0.54, "ss_hot": 0.53}, ("tt", 0.54))])
+def test_the_worst_corner_in_both_orders(values, expected):
+    assert plots.worst(values) == expected
+
+
+@pytest.mark.parametrize("case, words", [("wave_late.txt", "does not span the evaluate"),
+                                         ("wave_garbled.txt", "unreadable value"), ("absent.txt", "no table")])
+def test_a_wave_that_cannot_be_read_fails(case, words):
+    with pytest.raises(plots.PlotError, match=words):
+        plots.excursion(plots.table(CASES / case))
+
+
+def test_offsets_take_the_1v8_samples_only():
+    assert sorted(plots.offsets([CASES / "seeds"])) == [("ss_hot", 10002, 2.5), ("tt", 10001, -1.25)]
+
+
+@pytest.mark.parametrize("case, words", [("twice", "2 trip points"), ("absent", "no offset run")])
+def test_offsets_that_cannot_be_read_fail(case, words):
+    with pytest.raises(plots.PlotError, match=words):
+        plots.offsets([CASES / case])
+
+
+def test_delays_by_corner_supply_and_polarity():
+    found = plots.delays(CASES / "sweep")
+    assert found == {("tt", 1.5, "p"): {0.5: 2.3, 1.0: 2.2}, ("tt", 1.5, "n"): {0.5: 2.4},
+                     ("ss_hot", 1.8, "p"): {0.5: 1.1}}
+
+
+@pytest.mark.parametrize("case, words", [("silent", "printed no delay"), ("absent", "no run of delay_sweep")])
+def test_a_sweep_without_delays_fails(case, words):
+    with pytest.raises(plots.PlotError, match=words):
+        plots.delays(CASES / case)

@@ -6,10 +6,10 @@ arcus-cells is a Python library of layout primitives for the SkyWater sky130 pro
 
 ```
 make        # builds every view from source into build/
-make test   # runs the tests, the own layout check, the pair wiring balance and sign-off, then prints signoff/pending
+make test   # runs the tests, the own layout check, the pair wiring balance, the comparator's balance report and sign-off, then prints signoff/pending
 ```
 
-`make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest), puts this tree on the venv's path and writes the `.venv/bin/arcus-cells` command, so the package imports from any folder. The machine must also have ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
+`make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest), puts this tree on the venv's path and writes the `.venv/bin/arcus-cells` command, so the package imports from any folder. The machine must also have ngspice, Magic, Netgen, KLayout, xschem (for the symbol's test), the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
 
 ## Use
 
@@ -100,6 +100,8 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 `designs/comparator/comparator.spice` is the hand-written schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
 
+The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner. A net that the block does not have, a difference on a pair of nets without a weight, an unreadable netlist or weights table, and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing.rst`, Offset from the layout).
+
 `designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the two rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn. clk comes down a met3 channel on each side, and the drive inverters and their routes sit on the left, away from the axis. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the left edge, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built.
 
 | bench | prints | every evaluate |
@@ -118,9 +120,20 @@ The sizing study runs candidates of `studies/comparator_sizing/candidates.py` th
 python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst
 python3 studies/comparator_sizing/run.py NAME --samples 40 --benches offset
 python3 studies/comparator_sizing/hand.py
+python3 studies/comparator_sizing/drawn.py NAME --set DRIVE_CHANNEL=-10.5 --benches kickback,decision
+python3 studies/comparator_sizing/sensitivity.py [--loaded build/extracted/comparator.spice]
 ```
 
-`signoff run signoff/comparator.toml` took 3.8 minutes on 8 cores, 19 minutes of CPU.
+`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search.
+
+`doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`studies/datasheet/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
+
+```
+python3 studies/kickback/cgd.py     # Cgd of M1 from the operating point, an AC run and the overlap estimate
+python3 studies/kickback/cs.py      # the effective kick capacitance, Cs for 0.5 LSB and kick against Cs
+```
+
+`signoff run signoff/comparator.toml -j 4` took 6.2 minutes on 8 cores, 16 minutes of CPU (`doc/comparator_sizing.rst`, Run time and the CI budget).
 
 ## Sign-off and the pending list
 
