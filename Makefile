@@ -45,7 +45,7 @@ balance: views
 # installed into the venv for them only, and CI does not draw them.
 plots: views
 	$(RUN) -m pip install --no-cache-dir --quiet $$($(RUN) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['optional-dependencies']['plots']))")
-	$(RUN) studies/datasheet/plots.py
+	$(RUN) doc/plots/plots.py
 
 test: views
 	$(RUN) -m pytest -q

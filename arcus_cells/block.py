@@ -27,8 +27,10 @@ class Instance:
 
 
 class Block:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, pins=None):
+        """pins gives a port its LEF (direction, use), as views.lef takes it."""
         self.name = name
+        self.lef_pins = dict(pins or {})
         self.top = Drawing(name, tuple(ports))
         self.instances = {}
         self.rings = []
@@ -116,7 +118,7 @@ class Block:
                 path.parent.mkdir(parents=True, exist_ok=True)
                 staged[view] = path.with_name(f".part.{path.name}")
             self.layout().write(str(staged["gds"]))
-            lef.write(self.flat(), staged["lef"], generator)
+            lef.write(self.flat(), staged["lef"], generator, self.lef_pins)
             staged["desc"].write_text(json.dumps(self.description(), indent=2) + "\n")
         except Exception:
             for path in staged.values():

@@ -134,7 +134,7 @@ When clk falls, S1 to S4 recharge P, Q, X and Y and the compensation's channels 
 Plots
 -----
 
-``studies/datasheet/plots.py`` generated these from extracted runs (``make plots``), the histogram from the ten seed sets' trip points (``doc/plots/offset_samples.csv``).
+``doc/plots/plots.py`` generated these from extracted runs (``make plots``), the histogram from the ten seed sets' trip points (``doc/plots/offset_samples.csv``).
 
 .. image:: plots/kickback_wave.png
 

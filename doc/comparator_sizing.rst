@@ -613,7 +613,9 @@ Run time and the CI budget
 
 On this machine (8 cores), one extracted offset sample of the chosen block, 13 search transients and two at the overdrive, took 2.4 s on one core at 1.8 V (2.17 s user, 0.21 s system) and 1.9 s at 1.5 V, the yield sample (``taskset -c 7 ngspice -b run.sp`` under ``/usr/bin/time`` in a copy of ``build/signoff/comparator/spec/offset/tt_sample_1`` and ``tt_vdd_1.5_sample_1``). The first drawn block's samples had taken 3.7 s and 2.8 s in the same way on an earlier boot of this machine; the runs here do not tell the machine's share of that difference from the netlist's.
 
-``signoff run signoff/comparator.toml -j 4`` on the chosen block took 6 min 11 s and 948 s of CPU (``/usr/bin/time -v``, with other study runs on the machine): the spec check 135 s and the four faults 235 s. CI runs the 40 samples at three corners at both supplies (240 offset runs), and the faults add 240 more. The CI budget on a 2-core machine is measured in the next paragraph.
+``signoff run signoff/comparator.toml -j 4`` on the chosen block took 6 min 11 s and 948 s of CPU (``/usr/bin/time -v``, with other study runs on the machine): the spec check 135 s and the four faults 235 s. CI runs the 40 samples at three corners at both supplies (240 offset runs), and the faults add 240 more.
+
+A clean clone of main at 32ff638 with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 0,1``, so on two cores of this machine: green in 12 min 47 s, with 1433 s of CPU (``/usr/bin/time -v``, 186% of a core). pytest took 4 min 7 s, the comparator's spec check 245 s and its faults 241 s, and the library's sign-off under half a minute. That is 21% of the 60 minutes that CI allows on a 2-core machine.
 
 Not run
 -------

@@ -74,3 +74,9 @@ def test_a_swapped_or_renamed_pin_is_seen(tmp_path, monkeypatch, edit):
     with pytest.raises(AssertionError):
         test_netlist_format_lists_the_ports_in_order()
         test_pins_are_the_lef_pins()
+
+
+def test_pin_directions_are_those_of_the_lef():
+    words = {"INPUT": "in", "OUTPUT": "out", "INOUT": "inout"}
+    lef = dict(re.findall(r"PIN (\S+)\n\s+DIRECTION (\S+) ;", LEF.read_text()))
+    assert {name: words[direction] for name, direction in lef.items()} == DIRECTIONS

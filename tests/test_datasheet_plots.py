@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "studies" / "datasheet"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import plots  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"

@@ -234,3 +234,41 @@ def test_array_devices_have_their_units(out, description):
         fingers = [instance for instance in instances if instance.d == drain]
         assert len(fingers) == description.devices[letter] * description.fingers, drain
         assert {(instance.g, instance.s) for instance in fingers} == {(gate, "s")}
+
+
+# PIN DIRECTIONS AND USES
+
+def lef_pins(text):
+    return {name: (direction, use) for name, direction, use in
+            re.findall(r"PIN (\S+)\n\s+DIRECTION (\S+) ;\n\s+USE (\S+) ;", text)}
+
+
+def test_lef_pins_default_to_inout_signal():
+    from arcus_cells.views import lef
+    drawing = build.draw(reader.read_files([SAMPLES])[0])
+    assert set(lef_pins(lef.text(drawing, "test")).values()) == {("INOUT", "SIGNAL")}
+
+
+def test_lef_pins_take_a_given_direction_and_use():
+    from arcus_cells.views import lef
+    drawing = build.draw(reader.read_files([SAMPLES])[0])
+    first, second = drawing.ports[:2]
+    pins = lef_pins(lef.text(drawing, "test", {first: ("INPUT", "SIGNAL"), second: ("INOUT", "GROUND")}))
+    assert pins[first] == ("INPUT", "SIGNAL") and pins[second] == ("INOUT", "GROUND")
+    assert all(value == ("INOUT", "SIGNAL") for port, value in pins.items() if port not in (first, second))
+
+
+@pytest.mark.parametrize("pin", [("nosuch", ("INPUT", "SIGNAL")), (None, ("IN", "SIGNAL")), (None, ("INPUT", "VDD"))])
+def test_lef_refuses_a_pin_that_is_no_port_or_no_lef_word(pin):
+    from arcus_cells.views import lef
+    drawing = build.draw(reader.read_files([SAMPLES])[0])
+    port = pin[0] or drawing.ports[0]
+    with pytest.raises(ValueError, match=f"pin {port} as"):
+        lef.text(drawing, "test", {port: pin[1]})
+
+
+def test_comparator_lef_pins():
+    text = (Path(__file__).resolve().parents[1] / "views" / "comparator.lef").read_text()
+    assert lef_pins(text) == {"clk": ("INPUT", "SIGNAL"), "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"),
+                              "outp": ("OUTPUT", "SIGNAL"), "outn": ("OUTPUT", "SIGNAL"),
+                              "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}

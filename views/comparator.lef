@@ -8,7 +8,7 @@ MACRO comparator
     ORIGIN 0 0 ;
     SIZE 23.060 BY 34.545 ;
     PIN clk
-        DIRECTION INOUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER met3 ;
@@ -16,7 +16,7 @@ MACRO comparator
         END
     END clk
     PIN inp
-        DIRECTION INOUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER met2 ;
@@ -24,7 +24,7 @@ MACRO comparator
         END
     END inp
     PIN inn
-        DIRECTION INOUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER met2 ;
@@ -32,7 +32,7 @@ MACRO comparator
         END
     END inn
     PIN outp
-        DIRECTION INOUT ;
+        DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
         LAYER met2 ;
@@ -40,7 +40,7 @@ MACRO comparator
         END
     END outp
     PIN outn
-        DIRECTION INOUT ;
+        DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
         LAYER met2 ;
@@ -49,7 +49,7 @@ MACRO comparator
     END outn
     PIN vdd
         DIRECTION INOUT ;
-        USE SIGNAL ;
+        USE POWER ;
         PORT
         LAYER met1 ;
             RECT 0.180 22.205 22.880 22.495 ;
@@ -60,7 +60,7 @@ MACRO comparator
     END vdd
     PIN vss
         DIRECTION INOUT ;
-        USE SIGNAL ;
+        USE GROUND ;
         PORT
         LAYER met1 ;
             RECT 0.180 0.125 22.880 0.415 ;

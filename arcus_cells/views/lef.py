@@ -22,7 +22,16 @@ def rect_line(box):
     return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
 
 
-def text(drawing, generator):
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "POWER", "GROUND")
+
+
+def text(drawing, generator, pins=None):
+    """The LEF of a drawing. pins gives a port its (direction, use); every other port is INOUT SIGNAL."""
+    pins = pins or {}
+    for port, (direction, use) in pins.items():
+        if port not in drawing.ports or direction not in DIRECTIONS or use not in USES:
+            raise ValueError(f"{drawing.name}: pin {port} as {direction} {use} is not a port with a LEF direction and use")
     left, bottom, right, top = drawing.bbox()
     if (left, bottom) != (0, 0):
         raise ValueError(f"{drawing.name}: the cell's lower left corner is not at the origin")
@@ -43,8 +52,8 @@ def text(drawing, generator):
         metals = pin_shapes.get(port)
         if metals is None:
             raise ValueError(f"{drawing.name}: port {port} has no pin")
-        direction = "INOUT"
-        lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", "        USE SIGNAL ;", "        PORT"]
+        direction, use = pins.get(port, ("INOUT", "SIGNAL"))
+        lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", f"        USE {use} ;", "        PORT"]
         for metal in PIN_METALS:
             if metal in metals:
                 lines.append(f"        LAYER {metal} ;")
@@ -65,5 +74,5 @@ def text(drawing, generator):
     return "\n".join(lines) + "\n"
 
 
-def write(drawing, path, generator="arcus_cells.views.lef"):
-    path.write_text(text(drawing, generator))
+def write(drawing, path, generator="arcus_cells.views.lef", pins=None):
+    path.write_text(text(drawing, generator, pins))

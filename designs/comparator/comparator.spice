@@ -1,5 +1,5 @@
 * StrongARM comparator with kickback compensation and output inverters
-* Sizes from doc/comparator_sizing.rst (candidate i4w15_t1s8_c4_0.9_0.5). One instance per finger;
+* Sizes from doc/comparator_sizing.rst (candidate i4w15_t1s8_c4_0.9_0.5), instance lines as studies/comparator_sizing/candidates.py writes them. One instance per finger;
 * AD to PS are those of fingers sharing 0.29 um inner strips, as the library draws them.
 .subckt comparator clk inp inn outp outn vdd vss
 

@@ -12,6 +12,10 @@ from arcus_cells.geometry import Drawing, dbu  # noqa: E402
 from arcus_cells.route import VIA, VIA_PAD, centred, via1, via2, wire  # noqa: E402
 
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
+# LEF direction and use of each port
+PINS = {"clk": ("INPUT", "SIGNAL"), "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"),
+        "outp": ("OUTPUT", "SIGNAL"), "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND")}
 
 # DEVICES, sizes of designs/comparator/comparator.spice
 INPUT = MatchedPair("input", "nfet", 1.5, 0.5, fingers=2, units=2, dummies=1)
@@ -74,7 +78,7 @@ def extend(drawing, pin, x, net):
 
 class Comparator:
     def __init__(self):
-        self.block = Block("comparator", PORTS)
+        self.block = Block("comparator", PORTS, PINS)
         self.half = Drawing("half", PORTS)          # left-half routes, mirrored into the right half
         self.axis = Drawing("axis", PORTS)          # routes on the axis, drawn once
         self.place_devices()

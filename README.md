@@ -98,11 +98,11 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 ## Comparator
 
-`designs/comparator/comparator.spice` is the hand-written schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
+`designs/comparator/comparator.spice` is the schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. Its comments and sections are written by hand, and its instance lines are those that `studies/comparator_sizing/candidates.py` writes for the chosen candidate, copied in; `tests/test_comparator.py` holds the two equal. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
 
 The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner. A net that the block does not have, a difference on a pair of nets without a weight, an unreadable netlist or weights table, and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing.rst`, Offset from the layout).
 
-`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the two rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn. clk comes down a met3 channel on each side, and the drive inverters and their routes sit on the left, away from the axis. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the left edge, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built.
+`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the two rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn. clk comes down a met3 channel on each side, and the drive inverters and their routes sit on the left, away from the axis. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the left edge, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built. Its pins carry their directions, clk, inp and inn INPUT and outp and outn OUTPUT, and vdd and vss are INOUT with USE POWER and GROUND; a primitive's pins are all INOUT SIGNAL.
 
 | bench | prints | every evaluate |
 |---|---|---|
@@ -126,14 +126,14 @@ python3 studies/comparator_sizing/sensitivity.py [--loaded build/extracted/compa
 
 `drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search.
 
-`doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`studies/datasheet/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
+`doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`doc/plots/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
 
 ```
 python3 studies/kickback/cgd.py     # Cgd of M1 from the operating point, an AC run and the overlap estimate
 python3 studies/kickback/cs.py      # the effective kick capacitance, Cs for 0.5 LSB and kick against Cs
 ```
 
-`signoff run signoff/comparator.toml -j 4` took 6.2 minutes on 8 cores, 16 minutes of CPU (`doc/comparator_sizing.rst`, Run time and the CI budget).
+`signoff run signoff/comparator.toml -j 4` took 6.2 minutes on 8 cores and 16 minutes of CPU, and `.ci/run` on a clean clone took 12.8 minutes on two cores (`doc/comparator_sizing.rst`, Run time and the CI budget).
 
 ## Sign-off and the pending list
 
