@@ -1,14 +1,4 @@
-"""The comparator's balance report: its trip point as the drawn wiring moves it, from the extracted netlist.
-
-The right half of the block mirrors the left with the nets of MIRROR exchanged. A capacitor from p to x
-has its mirror image from q to y, and where the two differ the trip point moves by the difference times
-the weight of that pair of nets: mV of trip point per fF, from the sensitivity table of the schematic
-(designs/comparator/sensitivity.csv, written by studies/comparator_sizing/sensitivity.py). Each pair of
-mirror images is counted once, and the estimate is the sum over all pairs at each corner.
-
-A capacitor that is its own mirror image (p to q, inp to inn) moves nothing. A difference on a pair of
-nets that the table has no weight for stops the report, as does a net that the block does not have.
-"""
+"""The comparator's balance report: how far the drawn wiring moves its trip point."""
 
 import csv
 import math
@@ -87,7 +77,11 @@ def read_weights(path):
 
 
 def terms(capacitances, weights):
-    """(pair, fF, mirror fF, {corner: mV}) for every pair whose two images differ."""
+    """(pair, fF, mirror fF, {corner: mV}) for every pair whose two images differ.
+
+    A capacitor from p to x and its image from q to y move the trip point by their difference times
+    the weight of p to x. A difference on a pair without a weight stops the report.
+    """
     for pair in capacitances:
         for net in pair:
             if net not in NETS:

@@ -6,7 +6,7 @@ The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM 
 Circuit
 -------
 
-The input pair M1 M2 (4 x 1.5/0.5 um each) discharges P and Q from the tail M0 (1/0.15) when clk rises. The NMOS latch M3 M4 sits on P and Q under the PMOS latch M5 M6 (2 x 1/0.15 each), and S1 to S4 (0.5/0.15 pfet) reset P, Q, X and Y to vdd while clk is low. outp is X inverted and rises when inp is above inn; outn is Y inverted. MC1 and MC2 (4 x 0.9/0.5 nfet, gates on inp and inn, sources and drains on ``drive``) return charge to the inputs as ``drive``, the clock through two inverters, rises with the tail's fall. Row-end dummies on t, drive, P and Q are devices of the schematic. The schematic is ``designs/comparator/comparator.spice``.
+The input pair M1 M2 (4 x 1.5/0.5 um each) discharges P and Q from the tail M0 (1/0.15) when clk rises. The NMOS latch M3 M4 sits on P and Q under the PMOS latch M5 M6 (2 x 1/0.15 each), and S1 to S4 (0.5/0.15 pfet) reset P, Q, X and Y to vdd while clk is low. outp is X inverted and rises when inp is above inn, and outn is Y inverted. MC1 and MC2 (4 x 0.9/0.5 nfet, gates on inp and inn, sources and drains on ``drive``) return charge to the inputs as ``drive``, the clock through two inverters, rises with the tail's fall. Row-end dummies on t, drive, P and Q are devices of the schematic. The schematic is ``designs/comparator/comparator.spice``.
 
 Ports
 -----
@@ -22,7 +22,7 @@ Ports
    * - clk
      - input
      - met3, left edge
-     - low resets, rising edge evaluates; 50 MHz in the benches
+     - low resets, and the rising edge evaluates (50 MHz in the benches)
    * - inp
      - input
      - met2, bottom edge, left of the axis
@@ -48,7 +48,7 @@ Ports
      - met1, the p+ ring of the lower region
      - 0 V, also the substrate tie
 
-The block is 23.06 um wide and 34.545 um tall, with nothing above met3. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``); it netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
+The block is 23.06 um wide and 34.545 um tall, with nothing above met3. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``). It netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
 
 Operating conditions
 --------------------
@@ -60,9 +60,9 @@ Operating conditions
    * - condition
      - value
    * - supply
-     - 1.8 V; the delay and the yield rows at 1.5 V
+     - 1.8 V, and 1.5 V for the delay and the yield rows
    * - corners
-     - tt at 27 C; ss_hot, ss at 125 C with high resistance and capacitance; ff_cold, ff at -40 C with low resistance and capacitance
+     - tt at 27 C, ss_hot (ss at 125 C with high resistance and capacitance) and ff_cold (ff at -40 C with low resistance and capacitance)
    * - clock
      - 20 ns period, 10 ns high, 100 ps edges
    * - input common mode
@@ -122,7 +122,7 @@ Specification after extraction
      - 0.05
      - 40 a corner
 
-The yield is the share of samples whose trip point lies within +-20 mV and whose delay at 1 mV past it is at most 10 ns. The area, 796.61 um2, is printed against the stretch row of 400 um2 and misses it; the row gates nothing.
+The yield is the share of samples whose trip point lies within +-20 mV and whose delay at 1 mV past it is at most 10 ns. The area, 796.61 um2, is printed against the stretch row of 400 um2 and misses it. The row gates nothing.
 
 Ten further 40-sample sets with other seeds, 400 samples a corner, gave means of -1.16 to +0.84 mV and sigmas of 3.36 to 5.23 mV, each within both rows (``doc/comparator_sizing.rst``, Ten seed sets), and a sigma of 4.26 / 4.33 / 4.18 mV over all 400. The systematic offset without mismatch is -0.388 / -0.427 / -0.357 mV, from the drawn wiring (``doc/comparator_sizing.rst``, Offset from the layout).
 

@@ -422,7 +422,7 @@ Every corner moves less than the 0.13 mV allowance and lies under the 0.75 mV ta
 Offset from the layout
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The trip point's sensitivity to a capacitor between two nets was measured on the chosen schematic without mismatch, at every corner, by ``python3 studies/comparator_sizing/sensitivity.py``. Each run adds 1 fF between two nets to the candidate's netlist and finds the trip point with ``studies/comparator_sizing/trip.sp``, the offset bench's search over +-100 mV in 18 steps (0.4 uV). The right half mirrors the left, so one capacitor of each mirrored pair of nets is run (36 of them), and the weight is the shift in mV per fF; a positive weight needs inp higher to win. The pairs of the review of the layout plan (L5), at tt, in mV per fF:
+The trip point's sensitivity to a capacitor between two nets was measured on the chosen schematic without mismatch, at every corner, by ``python3 studies/comparator_sizing/sensitivity.py``. Each run adds 1 fF between two nets to the candidate's netlist and finds the trip point with ``studies/comparator_sizing/trip.sp``, the offset bench's search over +-100 mV in 18 steps (0.4 uV). The right half mirrors the left, so one capacitor of each mirrored pair of nets is run (36 of them), and the weight is the shift in mV per fF. A positive weight needs inp higher to win. The pairs of the review of the layout plan (L5), at tt, in mV per fF:
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ The runs at 2 fF give weights within 11% of those at 1 fF, except clkb to P, who
 
 The estimate is -0.394 / -0.437 / -0.362 mV. ``signoff sim studies/comparator_sizing/extracted.toml trip`` gives the extracted block's trip point without mismatch, with the same 18-step search: -0.388 / -0.427 / -0.357 mV, so the estimate lies within 2.5% of the run at every corner, with the same sign. The weights of the schematic alone give -0.733 / -0.799 / -0.689 mV, 1.9 times the run, and the report does not use them. A one-off run of ``trip.sp`` on the schematic with every capacitor of the extracted netlist added (its netlist typed out by a short script that is not committed) gave the extracted block's trip point to the five digits printed at all three corners, so the wiring's capacitance is the whole of the drawn block's systematic offset.
 
-The systematic offset is within the plan's 0.45 mV target at every corner, by 0.023 mV at ss_hot, and the offset mean row holds it with 1.57 mV to spare. The two largest terms are clkb to X, 0.040 fF with no image at Y because clkb runs on the left only (-0.297 mV at ss_hot), and X's 0.053 fF less to vss than Y's (-0.178 mV); the other terms nearly cancel. Where in the drawing these two couplings lie was not traced by a run. Keeping clkb and the drive inverters away from X's routes, or giving Y an image of them, is the next mend by construction if the margin is wanted.
+The systematic offset is within the plan's 0.45 mV target at every corner, by 0.023 mV at ss_hot, and the offset mean row holds it with 1.57 mV to spare. The two largest terms are clkb to X, 0.040 fF with no image at Y because clkb runs on the left only (-0.297 mV at ss_hot), and X's 0.053 fF less to vss than Y's (-0.178 mV). The other terms nearly cancel. Where in the drawing these two couplings lie was not traced by a run. Keeping clkb and the drive inverters away from X's routes, or giving Y an image of them, is the next mend by construction if the margin is wanted.
 
 Ten seed sets
 ~~~~~~~~~~~~~

@@ -72,5 +72,5 @@ Each corner moves by less than the 0.13 mV that the plan keeps for the wiring, a
 Not run
 -------
 
-- Cgd and Cs_min were run on the schematic only; the extracted block was run at 5 pF.
+- Cgd and Cs_min were run on the schematic only. The extracted block was run at 5 pF.
 - The study does not run the reference's sections 5 to 7 (settling of the reference buffer, its corners, and the three cures).

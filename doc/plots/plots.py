@@ -1,15 +1,4 @@
-"""The datasheet's plots of the extracted comparator, as PNG files under doc/plots/; this script generated them.
-
-    python3 doc/plots/plots.py [--offsets FOLDER ...]
-
-- kickback_wave.png: inp floating on 5 pF through the measured evaluate and its reset, at the corner whose
-  evaluate excursion is the largest (studies/datasheet/kick_wave.sp at every corner).
-- offset_histogram.png: the trip points of 400 samples at each corner. --offsets names the folders of the
-  ten seed sets (signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8), whose
-  trip points are written to doc/plots/offset_samples.csv; without it the CSV is read again.
-- delay_vs_input.png: clock to output against the input difference, each polarity, at 1.5 V and 1.8 V at
-  every corner (studies/datasheet/delay_sweep.sp), and doc/plots/delay_vs_input.csv with the figures.
-"""
+"""This script generated the datasheet's plots of the extracted comparator in doc/plots/."""
 
 import argparse
 import csv

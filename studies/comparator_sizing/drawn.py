@@ -1,15 +1,4 @@
-"""Kickback and energy of a candidate as drawn: its layout is built and extracted, and the benches run on it.
-
-The candidate's netlist (candidates.py) replaces designs/comparator/comparator.spice in a copy of the
-project under build/studies/comparator_sizing/drawn/LABEL, and the copy's layout.py is given the
-candidate's compensation size and drive stages, and any column that --set moves. signoff sim then
-extracts the copy's block and runs the benches of signoff/comparator.toml on it.
-
-    python3 studies/comparator_sizing/drawn.py i4w15_t1s5_c4_0.9_0.5 --set DRIVE_CHANNEL=-10.5
-
-prints, for each corner, the kick and its upward and downward parts, the reset excursion, and where
-decision runs, the delay and the energy; and the wiring between clkb and drive from the extraction.
-"""
+"""Kickback and energy of a candidate as drawn, from the extraction of its layout."""
 
 import argparse
 import re

@@ -1,20 +1,4 @@
-"""Trip point per fF of capacitance added between two nets of the chosen schematic, at every corner.
-
-Each run adds one capacitor to the chosen candidate's netlist and finds the trip point without mismatch
-through studies/comparator_sizing/trip.sp. The weight of a pair of nets is the trip point's shift per fF.
-The right half mirrors the left, so one capacitor of each mirrored pair (p to x, and q to y) is run, and
-a capacitor that is its own mirror image (p to q) cannot move the trip point and is not run.
-
-    python3 studies/comparator_sizing/sensitivity.py
-    python3 studies/comparator_sizing/sensitivity.py --loaded build/extracted/comparator.spice
-
-The first writes designs/comparator/sensitivity.csv and the table doc/comparator_sensitivity.rst, on the
-schematic alone. The second loads the schematic with the symmetric part of the drawn wiring first: each
-capacitor of the extracted netlist and its mirror image both get their mean. Its weights, which the
-balance report reads, go to designs/comparator/sensitivity_loaded.csv and
-doc/comparator_sensitivity_loaded.rst. The runs of 1 fF give the weights, and the runs of 2 fF on the
-pairs of the review of the layout plan show how far the shift is linear.
-"""
+"""Trip point per fF added between two nets of the chosen schematic, at every corner."""
 
 import argparse
 import subprocess

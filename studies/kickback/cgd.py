@@ -1,14 +1,4 @@
-"""Cgd of M1 from the operating point of a clocked evaluate, against the overlap estimate and an AC run.
-
-    python3 studies/kickback/cgd.py
-
-runs studies/kickback/cgd_op.sp on the chosen schematic at every corner through signoff sim, whose post
-script finds a saturation and a triode instant of one M1 finger. At each instant's bias, a second
-simulation holds the finger's gate, source and bulk on DC sources and puts 1 V of AC at 1 MHz on the
-drain, and the gate current's imaginary part gives the gate-drain capacitance. The same deck with the
-finger replaced by a 1 fF capacitor must give 1 fF, which fixes the sign. The overlap estimate is the
-library's cgdo times the finger's width. It writes the table doc/kickback_cgd.rst.
-"""
+"""Cgd of M1 from the operating point, against the overlap estimate and an AC run."""
 
 import argparse
 import math

@@ -1,12 +1,4 @@
-"""Cgd of one M1 finger at two instants of the clocked evaluate, from the table that cgd_op.sp writes.
-
-signoff sim runs this after each run of studies/kickback/cgd_op.sp, in the project's root, with the run's
-folder in SIGNOFF_DIR. The saturation instant is the sample of the evaluate (24 to 34 ns) with the
-largest gate overdrive vgs - vth while vds is more than twice vdsat. The triode instant is the first
-sample after it with vds under half of vdsat and the device still on. For each it prints the operating
-point's cgd and cgdo in fF and the bias, and it exits 1 without a figure where the table is missing or
-garbled or an instant is not found.
-"""
+"""Cgd of one M1 finger at a saturation and a triode instant of the clocked evaluate."""
 
 import math
 import os
@@ -52,7 +44,11 @@ def read(path):
 
 
 def instants(rows):
-    """(saturation row, triode row) of the evaluate."""
+    """(saturation row, triode row) of the evaluate.
+
+    The saturation instant has the largest vgs - vth while vds is above twice vdsat, and the triode
+    instant is the first sample after it with vds under half of vdsat while the device is still on.
+    """
     evaluate = [row for row in rows if WINDOW[0] <= row["time"] <= WINDOW[1]]
     if not evaluate:
         raise TableError("no sample in the evaluate, 24 to 34 ns")
@@ -78,6 +74,7 @@ def figures(rows):
 
 
 def main(argv=None):
+    """signoff sim runs this after cgd_op.sp, with the run's folder in SIGNOFF_DIR."""
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
     try:

@@ -1,13 +1,4 @@
-"""The effective kick capacitance, the smallest sampling capacitance for 0.5 LSB, and kick against Cs.
-
-    python3 studies/kickback/cs.py
-
-runs studies/kickback/kick_cs.sp on the chosen schematic and on the same sizing without its compensation,
-at every corner, through signoff sim. At 5 pF it takes C_eff = Cs dV_kick / dV_drain, where dV_kick is the
-kickback figure and dV_drain the fall of M1's drain P in the same runs, and from it
-Cs_min = C_eff (dV_drain / 0.88 mV - 1). A second run at each Cs_min checks it, and the reference's table
-of 100 fF to 5 pF is run again. It writes the table doc/kickback_cs.rst.
-"""
+"""Effective kick capacitance, the smallest sampling capacitance for 0.5 LSB, and kick against Cs."""
 
 import argparse
 import re
