@@ -69,12 +69,9 @@ def prepare(name, settings, label):
 
 
 def simulate(work, bench, jobs):
-    command = ["signoff", "sim", "signoff/comparator.toml", bench, "-j", str(jobs), "--out", f"sim_{bench}"]
-    done = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    (work / f"sim_{bench}.log").write_text(done.stdout + done.stderr)
-    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-        raise run.RunError(f"{work.name}: {' '.join(command)} exited {done.returncode}")
-    return run.points(work / f"sim_{bench}", bench)
+    folder = run.sim(["signoff/comparator.toml", bench, "-j", str(jobs)], work / f"sim_{bench}",
+                     work / f"sim_{bench}.log", cwd=work)
+    return run.points(folder, bench)
 
 
 def parts(log):

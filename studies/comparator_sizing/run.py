@@ -21,12 +21,13 @@ class RunError(Exception):
     pass
 
 
-def figures(log):
-    """name: value of every 'name = number' line of one run log; a garbled value stops the reading."""
+def figures(log, names=FIGURES):
+    """name: value of every 'name = number' line of one run log, of these names or all where names is
+    None; a garbled value stops the reading."""
     found = {}
     for line in Path(log).read_text().splitlines():
         match = FIGURE.match(line.strip())
-        if match and match[1] in FIGURES:
+        if match and (names is None or match[1] in names):
             try:
                 value = float(match[2])
             except ValueError:
@@ -75,19 +76,25 @@ def statistics_of(runs):
     return table
 
 
+def sim(arguments, folder, log, cwd=ROOT):
+    """signoff sim with its output in folder and its printout in log."""
+    command = ["signoff", "sim", *arguments, "--out", str(folder)]
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    Path(log).write_text(done.stdout + done.stderr)
+    # signoff sim exits 1 where a row is missed, which is a figure of the study, not a failed run
+    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
+        raise RunError(f"{' '.join(command)} exited {done.returncode}")
+    return folder
+
+
 def run(name, benches, samples, corner, reuse=False):
     candidates.write(name, OUT)
     folder = OUT / (f"{name}_s{samples}" if samples else name)
     if reuse and all((folder / "spec" / bench).is_dir() for bench in benches):
         return folder
-    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "-D", f"candidate={name}",
-               "--samples", str(samples), "--out", str(folder)] + (["--corner", corner] if corner else [])
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    # signoff sim exits 1 where a row is missed, which is a figure of the study, not a failed run
-    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-        raise RunError(f"{' '.join(command)} exited {done.returncode}")
-    return folder
+    arguments = [CONFIG, *benches, "--schematic", "-D", f"candidate={name}", "--samples", str(samples)]
+    return sim(arguments + (["--corner", corner] if corner else []), folder, OUT / f"{folder.name}.log")
 
 
 def row(name, benches, samples, corner=None, reuse=False):

@@ -1,10 +1,8 @@
 """Trip point per fF added between two nets of the chosen schematic, at every corner."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import candidates
 import run
@@ -17,8 +15,8 @@ CHOSEN = "i4w15_t1s8_c4_0.9_0.5"
 CONFIG = "studies/comparator_sizing/sensitivity.toml"
 OUT = run.OUT / "sensitivity"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-WEIGHTS = run.ROOT / "designs" / "comparator" / "sensitivity{}.csv"
-TABLE = run.ROOT / "doc" / "comparator_sensitivity{}.rst"
+DESIGN = run.ROOT / "designs" / "comparator"
+DOC = run.ROOT / "doc"
 # the pairs that the review of the layout plan measured at tt, mV per fF (L5)
 REVIEW = {("p", "vss"): 12, ("drive", "p"): 27, ("clk", "p"): 23, ("clkb", "p"): -4, ("p", "t"): 6, ("vss", "x"): 6}
 
@@ -55,12 +53,7 @@ def trip(pair, femtofarads, load, prefix, reuse=False):
     name = prefix + name_of(pair, femtofarads)
     folder = OUT / "runs" / name
     if not (reuse and (folder / "spec" / "trip").is_dir()):
-        command = ["signoff", "sim", CONFIG, "trip", "--schematic", "-D", f"candidate={name}", "-j", "1",
-                   "--out", str(folder)]
-        done = subprocess.run(command, cwd=run.ROOT, capture_output=True, text=True)
-        (OUT / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-            raise run.RunError(f"{' '.join(command)} exited {done.returncode}")
+        run.sim([CONFIG, "trip", "--schematic", "-D", f"candidate={name}", "-j", "1"], folder, OUT / f"{name}.log")
     found = {corner: values["offset_mv"] for corner, _, _, values in run.points(folder, "trip") if "offset_mv" in values}
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
@@ -116,7 +109,7 @@ def main(argv=None):
     base = results[(None, 0)]
     weights = {pair: {corner: results[(pair, 1)][corner] - base[corner] for corner in CORNERS} for pair in classes()}
     linear = {pair: {corner: (results[(pair, 2)][corner] - base[corner]) / 2 for corner in CORNERS} for pair in REVIEW}
-    weights_file, table_file = Path(str(WEIGHTS).format(suffix)), Path(str(TABLE).format(suffix))
+    weights_file, table_file = DESIGN / f"sensitivity{suffix}.csv", DOC / f"comparator_sensitivity{suffix}.rst"
     weights_file.write_text(csv(weights, args.loaded))
     table_file.write_text(rst(base, weights, linear, args.loaded))
     for pair, values in weights.items():

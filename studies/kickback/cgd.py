@@ -2,8 +2,6 @@
 
 import argparse
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "studies" / "comparator_sizing"))
 import candidates  # noqa: E402
 import hand  # noqa: E402
+import run  # noqa: E402
 
 CHOSEN = "i4w15_t1s8_c4_0.9_0.5"
 CONFIG = "studies/kickback/study.toml"
@@ -20,35 +19,19 @@ CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40)}
 FINGER = "w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79"      # one finger of M1, as the schematic has it
 WIDTH_UM = 1.5
 FREQUENCY = 1e6
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class StudyError(Exception):
-    pass
+StudyError = run.RunError
 
 
 def printed(log):
     """name: value of every 'name = number' line of a run's log or its post script's."""
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise StudyError(f"{log}: unreadable figure: {line.strip()}") from None
-    return found
+    return run.figures(log, names=None)
 
 
 def operating_points(jobs):
     candidates.write(CHOSEN, ROOT / "build" / "studies" / "comparator_sizing")
     folder = OUT / "cgd_op"
-    command = ["signoff", "sim", CONFIG, "cgd_op", "--schematic", "-D", f"candidate={CHOSEN}", "-j", str(jobs),
-               "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / "cgd_op.log").write_text(done.stdout + done.stderr)
-    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-        raise StudyError(f"{' '.join(command)} exited {done.returncode}")
+    run.sim([CONFIG, "cgd_op", "--schematic", "-D", f"candidate={CHOSEN}", "-j", str(jobs)], folder,
+            OUT / "cgd_op.log")
     points = {}
     for corner in CORNERS:
         values = printed(folder / "spec" / "cgd_op" / corner / "post.log")

@@ -2,13 +2,13 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "studies" / "comparator_sizing"))
 import candidates  # noqa: E402
+import run  # noqa: E402
 
 DESIGNS = {"with compensation": "i4w15_t1s8_c4_0.9_0.5", "without compensation": "i4w15_t1s8_nocomp"}
 CONFIG = "studies/kickback/study.toml"
@@ -19,12 +19,8 @@ HALF_LSB_MV = 1.8 / 2 ** 10 / 2 * 1e3        # 0.879 mV at 1.8 V full scale and 
 NOMINAL_F = 5e-12
 SWEEP = ["100f", "500f", "1p", "3.4p", "5p"]
 POINT = re.compile(r"^(tt|ss_hot|ff_cold)(?:_cs_(\S+))?$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ("kick_mv", "kick_up_mv", "kick_down_mv", "kick_reset_mv", "dv_drain_v")
-
-
-class StudyError(Exception):
-    pass
+StudyError = run.RunError
 
 
 def farads(text):
@@ -46,14 +42,7 @@ def read(folder):
         match = POINT.match(log.parent.name)
         if not match:
             raise StudyError(f"{log}: unknown point {log.parent.name}")
-        values = {}
-        for line in log.read_text().splitlines():
-            figure = FIGURE.match(line.strip())
-            if figure and figure[1] in NEEDED:
-                try:
-                    values[figure[1]] = float(figure[2])
-                except ValueError:
-                    raise StudyError(f"{log}: unreadable figure: {line.strip()}") from None
+        values = run.figures(log, names=NEEDED)
         missing = [name for name in NEEDED if name not in values]
         if missing:
             raise StudyError(f"{log}: no {', '.join(missing)}")
@@ -82,15 +71,9 @@ def worst(values):
 
 
 def simulate(name, label, corner=None, cs=None, jobs=3):
-    folder = OUT / label
-    command = ["signoff", "sim", CONFIG, "kick_cs", "--schematic", "-D", f"candidate={name}", "-j", str(jobs),
-               "--out", str(folder)] + (["--corner", corner] if corner else []) + ([f"--at", f"cs={cs}"] if cs else [])
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{label}.log").write_text(done.stdout + done.stderr)
-    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-        raise StudyError(f"{' '.join(command)} exited {done.returncode}")
-    return read(folder)
+    arguments = [CONFIG, "kick_cs", "--schematic", "-D", f"candidate={name}", "-j", str(jobs)]
+    arguments += (["--corner", corner] if corner else []) + (["--at", f"cs={cs}"] if cs else [])
+    return read(run.sim(arguments, OUT / label, OUT / f"{label}.log"))
 
 
 def study(jobs):

@@ -98,7 +98,7 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 ## Comparator
 
-`designs/comparator/comparator.spice` is the schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. Its comments and sections are written by hand, and its instance lines are those that `studies/comparator_sizing/candidates.py` writes for the chosen candidate, copied in; `tests/test_comparator.py` holds the two equal. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
+`designs/comparator/comparator.spice` is the schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. Its instance lines are those that `studies/comparator_sizing/candidates.py` writes for the chosen candidate, and `tests/test_comparator.py` holds the two equal. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
 
 The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner. A net that the block does not have, a difference on a pair of nets without a weight, an unreadable netlist or weights table, and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing.rst`, Offset from the layout).
 
