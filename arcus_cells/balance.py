@@ -4,7 +4,7 @@ import csv
 import math
 from pathlib import Path
 
-from .parasitics import NetlistError, wiring
+from .parasitics import NetlistError, load, text, wiring
 
 TARGET = 0.45               # mV, the plan's design target for the systematic offset after extraction
 MIRROR = {"inp": "inn", "inn": "inp", "p": "q", "q": "p", "x": "y", "y": "x", "outp": "outn", "outn": "outp"}
@@ -43,27 +43,37 @@ def classes():
 
 
 def read_weights(path):
-    """{pair: {corner: mV per fF}} from the sensitivity table's CSV."""
+    """({pair: {corner: mV per fF}}, {pair: reason}) from the sensitivity table's CSV.
+
+    A row gives either a weight at every corner or, with the weights left empty, the written reason
+    that its capacitor moves no trip point. Every mirrored pair of the block must have one or the other.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no sensitivity table")
-    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = [line for line in text(path).splitlines() if line.strip() and not line.startswith("#")]
     reader = csv.reader(rows)
     header = next(reader, None)
-    if not header or header[:2] != ["net_a", "net_b"] or len(header) < 3:
-        raise NetlistError(f"{path}: the first row must be net_a,net_b and the corners")
-    corners = header[2:]
-    weights = {}
+    if not header or header[:2] != ["net_a", "net_b"] or header[-1] != "reason" or len(header) < 4:
+        raise NetlistError(f"{path}: the first row must be net_a,net_b, the corners and reason")
+    corners = header[2:-1]
+    weights, reasons = {}, {}
     for number, row in enumerate(reader, 2):
         if len(row) != len(header):
             raise NetlistError(f"{path}: row {number} has {len(row)} fields, the header {len(header)}")
         pair = key(row[0], row[1])
         if any(net not in NETS for net in pair) or mirror(pair) == pair:
             raise NetlistError(f"{path}: row {number}: {row[0]}-{row[1]} is no pair of mirrored nets of the block")
-        if written(pair) in weights:
+        if written(pair) in weights or written(pair) in reasons:
             raise NetlistError(f"{path}: row {number}: {row[0]}-{row[1]} or its mirror image is listed twice")
+        fields, reason = row[2:-1], row[-1].strip()
+        if reason:
+            if any(field.strip() for field in fields):
+                raise NetlistError(f"{path}: row {number}: {row[0]}-{row[1]} has both weights and a reason")
+            reasons[written(pair)] = reason
+            continue
         try:
-            values = [float(value) for value in row[2:]]
+            values = [float(value) for value in fields]
         except ValueError:
             raise NetlistError(f"{path}: row {number}: unreadable weight in {','.join(row)}") from None
         if not all(math.isfinite(value) for value in values):
@@ -73,34 +83,46 @@ def read_weights(path):
         weights[written(pair)] = {corner: sign * value for corner, value in zip(corners, values)}
     if not weights:
         raise NetlistError(f"{path}: no weights")
-    return weights
+    missing = [pair for pair in classes() if pair not in weights and pair not in reasons]
+    if missing:
+        names = ", ".join(f"{a}-{b}" for a, b in missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise NetlistError(f"{path}: {names} has neither a weight nor a reason that it moves no trip point")
+    return weights, reasons
 
 
 def terms(capacitances, weights):
-    """(pair, fF, mirror fF, {corner: mV}) for every pair whose two images differ.
+    """(pair, fF, mirror fF, {corner: mV}) for every weighted pair whose two images differ.
 
     A capacitor from p to x and its image from q to y move the trip point by their difference times
-    the weight of p to x. A difference on a pair without a weight stops the report.
+    the weight of p to x.
     """
     for pair in capacitances:
         for net in pair:
             if net not in NETS:
                 raise NetlistError(f"net {net} is not one of the block's nets ({' '.join(NETS)})")
     found = []
-    for pair in classes():
+    for pair in weights:
         here, there = capacitances.get(pair, 0.0), capacitances.get(mirror(pair), 0.0)
-        if here == there:
-            continue
-        if pair not in weights:
-            raise NetlistError(f"{pair[0]}-{pair[1]} differs from its mirror image by {here - there:+.4f} fF "
-                               f"and the sensitivity table has no weight for it")
-        found.append((pair, here, there, {corner: weight * (here - there) for corner, weight in weights[pair].items()}))
+        if here != there:
+            found.append((pair, here, there, {corner: weight * (here - there) for corner, weight in weights[pair].items()}))
     return found
+
+
+def unweighed(capacitances, reasons):
+    """(pair, fF, mirror fF, reason) for every pair named without a weight whose two images differ."""
+    return [(pair, capacitances.get(pair, 0.0), capacitances.get(mirror(pair), 0.0), reason)
+            for pair, reason in reasons.items() if capacitances.get(pair, 0.0) != capacitances.get(mirror(pair), 0.0)]
+
+
+def sides(capacitances):
+    """[(net, fF, image, fF)] of the wiring on each input and each output, the other side's net left out."""
+    return [(net, load(capacitances, net, MIRROR[net]), MIRROR[net], load(capacitances, MIRROR[net], net))
+            for net in ("inp", "outp")]
 
 
 def estimate(path, weights_path, cell="comparator"):
     """(terms, {corner: estimate in mV}) from an extracted netlist and the sensitivity table."""
-    weights = read_weights(weights_path)
+    weights, _ = read_weights(weights_path)
     found = terms(wiring(path, cell), weights)
     corners = next(iter(weights.values())).keys()
     return found, {corner: sum(term[3][corner] for term in found) for corner in corners}
@@ -108,8 +130,13 @@ def estimate(path, weights_path, cell="comparator"):
 
 def report(path, weights_path, cell="comparator", shown=12):
     """The report's lines and its fault, '' where the estimate lies within TARGET at every corner."""
-    found, totals = estimate(path, weights_path, cell)
-    corners = list(totals)
+    weights, reasons = read_weights(weights_path)
+    capacitances = wiring(path, cell)
+    found = terms(capacitances, weights)
+    corners = list(next(iter(weights.values())))
+    totals = {corner: sum(term[3][corner] for term in found) for corner in corners}
+
+    # WEIGHED PAIRS, largest first
     lines = [f"{'pair':<14}{'fF':>8}{'mirror':>8}{'diff':>9}  " + "".join(f"{corner:>9}" for corner in corners)]
     largest = sorted(found, key=lambda term: -max(abs(value) for value in term[3].values()))
     for pair, here, there, moved in largest[:shown]:
@@ -120,6 +147,15 @@ def report(path, weights_path, cell="comparator", shown=12):
         rest = {corner: sum(term[3][corner] for term in largest[shown:]) for corner in corners}
         lines.append(f"{len(largest) - shown} more pairs".ljust(39) + "".join(f"{rest[corner]:+9.3f}" for corner in corners))
     lines.append("estimate, mV".ljust(39) + "".join(f"{totals[corner]:+9.3f}" for corner in corners))
+
+    # PAIRS WITHOUT A WEIGHT and the wiring on each side
+    for pair, here, there, reason in unweighed(capacitances, reasons):
+        image = mirror(pair)
+        lines.append(f"{pair[0] + '-' + pair[1]:<14}{here:8.3f}{there:8.3f}{here - there:+9.3f}  "
+                     f"not weighed, against {image[0]}-{image[1]}: {reason}")
+    for net, here, image, there in sides(capacitances):
+        lines.append(f"{net + ', ' + image + ' wiring':<22}{here:8.3f}{there:8.3f}{here - there:+9.3f}  fF")
+
     worst = max(corners, key=lambda corner: abs(totals[corner]))
     fault = ""
     if abs(totals[worst]) > TARGET:

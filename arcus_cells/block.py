@@ -34,6 +34,7 @@ class Block:
         self.top = Drawing(name, tuple(ports))
         self.instances = {}
         self.rings = []
+        self.symmetry = None
 
     def place(self, name, description, x, y, flip=False, mirror=False):
         """Place a bare primitive with the centre of its diffusion at x and its lowest shape at y (dbu).
@@ -65,6 +66,17 @@ class Block:
         self.rings.append({"tap": tap, "net": net})
         return draw_ring(self.top, inner, tap, net)
 
+    def symmetric(self, axis, centred, twins, swap, exceptions=()):
+        """Claim the block as its own mirror image about the vertical line x = axis (dbu).
+
+        centred names the instances on the axis and twins the (left, right) instances that mirror each
+        other. swap maps each net to the net that the mirror puts in its place. An exception is
+        (name, instances, rects): one-sided instances and the top cell's rectangles drawn for them.
+        """
+        self.symmetry = {"axis": axis, "centred": list(centred), "twins": [list(pair) for pair in twins],
+                         "swap": dict(swap),
+                         "exceptions": [(name, list(instances), list(rects)) for name, instances, rects in exceptions]}
+
     def flat(self):
         """Every shape of the block in one drawing, with the top cell's pins."""
         flat = Drawing(self.name, self.top.ports)
@@ -82,6 +94,10 @@ class Block:
             instance.dx -= x
             instance.dy -= y
             instance.placed = instance.placed.moved(-x, -y)
+        if self.symmetry:
+            self.symmetry["axis"] -= x
+            self.symmetry["exceptions"] = [(name, instances, [rect.moved(-x, -y) for rect in rects])
+                                           for name, instances, rects in self.symmetry["exceptions"]]
 
     # VIEWS
 
@@ -105,7 +121,25 @@ class Block:
                                "x": round(instance.dx * kit.DBU, 3), "y": round(instance.dy * kit.DBU, 3),
                                "flip": instance.flip, "mirror": instance.mirror,
                                "description": to_dict(instance.description)}
-                              for instance in self.instances.values()]}
+                              for instance in self.instances.values()],
+                "mirror": self.mirror_description()}
+
+    def mirror_description(self):
+        """The claimed symmetry in um, or None where the block claims none."""
+        if self.symmetry is None:
+            return None
+        pairs = []
+        for net, partner in self.symmetry["swap"].items():
+            if [partner, net] not in pairs:
+                pairs.append([net, partner])
+        exceptions = []
+        for name, instances, rects in self.symmetry["exceptions"]:
+            region = {}
+            for rect in rects:
+                region.setdefault(rect.layer, []).append([round(value * kit.DBU, 3) for value in rect.box])
+            exceptions.append({"name": name, "instances": instances, "region": region})
+        return {"axis": round(self.symmetry["axis"] * kit.DBU, 3), "centred": self.symmetry["centred"],
+                "twins": self.symmetry["twins"], "swap": pairs, "exceptions": exceptions}
 
     def write(self, out, generator):
         """build/gds, build/lef and build/desc, each under a temporary name first."""
@@ -118,7 +152,8 @@ class Block:
                 path.parent.mkdir(parents=True, exist_ok=True)
                 staged[view] = path.with_name(f".part.{path.name}")
             self.layout().write(str(staged["gds"]))
-            lef.write(self.flat(), staged["lef"], generator, self.lef_pins)
+            # No route may cross the block on met4, because a few aF from a net over the latch is a visible offset.
+            lef.write(self.flat(), staged["lef"], generator, self.lef_pins, covered=("met4",))
             staged["desc"].write_text(json.dumps(self.description(), indent=2) + "\n")
         except Exception:
             for path in staged.values():

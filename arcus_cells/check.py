@@ -409,7 +409,7 @@ def check_cell(name, out="build"):
 
 # BLOCK: primitive subcells placed in a top cell that holds the rings, the routes and the ports
 
-BLOCK_KEYS = ("block", "ports", "rings", "instances")
+BLOCK_KEYS = ("block", "ports", "rings", "instances", "mirror")
 INSTANCE_KEYS = ("name", "cell", "x", "y", "flip", "mirror", "description")
 PORT_LABELS = ("met1.label", "met2.label", "met3.label")
 RING_DEVICES = {"ptap": ("nfet", "nsdm"), "ntap": ("pfet", "psdm")}
@@ -486,6 +486,7 @@ def read_block(data, path):
         twice = sorted({value for value in found if found.count(value) > 1})
         if twice:
             raise InputError(f"{path}: instance {key} {twice[0]!r} is listed twice")
+    read_mirror(data, path)
     return data
 
 
@@ -544,6 +545,259 @@ def placed_fault(fault, name, placed):
     return Fault(fault.rule, point.x, point.y, f"instance {name} ({placed.cell.name}): {fault.text}")
 
 
+# MIRROR: the symmetry that the block's description claims, held against the GDS
+
+MIRROR_LIMIT = 5            # nm, one grid step, so that a diffusion an odd number of steps wide counts as centred
+MIRROR_KEYS = ("axis", "centred", "twins", "swap", "exceptions")
+EXCEPTION_KEYS = ("name", "instances", "region")
+ROUTING_LAYERS = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")
+TRACK_SWAP = (("da", "db"), ("ga", "gb"))       # a pair's A and B tracks, which the mirror exchanges
+LAYER_NAMES = {value: key for key, value in kit.LAYERS.items()}
+
+
+def names(value, where):
+    if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+        raise InputError(f"{where}: {value!r} is not a list of names")
+    return value
+
+
+def name_pairs(value, where):
+    if not isinstance(value, list) or not all(
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(item, str) and item for item in pair)
+            and pair[0] != pair[1] for pair in value):
+        raise InputError(f"{where}: {value!r} is not a list of pairs of two names")
+    return value
+
+
+def read_box(value, where):
+    """[left, bottom, right, top] in um to a box in database units."""
+    if not isinstance(value, list) or len(value) != 4:
+        raise InputError(f"{where}: {value!r} is not a box [left, bottom, right, top]")
+    left, bottom, right, top = (database_units(number, where) for number in value)
+    if left >= right or bottom >= top:
+        raise InputError(f"{where}: {value!r} is not a box [left, bottom, right, top]")
+    return db.Box(left, bottom, right, top)
+
+
+def read_mirror(data, path):
+    where = f"{path}: key 'mirror'"
+    mirror = data["mirror"]
+    exact_keys(mirror, MIRROR_KEYS, where)
+    database_units(mirror["axis"], f"{where}: key 'axis'")
+    names(mirror["centred"], f"{where}: key 'centred'")
+    name_pairs(mirror["twins"], f"{where}: key 'twins'")
+    name_pairs(mirror["swap"], f"{where}: key 'swap'")
+    nets = [net for pair in mirror["swap"] for net in pair]
+    twice = sorted({net for net in nets if nets.count(net) > 1})
+    if twice:
+        raise InputError(f"{where}: key 'swap' names net {twice[0]!r} twice")
+
+    exceptions = mirror["exceptions"]
+    if not isinstance(exceptions, list):
+        raise InputError(f"{where}: key 'exceptions' is {exceptions!r}, not a list of exceptions")
+    for index, exception in enumerate(exceptions):
+        inside = f"{where}: exception {index + 1}"
+        exact_keys(exception, EXCEPTION_KEYS, inside)
+        if not isinstance(exception["name"], str) or not exception["name"]:
+            raise InputError(f"{inside}: key 'name' is {exception['name']!r}, not a name")
+        names(exception["instances"], f"{inside}: key 'instances'")
+        region = exception["region"]
+        if not isinstance(region, dict):
+            raise InputError(f"{inside}: key 'region' is {region!r}, not boxes by layer")
+        for layer, boxes in region.items():
+            if layer not in ROUTING_LAYERS:
+                raise InputError(f"{inside}: region layer {layer!r} is not one of {', '.join(ROUTING_LAYERS)}")
+            if not isinstance(boxes, list) or not boxes:
+                raise InputError(f"{inside}: region {layer} is {boxes!r}, not a list of boxes")
+            for box in boxes:
+                read_box(box, f"{inside}: region {layer}")
+    found = [exception["name"] for exception in exceptions]
+    twice = sorted({name for name in found if found.count(name) > 1})
+    if twice:
+        raise InputError(f"{where}: exception {twice[0]!r} is listed twice")
+
+    # An instance takes one place at most: on the axis, in a twin pair or in an exception
+    listed = mirrored_names(mirror)
+    twice = sorted({name for name in listed if listed.count(name) > 1})
+    if twice:
+        raise InputError(f"{where}: lists instance {twice[0]!r} twice")
+
+
+def mirrored_names(mirror):
+    return (mirror["centred"] + [name for pair in mirror["twins"] for name in pair]
+            + [name for exception in mirror["exceptions"] for name in exception["instances"]])
+
+
+def beyond_limit(region):
+    """The pieces of a region that reach more than MIRROR_LIMIT across, largest first."""
+    # The region is doubled before it is shrunk by the limit, so that a sliver exactly MIRROR_LIMIT wide vanishes
+    doubled = db.ICplxTrans(2.0)
+    pieces = [polygon for polygon in region.merged().each()
+              if not db.Region(polygon).transformed(doubled).sized(-MIRROR_LIMIT).is_empty()]
+    return sorted(pieces, key=lambda polygon: (-polygon.area(), polygon.bbox().left, polygon.bbox().bottom))
+
+
+def placed_layers(layout, placed):
+    """Every layer of an instance's cell, in the block's coordinates."""
+    regions = {}
+    for index in layout.layer_indexes():
+        region = db.Region(placed.cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            regions[index] = region.transformed(placed.cell_inst.trans).merged()
+    return regions
+
+
+def layer_name(layout, index):
+    info = layout.get_info(index)
+    return LAYER_NAMES.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+
+
+def exception_regions(layout, top, block):
+    """The excepted shapes by layer, each of which the top cell must draw."""
+    regions = {}
+    for exception in block["mirror"]["exceptions"]:
+        for layer, boxes in exception["region"].items():
+            drawn = db.Region(top.shapes(layout.layer(*kit.LAYERS[layer])))
+            for box in boxes:
+                shape = read_box(box, layer)
+                if not (db.Region(shape) - drawn).is_empty():
+                    raise InputError(f"{block['block']}: exception '{exception['name']}': the {layer} box {box} "
+                                     f"is not drawn in the top cell")
+                regions.setdefault(layer, db.Region()).insert(shape)
+    return regions
+
+
+def swapped_tracks(placed, block):
+    """The A and B tracks of every pair on the axis, each with the lift that takes its image onto its partner."""
+    from .build import draw
+    instances = {instance["name"]: instance for instance in block["instances"]}
+    tracks = []
+    for name in block["mirror"]["centred"]:
+        description = instances[name]["description"]
+        if description["primitive"] != "pair":
+            continue
+        trans = placed[name].cell_inst.trans
+        pins = draw(rebuilt(description), ring=False).pins
+        for one, other in TRACK_SWAP:
+            found = [sorted((trans * db.Box(*pin.box) for pin in pins if pin.net == net),
+                            key=lambda box: (box.bottom, box.left)) for net in (one, other)]
+            for a, b in zip(*found):
+                tracks += [(a, b.bottom - a.bottom), (b, a.bottom - b.bottom)]
+    return tracks
+
+
+def mirror_image(region, flip, tracks):
+    """The region mirrored, where a polygon on a pair's A or B track lands on its partner track.
+
+    A polygon lies on a track when it is no taller than the track and centred inside it, as a via stack
+    onto the track is, while a riser that crosses the track is taller.
+    """
+    image = db.Region()
+    for polygon in region.merged().each():
+        box = polygon.bbox()
+        lift = next((lift for track, lift in tracks
+                     if box.height() <= track.height() and track.contains(box.center())), 0)
+        image.insert(polygon.transformed(flip).moved(0, lift))
+    return image.merged()
+
+
+def centred_faults(layout, placed, block, axis):
+    faults = []
+    for name in block["mirror"]["centred"]:
+        diffusion = db.Region(placed[name].cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
+        box = diffusion.transformed(placed[name].cell_inst.trans).bbox()
+        if box.empty():
+            x, y = centre(placed[name].bbox())
+            faults.append(Fault("block.mirror.axis", x, y, f"instance {name} has no diffusion to centre"))
+            continue
+        offset = (box.left + box.right) / 2 - axis       # database units, 1 nm
+        if abs(offset) > MIRROR_LIMIT:
+            x, y = centre(box)
+            faults.append(Fault("block.mirror.axis", x, y, f"instance {name} has its diffusion centred "
+                                                           f"{offset:+.1f} nm from the axis at x = {axis * kit.DBU:.3f}"))
+    return faults
+
+
+def twin_faults(layout, placed, block, flip):
+    faults = []
+    instances = {instance["name"]: instance for instance in block["instances"]}
+    for left, right in block["mirror"]["twins"]:
+        x, y = centre(placed[right].bbox())
+        if instances[left]["description"] != instances[right]["description"]:
+            faults.append(Fault("block.mirror.twin", x, y, f"instance {right} is not drawn as its twin {left}"))
+            continue
+        image = {index: region.transformed(flip) for index, region in placed_layers(layout, placed[left]).items()}
+        found = placed_layers(layout, placed[right])
+        odd = [index for index in sorted(set(image) | set(found))
+               if beyond_limit(image.get(index, db.Region()) ^ found.get(index, db.Region()))]
+        if odd:
+            expected = placed[left].bbox().transformed(flip)
+            box = placed[right].bbox()
+            faults.append(Fault("block.mirror.twin", x, y,
+                                f"instance {right} is not the mirror image of {left}: its outline lies "
+                                f"{box.left - expected.left:+d}, {box.bottom - expected.bottom:+d} nm from the image, "
+                                f"and {', '.join(layer_name(layout, index) for index in odd)} differ"))
+
+    listed = set(mirrored_names(block["mirror"]))
+    for instance in block["instances"]:
+        if instance["name"] not in listed:
+            x, y = centre(placed[instance["name"]].bbox())
+            faults.append(Fault("block.mirror.twin", x, y, f"instance {instance['name']} is neither on the axis, "
+                                                           f"nor twinned, nor an exception"))
+    return faults
+
+
+def route_mirror_faults(layout, top, placed, block, flip):
+    faults = []
+    axis = block["mirror"]["axis"]
+    tracks = swapped_tracks(placed, block)
+    excepted = exception_regions(layout, top, block)
+    for layer in ROUTING_LAYERS:
+        region = db.Region(top.shapes(layout.layer(*kit.LAYERS[layer]))).merged()
+        odd = region ^ mirror_image(region, flip, tracks)
+        if layer in excepted:
+            odd -= excepted[layer] + excepted[layer].transformed(flip)
+        pieces = beyond_limit(odd)
+        if pieces:
+            box = pieces[0].bbox()
+            x, y = centre(box)
+            faults.append(Fault("block.mirror.route", x, y,
+                                f"{layer} of the top cell differs from its mirror image about x = {axis:.3f} in "
+                                f"{len(pieces)} pieces, the largest from ({box.left * kit.DBU:.3f}, "
+                                f"{box.bottom * kit.DBU:.3f}) to ({box.right * kit.DBU:.3f}, {box.top * kit.DBU:.3f})"))
+    return faults
+
+
+def label_mirror_faults(layout, top, block, flip):
+    """Each port label of an exchanged net must have its partner's label at its mirror image."""
+    swap = {}
+    for one, other in block["mirror"]["swap"]:
+        swap[one], swap[other] = other, one
+    faults = []
+    for layer in PORT_LABELS:
+        texts = list(db.Texts(top.shapes(layout.layer(*kit.LAYERS[layer]))).each())
+        for text in texts:
+            if text.string not in swap:
+                continue
+            image = flip * db.Point(text.x, text.y)
+            if not any(other.string == swap[text.string] and abs(other.x - image.x) <= MIRROR_LIMIT
+                       and abs(other.y - image.y) <= MIRROR_LIMIT for other in texts):
+                faults.append(Fault("block.mirror.label", text.x * kit.DBU, text.y * kit.DBU,
+                                    f"{layer} label {text.string} has no label {swap[text.string]} at its mirror image "
+                                    f"({image.x * kit.DBU:.3f}, {image.y * kit.DBU:.3f})"))
+    return faults
+
+
+def mirror_block_faults(layout, top, placed, block):
+    unknown = [name for name in mirrored_names(block["mirror"]) if name not in placed]
+    if unknown:
+        raise InputError(f"{block['block']}: the mirror entry names {unknown[0]!r}, which is no instance of the block")
+    axis = database_units(block["mirror"]["axis"], "axis")
+    flip = db.Trans(db.Trans.M90, 2 * axis, 0)
+    return (centred_faults(layout, placed, block, axis) + twin_faults(layout, placed, block, flip)
+            + route_mirror_faults(layout, top, placed, block, flip) + label_mirror_faults(layout, top, block, flip))
+
+
 def check_block(gds, block):
     layout, top = read_layout(gds, block["block"])
     placed = placements(layout, top, block)
@@ -567,4 +821,4 @@ def check_block(gds, block):
         copy, cell = labelled(layout, placed[instance["name"]].cell, instance["description"])
         found = device_faults(Shapes(copy, cell), cell, instance["description"])
         faults += [placed_fault(fault, instance["name"], placed[instance["name"]]) for fault in found]
-    return faults
+    return faults + mirror_block_faults(layout, top, placed, block)

@@ -13,13 +13,21 @@ class NetlistError(Exception):
     pass
 
 
+def text(path):
+    """The file's text, refused in one line where a byte is not UTF-8."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: byte 0x{error.object[error.start]:02x} at offset {error.start} is not UTF-8 text") from None
+
+
 def statements(path):
     """(line number, words) of every statement, continuation lines joined and names folded to lower case."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no extracted netlist")
     joined = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text(path).splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("*"):
             continue

@@ -1,7 +1,7 @@
 StrongARM comparator: datasheet
 ===============================
 
-The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM latch with kickback compensation and output inverters, drawn in sky130 from the arcus-cells primitives with nfet_01v8 and pfet_01v8 only. Every figure of the specification below is of the extracted block (Magic's capacitance extraction) from ``signoff run signoff/comparator.toml`` on 25 December 2026, which ended in SIGNOFF PASS (``build/signoff/comparator/spec/table.md`` and ``values.csv`` of that run). How the sizes were found, with every candidate and run, is in ``doc/comparator_sizing.rst``, and the kickback analysis in ``doc/kickback_study.rst``.
+The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM latch with kickback compensation and output inverters, drawn in sky130 from the arcus-cells primitives with nfet_01v8 and pfet_01v8 only. Every figure of the specification below is of the extracted block (Magic's capacitance extraction) from ``signoff run signoff/comparator.toml`` on 25 December 2026 (``spec/table.md`` and ``values.csv`` of that run). Every row holds at the three corners. Two of the crossing rows, the delay at ss and -40 C and the energy at ff and 125 C, are not met and stand in ``signoff/pending``, so that run ended in SIGNOFF OPEN. How the sizes were found, with every candidate and run, is in ``doc/comparator_sizing.rst``, and the kickback analysis in ``doc/kickback_study.rst``.
 
 Circuit
 -------
@@ -48,7 +48,7 @@ Ports
      - met1, the p+ ring of the lower region
      - 0 V, also the substrate tie
 
-The block is 23.06 um wide and 34.545 um tall, with nothing above met3. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``). It netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
+The block is 23.06 um wide and 34.545 um tall, with nothing drawn above met3. Its LEF obstructs met4 over the whole block, so that no route of the ADC runs over the latch nodes. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``). It netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
 
 Operating conditions
 --------------------
@@ -109,11 +109,17 @@ Specification after extraction
      - at most 5 ns
      - 2.72 ns (54%)
      - nominal
-   * - energy a decision at 1.8 V
+   * - energy a decision at 1.8 V, clock included
      - 0.4346 / 0.4628 / 0.4175 pJ
      - 0.4628 pJ, ss_hot
      - at most 0.5 pJ
      - 0.037 pJ (7%)
+     - nominal
+   * - of it from vdd, clock driver apart
+     - 0.3565 / 0.3845 / 0.3399 pJ
+     - 0.3845 pJ, ss_hot
+     - none
+     -
      - nominal
    * - yield at 1.5 V
      - 1 / 1 / 1
@@ -121,6 +127,53 @@ Specification after extraction
      - at least 0.95
      - 0.05
      - 40 a corner
+
+The energy row counts the charge that the clock source delivers into clk up to its falling ramp, as the limits file says. ``energy_vdd_pj``, printed beside it by the same bench, is the part drawn from vdd alone, for a budget that gives the clock driver its own line. The difference, 0.078 pJ at every corner, is the clock's gate and wiring load at 1.8 V.
+
+Crossings of process and temperature
+------------------------------------
+
+The rows kickback_crossings, delay_crossings and energy_crossings repeat the kickback, delay and energy rows at -40 C and at 125 C of each process corner, with the corner's resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - row
+     - tt -40 C
+     - tt 125 C
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - kickback on 5 pF, mV (at most 0.88)
+     - 0.492
+     - 0.527
+     - 0.483
+     - 0.528
+     - 0.502
+     - 0.524
+   * - delay at 1.5 V, ns (at most 5)
+     - 3.364
+     - 1.774
+     - **5.110**
+     - 2.251
+     - 2.276
+     - 1.433
+   * - energy at 1.8 V, pJ (at most 0.5)
+     - 0.4134
+     - 0.4753
+     - 0.4117
+     - 0.4628
+     - 0.4175
+     - **0.5088**
+
+Two figures miss their rows: the delay at ss and -40 C, 5.110 ns, and the energy at ff and 125 C, 0.5088 pJ. Both stand in ``signoff/pending`` with these figures. Their causes have not been analysed yet, and the redraw of step 6 works on them. The delay is longest where it is cold and, in the next section, where the input common mode is low, which points at the input pair's overdrive at 1.5 V.
+
+Input common mode
+-----------------
+
+The stretch rows delay_common_mode and kickback_common_mode move both inputs 100 mV below and above vdd/2 (bench parameter ``cm_shift``). The kickback stays under its row, 0.564 to 0.638 mV. The delay at 1.5 V is 1.26 to 1.56 ns with the inputs 100 mV high, and with the inputs 100 mV low it is 6.38 ns at tt and 4.60 ns at ss_hot. At ff_cold with the inputs 100 mV low the winning output reaches only 1.19 V of 1.5 V in 10 ns, so the decision bench prints no figure. A probe of the same run deck shows the falling latch node (X, for a positive input) still at 0.47 V at the end of the evaluate, with P at the same level and 10.7 uA drawn from vdd, which leaves the output inverter partly on. The cause and the common-mode range are for step 7.
 
 The yield is the share of samples whose trip point lies within +-20 mV and whose delay at 1 mV past it is at most 10 ns. The area, 796.61 um2, is printed against the stretch row of 400 um2 and misses it. The row gates nothing.
 
@@ -149,6 +202,6 @@ Clock to output against the input difference, each polarity, at both supplies an
 Not characterised
 -----------------
 
-- Offset and delay over the input common mode (pending row ``build:characterisation:common_mode``), and the supplies and temperatures between the corners (``build:crossings``).
+- Offset and delay over the input common mode beyond the two points above (pending row ``build:characterisation:common_mode``), and the supplies between 1.5 V and 1.8 V.
 - Noise, and the wire resistance, which the extraction leaves out.
 - Metastability: the delay sweep starts at 0.5 mV.

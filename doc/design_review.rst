@@ -29,12 +29,12 @@ First review
      - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
      - high
      - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
-     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.441 mV at ss_hot in clocked operation with the row-end dummies, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.47 fC, 2.30 mV, against 2.01 mV from the bench without compensation). The extracted row ``comparator:spec:kickback`` gives about 0.70 mV at every corner after extraction, under the 0.88 mV limit, but 0.26 mV above the schematic at ss_hot, past the 0.13 mV kept for wiring (``doc/comparator_sizing.rst``, After extraction). Not built: ``build:study:extracted_kickback``.
+     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.441 mV at ss_hot in clocked operation with the row-end dummies, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.47 fC, 2.30 mV, against 2.01 mV from the bench without compensation). After extraction the kickback row gives 0.504 / 0.528 / 0.502 mV at tt / ss_hot / ff_cold, each within 0.13 mV of the schematic, once the drive channel moved and the compensation was re-tuned on the drawn block (``doc/comparator_sizing.rst``, Kickback after extraction). ``doc/kickback_study.rst`` holds the extracted table.
    * - 4
      - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
      - high
      - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. The compensation is driven by the clock through two inverters, so that its charge arrives with the input pair's draw (row Z1).
-     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive (before the row-end dummies, 0.441 mV with them). Not built: ``build:study:extracted_kickback``.
+     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive (before the row-end dummies, 0.441 mV with them). On the extracted block the reset excursion is 0.354 / 0.489 / 0.296 mV, under the evaluate's kick at every corner (``doc/kickback_study.rst``, On the extracted block).
    * - 5
      - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
      - high
@@ -49,7 +49,7 @@ First review
      - 18 and 20 search steps for 40 samples at three corners come to 4.6 to 6.7 hours of CI on two cores.
      - high
      - 13 steps over +-400 mV, input changes by ``alter``, one ngspice thread a run, and a CI budget written from the measured time of one extracted sample with the fault runs counted.
-     - ``benches/comparator/offset.sp``. One extracted sample takes 2.3 to 3.3 s of one core, and the whole comparator sign-off on the extracted block is written in ``doc/comparator_sizing.rst``, Run time and the CI budget.
+     - ``benches/comparator/offset.sp``. One extracted sample takes 1.4 to 2.1 s of wall time and 2.3 to 3.4 s of CPU time (``/usr/bin/time ngspice -b`` on the run deck of sample 1 at each corner, from ``signoff run signoff/comparator.toml`` on 25 December 2026), and the whole comparator sign-off on the extracted block is written in ``doc/comparator_sizing.rst``, Run time and the CI budget.
    * - 8
      - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
      - high
@@ -64,7 +64,7 @@ First review
      - With outp's inverter on P, LVS is clean, every search walks to -400 mV, sigma reads zero and delay 0.5 ns.
      - high
      - An evaluate counts only with exactly one output above 0.9 vdd and the other below 0.1 vdd. The delay bench requires outp to rise for +1 mV and outn for -1 mV. A search that ends within one step of its range prints no figure.
-     - The three benches, with ``tests/test_benches.py`` on a behavioural stand-in, and the fault output_on_p, which fails offset_sigma/schematic and delay/schematic in ``signoff run signoff/comparator.toml``. Not built: its layout half (``build:fault:output_on_p``).
+     - The three benches, with ``tests/test_benches.py`` on a behavioural stand-in, and the faults output_on_p_sigma and output_on_p_delay, which patch the drawn block and its schematic together and fail offset_sigma and delay on the extracted block in ``signoff run signoff/comparator.toml``.
 
 Second review
 -------------
@@ -203,7 +203,7 @@ Found while sizing
      - Kickback is sharp in the compensation size. In clocked operation, before the row-end dummies, 5% more or less width of MC1 and MC2 moves it from 0.432 mV to 0.494 and 0.496 mV, and 10% less width to 0.575 mV.
      - medium
      - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
-     - ``build:study:extracted_kickback`` and the extracted row ``comparator:spec:kickback``.
+     - The kickback row on the extracted block, 0.504 / 0.528 / 0.502 mV, and the candidates drawn and extracted by ``studies/comparator_sizing/drawn.py`` (``doc/comparator_sizing.rst``, Kickback after extraction), where 0.05 um less width of MC1 and MC2 (0.85 against 0.9 um) moves the extracted kick at ss_hot by 0.023 mV with the ``s8`` drive and by 0.072 mV with ``s9``.
 
 Review of steps 2 and 3
 -----------------------
@@ -270,3 +270,83 @@ Review of the layout plan
      - medium
      - The deciding figure is the extracted offset with mismatch off. The first drawing gave about -3 mV. Two causes were found and mended by construction: the P and Q risers ran 0.23 um beside the NMOS latch's cross routes, which lie on met1 on one side and met2 on the other (moved 0.5 um out, -1.6 mV), and both latches had X's cross route on met1 and Y's on met2 (the PMOS latch is now placed as the NMOS latch's mirror image, which swaps the two layers, -0.34 mV). The sensitivity table on the schematic gives 11.5, 24.1, 21.6, -2.9 and 7.3 mV per fF from P and 5.8 mV per fF from X at tt, near the review's figures, and the drawn wiring's own load halves them. The balance report weighs each capacitor's difference from its mirror image with the loaded table and fails past 0.45 mV.
      - ``make balance``, whose report estimates -0.394 / -0.437 / -0.362 mV at tt / ss_hot / ff_cold against -0.388 / -0.427 / -0.357 mV from the extracted block's 18-step trip point (``doc/comparator_sizing.rst``, Offset from the layout), and ``tests/test_balance_report.py``, with cases just inside and just past 0.45 mV, both orders of the heavier side and the worst corner, and a missing or garbled netlist or table.
+
+Review of steps 4a, 4b and 5
+----------------------------
+
+The review of the signed-off comparator (923d9b4) planted faults on copies of the built block, fed new bad inputs to the checks, read the LEF in OpenROAD and read the studies, the datasheet and their tests. Each row gives what it found and what now shows it mended. The sign-off figures below are from ``signoff run signoff/comparator.toml`` on the drawing of 923d9b4 with the new lock, extracted with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The lock adds the binding rows kickback_crossings, delay_crossings and energy_crossings (-40 C and 125 C of every process corner), the stretch rows delay_common_mode and kickback_common_mode (``cm_shift`` of -0.1 V and +0.1 V), and the amplifier's limits file.
+     - high
+     - The lock is copied. The kickback and decision benches take ``cm_shift`` (default 0) and set every input source to vdd/2 + cm_shift. Sign-off measures kickback_crossings at most 0.528 mV (met), delay_crossings 5.110 ns at ss_hot -40 C 1.5 V against at most 5 ns, and energy_crossings 0.5088 pJ at ff_cold 125 C against at most 0.5 pJ. The two unmet rows stand in ``signoff/pending`` with these figures, and step 6 works on them. kickback_common_mode gives 0.564 to 0.638 mV. delay_common_mode gives no figure: at ff_cold with the inputs 100 mV below vdd/2, the winning output ends the evaluate at 1.19 V of 1.5 V. A probe of that point shows X and P both near 0.47 V at the end of the evaluate and 10.7 uA still drawn from vdd, so the latch does not complete a decision. Step 7 measures the common mode range.
+     - ``signoff run signoff/comparator.toml`` (SIGNOFF OPEN, both rows pending), and ``tests/test_benches.py::test_the_inputs_sit_at_half_the_supply_plus_the_shift``, whose stand-in decides only within 10 mV of a set common mode, with shifts just inside and just past it.
+   * - R2
+     - An input pair moved 20 nm right in ``designs/comparator/layout.py`` passed the own check, DRC, LVS and the balance report, because the GDS and the description agreed.
+     - high
+     - A block rule holds the mirror symmetry that the layout claims, with a 5 nm tolerance. Every instance on the axis must be centred on it (block.mirror.axis). Every left instance must have its twin, of the same cell mirrored, at the mirrored place (block.mirror.twin). The top cell's routes on the swapped nets must be mirror images (block.mirror.route), and so must the port labels (block.mirror.label). The description lists the intended exceptions by name: the drive inverters with their channels, and the clock port's feed from the left edge.
+     - ``tests/faults/shift_input_pair.patch`` applied to a copy by ``tests/test_block_check.py::test_shifted_input_pair_fault_is_caught``, and ``test_instance_mirror_limit``, ``test_route_mirror_limit`` and ``test_port_label_mirror_limit``, each with a case 5 nm inside and 6 nm past the tolerance. A blind spot is left: the drive feed's met1 on the compensation pair's upper source track is part of the named exception.
+   * - R3
+     - The balance report judged only the net pairs that had a weight, so inp to vss (2.51 against 3.16 fF) and clkb to outp (1.09 against 0 fF) passed unseen.
+     - high
+     - Every mirror pair of the block must have a weight or be named in the weights file with its reason. A pair with neither stops the report (rule input). The six pairs of an input against a net of both halves are named: an input held by a source moves no trip point, and on the ADC's top plate they are kickback, which the kickback bench measures. The report prints the named pairs' differences and each side's input and output wiring beside the estimate. At 923d9b4 inp and inn have 4.045 and 4.484 fF, and outp and outn have 3.295 and 2.530 fF.
+     - ``tests/test_balance_report.py::test_a_pair_without_a_weight_is_printed_with_its_reason``, ``test_each_side_wiring_is_printed``, ``test_the_committed_tables_weigh_or_name_every_pair``, and the cases ``both.csv``, ``missing.csv`` and ``old_header.csv``.
+   * - R4
+     - The worst corner was picked by absolute value, but no test had corners of opposite sign, so a mutant that drops the absolute value passed.
+     - medium
+     - Cases with corners of opposite sign in both orders, and a netlist whose estimate lies just past -0.45 mV together with one just inside it.
+     - ``tests/test_balance_report.py::test_corners_of_opposite_sign_are_judged_by_size_in_both_orders`` (``opposite_ss.csv``, ``opposite_tt.csv``) and ``test_just_past_the_target_below_zero_fails`` (``past_negative.spice``, ``within_negative.spice``).
+   * - R5
+     - One non-UTF-8 byte in a netlist or a weights file ended ``balance`` and ``balance-report`` in a traceback.
+     - medium
+     - Both are refused in one line with rule input.
+     - ``tests/test_balance_report.py::test_a_byte_that_is_not_utf8_is_refused_in_one_line`` (both commands) and ``test_a_weights_file_that_is_not_utf8_is_refused_in_one_line``, with ``not_utf8.spice`` and ``not_utf8.csv``.
+   * - R6
+     - ``views/comparator.lef`` had no obstruction above met3, and OpenROAD routed 22 um of met4 across the placed macro, over P, Q, X and Y.
+     - high
+     - The LEF obstructs met4 over the whole block. At 12 mV per fF on P, a few aF from a digital net is a visible offset, so the core alone is not enough.
+     - ``tests/test_views.py::test_comparator_lef_obstructs_met4_over_the_block`` and ``test_met4_gap_found``. The LEF was not read in OpenROAD again.
+   * - R7
+     - No test reached the 24 to 34 ns window or the ``vgs > vth`` terms of ``studies/kickback/cgd_post.py``.
+     - medium
+     - Samples at 23.9 ns and 34.1 ns with more overdrive than the chosen instant, one with vds under vdsat/2 and vgs under vth, and one saturated sample with vgs under vth.
+     - ``tests/test_kickback_study.py::test_samples_outside_the_evaluate_or_with_m1_off_are_no_instant`` (``bounds.txt``, ``off_saturated.txt``). Widening the window to (0, 1), dropping the saturation instant's ``vgs > vth`` and dropping the triode instant's, each on a scratch copy, fails one test each.
+   * - R8
+     - ``doc/plots/plots.py`` took a nan trip point, read a nan inside the evaluate as no kick, and raised a bare ValueError on a garbled number.
+     - medium
+     - ``finite()`` refuses each with PlotError, naming the file and line.
+     - ``tests/test_datasheet_plots.py::test_a_nan_within_the_evaluate_fails``, ``test_offsets_that_cannot_be_read_fail``, ``test_a_sweep_without_delays_fails`` and ``test_samples_that_cannot_be_read_fail``, one case each.
+   * - R9
+     - No test ran ``studies/kickback/kick_cs.sp``, ``studies/datasheet/kick_wave.sp`` or ``delay_sweep.sp``. kick_wave.sp wrote its level as 0.9 V and checked no decision.
+     - medium
+     - kick_wave.sp sets its level from the supply and ``cm_shift``. It writes a table only after both evaluates end in a valid decision. kick_cs.sp prints no figure where the drain of M1 was never measured.
+     - ``tests/test_kickback_study.py`` runs kick_cs.sp on the bench stand-in with a set drain fall: both orders, the reset dip, the sampling capacitance, C_eff read back by ``cs.py``, a first decision just inside and past the evaluate, and a block without the drain node. ``tests/test_datasheet_decks.py`` runs kick_wave.sp at 1.5 V and 1.8 V with and without a shift, and delay_sweep.sp.
+   * - R10
+     - ``tests/test_comparator_layout.py`` compared mirrored routes without their y position.
+     - medium
+     - Whole boxes are compared. Only the track via stacks, which must differ, are exempted.
+     - ``tests/test_comparator_layout.py::test_each_differential_route_mirrors_its_partner`` and ``test_route_moved_01um_breaks_the_mirror``.
+   * - R11
+     - Rows 3, 4, 7, 10 and Z3 of the sizing review were stale.
+     - low
+     - They now give the extracted figures of 923d9b4, name no removed pending row, and give row 7's time a sample from ``/usr/bin/time`` on sample 1's decks.
+     - Reading the rows against ``signoff/pending`` and the sign-off run above.
+   * - R12
+     - ``doc/kickback_study.rst`` called ngspice's ``cgd`` wrong twice over, read one comparison twice, described C_eff as a gate-drain capacitance, and gave the schematic's margin as the block's.
+     - medium
+     - The note calls ``cgd`` BSIM4's transcapacitance dQg/dVd and the physical capacitance cgdo - cgd, with cf inside cgdo. C_eff is the charge returned per volt of drain fall, 8.28 of the 11.47 fC of hand calculation 1 being channel charge. The margins are 44 % on the schematic and 40 % extracted, and 0.09 V is vds.
+     - Reading the note against the study's runs.
+   * - R13
+     - The datasheet's energy row includes the clock's charge, with no vdd-only figure for an ADC designer's clock budget.
+     - low
+     - The decision bench also prints ``energy_vdd_pj``, and the datasheet gives it beside the row.
+     - ``tests/test_benches.py::test_energy_from_vdd_leaves_out_the_clock`` (3.6 pJ from vdd against 3.924 pJ with 100 fF of clock load, by hand) and ``test_energy_from_vdd_is_the_larger_polarity``.

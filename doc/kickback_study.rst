@@ -12,9 +12,9 @@ What Cgd is
 
 .. include:: kickback_cgd.rst
 
-The operating point's ``cgd`` does not include the overlap. ngspice's BSIM4 reports it as the intrinsic derivative of the gate charge with respect to the drain voltage, with its sign: -0.04 fF in saturation at tt and -1.76 fF in triode, and the overlap apart as ``cgdo``, 0.369 fF. The AC run gives 0.413 and 2.143 fF, which is ``cgdo - cgd`` within 0.013 fF, 0.6%, at tt, and within 1.2% at every corner and instant. Read alone, the operating point's cgd is wrong twice over: it misses the overlap and has the wrong sign. The library's estimate cgdo W, 0.367 fF at tt, lies within 1% of the operating point's overlap.
+The operating point's ``cgd`` is BSIM4's intrinsic transcapacitance, the derivative of the gate charge with respect to the drain voltage, with its sign. It is a different quantity from the capacitance that an AC source on the drain sees: -0.04 fF in saturation at tt and -1.76 fF in triode. The overlap is reported apart as ``cgdo``, 0.369 fF, which holds the fringe term ``cf`` as well as the overlap proper. The physical gate-drain capacitance is ``cgdo - cgd``, and the AC run gives 0.413 and 2.143 fF, within 0.013 fF (0.6%) of it at tt and within 1.2% at every corner and instant. The library's estimate cgdo W, 0.367 fF at tt, leaves out the fringe term and lies within 1% of the operating point's ``cgdo``.
 
-As the reference finds in its section 2, the overlap alone is right only while the device is saturated. For the whole of M1, four fingers, the drain sees 1.65 fF in saturation at tt, 1.13 times the overlap, and 8.57 fF in triode, 5.8 times it, when P has fallen to 0.09 V. The evaluate passes from one to the other within 0.32 ns (24.35 to 24.67 ns at tt). The reference's 2 fF between its 0.52 fF overlap and 6.2 fF of Cox W L plays the same part as the effective capacitance below, which for our M1 lies between 1.65 and 8.57 fF.
+As the reference finds in its section 2, the overlap alone is right only while the device is saturated. For the whole of M1, four fingers, the drain sees 1.65 fF in saturation at tt, 1.13 times the overlap, and 8.57 fF in triode, 5.8 times it, when M1's vds has fallen to 0.09 V. The evaluate passes from one to the other within 0.32 ns (24.35 to 24.67 ns at tt).
 
 The effective kick capacitance
 ------------------------------
@@ -24,7 +24,7 @@ The effective kick capacitance
 - without compensation: 5.14 fF at tt, 5.58 fF at ss_hot, 4.92 fF at ff_cold, for a 1.80 V fall of P;
 - with compensation: 1.18, 1.37 and 1.06 fF.
 
-Hand calculation 1 of ``doc/comparator_sizing.rst`` (``python3 studies/comparator_sizing/hand.py``) puts 11.47 fC of M1's channel and overlap charge on the input at ss and 125 C, 6.37 fF for the 1.8 V fall. The bench's 5.58 fF at ss_hot lies 12% under it, the same 12% by which the bench's uncompensated kick lies under the hand figure there, so the two agree within their stated cause (the latch and the gate-bulk capacitance keep part of the charge). Without compensation the effective capacitance lies between M1's saturated and triode Cgd, as the reference says it should. The compensation cuts it by a factor of 4.1 at ss_hot.
+C_eff is the charge returned to the input per volt of drain fall. It is not a gate-drain capacitance, and most of it is channel charge that M1 draws as the tail falls and the device turns on. Hand calculation 1 of ``doc/comparator_sizing.rst`` (``python3 studies/comparator_sizing/hand.py``) puts 11.47 fC of M1's channel and overlap charge on the input at ss and 125 C, 8.28 fC of it channel charge, which is 6.37 fF for the 1.8 V fall. The bench's 5.58 fF at ss_hot lies 12% under it. Because dV_drain is close to 1.8 V, this is the same comparison as the bench's uncompensated kick against the hand figure, and the cause is the same: the latch and the gate-bulk capacitance keep part of the charge. The compensation cuts C_eff by a factor of 4.1 at ss_hot.
 
 The smallest sampling capacitance
 ---------------------------------
@@ -35,7 +35,7 @@ Cs_min = C_eff (dV_drain / 0.879 mV - 1) at each corner, and a second kickback r
 
 The runs at Cs_min kick 0.873 to 0.882 mV, within 0.7% of 0.5 LSB at every corner, so the effective-capacitance model holds for this comparator over the range from 2 to 11 pF. The largest Cs_min is that of ss_hot: 2.80 pF with the compensation and 11.4 pF without.
 
-The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation, with 44% margin at the worst corner.
+The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation. The margin at the worst corner is 44% on the schematic (0.492 mV at ss_hot) and 40% on the extracted block (0.528 mV, table below).
 
 On the extracted block
 ----------------------

@@ -9,18 +9,20 @@ BENCHES = ROOT / "benches" / "comparator"
 STEP_MV = 800 / 2 ** 13
 STAND_IN = (ROOT / "tests" / "cases" / "comparator" / "stand_in.spice").read_text()
 DEFAULTS = dict(vos=0.005, tdp=1e-9, tdn=1e-9, kickp=0, kickn=0, residual=0, dip=0, both=0, swap=0, glitch=0,
-                rleak=1e9, cclk=1e-18, rdrawp=1e12, rdrawn=1e12, first=1)
+                rleak=1e9, cclk=1e-18, rdrawp=1e12, rdrawn=1e12, first=1,
+                cm=0, cmwin=1)
 
 
-def run(bench, tmp_path, vdd=1.8, **change):
-    """Every figure the bench prints, by name, with the stand-in set as asked."""
+def run(bench, tmp_path, vdd=1.8, cm_shift=None, **change):
+    """Every figure the bench prints, by name, with the stand-in set as asked and cm_shift given where set."""
     values = {**DEFAULTS, **change}
     stand_in = STAND_IN
     for name, value in values.items():
         stand_in, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", stand_in, count=1)
         assert count == 1, name
     deck = tmp_path / f"{bench}.sp"
-    deck.write_text((BENCHES / f"{bench}.sp").read_text() + f".param vdd={vdd}\n{stand_in}.end\n")
+    shift = "" if cm_shift is None else f".param cm_shift={cm_shift}\n"
+    deck.write_text((BENCHES / f"{bench}.sp").read_text() + f".param vdd={vdd}\n{shift}{stand_in}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     assert "error" not in done.stdout.lower(), done.stdout[-2000:]
@@ -118,6 +120,18 @@ def test_energy_against_hand_calculation(tmp_path):
     assert found["energy_pj"] == [pytest.approx(3.924, rel=0.005)]
 
 
+def test_energy_from_vdd_leaves_out_the_clock(tmp_path):
+    """The same 3.6 pJ from vdd; the 0.324 pJ that the clock source gives its 100 fF is not in it"""
+    found, _ = run("decision", tmp_path, vos=0, rleak=18e3, cclk=100e-15)
+    assert found["energy_vdd_pj"] == [pytest.approx(3.6, rel=0.005)]
+
+
+@pytest.mark.parametrize("rdrawp, rdrawn", [(18e3, 36e3), (36e3, 18e3)])
+def test_energy_from_vdd_is_the_larger_polarity(tmp_path, rdrawp, rdrawn):
+    found, _ = run("decision", tmp_path, vos=0, rdrawp=rdrawp, rdrawn=rdrawn)
+    assert found["energy_vdd_pj"] == [pytest.approx(EVALUATE_DRAW_PJ, rel=0.01)]
+
+
 EVALUATE_DRAW_PJ = 1.8 ** 2 / 18e3 * 10e-9 * 1e12      # 18 kOhm across the supply while clk is high
 
 
@@ -175,6 +189,24 @@ def test_kick_without_a_decision_prints_no_figure(tmp_path):
     found, printed = run("kickback", tmp_path, vos=0, both=1, kickp=0.25)
     assert "kick_mv" not in found
     assert "without a valid decision" in printed
+
+
+# INPUT COMMON MODE
+# A stand-in that decides only within 10 mV of vdd/2 + cm shows where the benches put the inputs.
+
+@pytest.mark.parametrize("bench, figure", [("decision", "delay_ns"), ("kickback", "kick_mv")])
+@pytest.mark.parametrize("cm, cm_shift, decided", [(0.1, 0.1, True), (-0.1, -0.1, True), (0, None, True),
+                                                   (0.1, 0.0, False), (0.1, -0.1, False), (-0.1, 0.1, False),
+                                                   (0.1, 0.089, False), (0.1, 0.091, True)])
+def test_the_inputs_sit_at_half_the_supply_plus_the_shift(tmp_path, bench, figure, cm, cm_shift, decided):
+    found, printed = run(bench, tmp_path, vos=0, cm=cm, cmwin=0.01, cm_shift=cm_shift)
+    assert (figure in found) == decided
+    assert ("without" in printed) != decided
+
+
+def test_the_shift_follows_the_supply(tmp_path):
+    found, _ = run("decision", tmp_path, vdd=1.5, vos=0, cm=0.1, cmwin=0.01, cm_shift=0.1)
+    assert "delay_ns" in found
 
 
 # YIELD WINDOW

@@ -131,9 +131,11 @@ def test_ring_with_5nm_gap_fails(block, tap):
     assert tap in found[0].text and found[0].x < 0.5
 
 
-@pytest.mark.parametrize("name, dx, dy, tap", [("reset_p_left", -12.0, 0.0, "ntap"), ("tail", 0.0, 20.0, "ptap")])
-def test_device_moved_out_of_its_ring_fails(block, name, dx, dy, tap):
-    """A pfet to the left of the block, and an nfet up into the n-well, in the GDS and the description alike"""
+@pytest.mark.parametrize("name, dx, dy, tap, also", [("reset_p_left", -12.0, 0.0, "ntap", ["block.mirror.twin"]),
+                                                     ("tail", 0.0, 20.0, "ptap", [])])
+def test_device_moved_out_of_its_ring_fails(block, name, dx, dy, tap, also):
+    """A pfet to the left of the block, and an nfet up into the n-well, in the GDS and the description alike.
+    The pfet leaves its twin behind, and the nfet stays on the axis."""
     def move(layout, top):
         placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}")
         placed.transform(db.Trans(round(dx / kit.DBU), round(dy / kit.DBU)))
@@ -145,7 +147,7 @@ def test_device_moved_out_of_its_ring_fails(block, name, dx, dy, tap):
     edit(block, move)
     rewrite(block, shift)
     found = faults(block)
-    assert [fault.rule for fault in found] == ["ring.enclosure"]
+    assert [fault.rule for fault in found] == ["ring.enclosure"] + also
     assert tap in found[0].text
     assert_inside(found[0], placed_box(block, name))
 
@@ -302,3 +304,213 @@ def test_label_left_in_a_subcell_fails(block):
         layout.cell(f"{NAME}_tail").shapes(layout.layer(*kit.LAYERS["met1.label"])).insert(db.Text("d", db.Trans(0, 0)))
     edit(block, label)
     assert rules(block) == ["pins"]
+
+
+# MIRROR: the symmetry that the description claims, held against the GDS
+
+@pytest.fixture(scope="module")
+def baseline(built):
+    return faults(built)
+
+
+def added(out, baseline):
+    """The faults of a damaged copy that the built block does not have."""
+    return [fault for fault in faults(out) if fault not in baseline]
+
+
+def mirror_entry(out):
+    return json.loads((out / "desc" / f"{NAME}.json").read_text())["mirror"]
+
+
+def described_in(data, name):
+    return next(instance for instance in data["instances"] if instance["name"] == name)
+
+
+def shift(out, name, dx, dy):
+    """Move one instance by dx, dy nm in the GDS and the description alike."""
+    def move(layout, top):
+        next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}").transform(db.Trans(dx, dy))
+
+    def record(data):
+        instance = next(instance for instance in data["instances"] if instance["name"] == name)
+        instance["x"] = round(instance["x"] + dx * kit.DBU, 3)
+        instance["y"] = round(instance["y"] + dy * kit.DBU, 3)
+    edit(out, move)
+    rewrite(out, record)
+
+
+def shape_at(layout, top, layer, point):
+    """The top cell's merged polygon on layer that holds point (dbu)."""
+    (polygon,) = [polygon for polygon in region(layout, top, layer).merged().each() if polygon.inside(point)]
+    return polygon
+
+
+def label_point(layout, top, layer, text):
+    labels = db.Texts(top.shapes(layout.layer(*kit.LAYERS[layer])))
+    (found,) = [label for label in labels.each() if label.string == text]
+    return db.Point(found.x, found.y)
+
+
+def test_shifted_input_pair_fault_is_caught(tmp_path, baseline):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "arcus_cells", copy / "arcus_cells", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "designs" / "comparator").mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "comparator" / "layout.py", copy / "designs" / "comparator")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "shift_input_pair.patch")], cwd=copy,
+                   check=True, capture_output=True)
+    subprocess.run([sys.executable, "designs/comparator/layout.py", "--out", "build"], cwd=copy, check=True,
+                   capture_output=True)
+    found = added(copy / "build", baseline)
+    assert [fault.rule for fault in found] == ["block.mirror.axis"]
+    assert "instance input" in found[0].text and "+20.0 nm" in found[0].text
+
+
+@pytest.mark.parametrize("name, dx, dy, found", [
+    ("tail", 5, 0, []), ("tail", 6, 0, ["block.mirror.axis"]), ("tail", -6, 0, ["block.mirror.axis"]),
+    ("input", 0, 10, []),                                   # up and down the axis is no fault of the mirror
+    ("inverter_p_right", 5, 0, []), ("inverter_p_right", -5, 5, []),
+    ("inverter_p_right", 6, 0, ["block.mirror.twin"]), ("inverter_p_right", 0, -6, ["block.mirror.twin"]),
+    ("reset_x_left", -6, 0, ["block.mirror.twin"]),
+])
+def test_instance_mirror_limit(block, baseline, name, dx, dy, found):
+    shift(block, name, dx, dy)
+    result = added(block, baseline)
+    assert [fault.rule for fault in result] == found
+    for fault in result:
+        assert name in fault.text
+
+
+@pytest.mark.parametrize("dx, dy, found", [(5, 0, []), (0, -5, []), (6, 0, ["block.mirror.route"]),
+                                           (0, 6, ["block.mirror.route"]), (-100, 0, ["block.mirror.route"])])
+def test_route_mirror_limit(block, baseline, dx, dy, found):
+    """outn's met2 route, from the inverters to its pin at the top edge, moved as one polygon"""
+    def move(layout, top):
+        route = db.Region(shape_at(layout, top, "met2", label_point(layout, top, "met2.label", "outn")))
+        replace(layout, top, "met2", region(layout, top, "met2").merged() - route + route.moved(dx, dy))
+    edit(block, move)
+    result = added(block, baseline)
+    assert [fault.rule for fault in result] == found
+    for fault in result:
+        assert "met2" in fault.text
+
+
+def test_track_via_drawn_as_a_plain_mirror_fails(block, baseline):
+    """inn's via onto the input pair's gb track moved up to the height of inp's via on ga"""
+    tracks = subcell_shapes(block, "input")
+    ga, gb = (tracks.of_net(net, "met1").bbox().center() for net in ("ga", "gb"))
+    axis = round(mirror_entry(block)["axis"] / kit.DBU)
+
+    def move(layout, top):
+        placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_input")
+        height = (placed.cell_inst.trans * gb).y
+        vias = region(layout, top, "via")
+        (inn,) = [polygon for polygon in vias.each()
+                  if polygon.bbox().center().y == height and polygon.bbox().left > axis]
+        replace(layout, top, "via", vias - db.Region(inn) + db.Region(inn).moved(0, ga.y - gb.y))
+    edit(block, move)
+    found = added(block, baseline)
+    assert [fault.rule for fault in found] == ["block.mirror.route"]
+    assert found[0].text.startswith("via ")
+
+
+@pytest.mark.parametrize("dx, found", [(5, []), (-5, []), (6, ["outn", "outp"]), (-6, ["outn", "outp"])])
+def test_port_label_mirror_limit(block, baseline, dx, found):
+    """outn's label moved along the top edge: each of outp and outn then lacks its partner at its image"""
+    def move(layout, top):
+        shapes = top.shapes(layout.layer(*kit.LAYERS["met2.label"]))
+        (label,) = [shape for shape in shapes.each() if shape.text_string == "outn"]
+        label.text_trans = db.Trans(label.text_trans.disp + db.Vector(dx, 0))
+    edit(block, move)
+    result = added(block, baseline)
+    assert {fault.rule for fault in result} <= {"block.mirror.label"}
+    assert [fault.text.split()[2] for fault in result] == found
+
+
+def delete_instance(out, name):
+    def remove(layout, top):
+        placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}")
+        index = placed.cell_index
+        placed.delete()
+        layout.delete_cell(index)
+    edit(out, remove)
+    rewrite(out, lambda data: data.update(instances=[item for item in data["instances"] if item["name"] != name]))
+
+
+def test_twin_missing_fails(block, baseline):
+    """The right PMOS inverter deleted from the block, and its pair from the mirror entry"""
+    delete_instance(block, "inverter_p_right")
+    rewrite(block, lambda data: data["mirror"].update(
+        twins=[pair for pair in data["mirror"]["twins"] if "inverter_p_right" not in pair]))
+    found = added(block, baseline)
+    assert [fault.rule for fault in found] == ["block.mirror.twin"]
+    assert "instance inverter_p_left is neither on the axis" in found[0].text
+    assert_inside(found[0], placed_box(block, "inverter_p_left"))
+
+
+def test_twin_named_but_not_placed_fails(block):
+    delete_instance(block, "inverter_p_right")
+    assert_input(block, "'inverter_p_right', which is no instance")
+
+
+def test_twin_drawn_unlike_its_partner_fails(block, baseline):
+    rewrite(block, lambda data: described_in(data, "reset_x_right")["description"].update(w=0.6))
+    found = added(block, baseline)
+    assert [fault.rule for fault in found] == ["block.mirror.twin"]
+    assert "reset_x_right is not drawn as its twin reset_x_left" in found[0].text
+
+
+def test_instance_left_out_of_the_mirror_entry_fails(block, baseline):
+    rewrite(block, lambda data: data["mirror"]["centred"].remove("tail"))
+    found = added(block, baseline)
+    assert [fault.rule for fault in found] == ["block.mirror.twin"]
+    assert "instance tail is neither" in found[0].text
+
+
+def test_excepted_channel_missing_from_the_gds_fails(block):
+    """The drive inverters' tallest met2 route, a channel, deleted while the description still excepts it"""
+    exception = mirror_entry(block)["exceptions"][0]
+    left, bottom, right, top_edge = max(exception["region"]["met2"], key=lambda box: box[3] - box[1])
+    middle = db.Point(round((left + right) / 2 / kit.DBU), round((bottom + top_edge) / 2 / kit.DBU))
+
+    def remove(layout, top):
+        channel = db.Region(shape_at(layout, top, "met2", middle))
+        replace(layout, top, "met2", region(layout, top, "met2").merged() - channel)
+    edit(block, remove)
+    assert_input(block, "exception 'drive inverters': the met2 box")
+
+
+def test_exception_of_an_unplaced_instance_fails(block):
+    rewrite(block, lambda data: data["mirror"]["exceptions"][0]["instances"].append("drive3_n"))
+    assert_input(block, "'drive3_n', which is no instance")
+
+
+def first_exception(data):
+    return data["mirror"]["exceptions"][0]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("mirror"), "key 'mirror' is missing"),
+    (lambda data: data.update(mirror=None), "key 'mirror': not a mapping"),
+    (lambda data: data["mirror"].update(spare=1), "key 'spare'"),
+    (lambda data: data["mirror"].pop("twins"), "key 'twins' is missing"),
+    (lambda data: data["mirror"].update(axis="11.53"), "key 'axis'"),
+    (lambda data: data["mirror"].update(axis=11.5305), "off the database grid"),
+    (lambda data: data["mirror"].update(centred="tail"), "key 'centred'"),
+    (lambda data: data["mirror"]["centred"].append("inverter_n_left"), "lists instance 'inverter_n_left' twice"),
+    (lambda data: data["mirror"]["twins"][0].pop(), "key 'twins'"),
+    (lambda data: data["mirror"]["twins"].append(["tail", "tail"]), "key 'twins'"),
+    (lambda data: data["mirror"].update(swap={"inp": "inn"}), "key 'swap'"),
+    (lambda data: data["mirror"]["swap"].append(["inp", "outn"]), "names net 'inp' twice"),
+    (lambda data: data["mirror"].update(exceptions={}), "key 'exceptions'"),
+    (lambda data: first_exception(data).pop("region"), "key 'region' is missing"),
+    (lambda data: first_exception(data).update(name=""), "key 'name'"),
+    (lambda data: first_exception(data)["region"].update(poly=[[0, 0, 1, 1]]), "region layer 'poly'"),
+    (lambda data: first_exception(data)["region"].update(met3=[]), "not a list of boxes"),
+    (lambda data: first_exception(data)["region"]["met2"][0].pop(), "not a box"),
+    (lambda data: first_exception(data)["region"]["met2"].append([2, 1, 1, 2]), "not a box"),
+    (lambda data: first_exception(data)["region"]["met2"].append([1, 1, 2.0005, 2]), "off the database grid"),
+    (lambda data: data["mirror"]["exceptions"].append(dict(first_exception(data), instances=[])), "listed twice"),
+])
+def test_mirror_entry_read_strictly(block, change, words):
+    rewrite(block, change)
+    assert_input(block, words)

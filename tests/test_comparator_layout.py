@@ -2,10 +2,12 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 
 import pytest
 
 from arcus_cells import kit
+from arcus_cells.geometry import Drawing
 
 from conftest import ROOT
 
@@ -22,35 +24,75 @@ def comparator():
     return built
 
 
-def rects_of(drawing, net):
-    return sorted((rect.layer, rect.box) for rect in drawing.rects if rect.net == net)
-
-
 def mirror_boxes(rects, axis):
     return sorted((layer, (2 * axis - right, bottom, 2 * axis - left, top)) for layer, (left, bottom, right, top) in rects)
 
 
+def axis_of(comparator):
+    diffusion = comparator.block.instances["input"].placed.on("diff")[0]
+    return (diffusion.left + diffusion.right) // 2
+
+
 # SYMMETRY
+
+# The via stacks onto the pairs' own tracks: net, riser column, instance and track of A. The partner's stack
+# sits on B's track, above or below A's, so each is mirrored and lifted onto that track.
+TRACK_VIAS = [("inp", layout.INPUT_RISER, "compensation", "ga"), ("inp", layout.INPUT_RISER, "input", "ga"),
+              ("p", layout.P_RISER, "input", "da")]
+PARTNER_TRACK = {"ga": "gb", "da": "db"}
+VIA_STACK = ("met1", "via", "met2")
+
+
+def route_differences(comparator, top, net):
+    """Whole boxes of net, mirrored, that its partner lacks, and the partner's boxes left over."""
+    axis = axis_of(comparator)
+    ours = [(rect.layer, rect.box) for rect in top.rects if rect.net == net]
+    theirs = [(rect.layer, rect.box) for rect in top.rects if rect.net == layout.SWAP[net]]
+    lifts, missing = {}, []
+    for owner, riser, instance, track in TRACK_VIAS:
+        if owner != net:
+            continue
+        x = axis + layout.um(riser)
+        y = layout.centre_y(comparator.track(instance, track))
+        lift = layout.centre_y(comparator.track(instance, PARTNER_TRACK[track])) - y
+        for layer in VIA_STACK:
+            found = [box for on, box in ours if on == layer and (box[0] + box[2], box[1] + box[3]) == (2 * x, 2 * y)]
+            if len(found) == 1:
+                lifts[(layer, found[0])] = lift
+            else:
+                missing.append((layer, (x, y)))
+    expected = Counter()
+    for layer, (left, bottom, right, top_edge) in ours:
+        lift = lifts.get((layer, (left, bottom, right, top_edge)), 0)
+        expected[(layer, (2 * axis - right, bottom + lift, 2 * axis - left, top_edge + lift))] += 1
+    found = Counter(theirs)
+    return missing + sorted(expected - found) + sorted(found - expected)
+
 
 @pytest.mark.parametrize("net", ["p", "x", "inp", "outp"])
 def test_each_differential_route_mirrors_its_partner(comparator, net):
-    """The top cell's routes of a net are its partner's mirror image. Only the vias onto the pairs' own
-    tracks may sit at another height, because A's tracks lie above or below B's."""
-    axis = comparator.block.instances["input"].placed.on("diff")[0]
-    axis = (axis.left + axis.right) // 2
-    ours = mirror_boxes(rects_of(comparator.block.top, net), axis)
-    theirs = rects_of(comparator.block.top, layout.SWAP[net])
-    assert ours
-    assert [(layer, box[0], box[2], box[3] - box[1]) for layer, box in sorted(ours, key=lambda r: (r[0], r[1][0], r[1][2], r[1][3] - r[1][1]))] == \
-        [(layer, box[0], box[2], box[3] - box[1]) for layer, box in sorted(theirs, key=lambda r: (r[0], r[1][0], r[1][2], r[1][3] - r[1][1]))]
-    moved = [(ours_box, their_box) for ours_box, their_box in zip(sorted(ours), sorted(theirs)) if ours_box != their_box]
-    assert all(layer in ("met1", "via", "met2") for (layer, _), _ in moved)
+    """The top cell's routes of a net are its partner's mirror image, box for box. Only the via stacks of
+    TRACK_VIAS sit at another height, each on the partner track of the pair."""
+    assert any(rect.net == net for rect in comparator.block.top.rects)
+    assert route_differences(comparator, comparator.block.top, net) == []
+
+
+@pytest.mark.parametrize("net, layer, pick", [
+    ("p", "met2", lambda rect: rect.height),                      # the riser
+    ("p", "met1", lambda rect: rect.width),                       # the reach along the NMOS latch's s1 track
+    ("p", "via", lambda rect: -rect.bottom),                      # the via onto the input pair's da track
+    ("inp", "met2", lambda rect: rect.height),
+])
+def test_route_moved_01um_breaks_the_mirror(comparator, net, layer, pick):
+    top = comparator.block.top
+    moved = max((rect for rect in top.rects if rect.net == net and rect.layer == layer), key=pick)
+    copy = Drawing(top.name, top.ports, rects=[rect.moved(0, 100) if rect is moved else rect for rect in top.rects])
+    assert route_differences(comparator, copy, net) != []
 
 
 def test_devices_of_the_differential_path_sit_on_the_axis_or_mirrored(comparator):
     instances = comparator.block.instances
-    axis = instances["input"].placed.on("diff")[0]
-    axis = (axis.left + axis.right) // 2
+    axis = axis_of(comparator)
     for name in ("compensation", "tail", "latch_n", "latch_p"):
         diff = instances[name].placed.on("diff")
         assert min(r.left for r in diff) + max(r.right for r in diff) == 2 * axis, name
@@ -92,7 +134,7 @@ def test_lef_pins_on_their_metals(tmp_path, comparator):
         block = re.search(rf"(?s)PIN {port}\n.*?END {port}\n", text)[0]
         assert re.findall(r"LAYER (\w+) ;", block) == [metal], port
     obstruction = re.search(r"(?s)\n    OBS\n(.*?)\n    END\n", text)[1]
-    assert set(re.findall(r"LAYER (\w+) ;", obstruction)) == {"li1", "met1", "met2", "met3"}
+    assert set(re.findall(r"LAYER (\w+) ;", obstruction)) == {"li1", "met1", "met2", "met3", "met4"}
 
 
 # FAULTS: each patched copy must still match its schematic, so that only its spec row can catch it

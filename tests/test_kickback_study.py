@@ -3,6 +3,8 @@ import sys
 import pytest
 
 from conftest import ROOT
+from test_benches import KICK_MV, STAND_IN
+from test_datasheet_decks import simulate
 
 sys.path.insert(0, str(ROOT / "studies" / "kickback"))
 import cgd  # noqa: E402
@@ -10,6 +12,8 @@ import cgd_post  # noqa: E402
 import cs  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "kickback"
+KICK_CS = ROOT / "studies" / "kickback" / "kick_cs.sp"
+WITH_DRAIN = STAND_IN.replace(".ends comparator", (CASES / "drain.spice").read_text() + ".ends comparator")
 
 
 # CGD FROM THE OPERATING POINT
@@ -26,6 +30,13 @@ def test_saturation_and_triode_instants_just_past_their_bounds():
     assert found["cgdo_sat_ff"] == found["cgdo_triode_ff"] == "0.37"
 
 
+def test_samples_outside_the_evaluate_or_with_m1_off_are_no_instant():
+    # 23.9 ns and 34.1 ns have more overdrive than 24.2 ns but lie outside the evaluate, and 24.45 ns
+    # has vds under half of vdsat with vgs under vth
+    found = figures("bounds.txt")
+    assert (found["t_sat_ns"], found["t_triode_ns"]) == ("24.2", "24.5")
+
+
 def test_the_larger_overdrive_is_the_saturation_instant_in_both_orders():
     assert figures("evaluate.txt")["t_sat_ns"] == "24.2"        # the larger overdrive comes second
     assert figures("other_order.txt")["t_sat_ns"] == "24.1"     # and first
@@ -33,6 +44,7 @@ def test_the_larger_overdrive_is_the_saturation_instant_in_both_orders():
 
 @pytest.mark.parametrize("case, words", [
     ("never_saturated.txt", "never on with vds above twice vdsat"),
+    ("off_saturated.txt", "never on with vds above twice vdsat"),
     ("never_triode.txt", "never reaches vds under half of vdsat"),
     ("short_row.txt", "8 values, the header has 9"),
     ("not_finite.txt", "not finite"),
@@ -117,3 +129,61 @@ def test_runs_are_keyed_by_corner_and_capacitance():
 def test_a_run_without_its_figures_fails(case, words):
     with pytest.raises(cs.StudyError, match=words):
         cs.read(CASES / case)
+
+
+# KICK AND DRAIN FALL OF THE CS DECK
+
+@pytest.mark.parametrize("kickp, kickn, fallp, falln", [(0.25, -0.125, 1.2, 0.9), (-0.125, 0.25, 0.9, 1.2)])
+def test_the_deck_gives_the_kicks_and_the_least_drain_fall(tmp_path, kickp, kickn, fallp, falln):
+    found, _ = simulate(KICK_CS, tmp_path, WITH_DRAIN, kickp=kickp, kickn=kickn, fallp=fallp, falln=falln)
+    assert found["kick_mv"] == found["kick_down_mv"] == [pytest.approx(0.25 * KICK_MV, rel=0.01)]
+    assert found["kick_up_mv"] == [pytest.approx(0.125 * KICK_MV, rel=0.01)]
+    assert found["dv_drain_v"] == [pytest.approx(0.9, abs=1e-3)]
+
+
+@pytest.mark.parametrize("kickp, kickn", [(-0.25, -0.125), (-0.125, -0.25)])
+def test_the_larger_upward_kick_in_both_orders(tmp_path, kickp, kickn):
+    found, _ = simulate(KICK_CS, tmp_path, WITH_DRAIN, kickp=kickp, kickn=kickn)
+    assert found["kick_mv"] == found["kick_up_mv"] == [pytest.approx(0.25 * KICK_MV, rel=0.01)]
+    assert found["kick_down_mv"] == [pytest.approx(0, abs=1e-3)]
+
+
+def test_the_reset_dip_is_its_own_figure(tmp_path):
+    found, _ = simulate(KICK_CS, tmp_path, WITH_DRAIN, kickp=0.2, kickn=0.2, dip=0.5)
+    assert found["kick_mv"] == [pytest.approx(0.2 * KICK_MV, rel=0.01)]
+    assert found["kick_reset_mv"] == [pytest.approx(0.5 * KICK_MV, rel=0.01)]
+
+
+def test_cs_is_the_sampling_capacitance(tmp_path):
+    found, _ = simulate(KICK_CS, tmp_path, WITH_DRAIN, params={"cs": "1p"}, kickp=0.25, kickn=0.25)
+    assert found["kick_mv"] == [pytest.approx(0.25 * 1.8 * 10e-15 / (1e-12 + 30e-15) * 1e3, rel=0.01)]
+
+
+def test_the_study_reads_c_eff_from_the_deck(tmp_path):
+    """10 fF stepped by 0.45 V against a 0.9 V fall of the drain is 5 fF, less the share of the stand-in's 30 fF"""
+    _, printed = simulate(KICK_CS, tmp_path, WITH_DRAIN, kickp=0.25, kickn=0.25, fallp=0.9, falln=0.9)
+    log = tmp_path / "runs" / "spec" / "kick_cs" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(printed)
+    values = cs.read(tmp_path / "runs")[("tt", 5e-12)]
+    c_eff = cs.effective(5e-12, values["kick_mv"], values["dv_drain_v"])
+    assert c_eff == pytest.approx(5e-15 * 5e-12 / (5e-12 + 30e-15), rel=0.01)
+
+
+@pytest.mark.parametrize("tdp, decided", [(9.8e-9, True), (10.1e-9, False)])
+def test_a_first_decision_just_inside_and_past_the_evaluate(tmp_path, tdp, decided):
+    found, printed = simulate(KICK_CS, tmp_path, WITH_DRAIN, tdp=tdp)
+    assert ("dv_drain_v" in found) == ("kick_mv" in found) == decided
+    assert ("1 of 4 evaluates without a valid decision" in printed) != decided
+
+
+def test_a_stand_in_that_never_decides_prints_no_figure(tmp_path):
+    found, printed = simulate(KICK_CS, tmp_path, WITH_DRAIN, both=1, kickp=0.25)
+    assert not found.keys() & set(cs.NEEDED)
+    assert "4 of 4 evaluates without a valid decision" in printed
+
+
+def test_a_block_without_the_drain_node_prints_no_figure(tmp_path):
+    found, printed = simulate(KICK_CS, tmp_path, STAND_IN, measures_may_fail=True, kickp=0.25)
+    assert not found.keys() & set(cs.NEEDED)
+    assert "least drain fall 10 V, so no figure" in printed

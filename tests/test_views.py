@@ -272,3 +272,78 @@ def test_comparator_lef_pins():
     assert lef_pins(text) == {"clk": ("INPUT", "SIGNAL"), "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"),
                               "outp": ("OUTPUT", "SIGNAL"), "outn": ("OUTPUT", "SIGNAL"),
                               "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+
+
+# MET4 OVER THE BLOCK
+
+COMPARATOR_LEF = Path(__file__).resolve().parents[1] / "views" / "comparator.lef"
+
+
+def uncovered(path, layer):
+    """The part of the macro's outline that its obstruction on layer leaves open, through KLayout's LEF reader."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cells = list(layout.each_cell())
+    assert len(cells) == 1, f"{path}: {len(cells)} macros"
+    outline = db.Region(cells[0].shapes(layer_named(layout, "OUTLINE")))
+    assert not outline.is_empty(), f"{path}: no outline"
+    names = {layout.get_info(index).name: index for index in layout.layer_indexes()}
+    obstruction = db.Region()
+    if f"{layer}.OBS" in names:
+        obstruction.insert(cells[0].shapes(names[f"{layer}.OBS"]))
+    return outline - obstruction
+
+
+def without_met4(text):
+    return re.sub(r"        LAYER met4 ;\n(        RECT [^\n]*\n)+", "", text)
+
+
+def test_comparator_lef_obstructs_met4_over_the_block():
+    text = COMPARATOR_LEF.read_text()
+    obstruction = re.search(r"(?s)\n    OBS\n(.*?)\n    END\n", text)[1]
+    assert "LAYER met4 ;" in obstruction
+    assert uncovered(COMPARATOR_LEF, "met4").is_empty()
+
+
+def test_met4_gap_found(tmp_path):
+    text = COMPARATOR_LEF.read_text()
+    missing = tmp_path / "missing.lef"
+    missing.write_text(without_met4(text))
+    assert "met4" not in missing.read_text()
+    assert uncovered(missing, "met4").area() == uncovered(missing, "nosuch").area() > 0
+
+    # 5 nm short of the right edge
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    short = tmp_path / "short.lef"
+    full = f"RECT 0.000 0.000 {size[1]} {size[2]} ;"
+    assert text.count(full) == 1
+    short.write_text(text.replace(full, f"RECT 0.000 0.000 {float(size[1]) - 0.005:.3f} {size[2]} ;"))
+    assert uncovered(short, "met4").area() == 5 * round(float(size[2]) * 1000)
+
+
+def test_met4_check_refuses_a_truncated_or_missing_lef(tmp_path):
+    text = COMPARATOR_LEF.read_text()
+    truncated = tmp_path / "truncated.lef"
+    truncated.write_text(text[:len(text) // 2])
+    with pytest.raises(RuntimeError):
+        uncovered(truncated, "met4")
+    with pytest.raises(RuntimeError):
+        uncovered(tmp_path / "absent.lef", "met4")
+
+
+def test_lef_covers_a_named_upper_metal(tmp_path):
+    from arcus_cells.views import lef
+    drawing = build.draw(reader.read_files([SAMPLES])[0])
+    path = tmp_path / "covered.lef"
+    path.write_text(lef.text(drawing, "test", covered=("met4",)))
+    assert uncovered(path, "met4").is_empty()
+    path.write_text(lef.text(drawing, "test"))
+    assert not uncovered(path, "met4").is_empty()
+
+
+@pytest.mark.parametrize("layer", ["met3", "nosuch"])
+def test_lef_refuses_to_cover_a_pin_metal_or_unknown_layer(layer):
+    from arcus_cells.views import lef
+    drawing = build.draw(reader.read_files([SAMPLES])[0])
+    with pytest.raises(ValueError, match=f"{layer} is not a metal above the pins"):
+        lef.text(drawing, "test", covered=(layer,))

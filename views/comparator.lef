@@ -325,6 +325,8 @@ MACRO comparator
         RECT 10.330 21.255 10.730 29.365 ;
         RECT 12.330 21.255 12.730 29.365 ;
         RECT 5.530 30.585 17.530 30.985 ;
+        LAYER met4 ;
+        RECT 0.000 0.000 23.060 34.545 ;
     END
 END comparator
 

@@ -6,6 +6,7 @@ from .. import kit
 
 OBSTRUCTED = ("li1", "met1", "met2", "met3")
 PIN_METALS = ("met1", "met2", "met3")
+UPPER_METALS = ("met4", "met5")
 
 
 def um(value):
@@ -26,9 +27,15 @@ DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
 
 
-def text(drawing, generator, pins=None):
-    """The LEF of a drawing. pins gives a port its (direction, use); every other port is INOUT SIGNAL."""
+def text(drawing, generator, pins=None, covered=()):
+    """The LEF of a drawing. pins gives a port its (direction, use); every other port is INOUT SIGNAL.
+
+    covered names upper metals obstructed over the whole outline.
+    """
     pins = pins or {}
+    for layer in covered:
+        if layer not in UPPER_METALS:
+            raise ValueError(f"{drawing.name}: {layer} is not a metal above the pins, so it cannot be covered")
     for port, (direction, use) in pins.items():
         if port not in drawing.ports or direction not in DIRECTIONS or use not in USES:
             raise ValueError(f"{drawing.name}: pin {port} as {direction} {use} is not a port with a LEF direction and use")
@@ -70,9 +77,11 @@ def text(drawing, generator, pins=None):
             continue
         lines.append(f"        LAYER {layer} ;")
         lines += [rect_line(box) for box in boxes(region)]
+    for layer in covered:
+        lines += [f"        LAYER {layer} ;", rect_line(db.Box(left, bottom, right, top))]
     lines += ["    END", f"END {drawing.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
 
 
-def write(drawing, path, generator="arcus_cells.views.lef", pins=None):
-    path.write_text(text(drawing, generator, pins))
+def write(drawing, path, generator="arcus_cells.views.lef", pins=None, covered=()):
+    path.write_text(text(drawing, generator, pins, covered))

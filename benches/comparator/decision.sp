@@ -1,10 +1,12 @@
-decision: clock to output at +1 mV and -1 mV, and energy per decision after one clocked period
+decision: clock to output at +1 mV and -1 mV about vdd/2 + cm_shift, and energy per decision after one clocked period
+.param cm_shift = 0
 .csparam supply = {vdd}
+.csparam shift = {cm_shift}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-Vinp inp 0 {vdd/2}
-Vinn inn 0 {vdd/2}
+Vinp inp 0 {vdd/2 + cm_shift}
+Vinn inn 0 {vdd/2 + cm_shift}
 Xdut clk inp inn outp outn vdd vss comparator
 Cloadp outp 0 10f
 Cloadn outn 0 10f
@@ -12,9 +14,11 @@ Cloadn outn 0 10f
 .control
 setplot const
 let half = supply / 2
+let mid = half + shift
 let invalid = 0
 let delay_worst = 0
 let energy_worst = 0
+let supply_worst = 0
 setplot
 
 * The delay is timed on the first rising edge (2 ns), from the DC operating point. Energy is taken
@@ -27,9 +31,9 @@ foreach sign 1 -1
     set win = outn
     set lose = outp
   end
-  let level = half + $sign * 0.5e-3
+  let level = mid + $sign * 0.5e-3
   alter vinp dc = level
-  let level = half - $sign * 0.5e-3
+  let level = mid - $sign * 0.5e-3
   alter vinn dc = level
   tran 10p 42n
   meas tran win_first find v($win) at=11.99n
@@ -60,14 +64,21 @@ foreach sign 1 -1
   if energy > energy_worst
     let energy_worst = energy
   end
+  * the part drawn from vdd alone, for a budget that gives the clock driver its own line
+  let energy = -supply * q_vdd
+  if energy > supply_worst
+    let supply_worst = energy
+  end
   destroy all
 end
 
 if invalid = 0
   let delay_ns = delay_worst * 1e9
   let energy_pj = energy_worst * 1e12
+  let energy_vdd_pj = supply_worst * 1e12
   echo "delay_ns = $&delay_ns"
   echo "energy_pj = $&energy_pj"
+  echo "energy_vdd_pj = $&energy_vdd_pj"
 else
   echo "decision: $&invalid of 2 runs with an evaluate without the right output winning, so no figure"
 end

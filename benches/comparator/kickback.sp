@@ -1,21 +1,23 @@
-kickback: disturbance of inp floating on 5 pF, with inn at vdd/2 -1 mV and +1 mV, one clocked period first
+kickback: disturbance of inp floating on 5 pF, with inn at vdd/2 + cm_shift -1 mV and +1 mV, one clocked period first
+.param cm_shift = 0
 .csparam supply = {vdd}
+.csparam shift = {cm_shift}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 4n 100p 100p 9.9n 20n)
-Vcm cm 0 {vdd/2}
+Vcm cm 0 {vdd/2 + cm_shift}
 Vhold hold 0 pwl(0 1 21.99n 1 22n 0)
 Ssample cm inp hold 0 sample
 .model sample sw vt=0.5 vh=0.1 ron=100 roff=1e15
 Csample inp 0 5p
-Vinn inn 0 {vdd/2}
+Vinn inn 0 {vdd/2 + cm_shift}
 Xdut clk inp inn outp outn vdd vss comparator
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 
 .control
 setplot const
-let half = supply / 2
+let mid = supply / 2 + shift
 let invalid = 0
 let kick_worst = 0
 let reset_worst = 0
@@ -25,7 +27,7 @@ setplot
 * DC operating point misses by 0.25 V at ss and 125 C. The switch opens at 22 ns, the measured
 * rising edge starts at 24 ns, its evaluate phase ends at 34 ns and the next rising edge starts at 44 ns.
 foreach sign -1 1
-  let level = half + $sign * 1e-3
+  let level = mid + $sign * 1e-3
   alter vinn dc = level
   tran 10p 44n
   meas tran first_p find v(outp) at=13.99n

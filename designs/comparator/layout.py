@@ -52,6 +52,11 @@ DRIVER = SIDE               # the drive inverters, in the rows that the output i
 CLKB_CHANNEL = -8.5         # clkb, met2
 DRIVE_CHANNEL = -10.5       # drive, met2, 2 um from clkb, whose coupling pulled drive down at the edge
 
+# MIRROR: the instances on the axis, the twins left and right, the one-sided drive inverters and clock feed
+CENTRED = ("compensation", "tail", "input", "latch_n", "latch_p")
+TWINS = ("inverter_n", "inverter_p", "reset_x", "reset_p")
+DRIVERS = ("drive1_n", "drive2_n", "drive1_p", "drive2_p")
+
 
 def um(value):
     return dbu(value)
@@ -81,6 +86,8 @@ class Comparator:
         self.block = Block("comparator", PORTS, PINS)
         self.half = Drawing("half", PORTS)          # left-half routes, mirrored into the right half
         self.axis = Drawing("axis", PORTS)          # routes on the axis, drawn once
+        self.drivers = Drawing("drivers", PORTS)    # the drive inverters' one-sided routes
+        self.clock_feed = Drawing("clock_feed", PORTS)  # the clock port's feed from the left edge
         self.place_devices()
         self.route()
 
@@ -147,7 +154,7 @@ class Comparator:
             track_via(drawing, channel, pin, net)
 
     def route(self):
-        block, half, axis = self.block, self.half, self.axis
+        block, half, axis, drivers, clock_feed = self.block, self.half, self.axis, self.drivers, self.clock_feed
         instances = block.instances
 
         # RINGS, symmetric about the axis so that the right half's supply routes land on them
@@ -246,7 +253,7 @@ class Comparator:
         for name, net in (("inverter_n_left", "vss"), ("inverter_p_left", "vdd")):
             extend(half, self.track(name, "s"), ring_left, net)
         for name, net in (("drive1_n", "vss"), ("drive2_n", "vss"), ("drive1_p", "vdd"), ("drive2_p", "vdd")):
-            extend(axis, self.track(name, "s"), ring_left, net)
+            extend(drivers, self.track(name, "s"), ring_left, net)
 
         # CLOCK: a met3 channel each side, joined above the reset switches, the port on the left edge
         channel = um(CLOCK_CHANNEL)
@@ -262,33 +269,35 @@ class Comparator:
             via2(half, channel, centre_y(pin), "clk")
         for name in ("drive1_n", "drive1_p"):
             pin = self.track(name, "g")
-            extend(axis, pin, channel, "clk")
-            track_via(axis, channel, pin, "clk")
-            via2(axis, channel, centre_y(pin), "clk")
+            extend(drivers, pin, channel, "clk")
+            track_via(drivers, channel, pin, "clk")
+            via2(drivers, channel, centre_y(pin), "clk")
         clock_y = centre_y(tail_gate)
-        wire(axis, "met3", (left + 200, clock_y), (channel, clock_y), "clk")
-        axis.pin(axis.add("met3", left, clock_y - 200, left + 600, clock_y + 200, "clk"), "clk")
+        wire(clock_feed, "met3", (left + 200, clock_y), (channel, clock_y), "clk")
+        clock_feed.pin(clock_feed.add("met3", left, clock_y - 200, left + 600, clock_y + 200, "clk"), "clk")
 
         # DRIVE INVERTERS: clkb and drive on channels left of them
         channel = um(CLKB_CHANNEL)
         clkb = [self.track("drive1_n", "d"), self.track("drive2_n", "g"), self.track("drive1_p", "d"),
                 self.track("drive2_p", "g")]
-        wire(axis, "met2", (channel, min(map(centre_y, clkb))), (channel, max(map(centre_y, clkb))), "clkb")
+        wire(drivers, "met2", (channel, min(map(centre_y, clkb))), (channel, max(map(centre_y, clkb))), "clkb")
         for pin in clkb:
-            extend(axis, pin, channel, "clkb")
-            track_via(axis, channel, pin, "clkb")
+            extend(drivers, pin, channel, "clkb")
+            track_via(drivers, channel, pin, "clkb")
         channel = um(DRIVE_CHANNEL)
         feed = drive_tracks[-1]
         drive = [self.track("drive2_n", "d"), self.track("drive2_p", "d"), feed]
-        wire(axis, "met2", (channel, min(map(centre_y, drive))), (channel, max(map(centre_y, drive))), "drive")
+        wire(drivers, "met2", (channel, min(map(centre_y, drive))), (channel, max(map(centre_y, drive))), "drive")
         for pin in drive:
-            extend(axis, pin, channel, "drive")
-            track_via(axis, channel, pin, "drive")
+            extend(drivers, pin, channel, "drive")
+            track_via(drivers, channel, pin, "drive")
 
         # HALVES
-        block.top.rects += half.rects + axis.rects + half.mirrored(SWAP).rects
-        block.top.pins += half.pins + axis.pins + half.mirrored(SWAP).pins
-        block.top.labels += half.labels + axis.labels + half.mirrored(SWAP).labels
+        block.top.rects += half.rects + axis.rects + drivers.rects + clock_feed.rects + half.mirrored(SWAP).rects
+        block.top.pins += half.pins + axis.pins + clock_feed.pins + half.mirrored(SWAP).pins
+        block.top.labels += half.labels + axis.labels + clock_feed.labels + half.mirrored(SWAP).labels
+        block.symmetric(0, CENTRED, [(f"{name}_left", f"{name}_right") for name in TWINS], SWAP,
+                        [("drive inverters", DRIVERS, drivers.rects), ("clock port feed", (), clock_feed.rects)])
 
 
 def build(out):

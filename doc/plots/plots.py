@@ -25,6 +25,17 @@ class PlotError(Exception):
     pass
 
 
+def finite(word, where, what="value"):
+    """The number in word, refusing one that does not parse or is nan or infinite."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise PlotError(f"{where}: unreadable {what} {word}") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {what} {word} is not finite")
+    return value
+
+
 def table(path):
     """{name: [values]} of a wrdata table with vector names."""
     path = Path(path)
@@ -39,11 +50,8 @@ def table(path):
         words = line.split()
         if len(words) != len(names):
             raise PlotError(f"{path}:{number}: {len(words)} values, the header has {len(names)}")
-        try:
-            for name, word in zip(names, words):
-                columns[name].append(float(word))
-        except ValueError:
-            raise PlotError(f"{path}:{number}: unreadable value") from None
+        for name, word in zip(names, words):
+            columns[name].append(finite(word, f"{path}:{number} {name}"))
     if "time" not in columns or "v(inp)" not in columns:
         raise PlotError(f"{path}: no time or v(inp) column")
     return columns
@@ -81,7 +89,7 @@ def offsets(folders):
             values = re.findall(r"(?m)^offset_mv = (\S+)$", log.read_text())
             if len(values) != 1:
                 raise PlotError(f"{log}: {len(values)} trip points")
-            found.append((match[1], int(match[2]), float(values[0])))
+            found.append((match[1], int(match[2]), finite(values[0], log, "trip point")))
     return found
 
 
@@ -99,9 +107,30 @@ def delays(folder):
             delay = DELAY.match(line.strip())
             if delay:
                 key = (match[1], float(match[2]), delay[1])
-                found.setdefault(key, {})[int(delay[2]) / 1e3] = float(delay[3])
+                found.setdefault(key, {})[int(delay[2]) / 1e3] = finite(delay[3], log, "delay")
     if not found:
         raise PlotError(f"{folder}: the sweep printed no delay")
+    return found
+
+
+def samples(path):
+    """{corner: [trip points in mV]} of offset_samples.csv, at least two a corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no table")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+             if not line.startswith("#")]
+    rows = list(zip((number for number, _ in lines), csv.reader(line for _, line in lines)))
+    if not rows or rows[0][1] != ["corner", "seed", "offset_mv"]:
+        raise PlotError(f"{path}: unexpected header")
+    found = {corner: [] for corner in CORNERS}
+    for number, row in rows[1:]:
+        if len(row) != 3 or row[0] not in found or not row[1].isdigit():
+            raise PlotError(f"{path}:{number}: not a corner, seed and trip point")
+        found[row[0]].append(finite(row[2], f"{path}:{number}", "trip point"))
+    for corner, values in found.items():
+        if len(values) < 2:
+            raise PlotError(f"{path}: {len(values)} samples at {corner}, a sigma needs two")
     return found
 
 
@@ -153,10 +182,7 @@ def plot_offsets(pyplot, folders):
             writer = csv.writer(handle)
             writer.writerow(["corner", "seed", "offset_mv"])
             writer.writerows(found)
-    rows = [row for row in csv.reader(line for line in path.read_text().splitlines() if not line.startswith("#"))]
-    if rows[0] != ["corner", "seed", "offset_mv"]:
-        raise PlotError(f"{path}: unexpected header")
-    by_corner = {corner: [float(value) for c, _, value in rows[1:] if c == corner] for corner in CORNERS}
+    by_corner = samples(path)
     figure, axes = pyplot.subplots(figsize=(7, 4))
     for corner, values in by_corner.items():
         mean = sum(values) / len(values)

@@ -81,7 +81,8 @@ foreach sign -1 1
   destroy all
 end
 
-if invalid = 0
+* drain_least keeps its start of 10 where the drain of M1 was never measured, as on a block without node p
+if invalid = 0 & drain_least < 10
   let kick_mv = kick_worst * 1e3
   let kick_reset_mv = reset_worst * 1e3
   echo "kick_mv = $&kick_mv"
@@ -92,6 +93,6 @@ if invalid = 0
   echo "kick_down_mv = $&kick_down_mv"
   echo "dv_drain_v = $&drain_least"
 else
-  echo "kickback: $&invalid of 4 evaluates without a valid decision, so no figure"
+  echo "kick_cs: $&invalid of 4 evaluates without a valid decision, least drain fall $&drain_least V, so no figure"
 end
 .endc

@@ -1,10 +1,12 @@
 * Behavioural stand-in for the comparator, for the bench tests
 .subckt comparator clk inp inn outp outn vdd vss
 .param vos=5m tdp=1n tdn=1n kickp=0 kickn=0 residual=0 dip=0 both=0 swap=0 glitch=0 rleak=1g cclk=1e-18
-+ rdrawp=1e12 rdrawn=1e12 first=1
++ rdrawp=1e12 rdrawn=1e12 first=1 cm=0 cmwin=1
 
 * DECISION
 Bwin win 0 V = swap + (1 - 2 * swap) * u(v(inp) - v(inn) - vos)
+* outside cmwin of vdd/2 + cm, the mean of the inputs sets both outputs high, as in a block without bias
+Bcm badcm 0 V = u(abs((v(inp) + v(inn)) / 2 - v(vdd) / 2 - cm) - cmwin)
 * an RC behind a copy of the clock crosses vdd/2 a time constant times ln 2 after the clock does
 Bclk clk_copy 0 V = v(clk)
 Rp clk_copy clkp 1k
@@ -14,8 +16,8 @@ Cn clkn 0 {tdn / 693.147}
 Rg clk_copy clkg 1k
 Cg clkg 0 {0.5n / 693.147}
 Bearly early 0 V = glitch * u(v(clk) - v(vdd) / 2) * (1 - u(v(clkg) - v(vdd) / 2))
-Bp outp_i 0 V = v(vdd) * max(u(v(clkp) - v(vdd) / 2) * max(v(win), both), v(early))
-Bn outn_i 0 V = v(vdd) * max(u(v(clkn) - v(vdd) / 2) * max(1 - v(win), both), v(early))
+Bp outp_i 0 V = v(vdd) * max(u(v(clkp) - v(vdd) / 2) * max(max(v(win), both), v(badcm)), v(early))
+Bn outn_i 0 V = v(vdd) * max(u(v(clkn) - v(vdd) / 2) * max(max(1 - v(win), both), v(badcm)), v(early))
 Rop outp_i outp 1k
 Ron outn_i outn 1k
 
