@@ -63,7 +63,9 @@ class Block:
 
     def ring(self, inner, tap, net):
         from .primitives.guard_ring import draw_ring
-        self.rings.append({"tap": tap, "net": net})
+        # the description names each kind of ring once; the check takes every ring of that kind
+        if {"tap": tap, "net": net} not in self.rings:
+            self.rings.append({"tap": tap, "net": net})
         return draw_ring(self.top, inner, tap, net)
 
     def symmetric(self, axis, centred, twins, swap, exceptions=()):

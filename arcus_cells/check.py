@@ -181,13 +181,16 @@ def ring_faults(shapes, tap, devices, owner="the devices", around=None):
         x, y = centre(outline) if not outline.empty() else (0.0, 0.0)
         return [Fault("ring.missing", x, y, f"no {tap} tap ring around {owner}")]
 
+    # a block may draw more than one ring of a kind, each of which must close
     holes = db.Region()
     for polygon in ring.merged().each():
+        if polygon.holes() == 0:
+            x, y = gap(db.Region(polygon))
+            faults.append(Fault("ring.open", x, y, f"the {tap} tap ring does not close"))
         for index in range(polygon.holes()):
             holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
-    if holes.is_empty():
-        x, y = gap(ring)
-        return [Fault("ring.open", x, y, f"the {tap} tap ring does not close")]
+    if faults:
+        return faults
 
     outside = devices - holes
     for polygon in outside.merged().each():

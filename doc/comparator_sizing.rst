@@ -8,7 +8,7 @@ The kickback and energy benches measure an evaluate that follows one full clocke
 Chosen sizes
 ------------
 
-The chosen candidate is ``i4w15_t1s8_c4_0.9_0.5``, re-tuned on the extracted block from ``i4w15_t1s5_c4_0.95_0.5`` (section After extraction). ``tests/test_comparator.py`` holds the schematic to it instance by instance.
+The chosen candidate is ``i4w15_tw1.5h2_c4_0.7_0.5``, re-tuned on the extracted compact block of step 6 (section The compact redraw) from ``i4w15_t1s8_c4_0.9_0.5``, which the first drawing had been re-tuned to (section After extraction). ``tests/test_comparator.py`` holds the schematic to it instance by instance. The sections up to The compact redraw give the figures of the earlier sizings as they were run.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ The chosen candidate is ``i4w15_t1s8_c4_0.9_0.5``, re-tuned on the extracted blo
      - WL = 3 um2 a device, two units of two fingers in one ABBA row
    * - M0 tail
      - nfet
-     - 1 x 1/0.15
-     - small, so that the pair draws its charge over the drive's edge
+     - 1 x 1.5/0.15
+     - 1 um in the first drawing; 1.5 um in the compact one for the delay at ss and -40 C
    * - M3, M4 latch
      - nfet
      - 2 x 1/0.15
@@ -44,16 +44,16 @@ The chosen candidate is ``i4w15_t1s8_c4_0.9_0.5``, re-tuned on the extracted blo
      - 10 fF load each
    * - MC1, MC2 compensation
      - nfet
-     - 4 x 0.9/0.5
+     - 4 x 0.7/0.5
      - gate on inp or inn, source and drain on drive
    * - MB1 first drive inverter
      - nfet, pfet
-     - 3 x 0.5/0.15, 3 x 1/0.15
-     - clk to clkb, three fingers for the drawn wiring of clkb
+     - 2 x 0.5/0.15, 2 x 1/0.15
+     - clk to clkb, drawn as two one-finger halves, one each side of the axis
    * - MB2 second drive inverter
      - nfet, pfet
-     - 1 x 0.5/0.15, 1 x 1/0.15
-     - clkb to drive, one finger each to slow the drive's edge
+     - 2 x 0.42/0.15, 2 x 0.5/0.15
+     - clkb to drive, two halves of the narrowest widths, which slow the drive's edge and cost the least
 
 Figures and margins
 -------------------
@@ -508,7 +508,7 @@ The systematic offset is within the plan's 0.45 mV target at every corner, by 0.
 Ten seed sets
 ~~~~~~~~~~~~~
 
-``signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8 -j 4``, for S from 1 to 10, on the chosen block's extraction. Seed S draws the samples of seeds S0001 to S0040, none of which sign-off's own 1 to 40 share. Each set's mean and sigma of the trip point, in mV, at tt / ss_hot / ff_cold:
+``signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8 -j 4``, for S from 1 to 10, on the first drawing's extraction (sizing ``i4w15_t1s8_c4_0.9_0.5``). Seed S draws the samples of seeds S0001 to S0040, none of which sign-off's own 1 to 40 share. Each set's mean and sigma of the trip point, in mV, at tt / ss_hot / ff_cold:
 
 .. list-table::
    :header-rows: 1
@@ -578,6 +578,644 @@ Other figures
 - Energy rose by 72%, to 0.463 pJ at ss_hot. The wiring of clk, clkb and drive, and the output nets, is charged each cycle, and the margin to the 0.5 pJ limit is 7%.
 - Delay rose from 1.36 to 2.28 ns, and ff_cold is the slowest corner by 0.02 ns. The shares of the wiring's load on X and Y and of the trip point's shift, which puts one polarity of the bench's 1 mV input 0.6 mV from the trip point, were not separated by a run.
 
+Wiring and energy by net
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/comparator_sizing/wiring.py`` runs ``signoff sim`` with ``studies/comparator_sizing/wiring.toml`` at tt and 1.8 V. Sign-off extracts ``build/gds/comparator.gds`` and runs two benches on the extracted netlist: the decision bench, and the wiring bench, which is the same script with ``--bench``. The wiring bench drives the block as the decision bench does (the same clock, inputs 0.5 mV above and below vdd/2 in both polarities, 10 fF on each output) for two clocked periods, and reads every figure over the second period, 22 to 42 ns. The run takes about 10 s.
+
+- A net's wiring is the sum of every extracted capacitor between the net and any other net, vdd and vss included.
+- Its swing is the greatest less the least voltage from 22 to 42 ns, in each polarity ("up" is inp above inn).
+- Its energy a period is wiring times swing times vdd, the energy of a net charged through its swing from vdd once a period. The swing is the mean of the two polarities, because X and Y (and the outputs) fall fully in one and partly in the other.
+
+The capacitance between two nets that both switch is counted on each of them, so the energy column is a budget by net and does not add up to the block's energy. ``python3 studies/comparator_sizing/wiring.py`` on the drawing of 54d2a90 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 26 18
+
+   * - net
+     - wiring (fF)
+     - swing up / down (V)
+     - energy (fJ)
+   * - clk
+     - 13.86
+     - 1.800 / 1.800
+     - 44.9, from the clock
+   * - drive
+     - 9.19
+     - 1.877 / 1.877
+     - 31.1
+   * - x, y
+     - 8.12, 8.13
+     - 1.939 / 0.970, 0.933 / 1.943
+     - 21.3, 21.0
+   * - p, q
+     - 5.73, 5.73
+     - 1.974 / 1.969, 1.968 / 1.974
+     - 20.3, 20.3
+   * - clkb
+     - 5.81
+     - 1.921 / 1.921
+     - 20.1
+   * - t
+     - 5.48
+     - 0.421 / 0.421
+     - 4.2
+   * - inp, inn
+     - 6.05, 6.49
+     - 0 / 0
+     - 0, held by the sources
+   * - outp, outn
+     - 3.29, 2.53
+     - 1.935 / 0.135, 0.055 / 1.828
+     - 6.1, 4.3
+
+For the energy by group, the script rewrites the extracted subcircuit so that each group's devices take their vdd terminals (drain or source, and body) from a supply source of its own. Devices are told apart by their terminal nets, so the reading holds for any drawing that keeps the net names:
+
+- the reset switches S1 to S4, with the gate on clk, one diffusion on vdd and the other on p, q, x or y,
+- the clkb inverter MB1, with the gate on clk and a diffusion on clkb,
+- the drive inverter MB2, with the gate on clkb and a diffusion on drive,
+- the output inverters, with the gate on x or y and a diffusion on outp or outn,
+- the PMOS latch M5, M6, with the gate on x or y and a diffusion on the other.
+
+A device on vdd that fits none of these stops the script, unless all its terminals are on vdd. The wiring capacitors to vdd stay on the bench's own vdd source. The clock is split into two identical sources, one on the gates and one on the extracted capacitors of clk, which leaves every node voltage as it was. The drive terminals of MC1 and MC2 sit behind a 0 V source. A group's energy is vdd times the charge its source gives from 22 to 42 ns. As in the decision bench, the clock's charge is counted from 22 to 32 ns only, up to its falling ramp, and so is the share of MC1 and MC2. Same drawing and run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - group
+     - up (fJ)
+     - down (fJ)
+   * - reset switches S1 to S4
+     - 135.2
+     - 135.3
+   * - drive inverter MB2
+     - 91.2
+     - 91.6
+   * - of it, charging MC1 and MC2
+     - 51.0
+     - 51.0
+   * - output inverters with their 10 fF loads
+     - 50.5
+     - 53.5
+   * - clkb inverter MB1
+     - 42.0
+     - 38.6
+   * - PMOS latch M5, M6
+     - 33.2
+     - 37.7
+   * - wiring capacitors on vdd
+     - 0.0
+     - 0.0
+   * - clk wiring, from the clock
+     - 48.3
+     - 48.3
+   * - clock's gate load, from the clock
+     - 30.2
+     - 30.2
+   * - sum from vdd
+     - 352.1
+     - 356.6
+   * - sum with the clock
+     - 430.6
+     - 435.1
+
+The decision bench of the same run printed ``energy_pj`` = 0.4346 pJ (vdd and clock, worst polarity) and ``energy_vdd_pj`` = 0.3565 pJ. The worse polarity of the groups gives 0.4351 pJ (+0.6 fJ, +0.13%) and 0.3566 pJ (+0.0 fJ, +0.01%). The script fails when either sum is more than 2% from the bench, which is under the share of the smallest group (7%). The clock's part is 0.7% above the bench's. When the decision bench's tt deck of the same run was run again with its clock current written out, the trapezoidal rule gave 43.65 fC from 22 to 32 ns for inn above inp, where the deck's ``meas integ`` prints 43.35 fC, so the gap is in how the bench integrates the clock's sharp edges.
+
+The clk wiring draws 48.3 fJ from the clock against 44.9 fJ in the net table, because clkb, p, q and one of X and Y fall while clk rises, and drive and one output rise. The sum over clk's capacitors of C times the clock's 1.8 V step less the other net's change from 22 to 32 ns, taken from the run's waveforms of the up polarity, gives 26.82 fC or 48.3 fJ, as the source's own charge does. The clkb inverter's 3.4 fJ between the polarities is about the charge of the 1.09 fF from clkb to outp (1.09 fF x 1.8 V x 1.8 V = 3.5 fJ). After an up decision outp falls just after clkb has risen in the reset, and MB1 restores clkb.
+
+After the redraw
+^^^^^^^^^^^^^^^^
+
+``python3 studies/comparator_sizing/wiring.py`` on the compact block of step 6 (sizing ``i4w15_tw1.5h2_c4_0.7_0.5``, the drawing of this commit), at tt and 1.8 V. The last columns give the old wiring and the share of it that is left:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 14 14 14
+
+   * - net
+     - wiring (fF)
+     - swing up / down (V)
+     - energy (fJ)
+     - before (fF)
+     - after / before
+   * - clk
+     - 11.31
+     - 1.800 / 1.800
+     - 36.6, from the clock
+     - 13.86
+     - 0.82
+   * - drive
+     - 7.67
+     - 1.879 / 1.879
+     - 25.9
+     - 9.19
+     - 0.83
+   * - x, y
+     - 7.53, 7.54
+     - 1.972 / 0.982, 0.972 / 1.973
+     - 20.0, 20.0
+     - 8.12, 8.13
+     - 0.93
+   * - p, q
+     - 5.67, 5.67
+     - 2.019 / 2.014, 2.012 / 2.017
+     - 20.6, 20.6
+     - 5.73, 5.73
+     - 0.99
+   * - clkb
+     - 6.00
+     - 1.917 / 1.917
+     - 20.7
+     - 5.81
+     - 1.03
+   * - t
+     - 5.71
+     - 0.438 / 0.438
+     - 4.5
+     - 5.48
+     - 1.04
+   * - inp, inn
+     - 7.39, 7.70
+     - 0 / 0
+     - 0, held by the sources
+     - 6.05, 6.49
+     - 1.22, 1.19
+   * - outp, outn
+     - 3.23, 3.23
+     - 1.835 / 0.076, 0.069 / 1.835
+     - 5.6, 5.5
+     - 3.29, 2.53
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - group
+     - up (fJ)
+     - down (fJ)
+     - before, down (fJ)
+   * - reset switches S1 to S4
+     - 134.1
+     - 134.2
+     - 135.3
+   * - drive inverter MB2
+     - 77.7
+     - 77.7
+     - 91.6
+   * - of it, charging MC1 and MC2
+     - 40.6
+     - 40.6
+     - 51.0
+   * - output inverters with their 10 fF loads
+     - 53.3
+     - 53.9
+     - 53.5
+   * - clkb inverter MB1
+     - 40.0
+     - 40.0
+     - 38.6
+   * - PMOS latch M5, M6
+     - 34.1
+     - 35.2
+     - 37.7
+   * - clk wiring, from the clock
+     - 39.9
+     - 39.9
+     - 48.3
+   * - clock's gate load, from the clock
+     - 26.2
+     - 26.2
+     - 30.2
+   * - sum from vdd
+     - 339.2
+     - 341.0
+     - 356.6
+   * - sum with the clock
+     - 405.3
+     - 407.1
+     - 435.1
+
+The decision bench of the same run printed ``energy_pj`` = 0.4066 pJ and ``energy_vdd_pj`` = 0.3411 pJ. The worse polarity of the groups gives 0.4071 pJ (+0.4 fJ, +0.11%) and 0.3410 pJ (-0.1 fJ). The block saves 28 fJ at tt: 14 fJ in the drive inverter (10 fJ of it the smaller MC1 and MC2), 12 fJ in the clock and 4 fJ in the PMOS latch. The reset switches, a third of the budget, recharge P, Q, X and Y, whose devices the redraw did not change. The section The compact redraw explains why the wiring shrank by so little.
+
+The compact redraw
+------------------
+
+The first drawing (23.06 x 34.545 um) left 54% of the area inside its rings empty. Its drive inverters and the clkb and drive channels sat on the left only, out to -10.5 um, while the rings stayed symmetric, and the clock came in from the left edge. Step 6 redrew it. The block is now 11.66 x 33.96 um, 395.97 um2 against the 400 um2 stretch row, and every instance is on the axis or has a mirrored twin, so the mirror entry of the description names no exception.
+
+Floorplan, bottom to top:
+
+- An island of its own n-well and n+ ring holds the PMOS halves of both drive inverters, one half each side of the axis, under the compensation pair. clkb and drive then run a few um instead of the block's height.
+- The NMOS region holds the compensation pair, then the tail with the NMOS halves of both drive inverters beside it, then the input pair, then the NMOS latch with the output inverters' NMOS devices beside it (flipped, so that their source track continues the latch's lower bulk track).
+- The PMOS region holds the PMOS latch with the output inverters' PMOS devices beside it, then one row of the four reset switches (S3 and S4 mirrored, so that their drains face the X and Y risers).
+- The clock enters at the bottom on the axis, climbs the axis over the island and the compensation pair to the tail's gate, and a met3 channel each side carries it from the tail's gate to the reset switches. Both halves see the same path.
+- clkb is joined across the axis on met1 in the tail row, under the input risers, and drive joins the compensation pair's tracks on both sides.
+
+Three drawings were made. Each was extracted and signed off on its benches (``signoff run signoff/comparator.toml --only spec``), the first two with the drive inverters as two halves of the schematic candidate ``i4w15_t1s3_c4_0.9_0.5``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 33 32
+
+   * - drawing
+     - area (um2)
+     - wiring clk / drive / x / p / clkb (fF)
+     - worst binding figures
+   * - 1: drive halves in the tail row and the reset rows, clkb and drive channels each side
+     - 427.61
+     - 12.10 / 16.39 / 7.73 / 6.54 / 11.76
+     - energy 0.5610 pJ (ff, 125 C), failed; kick 0.8567 mV; delay 4.969 ns; offset mean -1.17 mV
+   * - 2: the PMOS halves in an island under the compensation pair
+     - 415.81
+     - 11.31 / 8.01 / 7.61 / 5.80 / 6.45
+     - kick 0.9562 mV (tt, 125 C), failed; delay 4.879 ns; energy 0.4927 pJ
+   * - 3: drawing 2 with 0.3 um between rows and to the rings, 0.7 um between the regions, and the re-tuned sizes below
+     - 395.97
+     - 11.31 / 7.67 / 7.53 / 5.67 / 6.00
+     - see Figures after the redraw
+
+The first drawing doubled clkb and drive, because each half of the drive had its own channels over the block's height, side by side at 0.6 um (4.02 fF between them). The second drawing made the drive's edge early, so the compensation returned its charge too soon and the kick grew.
+
+Re-tune on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The compensation, the drive and the tail were re-tuned on drawing 2, as step 4b did. Each candidate was drawn and extracted by ``python3 studies/comparator_sizing/drawn.py CANDIDATE --benches kickback,decision -j 2``, which now draws each drive inverter as two one-finger halves and sets the tail's width. The second drive stage of ``h2`` is 0.42/0.15 and 0.5/0.15 a half, with a first stage of 0.5 and 1 um. ``h3`` is 0.42 and 0.84 um at L = 0.3 um. ``h4`` is ``h2`` with a first stage of 0.42 and 0.84 um, and ``h5`` has 0.42 and 0.42 um at L = 0.3 um. ``tw1.5`` and ``tw2`` are tails of one 1.5 or 2 um finger. Each figure is the worst over the three corners and their crossings at -40 C and 125 C, except the stretch column of the kick at vdd/2 +- 100 mV. The worst delay, at 1.5 V, was always at ss and -40 C, and the worst energy always at ff and 125 C. The design targets are a kick of 0.75 mV, a delay of 4.0 ns and an energy of 0.40 pJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 12 12 14 14
+
+   * - candidate
+     - kick (mV)
+     - kick at vdd/2 +- 0.1 V (mV)
+     - delay (ns)
+     - energy (pJ)
+     - energy at tt (pJ)
+   * - ``i4w15_t1h1_c4_0.8_0.5``
+     - 0.806 (ss_hot)
+     - 0.890
+     - 4.879
+     - 0.4864
+     - 0.4212
+   * - ``i4w15_t1h1_c4_0.9_0.5``
+     - 0.956 (tt, 125 C)
+     - 1.024
+     - 4.879
+     - 0.4927
+     - 0.4274
+   * - ``i4w15_t1h1_c4_1_0.5``
+     - 1.122 (ff_cold, 125 C)
+     - 1.169
+     - 4.879
+     - 0.4994
+     - 0.4339
+   * - ``i4w15_t1h2_c4_0.8_0.5``
+     - 0.647 (ff_cold, 125 C)
+     - 0.770
+     - 4.879
+     - 0.4721
+     - 0.4114
+   * - ``i4w15_t1h2_c4_0.9_0.5``
+     - 0.803 (ff_cold, 125 C)
+     - 0.880
+     - 4.879
+     - 0.4784
+     - 0.4175
+   * - ``i4w15_t1h2_c4_1_0.5``
+     - 0.976 (ff_cold, 125 C)
+     - 1.005
+     - 4.879
+     - 0.4851
+     - 0.4240
+   * - ``i4w15_t1h3_c4_0.8_0.5``
+     - 0.753 (ff_cold, 125 C)
+     - 0.830
+     - 4.879
+     - 0.4854
+     - 0.4251
+   * - ``i4w15_t1h3_c4_0.9_0.5``
+     - 0.758 (ff_cold, 125 C)
+     - 0.831
+     - 4.879
+     - 0.4917
+     - 0.4312
+   * - ``i4w15_t1h3_c4_1_0.5``
+     - 0.955 (ff_cold, 125 C)
+     - 0.953
+     - 4.879
+     - 0.4984
+     - 0.4377
+   * - ``i4w15_t1h4_c4_0.8_0.5``
+     - 0.641 (ff_cold, 125 C)
+     - 0.763
+     - 4.879
+     - 0.4669
+     - 0.4081
+   * - ``i4w15_t1h4_c4_0.9_0.5``
+     - 0.797 (ff_cold, 125 C)
+     - 0.873
+     - 4.879
+     - 0.4732
+     - 0.4142
+   * - ``i4w15_t1h4_c4_1_0.5``
+     - 0.970 (ff_cold, 125 C)
+     - 0.999
+     - 4.879
+     - 0.4799
+     - 0.4206
+   * - ``i4w15_t1h5_c4_0.8_0.5``
+     - 0.783 (ff_cold, 125 C)
+     - 0.870
+     - 4.879
+     - 0.4712
+     - 0.4129
+   * - ``i4w15_t1h5_c4_0.9_0.5``
+     - 0.783 (ff_cold, 125 C)
+     - 0.869
+     - 4.878
+     - 0.4775
+     - 0.4190
+   * - ``i4w15_t1h5_c4_1_0.5``
+     - 0.847 (ff_cold, 125 C)
+     - 0.914
+     - 4.878
+     - 0.4842
+     - 0.4254
+   * - ``i4w15_tw1.5h2_c4_0.7_0.5``
+     - 0.689 (ff_cold, 125 C)
+     - 0.835
+     - 4.549
+     - 0.4692
+     - 0.4092
+   * - ``i4w15_tw1.5h2_c4_0.8_0.5``
+     - 0.688 (ff_cold, 125 C)
+     - 0.833
+     - 4.549
+     - 0.4755
+     - 0.4153
+   * - ``i4w15_tw1.5h2_c4_0.9_0.5``
+     - 0.687 (ff_cold, 125 C)
+     - 0.832
+     - 4.549
+     - 0.4818
+     - 0.4214
+   * - ``i4w15_tw1.5h4_c4_0.7_0.5``
+     - 0.708 (ss_hot)
+     - 0.870
+     - 4.549
+     - 0.4641
+     - 0.4058
+   * - ``i4w15_tw1.5h4_c4_0.8_0.5``
+     - 0.707 (ss_hot)
+     - 0.869
+     - 4.549
+     - 0.4704
+     - 0.4119
+   * - ``i4w15_tw1.5h4_c4_0.9_0.5``
+     - 0.706 (ss_hot)
+     - 0.867
+     - 4.549
+     - 0.4767
+     - 0.4180
+   * - ``i4w15_tw2h2_c4_0.7_0.5``
+     - 0.794 (ff_cold, 125 C)
+     - 0.949
+     - 4.391
+     - 0.4731
+     - 0.4129
+   * - ``i4w15_tw2h2_c4_0.8_0.5``
+     - 0.793 (ff_cold, 125 C)
+     - 0.948
+     - 4.391
+     - 0.4794
+     - 0.4190
+   * - ``i4w15_tw2h2_c4_0.9_0.5``
+     - 0.793 (ff_cold, 125 C)
+     - 0.947
+     - 4.391
+     - 0.4857
+     - 0.4251
+   * - ``i4w15_tw2h4_c4_0.7_0.5``
+     - 0.808 (ff_cold, 125 C)
+     - 0.984
+     - 4.391
+     - 0.4680
+     - 0.4096
+   * - ``i4w15_tw2h4_c4_0.8_0.5``
+     - 0.807 (ff_cold, 125 C)
+     - 0.983
+     - 4.391
+     - 0.4743
+     - 0.4157
+   * - ``i4w15_tw2h4_c4_0.9_0.5``
+     - 0.806 (ff_cold, 125 C)
+     - 0.982
+     - 4.391
+     - 0.4806
+     - 0.4218
+
+The kick of ``t1h1``, the first drawn sizing, was its upward part: the halves' short clkb and drive wiring brought the compensation's charge ahead of the pair's draw. Weaker second stages (``h2``, ``h4``) and narrower compensation slowed and shrank it. The delay at ss and -40 C did not move with the drive, as the drive is off the decision's path. Only the tail moved it: 4.879 ns with 1 um, 4.549 ns with 1.5 um and 4.391 ns with 2 um. A wider tail draws the pair's charge faster, so the downward dip grew to 0.6 to 0.69 mV with 1.5 um and about 0.8 mV with 2 um, whatever the compensation's width. The chosen ``i4w15_tw1.5h2_c4_0.7_0.5`` keeps the kick under its 0.75 mV target with the most margin of the 1.5 um tails, and ``tw1.5h4`` would save 5 fJ at ff and 125 C for 0.035 mV more of the common-mode kick, which stands at 0.870 mV against 0.88 mV.
+
+Figures after the redraw
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/comparator.toml`` on drawing 3 ended in SIGNOFF PASS (7 min 55 s wall and 1200 s CPU with ``-j 4``), with every binding row met at every corner and crossing. The crossing rows, at -40 C and 125 C of each process corner, in the order tt / ss / ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - row
+     - -40 C
+     - 125 C
+     - worst against limit
+   * - kickback_crossings (mV)
+     - 0.594 / 0.575 / 0.597
+     - 0.685 / 0.672 / 0.686
+     - 0.686 of 0.88 (22% margin)
+   * - delay_crossings at 1.5 V (ns)
+     - 2.978 / 4.529 / 2.012
+     - 1.489 / 1.887 / 1.202
+     - 4.529 of 5 (9% margin)
+   * - energy_crossings at 1.8 V (pJ)
+     - 0.388 / 0.387 / 0.391
+     - 0.441 / 0.432 / 0.467
+     - 0.467 of 0.5 (7% margin)
+
+Systematic offset
+~~~~~~~~~~~~~~~~~
+
+The balance report (``make balance``, with the sensitivity tables run again on the new sizing and, for the loaded one, the new drawing's symmetric wiring) estimates -0.084 / -0.086 / -0.086 mV at tt / ss_hot / ff_cold, against -0.394 / -0.437 / -0.362 mV for the first drawing. ``signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip -j 3`` searches the extracted block's trip point without mismatch to 0.4 uV. On the evaluate that follows a full clocked period (``trip_clocked.sp``) it is -0.113 / -0.118 / -0.105 mV, and on the first evaluate after the DC operating point (``trip.sp``) it is -0.084 / -0.086 / -0.085 mV, the report's figures. The clocked figure is 0.02 to 0.03 mV more negative, as the first drawing's was, and both are inside the 0.30 mV target at every corner. The mirror halves are now drawn alike, so what remains is the latch's own asymmetry: the NMOS and PMOS latches route X's cross connection on met1 and Y's on met2.
+
+Wiring against its floor
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The redraw did not halve the wiring of clk, drive, x, y, p, q and clkb. ``python3 studies/comparator_sizing/floor.py --extracted build/extracted/comparator.spice`` extracts each of the block's primitives alone with Magic, its tracks labelled with their block nets, and sums each net's capacitance inside the primitives. The whole block, flattened and relabelled the same way, reproduces the sign-off extraction to 0.000 fF. Values in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 14 14 28
+
+   * - net
+     - inside the primitives
+     - block
+     - top level
+     - half of the old
+     - top level left for half
+   * - clk
+     - 2.37
+     - 11.31
+     - 8.93
+     - 6.95
+     - 4.58, a cut of 49%
+   * - drive
+     - 3.10
+     - 7.67
+     - 4.57
+     - 4.60
+     - 1.50, a cut of 67%
+   * - x, y
+     - 3.71, 3.72
+     - 7.53, 7.54
+     - 3.82
+     - 4.05
+     - 0.34, a cut of 91%
+   * - p, q
+     - 2.88, 2.86
+     - 5.67
+     - 2.80
+     - 2.85
+     - none
+   * - clkb
+     - 1.87
+     - 6.00
+     - 4.14
+     - 2.90
+     - 1.03, a cut of 75%
+
+Half of the old figure is out of reach for P and Q, whose primitives alone hold 2.88 fF against 2.85 fF (mostly the input pair's full-width drain track, 1.93 fF, with 1.03 fF of it to the source track t beside it), and for X and Y, which would keep 0.34 fF to join two latches, a reset switch and two inverters. The primitives' figures are good to about 0.2 fF, as neighbours in the block take up some fringe. clk, drive and clkb keep most of their wiring at the top level: the clock's met3 channels over the block's height, and the clkb and drive links between the tail row and the island. The pair's tracks span the whole row so that the two devices see the same wiring. Shorter tracks, or the pair split into two rows, are changes to the primitives and stay for a later step.
+
+Ten seed sets after the redraw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8 -j 4``, for S from 1 to 10, on the extraction of drawing 3, drawing the samples of seeds S0001 to S0040 as on the first drawing. Each set's mean and sigma of the trip point, in mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 22
+
+   * - set
+     - seeds
+     - tt, mean / sigma
+     - ss_hot, mean / sigma
+     - ff_cold, mean / sigma
+   * - 1
+     - 10001 to 10040
+     - -0.11 / 3.46
+     - -0.12 / 3.55
+     - -0.12 / 3.39
+   * - 2
+     - 20001 to 20040
+     - -0.48 / 4.59
+     - -0.48 / 4.66
+     - -0.48 / 4.52
+   * - 3
+     - 30001 to 30040
+     - +0.24 / 3.91
+     - +0.27 / 3.98
+     - +0.21 / 3.82
+   * - 4
+     - 40001 to 40040
+     - -0.71 / 4.93
+     - -0.71 / 5.09
+     - -0.70 / 4.75
+   * - 5
+     - 50001 to 50040
+     - -0.45 / 4.10
+     - -0.48 / 4.23
+     - -0.43 / 3.97
+   * - 6
+     - 60001 to 60040
+     - -0.17 / 4.74
+     - -0.17 / 4.88
+     - -0.16 / 4.65
+   * - 7
+     - 70001 to 70040
+     - -0.71 / 3.87
+     - -0.69 / 4.01
+     - -0.70 / 3.77
+   * - 8
+     - 80001 to 80040
+     - -0.20 / 4.78
+     - -0.18 / 4.85
+     - -0.22 / 4.71
+   * - 9
+     - 90001 to 90040
+     - +0.47 / 4.20
+     - +0.50 / 4.29
+     - +0.47 / 4.11
+   * - 10
+     - 100001 to 100040
+     - -0.05 / 4.43
+     - -0.07 / 4.48
+     - -0.03 / 4.40
+
+Every set meets both rows at every corner: the means lie from -0.71 to +0.50 mV against +-2 mV, and the sigmas from 3.39 to 5.09 mV against 6 mV. Over all 400 samples the mean is -0.217 / -0.213 / -0.215 mV and the sigma 4.29 / 4.39 / 4.20 mV at tt / ss_hot / ff_cold, against 4.26 / 4.33 / 4.18 mV on the first drawing. The compact block keeps the first drawing's spread and moves its mean by about +0.2 mV, the change of its systematic offset. Sign-off's own 40 samples (seeds 1 to 40) gave sigmas of 4.73 to 4.93 mV, inside the spread of the sets.
+
+The yield at 1.5 V was run on one set of new seeds, ``signoff sim signoff/comparator.toml offset --samples 40 --seed 11 --at vdd=1.5 -j 4`` (seeds 110001 to 110040, which neither sign-off nor the sets above draw). Every sample at every corner lies within +-20 mV (the widest -7.08 mV, at ss_hot) with a delay of at most 2.12 ns at 1 mV past its trip point, so the yield is 1 at tt, ss_hot and ff_cold against 0.95.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+``signoff run signoff/comparator_rc.toml -j 4`` is ``signoff/comparator.toml`` with ``parasitics = "rc"`` on the cell, so that Magic extracts the wire resistance (1289 resistors on drawing 3) as well as the capacitance. RC_TIME It ended in SIGNOFF FAIL:
+
+- The kick falls to 0.500 / 0.564 / 0.509 mV at tt / ss_hot / ff_cold (0.555 mV at most over the crossings), as resistance slows the edges.
+- The delay at 1.5 V is 2.289 / 2.174 / 2.405 ns, and at ss and -40 C 5.100 ns, past the 5 ns of delay_crossings.
+- The 40-sample means move from about -0.35 mV to -1.27 / -1.18 / -1.35 mV at 1.8 V, with sigmas of 4.72 / 4.84 / 4.62 mV, and the yield at 1.5 V stays 1.
+- At tt and ff_cold, and at tt and 125 C and ff and -40 C and 125 C, the decision bench finds the wrong output winning for one polarity of its 1 mV input, so it prints no energy, as on the first drawing. At ss_hot the energy is 0.4545 pJ.
+
+``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked -j 3`` gives the clocked trip point without mismatch with resistance: -1.037 / -0.966 / -1.097 mV, against -0.113 / -0.118 / -0.105 mV with capacitance alone. The first drawing moved by the same 0.93 mV (-1.318 against -0.388 mV at tt), although every top-level route of the compact block is mirrored and its clock reaches both halves along one path. The cause is inside the primitives. In copies of the tt run deck, the resistors of one net or one mirrored pair of nets were set to 1 mOhm at a time (``cells.spice`` of ``trip_clocked/tt``), and the clocked trip point became:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - resistors set to 1 mOhm
+     - trip point (mV)
+     - change (mV)
+   * - none
+     - -1.037
+     -
+   * - t
+     - -0.377
+     - +0.660
+   * - inp and inn
+     - -0.879
+     - +0.159
+   * - p and q
+     - -1.014
+     - +0.024
+   * - vss
+     - -1.127
+     - -0.090
+   * - x and y, clk, clkb, drive, outp and outn
+     - -1.037 to -1.040
+     - under 0.003
+
+Two thirds of the shift is the tail node t: the input pair is one ABBA row whose source tracks are fed on the axis, where the B units sit, while the A units sit at the row's ends, so the two devices' sources see different resistance to the tail. The runs here do not tell the sign of each part. A sixth is the gates, whose tracks are fed from the inp and inn risers 1.2 um each side of the axis, again nearer B's units than A's. Both are set by the pair primitive's one-row drawing and its feed points, not by the block's routes. Feeding t and the gate tracks at the A/B unit boundaries, or drawing the pair in two rows (abba/baab), would balance them. Both are changes to the primitive or to the pair's place in the rows that this step did not make, so the 0.30 mV target of the systematic offset is not reached with resistance: best -0.966 mV at ss_hot on drawing 3, against -1.318 mV at tt on the first drawing. Sign-off therefore keeps capacitance only, and ``signoff/comparator_rc.toml`` stays as the record of this run.
+
+Design targets not reached
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every binding row is met. Three design targets of step 6 are not, each after the three drawings above and the re-tune:
+
+- Delay at 1.5 V at most 4.0 ns at every corner and crossing: best 4.391 ns (``tw2h2``, whose kick of 0.793 mV misses its own target), chosen 4.529 ns at ss and -40 C. The first drawing gave 5.110 ns. The delay at slow and cold is set by the tail's current and by P, Q, X and Y, whose capacitance is mostly the devices' own and the primitives' tracks. A faster block needs a larger tail with a stronger compensation, or a faster latch, on the schematic first.
+- Energy at most 0.40 pJ at every corner and crossing: best 0.4641 pJ (``tw1.5h4_c4_0.7_0.5``), chosen 0.4667 pJ at ff and 125 C, and 0.4066 pJ at tt. The first drawing gave 0.5088 pJ. A third of the energy is the reset switches' recharge of P, Q, X and Y and an eighth is the output inverters with their 10 fF loads, neither of which the drawing sets.
+- Wiring at most half of the first drawing's on clk, drive, x, y, p, q and clkb: 0.82, 0.83, 0.93, 0.99 and 1.03 of it, with the floor above.
+- Systematic offset within 0.30 mV with wire resistance: best -0.966 mV (ss_hot, drawing 3), against -1.318 mV (tt) on the first drawing, with the cause in the input pair's drawing (section Wire resistance).
+
 How the sizing was found
 ------------------------
 
@@ -620,7 +1258,6 @@ A clean clone of main at 32ff638 with shared/ beside it ran ``HOME=$(mktemp -d) 
 Not run
 -------
 
-- Resistance is not extracted: sign-off extracts capacitance only, and wire resistance is left out.
-- The ten seed sets were run at 1.8 V only, for the mean and sigma rows; the yield at 1.5 V rests on sign-off's 40 samples.
-- The 400-sample runs were made at 1.8 V only. The yield at 1.5 V rests on the 40 samples of CI.
+- Sign-off extracts capacitance only. Wire resistance was run once on the compact block (section Wire resistance), and its offset is not mended.
+- The 400-sample runs were made at 1.8 V only. The yield at 1.5 V rests on the 40 samples of CI and one set of 40 new seeds.
 - The static preamplifier, because the compensated StrongARM meets every target.

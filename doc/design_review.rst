@@ -350,3 +350,53 @@ The review of the signed-off comparator (923d9b4) planted faults on copies of th
      - low
      - The decision bench also prints ``energy_vdd_pj``, and the datasheet gives it beside the row.
      - ``tests/test_benches.py::test_energy_from_vdd_leaves_out_the_clock`` (3.6 pJ from vdd against 3.924 pJ with 100 fF of clock load, by hand) and ``test_energy_from_vdd_is_the_larger_polarity``.
+
+Review of step 6
+----------------
+
+Step 6 redrew the comparator compact and re-tuned it on its extraction. The figures are from ``signoff run signoff/comparator.toml`` on the drawing of this commit, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The mirror symmetry under the redraw. The first drawing's drive inverters, clkb and drive channels and clock feed were one-sided, and the mirror rule excepted them by name.
+     - high
+     - Each drive inverter is drawn as two one-finger halves, one each side. The PMOS halves sit in an island with its own n-well and n+ ring under the compensation pair, and the clock pin is on the axis at the bottom edge. The mirror entry names no exception, and the own check passes with every instance centred or twinned. The balance report estimates -0.084 / -0.086 / -0.086 mV, and the extracted trip point without mismatch is -0.113 / -0.118 / -0.105 mV on a clocked evaluate (tt / ss_hot / ff_cold).
+     - ``arcus-cells check comparator``, ``tests/test_block_check.py`` (the 20 nm shift of ``tests/faults/shift_input_pair.patch``, the instance, route and label limits, ``test_deleted_island_ring_fails`` and a gap in each of the three rings), ``make balance``, and ``signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip`` with ``tests/test_trip_decks.py``.
+   * - C2
+     - The energy budget by group was known only from a one-off split of the first drawing.
+     - medium
+     - ``studies/comparator_sizing/wiring.py`` prints each net's wiring, swing and energy, and the energy by group with each group on its own supply. Its sums match the decision bench's ``energy_pj`` and ``energy_vdd_pj`` to 0.13% before the redraw and to 0.11% after it. After the redraw the block takes 0.4066 pJ at tt against 0.4346 pJ: the reset switches 134 fJ, the drive inverter 78 fJ (41 fJ of it charging MC1 and MC2), the output inverters 54 fJ, the clkb inverter 40 fJ, the clk wiring 40 fJ, the PMOS latch 35 fJ and the clock's gate load 26 fJ.
+     - ``tests/test_wiring_energy.py``, and the tables of ``doc/comparator_sizing.rst`` (Wiring and energy by net).
+   * - C3
+     - kickback_crossings, the kick at -40 C and 125 C of each process corner.
+     - high
+     - Met, worst 0.686 mV at ff and 125 C against 0.88 mV. The first drawing gave 0.528 mV, and the compact drawing before its re-tune 0.956 mV.
+     - ``signoff run signoff/comparator.toml``, and the re-tune table of ``doc/comparator_sizing.rst``.
+   * - C4
+     - delay_crossings, 5.110 ns at ss and -40 C on the first drawing.
+     - high
+     - Met, worst 4.529 ns at ss and -40 C against 5 ns, with the tail widened from 1 to 1.5 um. The 4.0 ns design target is not reached (best 4.391 ns, with a 2 um tail whose kick misses its own target).
+     - ``signoff run signoff/comparator.toml``, and ``doc/comparator_sizing.rst`` (Design targets not reached).
+   * - C5
+     - energy_crossings, 0.5088 pJ at ff and 125 C on the first drawing.
+     - high
+     - Met, worst 0.4667 pJ at ff and 125 C against 0.5 pJ. The 0.40 pJ design target is not reached (best 0.4641 pJ).
+     - ``signoff run signoff/comparator.toml``, and ``doc/comparator_sizing.rst`` (Design targets not reached).
+   * - C6
+     - The wiring of clk, drive, x, y, p, q and clkb was to be halved.
+     - medium
+     - Not reached: 0.82, 0.83, 0.93, 0.99 and 1.03 of the first drawing's. The primitives alone hold 2.88 fF of P's wiring against a half of 2.85 fF, and 3.71 fF of X's, which would leave 0.34 fF to join five devices. What is left for a later step is in the primitives (the pairs' full-width tracks).
+     - ``studies/comparator_sizing/floor.py`` with ``tests/test_floor.py``, and ``doc/comparator_sizing.rst`` (Wiring against its floor).
+   * - C7
+     - With wire resistance the first drawing's offset means moved by about -0.9 mV, and the decision bench printed no energy at 1.8 V.
+     - high
+     - Not mended. The compact block moves by the same 0.93 mV with resistance (clocked trip point -1.037 / -0.966 / -1.097 mV against -0.113 / -0.118 / -0.105 mV), though its top level is mirrored and the clock reaches both halves along one path. Setting one net's resistors to 1 mOhm at a time in the tt run deck found 0.66 mV on the tail node t and 0.16 mV on the inputs' gates, both inside the one-row ABBA input pair, whose source and gate tracks are fed nearer the B units than the A units. With resistance, sign-off fails delay_crossings (5.100 ns) and prints no energy at tt and ff_cold, so sign-off stays with capacitance only.
+     - ``signoff run signoff/comparator_rc.toml``, ``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked``, and ``doc/comparator_sizing.rst`` (Wire resistance).

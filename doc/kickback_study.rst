@@ -35,12 +35,12 @@ Cs_min = C_eff (dV_drain / 0.879 mV - 1) at each corner, and a second kickback r
 
 The runs at Cs_min kick 0.873 to 0.882 mV, within 0.7% of 0.5 LSB at every corner, so the effective-capacitance model holds for this comparator over the range from 2 to 11 pF. The largest Cs_min is that of ss_hot: 2.80 pF with the compensation and 11.4 pF without.
 
-The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation. The margin at the worst corner is 44% on the schematic (0.492 mV at ss_hot) and 40% on the extracted block (0.528 mV, table below).
+The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation. The margin at the worst corner was 44% on that sizing's schematic (0.492 mV at ss_hot). The compact block of step 6, re-tuned on its extraction to ``i4w15_tw1.5h2_c4_0.7_0.5``, keeps 24% (0.672 mV at ss_hot, table below).
 
 On the extracted block
 ----------------------
 
-``signoff sim signoff/comparator.toml kickback`` on the extracted block against ``signoff sim signoff/comparator.toml kickback --schematic``, at 5 pF in clocked operation:
+The compact block of step 6 (sizing ``i4w15_tw1.5h2_c4_0.7_0.5``), with ``signoff sim signoff/comparator.toml kickback --schematic`` against ``signoff run signoff/comparator.toml`` on its extraction, at 5 pF in clocked operation:
 
 .. list-table::
    :header-rows: 1
@@ -52,22 +52,22 @@ On the extracted block
      - move
      - extracted kick_reset_mv
    * - tt
-     - 0.425
-     - 0.504
-     - +0.079
-     - 0.354
+     - 0.730
+     - 0.635
+     - -0.095
+     - 0.507
    * - ss_hot
-     - 0.492
-     - 0.528
-     - +0.036
-     - 0.489
+     - 0.817
+     - 0.672
+     - -0.145
+     - 0.592
    * - ff_cold
-     - 0.383
-     - 0.502
-     - +0.119
-     - 0.296
+     - 0.677
+     - 0.597
+     - -0.080
+     - 0.447
 
-Each corner moves by less than the 0.13 mV that the plan keeps for the wiring, after the re-tune of the compensation on the extracted block (``doc/comparator_sizing.rst``, Kickback after extraction). The drawn block's first layout, before that re-tune, had moved 0.26 to 0.38 mV, and the cause was the drive's wiring, not M1's Cgd. The reset-phase excursion, which a decision does not see, is under the evaluate's kick at every corner on the extracted block.
+The extracted block kicks less than its schematic at every corner, because its sizes were re-tuned on the extraction (``doc/comparator_sizing.rst``, The compact redraw). The drawn clkb and drive wiring delays the compensation's edge to where the schematic's faster edge is early. The schematic alone kicks 0.905 mV at ff and 125 C, past 0.88 mV, so this sizing is held to its extracted figures, which sign-off judges. The first drawing's re-tuned sizing had moved +0.036 to +0.119 mV from its schematic (0.504 / 0.528 / 0.502 mV extracted). The reset-phase excursion, which a decision does not see, is under the evaluate's kick at every corner on the extracted block.
 
 Not run
 -------

@@ -10,7 +10,7 @@ STEP_MV = 800 / 2 ** 13
 STAND_IN = (ROOT / "tests" / "cases" / "comparator" / "stand_in.spice").read_text()
 DEFAULTS = dict(vos=0.005, tdp=1e-9, tdn=1e-9, kickp=0, kickn=0, residual=0, dip=0, both=0, swap=0, glitch=0,
                 rleak=1e9, cclk=1e-18, rdrawp=1e12, rdrawn=1e12, first=1,
-                cm=0, cmwin=1)
+                cm=0, cmwin=1, vosfirst=0)
 
 
 def run(bench, tmp_path, vdd=1.8, cm_shift=None, **change):

@@ -74,6 +74,10 @@ def ring(layout, top, tap):
     return check.tap_ring({name: region(layout, top, name) for name in ("tap", "psdm", "nsdm", "nwell")}, tap)
 
 
+def ring_entry(data, tap):
+    return next(ring for ring in data["rings"] if ring["tap"] == tap)
+
+
 def placed_box(out, name):
     """The block-coordinate bbox of one instance, in um."""
     layout, top = check.read_layout(out / "gds" / f"{NAME}.gds", NAME)
@@ -118,10 +122,23 @@ def test_deleted_pmos_ring_fails(block):
     assert "ntap" in found[0].text
 
 
-@pytest.mark.parametrize("tap", ["ptap", "ntap"])
-def test_ring_with_5nm_gap_fails(block, tap):
+def test_deleted_island_ring_fails(block):
+    """The drive inverters' PMOS halves lie in an n-well of their own below the NMOS region"""
+    def delete(layout, top):
+        island = min(ring(layout, top, "ntap").each(), key=lambda polygon: polygon.bbox().bottom)
+        replace(layout, top, "tap", region(layout, top, "tap") - db.Region(island))
+    edit(block, delete)
+    found = faults(block)
+    assert [fault.rule for fault in found] == ["ring.enclosure"] * 4
+    assert all("ntap" in fault.text for fault in found)
+    assert all(fault.y < placed_box(block, "compensation").bottom for fault in found)
+
+
+@pytest.mark.parametrize("tap, which", [("ptap", 0), ("ntap", 0), ("ntap", -1)])
+def test_ring_with_5nm_gap_fails(block, tap, which):
+    """A gap in the NMOS ring, the island's ring and the PMOS region's ring, lowest first"""
     def cut(layout, top):
-        box = ring(layout, top, tap).bbox()
+        box = sorted(ring(layout, top, tap).each(), key=lambda polygon: polygon.bbox().bottom)[which].bbox()
         middle = (box.bottom + box.top) // 2
         gap = db.Region(db.Box(box.left, middle, box.left + 1000, middle + 5))
         replace(layout, top, "tap", region(layout, top, "tap") - gap)
@@ -131,11 +148,13 @@ def test_ring_with_5nm_gap_fails(block, tap):
     assert tap in found[0].text and found[0].x < 0.5
 
 
-@pytest.mark.parametrize("name, dx, dy, tap, also", [("reset_p_left", -12.0, 0.0, "ntap", ["block.mirror.twin"]),
-                                                     ("tail", 0.0, 20.0, "ptap", [])])
-def test_device_moved_out_of_its_ring_fails(block, name, dx, dy, tap, also):
-    """A pfet to the left of the block, and an nfet up into the n-well, in the GDS and the description alike.
-    The pfet leaves its twin behind, and the nfet stays on the axis."""
+@pytest.mark.parametrize("name, dx, to, tap, also", [("reset_p_left", -12.0, None, "ntap", ["block.mirror.twin"]),
+                                                     ("tail", 0.0, "drive1_p_left", "ptap", [])])
+def test_device_moved_out_of_its_ring_fails(block, name, dx, to, tap, also):
+    """A pfet to the left of the block, and an nfet down into the island's n-well beside the drive inverter's
+    PMOS halves, in the GDS and the description alike. The pfet leaves its twin behind, and the nfet stays
+    on the axis."""
+    dy = 0.0 if to is None else round(described(block, to)["y"] - described(block, name)["y"], 3)
     def move(layout, top):
         placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_{name}")
         placed.transform(db.Trans(round(dx / kit.DBU), round(dy / kit.DBU)))
@@ -220,9 +239,12 @@ def assert_input(out, words):
     assert words in found[0].text, found[0].text
 
 
-@pytest.mark.parametrize("key, value", [("x", 7.815), ("y", 10.3), ("flip", True), ("mirror", True)])
-def test_transform_unlike_the_gds_fails(block, key, value):
-    rewrite(block, lambda data: data["instances"][3].update({key: value}))
+@pytest.mark.parametrize("key, change", [("x", lambda value: round(value + 0.5, 3)),
+                                         ("y", lambda value: round(value - 0.5, 3)),
+                                         ("flip", lambda value: not value), ("mirror", lambda value: not value)])
+def test_transform_unlike_the_gds_fails(block, key, change):
+    value = change(described(block, "input")[key])
+    rewrite(block, lambda data: described_in(data, "input").update({key: value}))
     assert described(block, "input")[key] == value
     assert_input(block, "is placed at")
 
@@ -251,12 +273,12 @@ def test_instance_left_out_of_the_description_fails(block):
     (lambda data: data["instances"][2]["description"].update(spare=1), "key 'spare'"),
     (lambda data: data.pop("rings"), "key 'rings'"),
     (lambda data: data["instances"][2].pop("flip"), "key 'flip'"),
-    (lambda data: data["instances"][0]["description"].update(dummies=0), "dummies"),
-    (lambda data: data["instances"][0]["description"].update(primitive="mosfet"), "not part of a mosfet"),
-    (lambda data: data["instances"][0].update(x="7.81"), "key 'x'"),
-    (lambda data: data["instances"][0].update(x=7.8105), "off the database grid"),
+    (lambda data: described_in(data, "compensation")["description"].update(dummies=0), "dummies"),
+    (lambda data: described_in(data, "compensation")["description"].update(primitive="mosfet"), "not part of a mosfet"),
+    (lambda data: described_in(data, "compensation").update(x="7.81"), "key 'x'"),
+    (lambda data: described_in(data, "compensation").update(x=7.8105), "off the database grid"),
     (lambda data: data["rings"][1].update(tap="nokit"), "tap 'nokit'"),
-    (lambda data: data["rings"][1].update(tap="ptap"), "tap kind twice"),
+    (lambda data: ring_entry(data, "ntap").update(tap="ptap"), "tap kind twice"),
     (lambda data: data.update(ports=["clk", "clk"]), "key 'ports'"),
 ])
 def test_description_read_strictly(block, change, words):
@@ -466,26 +488,38 @@ def test_instance_left_out_of_the_mirror_entry_fails(block, baseline):
     assert "instance tail is neither" in found[0].text
 
 
-def test_excepted_channel_missing_from_the_gds_fails(block):
-    """The drive inverters' tallest met2 route, a channel, deleted while the description still excepts it"""
-    exception = mirror_entry(block)["exceptions"][0]
-    left, bottom, right, top_edge = max(exception["region"]["met2"], key=lambda box: box[3] - box[1])
-    middle = db.Point(round((left + right) / 2 / kit.DBU), round((bottom + top_edge) / 2 / kit.DBU))
+def label_box(out, layer, text):
+    """[left, bottom, right, top] in um of a 0.2 um square about a port label of the top cell."""
+    layout, top = check.read_layout(out / "gds" / f"{NAME}.gds", NAME)
+    point = label_point(layout, top, f"{layer}.label", text)
+    x, y = point.x * kit.DBU, point.y * kit.DBU
+    return [round(x - 0.1, 3), round(y - 0.1, 3), round(x + 0.1, 3), round(y + 0.1, 3)]
+
+
+def first_exception(data, box=(1, 1, 2, 2)):
+    """The mirror entry's first exception; the block draws none, so one on outp's pin is added"""
+    if not data["mirror"]["exceptions"]:
+        data["mirror"]["exceptions"].append({"name": "output feed", "instances": [], "region": {"met2": [list(box)]}})
+    return data["mirror"]["exceptions"][0]
+
+
+def test_excepted_route_missing_from_the_gds_fails(block):
+    """An exception on outp's met2 pin, whose route is then deleted while the description still excepts it"""
+    box = label_box(block, "met2", "outp")
+    rewrite(block, lambda data: first_exception(data, box))
+    assert faults(block) == []
+    middle = db.Point(round((box[0] + box[2]) / 2 / kit.DBU), round((box[1] + box[3]) / 2 / kit.DBU))
 
     def remove(layout, top):
-        channel = db.Region(shape_at(layout, top, "met2", middle))
-        replace(layout, top, "met2", region(layout, top, "met2").merged() - channel)
+        route = db.Region(shape_at(layout, top, "met2", middle))
+        replace(layout, top, "met2", region(layout, top, "met2").merged() - route)
     edit(block, remove)
-    assert_input(block, "exception 'drive inverters': the met2 box")
+    assert_input(block, "exception 'output feed': the met2 box")
 
 
 def test_exception_of_an_unplaced_instance_fails(block):
-    rewrite(block, lambda data: data["mirror"]["exceptions"][0]["instances"].append("drive3_n"))
+    rewrite(block, lambda data: first_exception(data)["instances"].append("drive3_n"))
     assert_input(block, "'drive3_n', which is no instance")
-
-
-def first_exception(data):
-    return data["mirror"]["exceptions"][0]
 
 
 @pytest.mark.parametrize("change, words", [

@@ -116,7 +116,9 @@ def test_ports_at_the_cell_edges(comparator):
         assert any(pin.bottom == bottom and pin.layer == "met2.pin" for pin in pins[net]), net
     for net in ("outp", "outn"):
         assert any(pin.top == top and pin.layer == "met2.pin" for pin in pins[net]), net
-    assert any(pin.left == left and pin.layer == "met3.pin" for pin in pins["clk"])
+    # the clock enters at the bottom on the axis, so that both halves see the same path
+    assert any(pin.bottom == bottom and pin.layer == "met3.pin" and pin.left + pin.right == left + right
+               for pin in pins["clk"])
     for net in ("vdd", "vss"):
         assert all(pin.layer == "met1.pin" for pin in pins[net]), net
 

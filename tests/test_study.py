@@ -27,6 +27,12 @@ def test_worst_delay_and_energy_at_their_own_supplies():
     assert run.worst(runs, "energy_pj", 1.8) == (0.25, "tt")
 
 
+def test_crossings_are_points_of_their_own():
+    runs = run.points(CASES / "crossings", "kickback")
+    assert sorted((corner, values["kick_mv"]) for corner, _, _, values in runs) == [
+        ("ff_cold_temp_125", 0.7), ("ss_hot", 0.5), ("tt_cm_shift_-0.1", 0.9)]
+
+
 def test_worst_in_both_orders():
     runs = [("tt", 1.8, 0, {"kick_mv": 0.7}), ("ss_hot", 1.8, 0, {"kick_mv": 0.2})]
     assert run.worst(runs, "kick_mv", 1.8) == (0.7, "tt")
@@ -161,16 +167,23 @@ def test_drawn_copy_refuses_a_candidate_that_layout_py_cannot_draw():
 
 
 def test_drawn_copy_sets_the_candidate_sizes_in_layout_py():
-    text = drawn.layout_of("i4w15_t1s9_c4_0.85_0.5", ["DRIVE_CHANNEL=-11.1"])
-    assert 'COMPENSATION = MatchedPair("compensation", "nfet", 0.85, 0.5,' in text
-    assert 'DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=4)' in text
-    assert 'DRIVE2_P = Mosfet("drive2_p", "pfet", 1, 0.15)\n' in text
-    assert "\nDRIVE_CHANNEL = -11.1" in text
+    text = drawn.layout_of("i4w15_t1h3_c4_0.8_0.5", ["CLKB_CHANNEL=-3.65"])
+    assert 'COMPENSATION = MatchedPair("compensation", "nfet", 0.8, 0.5,' in text
+    assert 'DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15)\n' in text
+    assert 'DRIVE2_P = Mosfet("drive2_p", "pfet", 0.84, 0.3)\n' in text
+    assert "\nCLKB_CHANNEL = -3.65" in text
+
+
+@pytest.mark.parametrize("candidate", ["i4w15_t1s9_c4_0.85_0.5", "i4w15_t1s8_c4_0.9_0.5"])
+def test_drawn_copy_refuses_a_drive_that_is_not_two_halves(candidate):
+    """Four and three fingers in the first stage, where the block draws one finger each side"""
+    with pytest.raises(run.RunError, match="two one-finger halves"):
+        drawn.layout_of(candidate, [])
 
 
 def test_drawn_copy_refuses_an_unknown_column():
     with pytest.raises(run.RunError, match="0 lines match"):
-        drawn.layout_of("i4w15_t1s9_c4_0.85_0.5", ["NO_CHANNEL=-1"])
+        drawn.layout_of("i4w15_t1h1_c4_0.9_0.5", ["NO_CHANNEL=-1"])
 
 
 def test_symmetric_wiring_gives_a_capacitor_without_its_image_half_on_each_side():

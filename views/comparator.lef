@@ -6,13 +6,13 @@ DIVIDERCHAR "/" ;
 MACRO comparator
     CLASS BLOCK ;
     ORIGIN 0 0 ;
-    SIZE 23.060 BY 34.545 ;
+    SIZE 11.660 BY 33.960 ;
     PIN clk
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER met3 ;
-            RECT 0.000 6.365 0.600 6.765 ;
+            RECT 5.630 0.000 6.030 0.600 ;
         END
     END clk
     PIN inp
@@ -20,7 +20,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 10.170 0.000 10.490 0.600 ;
+            RECT 4.470 0.000 4.790 0.600 ;
         END
     END inp
     PIN inn
@@ -28,7 +28,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 12.570 0.000 12.890 0.600 ;
+            RECT 6.870 0.000 7.190 0.600 ;
         END
     END inn
     PIN outp
@@ -36,7 +36,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 3.570 33.945 3.890 34.545 ;
+            RECT 1.270 33.360 1.590 33.960 ;
         END
     END outp
     PIN outn
@@ -44,7 +44,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 19.170 33.945 19.490 34.545 ;
+            RECT 10.070 33.360 10.390 33.960 ;
         END
     END outn
     PIN vdd
@@ -52,10 +52,14 @@ MACRO comparator
         USE POWER ;
         PORT
         LAYER met1 ;
-            RECT 0.180 22.205 22.880 22.495 ;
-            RECT 0.180 22.495 0.470 34.075 ;
-            RECT 22.590 22.495 22.880 34.365 ;
-            RECT 0.180 34.075 22.590 34.365 ;
+            RECT 0.180 0.180 11.480 0.470 ;
+            RECT 0.180 0.470 0.470 4.090 ;
+            RECT 11.190 0.470 11.480 4.380 ;
+            RECT 0.180 4.090 11.190 4.380 ;
+            RECT 0.180 25.840 11.480 26.130 ;
+            RECT 0.180 26.130 0.470 33.490 ;
+            RECT 11.190 26.130 11.480 33.780 ;
+            RECT 0.180 33.490 11.190 33.780 ;
         END
     END vdd
     PIN vss
@@ -63,270 +67,319 @@ MACRO comparator
         USE GROUND ;
         PORT
         LAYER met1 ;
-            RECT 0.180 0.125 22.880 0.415 ;
-            RECT 0.180 0.415 0.470 20.415 ;
-            RECT 22.590 0.415 22.880 20.705 ;
-            RECT 0.180 20.415 22.590 20.705 ;
+            RECT 0.180 4.760 11.480 5.050 ;
+            RECT 0.180 5.050 0.470 24.850 ;
+            RECT 11.190 5.050 11.480 24.850 ;
+            RECT 0.180 24.850 11.480 25.140 ;
         END
     END vss
     OBS
         LAYER li1 ;
-        RECT 0.180 0.125 22.880 0.415 ;
-        RECT 0.180 0.415 0.470 20.415 ;
-        RECT 22.590 0.415 22.880 20.705 ;
-        RECT 7.890 0.860 8.060 2.515 ;
-        RECT 15.000 0.860 15.170 2.515 ;
-        RECT 9.075 1.320 9.245 2.515 ;
-        RECT 10.655 1.320 10.825 2.515 ;
-        RECT 12.235 1.320 12.405 2.515 ;
-        RECT 13.815 1.320 13.985 2.515 ;
-        RECT 7.495 2.880 7.665 5.990 ;
-        RECT 8.285 2.880 8.455 5.530 ;
-        RECT 9.075 2.880 9.245 5.070 ;
-        RECT 9.865 2.880 10.035 5.530 ;
-        RECT 10.655 2.880 10.825 5.070 ;
-        RECT 11.445 2.880 11.615 5.530 ;
-        RECT 12.235 2.880 12.405 5.070 ;
-        RECT 13.025 2.880 13.195 5.530 ;
-        RECT 13.815 2.880 13.985 5.070 ;
-        RECT 14.605 2.880 14.775 5.530 ;
-        RECT 15.395 2.880 15.565 5.990 ;
-        RECT 4.645 6.480 4.815 7.215 ;
-        RECT 11.445 6.480 11.615 7.215 ;
-        RECT 11.225 7.460 11.395 9.410 ;
-        RECT 11.665 7.460 11.835 8.950 ;
-        RECT 4.425 7.550 4.595 8.910 ;
-        RECT 4.865 7.550 5.035 8.450 ;
-        RECT 4.645 9.900 4.815 10.635 ;
-        RECT 7.890 9.900 8.060 11.555 ;
-        RECT 15.000 9.900 15.170 11.555 ;
-        RECT 9.075 10.360 9.245 11.555 ;
-        RECT 10.655 10.360 10.825 11.555 ;
-        RECT 12.235 10.360 12.405 11.555 ;
-        RECT 13.815 10.360 13.985 11.555 ;
-        RECT 3.985 10.970 4.155 12.330 ;
-        RECT 4.425 10.970 4.595 11.870 ;
-        RECT 4.865 10.970 5.035 12.330 ;
-        RECT 5.305 10.970 5.475 11.870 ;
-        RECT 7.495 11.880 7.665 15.630 ;
-        RECT 8.285 11.880 8.455 15.170 ;
-        RECT 9.075 11.880 9.245 14.710 ;
-        RECT 9.865 11.880 10.035 15.170 ;
-        RECT 10.655 11.880 10.825 14.710 ;
-        RECT 11.445 11.880 11.615 15.170 ;
-        RECT 12.235 11.880 12.405 14.710 ;
-        RECT 13.025 11.880 13.195 15.170 ;
-        RECT 13.815 11.880 13.985 14.710 ;
-        RECT 14.605 11.880 14.775 15.170 ;
-        RECT 15.395 11.880 15.565 15.630 ;
-        RECT 4.645 16.120 4.815 16.855 ;
-        RECT 9.750 16.120 9.920 17.315 ;
-        RECT 13.140 16.120 13.310 17.315 ;
-        RECT 18.245 16.120 18.415 16.855 ;
-        RECT 10.410 16.580 10.580 17.315 ;
-        RECT 12.480 16.580 12.650 17.315 ;
-        RECT 4.425 17.190 4.595 18.550 ;
-        RECT 4.865 17.190 5.035 18.090 ;
-        RECT 18.025 17.190 18.195 18.090 ;
-        RECT 18.465 17.190 18.635 18.550 ;
-        RECT 9.530 17.560 9.700 19.970 ;
-        RECT 9.970 17.560 10.140 19.510 ;
-        RECT 10.410 17.560 10.580 19.050 ;
-        RECT 10.850 17.560 11.020 19.510 ;
-        RECT 12.040 17.560 12.210 19.510 ;
-        RECT 12.480 17.560 12.650 19.050 ;
-        RECT 12.920 17.560 13.090 19.510 ;
-        RECT 13.360 17.560 13.530 19.970 ;
-        RECT 0.180 20.415 22.590 20.705 ;
-        RECT 0.180 22.205 22.880 22.495 ;
-        RECT 0.180 22.495 0.470 34.075 ;
-        RECT 22.590 22.495 22.880 34.365 ;
-        RECT 4.645 22.940 4.815 23.675 ;
-        RECT 9.530 22.940 9.700 25.350 ;
-        RECT 13.360 22.940 13.530 25.350 ;
-        RECT 18.245 22.940 18.415 23.675 ;
-        RECT 9.970 23.400 10.140 25.350 ;
-        RECT 10.850 23.400 11.020 25.350 ;
-        RECT 12.040 23.400 12.210 25.350 ;
-        RECT 12.920 23.400 13.090 25.350 ;
-        RECT 10.410 23.860 10.580 25.350 ;
-        RECT 12.480 23.860 12.650 25.350 ;
-        RECT 4.425 23.920 4.595 25.870 ;
-        RECT 4.865 23.920 5.035 25.410 ;
-        RECT 18.025 23.920 18.195 25.410 ;
-        RECT 18.465 23.920 18.635 25.870 ;
-        RECT 9.750 25.595 9.920 26.790 ;
-        RECT 10.410 25.595 10.580 26.330 ;
-        RECT 12.480 25.595 12.650 26.330 ;
-        RECT 13.140 25.595 13.310 26.790 ;
-        RECT 4.645 27.280 4.815 28.015 ;
-        RECT 10.225 27.280 10.395 28.015 ;
-        RECT 12.665 27.280 12.835 28.015 ;
-        RECT 3.985 28.260 4.155 30.210 ;
-        RECT 4.425 28.260 4.595 29.750 ;
-        RECT 4.865 28.260 5.035 30.210 ;
-        RECT 5.305 28.260 5.475 29.750 ;
-        RECT 10.005 28.350 10.175 29.710 ;
-        RECT 10.445 28.350 10.615 29.250 ;
-        RECT 12.445 28.350 12.615 29.250 ;
-        RECT 12.885 28.350 13.055 29.710 ;
-        RECT 4.645 30.700 4.815 31.435 ;
-        RECT 9.225 30.700 9.395 31.435 ;
-        RECT 13.665 30.700 13.835 31.435 ;
-        RECT 4.425 31.680 4.595 33.630 ;
-        RECT 4.865 31.680 5.035 33.170 ;
-        RECT 9.005 31.770 9.175 33.130 ;
-        RECT 9.445 31.770 9.615 32.670 ;
-        RECT 13.445 31.770 13.615 32.670 ;
-        RECT 13.885 31.770 14.055 33.130 ;
-        RECT 0.180 34.075 22.590 34.365 ;
+        RECT 0.180 0.180 11.480 0.470 ;
+        RECT 0.180 0.470 0.470 4.090 ;
+        RECT 11.190 0.470 11.480 4.380 ;
+        RECT 1.925 0.815 2.095 2.175 ;
+        RECT 3.845 0.815 4.015 1.550 ;
+        RECT 7.645 0.815 7.815 1.550 ;
+        RECT 9.565 0.815 9.735 2.175 ;
+        RECT 2.365 1.275 2.535 2.175 ;
+        RECT 9.125 1.275 9.295 2.175 ;
+        RECT 3.625 1.795 3.795 3.285 ;
+        RECT 4.065 1.795 4.235 3.745 ;
+        RECT 7.425 1.795 7.595 3.745 ;
+        RECT 7.865 1.795 8.035 3.285 ;
+        RECT 2.145 2.510 2.315 3.245 ;
+        RECT 9.345 2.510 9.515 3.245 ;
+        RECT 0.180 4.090 11.190 4.380 ;
+        RECT 0.180 4.760 11.480 5.050 ;
+        RECT 0.180 5.050 0.470 24.850 ;
+        RECT 11.190 5.050 11.480 24.850 ;
+        RECT 2.190 5.395 2.360 7.050 ;
+        RECT 9.300 5.395 9.470 7.050 ;
+        RECT 3.375 5.855 3.545 7.050 ;
+        RECT 4.955 5.855 5.125 7.050 ;
+        RECT 6.535 5.855 6.705 7.050 ;
+        RECT 8.115 5.855 8.285 7.050 ;
+        RECT 1.795 7.315 1.965 10.325 ;
+        RECT 2.585 7.315 2.755 9.865 ;
+        RECT 3.375 7.315 3.545 9.405 ;
+        RECT 4.165 7.315 4.335 9.865 ;
+        RECT 4.955 7.315 5.125 9.405 ;
+        RECT 5.745 7.315 5.915 9.865 ;
+        RECT 6.535 7.315 6.705 9.405 ;
+        RECT 7.325 7.315 7.495 9.865 ;
+        RECT 8.115 7.315 8.285 9.405 ;
+        RECT 8.905 7.315 9.075 9.865 ;
+        RECT 9.695 7.315 9.865 10.325 ;
+        RECT 1.925 10.715 2.095 12.035 ;
+        RECT 3.845 10.715 4.015 11.450 ;
+        RECT 5.745 10.715 5.915 11.450 ;
+        RECT 7.645 10.715 7.815 11.450 ;
+        RECT 9.565 10.715 9.735 12.035 ;
+        RECT 2.365 11.175 2.535 12.035 ;
+        RECT 9.125 11.175 9.295 12.035 ;
+        RECT 5.525 11.775 5.695 14.145 ;
+        RECT 5.965 11.775 6.135 13.685 ;
+        RECT 3.625 11.785 3.795 13.145 ;
+        RECT 4.065 11.785 4.235 12.685 ;
+        RECT 7.425 11.785 7.595 12.685 ;
+        RECT 7.865 11.785 8.035 13.145 ;
+        RECT 2.145 12.330 2.315 13.065 ;
+        RECT 9.345 12.330 9.515 13.065 ;
+        RECT 2.190 14.535 2.360 16.190 ;
+        RECT 9.300 14.535 9.470 16.190 ;
+        RECT 3.375 14.995 3.545 16.190 ;
+        RECT 4.955 14.995 5.125 16.190 ;
+        RECT 6.535 14.995 6.705 16.190 ;
+        RECT 8.115 14.995 8.285 16.190 ;
+        RECT 1.795 16.515 1.965 20.265 ;
+        RECT 2.585 16.515 2.755 19.805 ;
+        RECT 3.375 16.515 3.545 19.345 ;
+        RECT 4.165 16.515 4.335 19.805 ;
+        RECT 4.955 16.515 5.125 19.345 ;
+        RECT 5.745 16.515 5.915 19.805 ;
+        RECT 6.535 16.515 6.705 19.345 ;
+        RECT 7.325 16.515 7.495 19.805 ;
+        RECT 8.115 16.515 8.285 19.345 ;
+        RECT 8.905 16.515 9.075 19.805 ;
+        RECT 9.695 16.515 9.865 20.265 ;
+        RECT 2.075 20.655 2.245 22.015 ;
+        RECT 4.050 20.655 4.220 21.850 ;
+        RECT 7.440 20.655 7.610 21.850 ;
+        RECT 9.415 20.655 9.585 22.015 ;
+        RECT 2.515 21.115 2.685 22.015 ;
+        RECT 4.710 21.115 4.880 21.850 ;
+        RECT 6.780 21.115 6.950 21.850 ;
+        RECT 8.975 21.115 9.145 22.015 ;
+        RECT 3.830 22.095 4.000 24.505 ;
+        RECT 4.270 22.095 4.440 24.045 ;
+        RECT 4.710 22.095 4.880 23.585 ;
+        RECT 5.150 22.095 5.320 24.045 ;
+        RECT 6.340 22.095 6.510 24.045 ;
+        RECT 6.780 22.095 6.950 23.585 ;
+        RECT 7.220 22.095 7.390 24.045 ;
+        RECT 7.660 22.095 7.830 24.505 ;
+        RECT 2.295 22.350 2.465 23.085 ;
+        RECT 9.195 22.350 9.365 23.085 ;
+        RECT 0.180 24.850 11.480 25.140 ;
+        RECT 0.180 25.840 11.480 26.130 ;
+        RECT 0.180 26.130 0.470 33.490 ;
+        RECT 11.190 26.130 11.480 33.780 ;
+        RECT 2.295 26.475 2.465 27.210 ;
+        RECT 3.830 26.475 4.000 28.885 ;
+        RECT 7.660 26.475 7.830 28.885 ;
+        RECT 9.195 26.475 9.365 27.210 ;
+        RECT 4.270 26.935 4.440 28.885 ;
+        RECT 5.150 26.935 5.320 28.885 ;
+        RECT 6.340 26.935 6.510 28.885 ;
+        RECT 7.220 26.935 7.390 28.885 ;
+        RECT 4.710 27.395 4.880 28.885 ;
+        RECT 6.780 27.395 6.950 28.885 ;
+        RECT 2.075 27.455 2.245 29.405 ;
+        RECT 2.515 27.455 2.685 28.945 ;
+        RECT 8.975 27.455 9.145 28.945 ;
+        RECT 9.415 27.455 9.585 29.405 ;
+        RECT 4.050 29.130 4.220 30.325 ;
+        RECT 4.710 29.130 4.880 29.865 ;
+        RECT 6.780 29.130 6.950 29.865 ;
+        RECT 7.440 29.130 7.610 30.325 ;
+        RECT 3.525 30.715 3.695 31.450 ;
+        RECT 4.965 30.715 5.135 31.450 ;
+        RECT 6.525 30.715 6.695 31.450 ;
+        RECT 7.965 30.715 8.135 31.450 ;
+        RECT 3.305 31.785 3.475 33.145 ;
+        RECT 3.745 31.785 3.915 32.685 ;
+        RECT 4.745 31.785 4.915 32.685 ;
+        RECT 5.185 31.785 5.355 33.145 ;
+        RECT 6.305 31.785 6.475 33.145 ;
+        RECT 6.745 31.785 6.915 32.685 ;
+        RECT 7.745 31.785 7.915 32.685 ;
+        RECT 8.185 31.785 8.355 33.145 ;
+        RECT 0.180 33.490 11.190 33.780 ;
         LAYER met1 ;
-        RECT 6.670 0.110 6.990 0.125 ;
-        RECT 16.070 0.110 16.390 0.125 ;
-        RECT 6.670 0.415 6.990 0.430 ;
-        RECT 16.070 0.415 16.390 0.430 ;
-        RECT 6.670 0.815 16.390 1.075 ;
-        RECT 8.975 1.275 14.085 1.535 ;
-        RECT 8.975 1.735 14.085 1.995 ;
-        RECT 8.185 3.935 14.875 4.195 ;
-        RECT 8.975 4.395 14.085 4.655 ;
-        RECT 8.975 4.855 14.085 5.115 ;
-        RECT 0.870 5.315 14.875 5.575 ;
-        RECT 6.670 5.775 16.390 6.035 ;
-        RECT 2.870 6.435 4.915 6.695 ;
-        RECT 5.570 6.435 17.490 6.695 ;
-        RECT 0.870 8.235 5.135 8.495 ;
-        RECT 0.165 8.695 0.180 8.955 ;
-        RECT 0.470 8.695 4.695 8.955 ;
-        RECT 11.370 8.735 11.935 8.995 ;
-        RECT 6.670 9.195 16.390 9.455 ;
-        RECT 4.545 9.855 5.890 10.115 ;
-        RECT 6.670 9.855 16.390 10.115 ;
-        RECT 8.975 10.315 14.085 10.575 ;
-        RECT 8.975 10.775 14.085 11.035 ;
-        RECT 2.870 11.655 5.575 11.915 ;
-        RECT 0.165 12.115 0.180 12.375 ;
-        RECT 0.470 12.115 5.135 12.375 ;
-        RECT 8.185 13.575 14.875 13.835 ;
-        RECT 8.975 14.035 14.085 14.295 ;
-        RECT 8.975 14.495 14.085 14.755 ;
-        RECT 8.185 14.955 14.875 15.215 ;
-        RECT 6.670 15.415 16.390 15.675 ;
-        RECT 4.545 16.075 6.490 16.335 ;
-        RECT 6.670 16.075 10.020 16.335 ;
-        RECT 13.040 16.075 16.390 16.335 ;
-        RECT 16.570 16.075 18.515 16.335 ;
-        RECT 10.420 16.505 10.740 18.675 ;
-        RECT 10.310 16.535 10.420 16.795 ;
-        RECT 12.320 16.535 12.750 16.795 ;
-        RECT 3.570 17.875 5.135 18.135 ;
-        RECT 17.925 17.875 19.490 18.135 ;
-        RECT 0.165 18.335 0.180 18.595 ;
-        RECT 0.470 18.335 4.695 18.595 ;
-        RECT 18.365 18.335 22.590 18.595 ;
-        RECT 22.880 18.335 22.895 18.595 ;
-        RECT 10.920 18.355 11.240 19.125 ;
-        RECT 11.240 18.355 12.640 18.675 ;
-        RECT 10.310 18.835 10.920 19.095 ;
-        RECT 11.820 18.835 12.750 19.095 ;
-        RECT 9.370 19.295 11.120 19.555 ;
-        RECT 11.940 19.295 13.690 19.555 ;
-        RECT 6.670 19.755 10.020 20.015 ;
-        RECT 13.040 19.755 16.390 20.015 ;
-        RECT 6.170 21.295 10.690 21.615 ;
-        RECT 12.370 21.295 16.890 21.615 ;
-        RECT 4.545 22.895 6.490 23.155 ;
-        RECT 6.670 22.895 10.020 23.155 ;
-        RECT 13.040 22.895 16.390 23.155 ;
-        RECT 16.570 22.895 18.515 23.155 ;
-        RECT 6.670 23.355 11.120 23.615 ;
-        RECT 11.940 23.355 16.390 23.615 ;
-        RECT 11.820 23.785 12.140 24.555 ;
-        RECT 10.310 23.815 11.240 24.075 ;
-        RECT 12.140 23.815 12.750 24.075 ;
-        RECT 10.420 24.235 11.820 24.555 ;
-        RECT 12.320 24.235 12.640 26.405 ;
-        RECT 3.570 25.195 5.135 25.455 ;
-        RECT 17.925 25.195 19.490 25.455 ;
-        RECT 0.165 25.655 0.180 25.915 ;
-        RECT 0.470 25.655 4.695 25.915 ;
-        RECT 18.365 25.655 22.590 25.915 ;
-        RECT 22.880 25.655 22.895 25.915 ;
-        RECT 10.310 26.115 10.740 26.375 ;
-        RECT 12.640 26.115 12.750 26.375 ;
-        RECT 6.670 26.575 10.020 26.835 ;
-        RECT 13.040 26.575 16.390 26.835 ;
-        RECT 4.545 27.235 10.495 27.495 ;
-        RECT 12.565 27.235 17.490 27.495 ;
-        RECT 10.345 29.035 10.715 29.295 ;
-        RECT 12.345 29.035 12.715 29.295 ;
-        RECT 6.670 29.495 10.275 29.755 ;
-        RECT 12.785 29.495 16.390 29.755 ;
-        RECT 2.870 29.535 5.575 29.795 ;
-        RECT 0.165 29.995 0.180 30.255 ;
-        RECT 0.470 29.995 5.135 30.255 ;
-        RECT 2.870 30.655 4.915 30.915 ;
-        RECT 5.570 30.655 9.495 30.915 ;
-        RECT 13.565 30.655 17.490 30.915 ;
-        RECT 9.345 32.455 9.715 32.715 ;
-        RECT 13.345 32.455 13.715 32.715 ;
-        RECT 6.670 32.915 9.275 33.175 ;
-        RECT 13.785 32.915 16.390 33.175 ;
-        RECT 0.870 32.955 5.135 33.215 ;
-        RECT 0.165 33.415 0.180 33.675 ;
-        RECT 0.470 33.415 4.695 33.675 ;
-        RECT 6.670 34.060 6.990 34.075 ;
-        RECT 16.070 34.060 16.390 34.075 ;
-        RECT 6.670 34.365 6.990 34.380 ;
-        RECT 16.070 34.365 16.390 34.380 ;
+        RECT 0.165 0.770 0.180 1.030 ;
+        RECT 0.470 0.770 2.195 1.030 ;
+        RECT 3.745 0.770 7.915 1.030 ;
+        RECT 9.465 0.770 11.190 1.030 ;
+        RECT 11.480 0.770 11.495 1.030 ;
+        RECT 2.265 1.230 3.690 1.490 ;
+        RECT 7.970 1.230 9.395 1.490 ;
+        RECT 2.045 3.030 2.415 3.330 ;
+        RECT 9.245 3.030 9.615 3.330 ;
+        RECT 2.415 3.070 3.895 3.330 ;
+        RECT 7.765 3.070 9.245 3.330 ;
+        RECT 0.165 3.375 0.180 3.695 ;
+        RECT 0.470 3.375 0.485 3.695 ;
+        RECT 11.175 3.375 11.190 3.695 ;
+        RECT 11.480 3.375 11.495 3.695 ;
+        RECT 3.965 3.530 4.335 3.790 ;
+        RECT 7.325 3.530 7.695 3.790 ;
+        RECT 3.990 4.075 4.310 4.090 ;
+        RECT 7.350 4.075 7.670 4.090 ;
+        RECT 3.990 4.380 4.310 4.395 ;
+        RECT 7.350 4.380 7.670 4.395 ;
+        RECT 0.770 4.745 1.090 4.760 ;
+        RECT 10.570 4.745 10.890 4.760 ;
+        RECT 0.770 5.050 1.090 5.065 ;
+        RECT 10.570 5.050 10.890 5.065 ;
+        RECT 0.770 5.350 10.890 5.610 ;
+        RECT 3.275 5.810 8.385 6.070 ;
+        RECT 3.275 6.270 8.385 6.530 ;
+        RECT 2.485 8.270 9.175 8.530 ;
+        RECT 3.275 8.730 8.385 8.990 ;
+        RECT 3.275 9.190 8.385 9.450 ;
+        RECT 2.485 9.650 9.175 9.910 ;
+        RECT 0.770 10.110 10.890 10.370 ;
+        RECT 0.770 10.670 2.195 10.930 ;
+        RECT 2.870 10.670 8.790 10.930 ;
+        RECT 9.465 10.670 10.890 10.930 ;
+        RECT 2.265 11.130 3.690 11.390 ;
+        RECT 7.970 11.130 9.395 11.390 ;
+        RECT 2.045 12.470 9.245 12.730 ;
+        RECT 9.245 12.470 9.615 13.110 ;
+        RECT 2.045 12.730 2.415 13.110 ;
+        RECT 3.525 12.930 3.895 13.190 ;
+        RECT 7.765 12.930 8.135 13.190 ;
+        RECT 5.670 13.470 6.235 13.730 ;
+        RECT 0.770 13.930 10.890 14.190 ;
+        RECT 0.770 14.490 10.890 14.750 ;
+        RECT 3.275 14.950 8.385 15.210 ;
+        RECT 3.275 15.410 8.385 15.670 ;
+        RECT 2.485 18.210 9.175 18.470 ;
+        RECT 3.275 18.670 8.385 18.930 ;
+        RECT 3.275 19.130 8.385 19.390 ;
+        RECT 2.485 19.590 9.175 19.850 ;
+        RECT 0.770 20.050 10.890 20.310 ;
+        RECT 0.770 20.610 4.320 20.870 ;
+        RECT 7.340 20.610 10.890 20.870 ;
+        RECT 4.720 21.040 5.040 23.210 ;
+        RECT 1.270 21.070 2.785 21.330 ;
+        RECT 4.610 21.070 4.720 21.330 ;
+        RECT 6.620 21.070 7.050 21.330 ;
+        RECT 8.875 21.070 10.390 21.330 ;
+        RECT 2.195 22.870 3.390 23.130 ;
+        RECT 8.270 22.870 9.465 23.130 ;
+        RECT 5.220 22.890 5.540 23.660 ;
+        RECT 5.540 22.890 6.940 23.210 ;
+        RECT 4.610 23.370 5.220 23.630 ;
+        RECT 6.120 23.370 7.050 23.630 ;
+        RECT 3.670 23.830 5.420 24.090 ;
+        RECT 6.240 23.830 7.990 24.090 ;
+        RECT 0.770 24.290 4.320 24.550 ;
+        RECT 7.340 24.290 10.890 24.550 ;
+        RECT 3.070 25.330 4.990 25.650 ;
+        RECT 6.670 25.330 8.590 25.650 ;
+        RECT 4.130 25.825 4.450 25.840 ;
+        RECT 7.210 25.825 7.530 25.840 ;
+        RECT 4.130 26.130 4.450 26.145 ;
+        RECT 7.210 26.130 7.530 26.145 ;
+        RECT 2.195 26.430 3.390 26.690 ;
+        RECT 3.730 26.430 4.450 26.690 ;
+        RECT 7.210 26.430 7.930 26.690 ;
+        RECT 8.270 26.430 9.465 26.690 ;
+        RECT 0.165 26.525 0.180 26.845 ;
+        RECT 0.470 26.525 0.485 26.845 ;
+        RECT 11.175 26.525 11.190 26.845 ;
+        RECT 11.480 26.525 11.495 26.845 ;
+        RECT 0.770 26.890 5.420 27.150 ;
+        RECT 6.240 26.890 10.890 27.150 ;
+        RECT 6.120 27.320 6.440 28.090 ;
+        RECT 4.610 27.350 5.540 27.610 ;
+        RECT 6.440 27.350 7.050 27.610 ;
+        RECT 4.720 27.770 6.120 28.090 ;
+        RECT 6.620 27.770 6.940 29.940 ;
+        RECT 1.270 28.730 2.785 28.990 ;
+        RECT 8.875 28.730 10.390 28.990 ;
+        RECT 0.770 29.190 2.345 29.450 ;
+        RECT 9.315 29.190 10.890 29.450 ;
+        RECT 4.610 29.650 5.040 29.910 ;
+        RECT 6.940 29.650 7.050 29.910 ;
+        RECT 0.770 30.110 4.320 30.370 ;
+        RECT 7.340 30.110 10.890 30.370 ;
+        RECT 2.870 30.670 5.235 30.930 ;
+        RECT 6.425 30.670 8.790 30.930 ;
+        RECT 3.645 32.470 4.015 32.730 ;
+        RECT 4.645 32.470 5.015 32.730 ;
+        RECT 6.645 32.470 7.015 32.730 ;
+        RECT 7.645 32.470 8.015 32.730 ;
+        RECT 3.205 32.930 3.575 33.190 ;
+        RECT 5.085 32.930 5.455 33.190 ;
+        RECT 6.205 32.930 6.575 33.190 ;
+        RECT 8.085 32.930 8.455 33.190 ;
+        RECT 0.770 33.475 1.090 33.490 ;
+        RECT 3.230 33.475 3.550 33.490 ;
+        RECT 5.110 33.475 5.430 33.490 ;
+        RECT 6.230 33.475 6.550 33.490 ;
+        RECT 8.110 33.475 8.430 33.490 ;
+        RECT 10.570 33.475 10.890 33.490 ;
+        RECT 0.770 33.780 1.090 33.795 ;
+        RECT 3.230 33.780 3.550 33.795 ;
+        RECT 5.110 33.780 5.430 33.795 ;
+        RECT 6.230 33.780 6.550 33.795 ;
+        RECT 8.110 33.780 8.430 33.795 ;
+        RECT 10.570 33.780 10.890 33.795 ;
         LAYER met2 ;
-        RECT 6.670 0.110 6.990 20.045 ;
-        RECT 16.070 0.110 16.390 20.045 ;
-        RECT 10.170 0.600 10.490 11.065 ;
-        RECT 12.570 0.600 12.890 11.065 ;
-        RECT 9.070 3.905 9.390 5.605 ;
-        RECT 13.670 3.905 13.990 5.605 ;
-        RECT 0.870 5.285 1.190 33.245 ;
-        RECT 5.545 6.380 5.915 6.750 ;
-        RECT 17.145 6.380 17.515 6.750 ;
-        RECT 2.870 6.405 3.190 30.945 ;
-        RECT 11.370 8.705 11.690 15.245 ;
-        RECT 5.545 9.800 5.915 10.170 ;
-        RECT 9.370 14.005 9.690 32.745 ;
-        RECT 13.370 14.005 13.690 32.745 ;
-        RECT 6.170 16.045 6.490 23.185 ;
-        RECT 16.570 16.045 16.890 23.185 ;
-        RECT 12.320 16.505 12.640 18.675 ;
-        RECT 3.570 17.845 3.890 33.945 ;
-        RECT 19.170 17.845 19.490 33.945 ;
-        RECT 10.420 18.355 11.820 18.675 ;
-        RECT 11.820 18.355 12.140 19.125 ;
-        RECT 10.370 18.835 10.690 21.270 ;
-        RECT 12.370 18.835 12.690 21.270 ;
-        RECT 10.345 21.270 10.715 21.640 ;
-        RECT 12.345 21.270 12.715 21.640 ;
-        RECT 10.370 21.640 10.690 24.075 ;
-        RECT 12.370 21.640 12.690 24.075 ;
-        RECT 6.670 22.865 6.990 34.380 ;
-        RECT 16.070 22.865 16.390 34.380 ;
-        RECT 10.920 23.785 11.240 24.555 ;
-        RECT 10.420 24.235 10.740 26.405 ;
-        RECT 11.240 24.235 12.640 24.555 ;
-        RECT 5.545 27.180 5.915 27.550 ;
-        RECT 17.145 27.180 17.515 27.550 ;
-        RECT 10.345 28.980 10.715 29.350 ;
-        RECT 12.345 28.980 12.715 29.350 ;
-        RECT 5.545 30.600 5.915 30.970 ;
-        RECT 17.145 30.600 17.515 30.970 ;
+        RECT 4.470 0.600 4.790 15.700 ;
+        RECT 6.870 0.600 7.190 15.700 ;
+        RECT 5.645 0.715 6.015 1.085 ;
+        RECT 3.370 1.200 3.690 11.420 ;
+        RECT 7.970 1.200 8.290 11.420 ;
+        RECT 2.070 3.040 2.390 12.760 ;
+        RECT 9.270 3.040 9.590 12.760 ;
+        RECT 0.140 3.350 0.510 3.720 ;
+        RECT 11.150 3.350 11.520 3.720 ;
+        RECT 3.990 3.500 4.310 4.395 ;
+        RECT 7.350 3.500 7.670 4.395 ;
+        RECT 0.770 4.745 1.090 24.580 ;
+        RECT 10.570 4.745 10.890 24.580 ;
+        RECT 2.845 10.615 3.215 10.985 ;
+        RECT 5.645 10.615 6.015 10.985 ;
+        RECT 8.445 10.615 8.815 10.985 ;
+        RECT 3.550 12.900 3.870 14.220 ;
+        RECT 7.790 12.900 8.110 14.220 ;
+        RECT 5.670 13.440 5.990 19.880 ;
+        RECT 3.670 18.640 3.990 32.760 ;
+        RECT 7.670 18.640 7.990 32.760 ;
+        RECT 1.270 21.040 1.590 33.360 ;
+        RECT 6.620 21.040 6.940 23.210 ;
+        RECT 10.070 21.040 10.390 33.360 ;
+        RECT 3.070 22.840 3.390 26.720 ;
+        RECT 8.270 22.840 8.590 26.720 ;
+        RECT 4.720 22.890 6.120 23.210 ;
+        RECT 6.120 22.890 6.440 23.660 ;
+        RECT 4.670 23.370 4.990 25.305 ;
+        RECT 6.670 23.370 6.990 25.305 ;
+        RECT 4.645 25.305 5.015 25.675 ;
+        RECT 6.645 25.305 7.015 25.675 ;
+        RECT 4.670 25.675 4.990 27.610 ;
+        RECT 6.670 25.675 6.990 27.610 ;
+        RECT 4.130 25.825 4.450 26.720 ;
+        RECT 7.210 25.825 7.530 26.720 ;
+        RECT 0.140 26.500 0.510 26.870 ;
+        RECT 11.150 26.500 11.520 26.870 ;
+        RECT 0.770 26.860 1.090 33.795 ;
+        RECT 10.570 26.860 10.890 33.795 ;
+        RECT 5.220 27.320 5.540 28.090 ;
+        RECT 4.720 27.770 5.040 29.940 ;
+        RECT 5.540 27.770 6.940 28.090 ;
+        RECT 2.845 30.615 3.215 30.985 ;
+        RECT 8.445 30.615 8.815 30.985 ;
+        RECT 4.645 32.415 5.015 32.785 ;
+        RECT 6.645 32.415 7.015 32.785 ;
+        RECT 3.230 32.900 3.550 33.795 ;
+        RECT 5.110 32.900 5.430 33.795 ;
+        RECT 6.230 32.900 6.550 33.795 ;
+        RECT 8.110 32.900 8.430 33.795 ;
         LAYER met3 ;
-        RECT 0.600 6.365 5.930 6.765 ;
-        RECT 17.130 6.365 17.530 30.585 ;
-        RECT 5.530 6.765 5.930 30.585 ;
-        RECT 10.330 21.255 10.730 29.365 ;
-        RECT 12.330 21.255 12.730 29.365 ;
-        RECT 5.530 30.585 17.530 30.985 ;
+        RECT 5.630 0.600 6.030 11.000 ;
+        RECT 0.125 3.335 0.525 26.885 ;
+        RECT 11.135 3.335 11.535 26.885 ;
+        RECT 2.830 10.600 3.230 31.000 ;
+        RECT 8.430 10.600 8.830 31.000 ;
+        RECT 4.630 25.290 5.030 32.800 ;
+        RECT 6.630 25.290 7.030 32.800 ;
         LAYER met4 ;
-        RECT 0.000 0.000 23.060 34.545 ;
+        RECT 0.000 0.000 11.660 33.960 ;
     END
 END comparator
 

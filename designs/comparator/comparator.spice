@@ -1,10 +1,10 @@
 * StrongARM comparator with kickback compensation and output inverters
-* Sizes from doc/comparator_sizing.rst (candidate i4w15_t1s8_c4_0.9_0.5), instance lines as studies/comparator_sizing/candidates.py writes them. One instance per finger;
+* Sizes from doc/comparator_sizing.rst (candidate i4w15_tw1.5h2_c4_0.7_0.5), instance lines as studies/comparator_sizing/candidates.py writes them. One instance per finger;
 * AD to PS are those of fingers sharing 0.29 um inner strips, as the library draws them.
 .subckt comparator clk inp inn outp outn vdd vss
 
 * TAIL
-XM0 t clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0 t clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * INPUT PAIR
 XM1_0 p inp t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
@@ -47,25 +47,25 @@ XMIP2 outn y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * KICKBACK COMPENSATION
 * The channels of MC1 and MC2 vanish as drive rises, which returns charge to the inputs while the
 * input pair draws it. drive is the clock through two inverters, so that it rises with the tail node's fall.
-XMC1_0 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC1_1 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC1_2 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC1_3 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC2_0 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC2_1 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC2_2 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
-XMC2_3 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.1305 as=0.1305 pd=1.19 ps=1.19
+XMC1_0 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC1_1 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC1_2 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC1_3 drive inp drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC2_0 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC2_1 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC2_2 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+XMC2_3 drive inn drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 * row-end dummies of the compensation pair, source on drive
-XMDC_0 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.1305 pd=2.38 ps=1.19
-XMDC_1 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.1305 pd=2.38 ps=1.19
+XMDC_0 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.1015 pd=1.98 ps=0.99
+XMDC_1 vss vss drive vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.1015 pd=1.98 ps=0.99
 
-* COMPENSATION DRIVE
-XMB1N_0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.145 pd=0.79 ps=1.58
-XMB1N_1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-XMB1N_2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.0725 pd=1.58 ps=0.79
-XMB1P_0 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XMB1P_1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XMB1P_2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XMB2N drive clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB2P drive clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* COMPENSATION DRIVE, each inverter drawn as two halves, one on each side of the axis
+XMB1N_0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB1N_1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB1P_0 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1P_1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2N_0 drive clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2N_1 drive clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P_0 drive clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB2P_1 drive clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends comparator

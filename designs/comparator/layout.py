@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from arcus_cells.block import Block  # noqa: E402
 from arcus_cells.describe import CrossPair, MatchedPair, Mosfet  # noqa: E402
 from arcus_cells.geometry import Drawing, dbu  # noqa: E402
-from arcus_cells.route import VIA, VIA_PAD, centred, via1, via2, wire  # noqa: E402
+from arcus_cells.route import MET3_PAD, VIA, VIA_PAD, centred, via1, via2, wire  # noqa: E402
 
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 # LEF direction and use of each port
@@ -17,45 +17,45 @@ PINS = {"clk": ("INPUT", "SIGNAL"), "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT",
         "outp": ("OUTPUT", "SIGNAL"), "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
         "vss": ("INOUT", "GROUND")}
 
-# DEVICES, sizes of designs/comparator/comparator.spice
+# DEVICES, sizes of designs/comparator/comparator.spice; each drive inverter is two halves, one per side
 INPUT = MatchedPair("input", "nfet", 1.5, 0.5, fingers=2, units=2, dummies=1)
-COMPENSATION = MatchedPair("compensation", "nfet", 0.9, 0.5, fingers=2, units=2, dummies=1)
+COMPENSATION = MatchedPair("compensation", "nfet", 0.7, 0.5, fingers=2, units=2, dummies=1)
 LATCH_N = CrossPair("latch_n", "nfet", 1.0, 0.15, fingers=2, dummies=1)
 LATCH_P = CrossPair("latch_p", "pfet", 1.0, 0.15, fingers=2, dummies=1)
-TAIL = Mosfet("tail", "nfet", 1.0, 0.15)
+TAIL = Mosfet("tail", "nfet", 1.5, 0.15)
 RESET = Mosfet("reset", "pfet", 0.5, 0.15)
 INVERTER_N = Mosfet("inverter_n", "nfet", 0.5, 0.15)
 INVERTER_P = Mosfet("inverter_p", "pfet", 1.0, 0.15)
-DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15, fingers=3)
-DRIVE1_P = Mosfet("drive1_p", "pfet", 1.0, 0.15, fingers=3)
-DRIVE2_N = Mosfet("drive2_n", "nfet", 0.5, 0.15)
-DRIVE2_P = Mosfet("drive2_p", "pfet", 1.0, 0.15)
+DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15)
+DRIVE1_P = Mosfet("drive1_p", "pfet", 1.0, 0.15)
+DRIVE2_N = Mosfet("drive2_n", "nfet", 0.42, 0.15)
+DRIVE2_P = Mosfet("drive2_p", "pfet", 0.5, 0.15)
 
 # The right half is the left half's mirror image with these nets exchanged
 SWAP = {"inp": "inn", "inn": "inp", "p": "q", "q": "p", "x": "y", "y": "x", "outp": "outn", "outn": "outp"}
 
-ROW_GAP = 400               # between the rows of a region
-REGION_GAP = 1500           # between the two rings, room for a met1 route of x and y
-RING_CLEARANCE = 400        # a region's devices and tracks to its ring's inner edge
+ROW_GAP = 300               # between the rows of a region
+REGION_GAP = 700            # between the NMOS and PMOS rings, room for a met1 route of x and y
+RING_CLEARANCE = 300        # a region's devices and tracks to its ring's inner edge
 
 # COLUMNS left of the axis, um; the right half mirrors them
-INPUT_RISER = -1.2          # inp, met2
-P_RISER = -2.0              # p, met2, clear of the latch's own cross routes
 X_RISER = -1.0              # x, met2 between the latches and met3 above
+INPUT_RISER = -1.2          # inp, met2
+DRIVE1 = -1.9               # the clock inverter's halves, in the tail row and in the island
+P_RISER = -2.0              # p, met2, clear of the latch's own cross routes
 DRIVE_JOIN = -2.3           # the compensation pair's drive tracks, met2
-SUPPLY_STRAP = -4.7         # vss in the NMOS region, vdd in the PMOS region, met2
-X_CHANNEL = -5.2            # x to the output inverters, met2
-CLOCK_CHANNEL = -5.8        # clk, met3
-SIDE = -6.8                 # the output inverters' diffusion centre
-OUT_CHANNEL = -7.8          # outp, met2
-DRIVER = SIDE               # the drive inverters, in the rows that the output inverters leave free
-CLKB_CHANNEL = -8.5         # clkb, met2
-DRIVE_CHANNEL = -10.5       # drive, met2, 2 um from clkb, whose coupling pulled drive down at the edge
+X_CHANNEL = -2.6            # x to the output inverters, met2
+CLOCK_CHANNEL = -2.8        # clk, met3
+SIDE = -3.45                # the output inverters, beside the latches
+CLKB_CHANNEL = -3.6         # clkb, met2, from the tail row down over the compensation pair to the island
+DRIVE2 = -3.6               # the drive inverter's halves, flipped
+OUT_CHANNEL = -4.4          # outp, met2
+SUPPLY_STRAP = -4.9         # vss in the NMOS region, vdd in the PMOS region, met2
+ISLAND_GAP = 200            # the island's n-well to the NMOS ring, past difftap.11
 
-# MIRROR: the instances on the axis, the twins left and right, the one-sided drive inverters and clock feed
+# MIRROR: the instances on the axis and the twins left and right
 CENTRED = ("compensation", "tail", "input", "latch_n", "latch_p")
-TWINS = ("inverter_n", "inverter_p", "reset_x", "reset_p")
-DRIVERS = ("drive1_n", "drive2_n", "drive1_p", "drive2_p")
+TWINS = ("inverter_n", "inverter_p", "reset_x", "reset_p", "drive1_n", "drive2_n", "drive1_p", "drive2_p")
 
 
 def um(value):
@@ -86,8 +86,6 @@ class Comparator:
         self.block = Block("comparator", PORTS, PINS)
         self.half = Drawing("half", PORTS)          # left-half routes, mirrored into the right half
         self.axis = Drawing("axis", PORTS)          # routes on the axis, drawn once
-        self.drivers = Drawing("drivers", PORTS)    # the drive inverters' one-sided routes
-        self.clock_feed = Drawing("clock_feed", PORTS)  # the clock port's feed from the left edge
         self.place_devices()
         self.route()
 
@@ -96,28 +94,35 @@ class Comparator:
     def row(self, name, description, x, y, flip=False, mirror=False):
         return self.block.place(name, description, x, y, flip, mirror)
 
-    def pair(self, name, description, x, y, flip=False):
+    def pair(self, name, description, x, y, flip=False, mirror=False):
         """A half device on the left and its mirror image on the right."""
-        left = self.row(f"{name}_left", description, um(x), y, flip)
-        right = self.row(f"{name}_right", description, -um(x), y, flip, mirror=True)
+        left = self.row(f"{name}_left", description, um(x), y, flip, mirror)
+        right = self.row(f"{name}_right", description, -um(x), y, flip, not mirror)
         return left, right
 
     def top_of(self, names):
         return max(self.block.instances[name].placed.bbox()[3] for name in names)
 
     def place_devices(self):
-        # NMOS REGION, bottom up
-        y = 0
+        # ISLAND: the drive inverters' PMOS halves in an n-well of their own below the compensation pair, so
+        # that clkb and drive stay short
+        self.pair("drive1_p", DRIVE1_P, DRIVE1, 0, mirror=True)
+        self.pair("drive2_p", DRIVE2_P, DRIVE2, 0, flip=True)
+        self.island_top = self.top_of(["drive1_p_left", "drive2_p_left"])
+
+        # NMOS REGION, bottom up; the inverter in the latch row is flipped so that its source track
+        # lines up with the latch's lower bulk track and its gate faces the gap
+        y = self.island_top + 2 * RING_CLEARANCE + 2 * 290 + 180 + ISLAND_GAP
         self.row("compensation", COMPENSATION, 0, y)
         y = self.top_of(["compensation"]) + ROW_GAP
         self.row("tail", TAIL, 0, y)
-        self.row("drive2_n", DRIVE2_N, um(DRIVER), y)
-        y = self.top_of(["tail", "drive2_n"]) + ROW_GAP
+        self.pair("drive1_n", DRIVE1_N, DRIVE1, y)
+        self.pair("drive2_n", DRIVE2_N, DRIVE2, y, flip=True)
+        y = self.top_of(["tail", "drive1_n_left"]) + ROW_GAP
         self.row("input", INPUT, 0, y)
-        self.row("drive1_n", DRIVE1_N, um(DRIVER), y)
-        y = self.top_of(["input", "drive1_n"]) + ROW_GAP
+        y = self.top_of(["input"]) + ROW_GAP
         self.row("latch_n", LATCH_N, 0, y)
-        self.pair("inverter_n", INVERTER_N, SIDE, y)
+        self.pair("inverter_n", INVERTER_N, SIDE, y, flip=True)
         self.nmos_top = self.top_of(["latch_n", "inverter_n_left"])
 
         # PMOS REGION, the latch flipped so that its drain tracks face the NMOS latch
@@ -126,17 +131,17 @@ class Comparator:
         self.row("latch_p", LATCH_P, 0, y, flip=True, mirror=True)
         self.pair("inverter_p", INVERTER_P, SIDE, y)
         y = self.top_of(["latch_p", "inverter_p_left"]) + ROW_GAP
-        self.pair("reset_x", RESET, X_RISER - 0.22, y)
-        self.row("drive1_p", DRIVE1_P, um(DRIVER), y)
-        y = self.top_of(["reset_x_left", "drive1_p"]) + ROW_GAP
+        self.pair("reset_x", RESET, X_RISER + 0.22, y, mirror=True)
         self.pair("reset_p", RESET, P_RISER - 0.22, y)
-        self.row("drive2_p", DRIVE2_P, um(DRIVER), y)
-        self.pmos_top = self.top_of(["reset_p_left", "drive2_p"])
+        self.pmos_top = self.top_of(["reset_p_left", "reset_x_left"])
 
     # ROUTING
 
     def pins(self, instance, net):
         return self.block.pins(instance, net)
+
+    def left_pins(self, instance, net):
+        return [pin for pin in self.pins(instance, net) if pin.right < 0]
 
     def track(self, instance, net, index=0):
         return self.pins(instance, net)[index]
@@ -153,24 +158,31 @@ class Comparator:
             extend(drawing, pin, channel, net)
             track_via(drawing, channel, pin, net)
 
+    def jumper(self, drawing, x, low, high, net):
+        """A met2 link at x between two met1 tracks of one net."""
+        wire(drawing, "met2", (x, centre_y(low)), (x, centre_y(high)), net)
+        for pin in (low, high):
+            track_via(drawing, x, pin, net)
+
     def route(self):
-        block, half, axis, drivers, clock_feed = self.block, self.half, self.axis, self.drivers, self.clock_feed
-        instances = block.instances
+        block, half, axis = self.block, self.half, self.axis
 
         # RINGS, symmetric about the axis so that the right half's supply routes land on them
-        devices = [instance.placed.bbox() for instance in instances.values()]
+        devices = [instance.placed.bbox() for instance in block.instances.values()]
         reach = max(max(-box[0], box[2]) for box in devices)
-        reach = max(reach, -um(DRIVE_CHANNEL) + VIA_PAD // 2) + RING_CLEARANCE
-        nmos = [instance.placed.bbox() for instance in instances.values() if instance.description.kind == "nfet"]
+        reach = max(reach, -um(SUPPLY_STRAP) + VIA_PAD // 2) + RING_CLEARANCE
+        nmos = [instance.placed.bbox() for instance in block.instances.values() if instance.description.kind == "nfet"]
+        island_inner = (-reach, -RING_CLEARANCE, reach, self.island_top + RING_CLEARANCE)
         nmos_inner = (-reach, min(box[1] for box in nmos) - RING_CLEARANCE, reach, self.nmos_top + RING_CLEARANCE)
         pmos_inner = (-reach, self.pmos_bottom - RING_CLEARANCE, reach, self.pmos_top + RING_CLEARANCE)
+        island_outer = block.ring(island_inner, "ntap", "vdd")
         nmos_outer = block.ring(nmos_inner, "ptap", "vss")
         pmos_outer = block.ring(pmos_inner, "ntap", "vdd")
-        bottom = nmos_outer[1] - 125              # the ring's implant edge, nsd.5a past the tap
-        top = pmos_outer[3] + 180                   # the n-well's edge, difftap.10 past the tap
-        left = pmos_outer[0] - 180
+        bottom = island_outer[1] - 180              # the n-well's edge, difftap.10 past the tap
+        top = pmos_outer[3] + 180
         gap_y = (nmos_outer[3] + pmos_outer[1]) // 2
-        ring_left = nmos_inner[0] - 145             # centre of the rings' left sides
+        top_ring = pmos_outer[3] - 145              # centre of the rings' top side
+        ring_left = island_outer[0] + 145           # centre of the rings' left sides
 
         # INPUTS: inp on the left, its vias on ga of both pairs
         input_top = max(centre_y(self.track("input", net)) for net in ("ga", "gb"))
@@ -215,7 +227,6 @@ class Comparator:
         track_via(half, x, x_low, "x")
         track_via(half, x, x_high, "x")
         reset_x = self.track("reset_x_left", "d")
-        via1(half, x, gap_y, "x")
         via2(half, x, gap_y, "x")
         wire(half, "met3", (x, gap_y), (x, centre_y(reset_x)), "x")
         via2(half, x, centre_y(reset_x), "x")
@@ -231,15 +242,16 @@ class Comparator:
             extend(half, pin, channel, "outp")
             track_via(half, channel, pin, "outp")
 
-        # SUPPLIES: straps beside the axis devices, side devices straight to the ring
+        # SUPPLIES: a strap each side in each region, the reset switches straight up to the ring
         strap = um(SUPPLY_STRAP)
         for net, ring_side, tracks in (
                 ("vss", nmos_outer[1] + 145, [self.track("compensation", "b", 0), self.track("compensation", "b", 1),
                                               self.track("input", "b", 0), self.track("input", "b", 1),
-                                              *[pin for pin in self.pins("latch_n", "b") if pin.right < 0]]),
-                ("vdd", pmos_outer[3] - 145, [*[pin for pin in self.pins("latch_p", "b") if pin.right < 0],
-                                              *[pin for pin in self.pins("latch_p", "s2")],
-                                              self.track("reset_x_left", "s"), self.track("reset_p_left", "s")])):
+                                              *[pin for pin in self.pins("latch_n", "b") if pin.right < 0],
+                                              self.track("inverter_n_left", "s"), self.track("drive2_n_left", "s")]),
+                ("vdd", top_ring, [max(self.left_pins("latch_p", "b"), key=lambda pin: pin.bottom),
+                                   *[pin for pin in self.pins("latch_p", "s2")],
+                                   self.track("inverter_p_left", "s")])):
             ys = [centre_y(pin) for pin in tracks] + [ring_side]
             wire(half, "met2", (strap, min(ys)), (strap, max(ys)), net)
             via1(half, strap, ring_side, net)
@@ -250,54 +262,86 @@ class Comparator:
         axis.add("met1", strap, tail_source.bottom, -strap, tail_source.top, "vss")
         for x in (strap, -strap):
             track_via(axis, x, tail_source, "vss")
-        for name, net in (("inverter_n_left", "vss"), ("inverter_p_left", "vdd")):
-            extend(half, self.track(name, "s"), ring_left, net)
-        for name, net in (("drive1_n", "vss"), ("drive2_n", "vss"), ("drive1_p", "vdd"), ("drive2_p", "vdd")):
-            extend(drivers, self.track(name, "s"), ring_left, net)
+        # the PMOS latch's lower bulk track down to the ring, as the inverter's gate lies along it
+        bulk = min(self.left_pins("latch_p", "b"), key=lambda pin: pin.bottom)
+        x = bulk.right - 30                        # 0.14 um of met2 from the P riser
+        track_via(half, x, bulk, "vdd")
+        wire(half, "met2", (x, centre_y(bulk)), (x, pmos_outer[1] + 145), "vdd")
+        via1(half, x, pmos_outer[1] + 145, "vdd")
+        source = self.track("drive1_n_left", "s")
+        self.jumper(half, (source.left + source.right) // 2, source, tail_source, "vss")
+        for name in ("reset_x_left", "reset_p_left"):
+            source = self.track(name, "s")
+            x = (source.left + source.right) // 2
+            track_via(half, x, source, "vdd")
+            wire(half, "met2", (x, centre_y(source)), (x, top_ring), "vdd")
+            via1(half, x, top_ring, "vdd")
 
-        # CLOCK: a met3 channel each side, joined above the reset switches, the port on the left edge
-        channel = um(CLOCK_CHANNEL)
+        # ISLAND SUPPLY: its sources to its ring, and the ring up the left side on met3 to the PMOS ring
+        extend(half, self.track("drive2_p_left", "s"), ring_left, "vdd")
+        source = self.track("drive1_p_left", "s")
+        x = (source.left + source.right) // 2
+        island_top_ring = island_outer[3] - 145
+        track_via(half, x, source, "vdd")
+        wire(half, "met2", (x, centre_y(source)), (x, island_top_ring), "vdd")
+        via1(half, x, island_top_ring, "vdd")
+        low, high = island_outer[3] - 145 - 700, pmos_outer[1] + 145 + 700
+        for y in (low, high):
+            via1(half, ring_left, y, "vdd")
+            via2(half, ring_left, y, "vdd")
+        wire(half, "met3", (ring_left, low), (ring_left, high), "vdd")
+
+        # CLOCK: the port on the axis at the bottom, up the axis to the island and the tail row, and from the
+        # tail's gate a met3 channel each side up to the reset switches
         tail_gate = self.track("tail", "g")
-        join = centre_y(self.track("reset_p_left", "g"))
-        wire(half, "met3", (channel, centre_y(tail_gate)), (channel, join), "clk")
-        wire(axis, "met3", (channel, join), (-channel, join), "clk")
+        island_gate = self.track("drive1_p_left", "g")
+        wire(axis, "met3", (0, bottom + MET3_PAD // 2), (0, centre_y(tail_gate)), "clk")
+        axis.pin(axis.add("met3", -MET3_PAD // 2, bottom, MET3_PAD // 2, bottom + 600, "clk"), "clk")
+        axis.add("met1", island_gate.left, island_gate.bottom, -island_gate.left, island_gate.top, "clk")
+        channel = um(CLOCK_CHANNEL)
         axis.add("met1", channel, tail_gate.bottom, -channel, tail_gate.top, "clk")
-        for pin in (tail_gate, self.track("reset_x_left", "g"), self.track("reset_p_left", "g")):
+        for pin in (island_gate, tail_gate):
+            track_via(axis, 0, pin, "clk")
+            via2(axis, 0, centre_y(pin), "clk")
+        gates = [tail_gate] + [self.track(name, "g") for name in ("drive1_n_left", "reset_x_left", "reset_p_left")]
+        wire(half, "met3", (channel, centre_y(tail_gate)), (channel, max(map(centre_y, gates))), "clk")
+        for pin in gates:
             if pin is not tail_gate:
                 extend(half, pin, channel, "clk")
             track_via(half, channel, pin, "clk")
             via2(half, channel, centre_y(pin), "clk")
-        for name in ("drive1_n", "drive1_p"):
-            pin = self.track(name, "g")
-            extend(drivers, pin, channel, "clk")
-            track_via(drivers, channel, pin, "clk")
-            via2(drivers, channel, centre_y(pin), "clk")
-        clock_y = centre_y(tail_gate)
-        wire(clock_feed, "met3", (left + 200, clock_y), (channel, clock_y), "clk")
-        clock_feed.pin(clock_feed.add("met3", left, clock_y - 200, left + 600, clock_y + 200, "clk"), "clk")
 
-        # DRIVE INVERTERS: clkb and drive on channels left of them
+        # CLKB from each half of the clock inverter to both halves of the drive inverter, joined across
+        # the axis in the tail row
+        drain = self.track("drive1_n_left", "d")
+        axis.add("met1", drain.left, drain.bottom, -drain.left, drain.top, "clkb")
+        # in the island and in the tail row the clock inverter's drain and the drive inverter's gate lie
+        # within a track of each other, so one met1 pad at the channel joins them under one via
         channel = um(CLKB_CHANNEL)
-        clkb = [self.track("drive1_n", "d"), self.track("drive2_n", "g"), self.track("drive1_p", "d"),
-                self.track("drive2_p", "g")]
-        wire(drivers, "met2", (channel, min(map(centre_y, clkb))), (channel, max(map(centre_y, clkb))), "clkb")
-        for pin in clkb:
-            extend(drivers, pin, channel, "clkb")
-            track_via(drivers, channel, pin, "clkb")
-        channel = um(DRIVE_CHANNEL)
-        feed = drive_tracks[-1]
-        drive = [self.track("drive2_n", "d"), self.track("drive2_p", "d"), feed]
-        wire(drivers, "met2", (channel, min(map(centre_y, drive))), (channel, max(map(centre_y, drive))), "drive")
+        pairs = [(self.track("drive1_p_left", "d"), self.track("drive2_p_left", "g")),
+                 (drain, self.track("drive2_n_left", "g"))]
+        wire(half, "met2", (channel, centre_y(pairs[0][0])), (channel, centre_y(pairs[1][0])), "clkb")
+        for pins in pairs:
+            for pin in pins:
+                extend(half, pin, channel, "clkb")
+            gate = pins[1]
+            half.add("met1", min(channel - VIA_PAD // 2, gate.left), min(pin.bottom for pin in pins),
+                     max(channel + VIA_PAD // 2, gate.right), max(pin.top for pin in pins), "clkb")
+            track_via(half, channel, pins[0], "clkb")
+
+        # DRIVE from both halves of the drive inverter along the compensation pair's join
+        x = um(DRIVE_JOIN)
+        drive = [self.track("drive2_p_left", "d"), self.track("drive2_n_left", "d")]
+        wire(half, "met2", (x, centre_y(drive[0])), (x, centre_y(drive[1])), "drive")
         for pin in drive:
-            extend(drivers, pin, channel, "drive")
-            track_via(drivers, channel, pin, "drive")
+            extend(half, pin, x, "drive")
+            track_via(half, x, pin, "drive")
 
         # HALVES
-        block.top.rects += half.rects + axis.rects + drivers.rects + clock_feed.rects + half.mirrored(SWAP).rects
-        block.top.pins += half.pins + axis.pins + clock_feed.pins + half.mirrored(SWAP).pins
-        block.top.labels += half.labels + axis.labels + clock_feed.labels + half.mirrored(SWAP).labels
-        block.symmetric(0, CENTRED, [(f"{name}_left", f"{name}_right") for name in TWINS], SWAP,
-                        [("drive inverters", DRIVERS, drivers.rects), ("clock port feed", (), clock_feed.rects)])
+        block.top.rects += half.rects + axis.rects + half.mirrored(SWAP).rects
+        block.top.pins += half.pins + axis.pins + half.mirrored(SWAP).pins
+        block.top.labels += half.labels + axis.labels + half.mirrored(SWAP).labels
+        block.symmetric(0, CENTRED, [(f"{name}_left", f"{name}_right") for name in TWINS], SWAP)
 
 
 def build(out):

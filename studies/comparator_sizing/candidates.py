@@ -139,6 +139,24 @@ for _name, _stage1, _stage2 in [("s3", 2, 2), ("s8", 3, 1), ("s7", 3, 2), ("s9",
         CANDIDATES.setdefault(f"i4w15_t1{_name}_c%d_%g_%g" % _comp, buffered(
             _stage1, _stage2, input=(4, 1.5, 0.5), tail=(1, 1.0, 0.15), compensation=_comp))
 
+# re-tune after the compact redraw, which draws each inverter of the drive as two one-finger halves: the
+# shorter clkb and drive make the drive's edge early, so weaker or longer second stages are tried
+HALVES = {"h1": ((0.5, 1.0, 0.15), (0.5, 1.0, 0.15)), "h2": ((0.5, 1.0, 0.15), (0.42, 0.5, 0.15)),
+          "h3": ((0.5, 1.0, 0.15), (0.42, 0.84, 0.3)), "h4": ((0.42, 0.84, 0.15), (0.42, 0.5, 0.15)),
+          "h5": ((0.42, 0.84, 0.15), (0.42, 0.42, 0.3))}
+for _name, ((_n1, _p1, _l1), (_n2, _p2, _l2)) in HALVES.items():
+    for _w in (0.8, 0.9, 1.0):
+        CANDIDATES[f"i4w15_t1{_name}_c4_{_w:g}_0.5"] = {
+            **CANDIDATES["i4w15_t1s3_c4_0.9_0.5"], "compensation": (4, _w, 0.5),
+            "buffer1_n": (2, _n1, _l1), "buffer1_p": (2, _p1, _l1), "buffer2_n": (2, _n2, _l2), "buffer2_p": (2, _p2, _l2)}
+
+# a wider tail for the delay at slow and cold, with the cheaper drives
+for _tail in (1.5, 2.0):
+    for _name in ("h2", "h4"):
+        for _w in (0.7, 0.8, 0.9):
+            CANDIDATES[f"i4w15_tw{_tail:g}{_name}_c4_{_w:g}_0.5"] = {
+                **CANDIDATES[f"i4w15_t1{_name}_c4_0.8_0.5"], "tail": (1, _tail, 0.15), "compensation": (4, _w, 0.5)}
+
 # the chosen sizing without its compensation, for the kickback study
 CANDIDATES["i4w15_t1s8_nocomp"] = {**CANDIDATES["i4w15_t1s8_c4_0.9_0.5"], "compensation": None}
 
@@ -180,6 +198,8 @@ def fingers_of(device, kind, d, g, s, b, fingers, w, l, row=None):
         left_end, right_end = index == 0, index == fingers - 1
         if row == "pair":
             drain_shared = source_shared = True
+        elif row == "halves":
+            drain_shared = source_shared = False
         elif row == "latch":
             drain_shared, source_shared = True, not right_end
         else:
@@ -229,8 +249,10 @@ def drives(size):
     lines = []
     for stage, (node_in, node_out) in enumerate((("clk", "clkb"), ("clkb", "drive")), 1):
         for kind, rail in (("n", "vss"), ("p", "vdd")):
-            lines += fingers_of(f"MB{stage}{kind.upper()}", kind, node_out, node_in, rail, rail,
-                                *size[f"buffer{stage}_{kind}"])
+            fingers, w, l = size[f"buffer{stage}_{kind}"]
+            # the drawn block splits each inverter into one-finger halves, one each side of the axis
+            row = "halves" if drawn_in_rows(size) and fingers == 2 else None
+            lines += fingers_of(f"MB{stage}{kind.upper()}", kind, node_out, node_in, rail, rail, fingers, w, l, row)
     return "drive", lines
 
 

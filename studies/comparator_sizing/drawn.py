@@ -15,7 +15,7 @@ from arcus_cells.parasitics import NetlistError, wiring  # noqa: E402
 
 OUT = run.OUT / "drawn"
 # what layout.py draws, and so what a candidate must keep
-DRAWN = {"input": (4, 1.5, 0.5), "tail": (1, 1.0, 0.15), "latch_n": (2, 1.0, 0.15), "latch_p": (2, 1.0, 0.15),
+DRAWN = {"input": (4, 1.5, 0.5), "latch_n": (2, 1.0, 0.15), "latch_p": (2, 1.0, 0.15),
          "reset_pq": (1, 0.5, 0.15), "reset_xy": (1, 0.5, 0.15), "inverter_n": (1, 0.5, 0.15),
          "inverter_p": (1, 1.0, 0.15)}
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -37,15 +37,20 @@ def layout_of(name, settings):
     if size["drive"] != "buffer" or size["compensation"] is None or size["compensation"][0] != 4:
         raise run.RunError(f"{name}: layout.py draws four compensation fingers driven through two inverters")
     text = (run.ROOT / "designs" / "comparator" / "layout.py").read_text()
+    fingers, w, l = size["tail"]
+    if fingers != 1:
+        raise run.RunError(f"{name}: layout.py draws the tail as one finger")
+    text = substitute(text, r'^TAIL = Mosfet\("tail", "nfet", [\d.]+, [\d.]+\)$', f'TAIL = Mosfet("tail", "nfet", {w:g}, {l:g})')
     _, w, l = size["compensation"]
     text = substitute(text, r'^COMPENSATION = MatchedPair\("compensation", "nfet", [\d.]+, [\d.]+,',
                       f'COMPENSATION = MatchedPair("compensation", "nfet", {w:g}, {l:g},')
     for stage in (1, 2):
         for kind, model in (("n", "nfet"), ("p", "pfet")):
             fingers, w, l = size[f"buffer{stage}_{kind}"]
-            extra = f", fingers={fingers}" if fingers > 1 else ""
+            if fingers != 2:
+                raise run.RunError(f"{name}: layout.py draws each drive inverter as two one-finger halves")
             text = substitute(text, rf"^DRIVE{stage}_{kind.upper()} = Mosfet\(.*\)$",
-                              f'DRIVE{stage}_{kind.upper()} = Mosfet("drive{stage}_{kind}", "{model}", {w:g}, {l:g}{extra})')
+                              f'DRIVE{stage}_{kind.upper()} = Mosfet("drive{stage}_{kind}", "{model}", {w:g}, {l:g})')
     for setting in settings:
         key, _, value = setting.partition("=")
         float(value)
@@ -71,7 +76,7 @@ def prepare(name, settings, label):
 def simulate(work, bench, jobs):
     folder = run.sim(["signoff/comparator.toml", bench, "-j", str(jobs)], work / f"sim_{bench}",
                      work / f"sim_{bench}.log", cwd=work)
-    return run.points(folder, bench)
+    return run.points(folder, bench, silent=True)
 
 
 def parts(log):
@@ -105,7 +110,9 @@ def main(argv=None):
         words = [label]
         for bench in args.benches.split(","):
             for corner, volts, _, values in simulate(work, bench, args.j):
-                if bench == "kickback":
+                if not values:
+                    words.append(f"{corner}{'' if bench == 'kickback' else f' {volts:g} V'} {bench}: no figure")
+                elif bench == "kickback":
                     up, down = parts(work / "sim_kickback" / "spec" / "kickback" / corner / "run.log")
                     words.append(f"{corner} kick {values['kick_mv']:.3f} up {up:.3f} down {down:.3f} "
                                  f"reset {values['kick_reset_mv']:.3f}")

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "studies/comparator_sizing/study.toml"
 OUT = ROOT / "build" / "studies" / "comparator_sizing"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-POINT = re.compile(r"^(tt|ss_hot|ff_cold)(?:_vdd_(1\.5|1\.8))?(?:_sample_(\d+))?$")
+# a corner, with the temperature or input common mode of a crossing row where one is set
+POINT = re.compile(r"^((?:tt|ss_hot|ff_cold)(?:_temp_-?\d+)?(?:_cm_shift_-?[\d.]+)?)(?:_vdd_(1\.5|1\.8))?(?:_sample_(\d+))?$")
 FIGURES = {"kick_mv", "kick_reset_mv", "delay_ns", "energy_pj", "offset_mv", "overdrive_delay_ns", "in_window"}
 WORST = {"kick_mv": max, "kick_reset_mv": max, "delay_ns": max, "energy_pj": max, "overdrive_delay_ns": max}
 
@@ -38,8 +39,9 @@ def figures(log, names=FIGURES):
     return found
 
 
-def points(folder, bench):
-    """(corner, vdd, sample, figures) of every run of one bench; a run that printed nothing is an error."""
+def points(folder, bench, silent=False):
+    """(corner, vdd, sample, figures) of every run of one bench; a run that printed nothing is an error,
+    or with silent an entry without figures, for a study that reports it."""
     runs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if not runs:
         raise RunError(f"{folder}: no run of {bench}")
@@ -49,7 +51,7 @@ def points(folder, bench):
         if not match:
             raise RunError(f"{log}: unknown point {log.parent.name}")
         values = figures(log)
-        if not values:
+        if not values and not silent:
             raise RunError(f"{log}: the bench printed no figure")
         found.append((match[1], float(match[2] or 1.8), int(match[3] or 0), values))
     return found

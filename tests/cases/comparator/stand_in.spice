@@ -1,10 +1,11 @@
 * Behavioural stand-in for the comparator, for the bench tests
 .subckt comparator clk inp inn outp outn vdd vss
 .param vos=5m tdp=1n tdn=1n kickp=0 kickn=0 residual=0 dip=0 both=0 swap=0 glitch=0 rleak=1g cclk=1e-18
-+ rdrawp=1e12 rdrawn=1e12 first=1 cm=0 cmwin=1
++ rdrawp=1e12 rdrawn=1e12 first=1 cm=0 cmwin=1 vosfirst=0
 
 * DECISION
-Bwin win 0 V = swap + (1 - 2 * swap) * u(v(inp) - v(inn) - vos)
+* vosfirst adds to the offset before 20 ns only, as a first evaluate from the DC point may differ
+Bwin win 0 V = swap + (1 - 2 * swap) * u(v(inp) - v(inn) - vos - vosfirst * (1 - u(time - 20n)))
 * outside cmwin of vdd/2 + cm, the mean of the inputs sets both outputs high, as in a block without bias
 Bcm badcm 0 V = u(abs((v(inp) + v(inn)) / 2 - v(vdd) / 2 - cm) - cmwin)
 * an RC behind a copy of the clock crosses vdd/2 a time constant times ln 2 after the clock does
