@@ -1169,7 +1169,7 @@ The yield at 1.5 V was run on one set of new seeds, ``signoff sim signoff/compar
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-``signoff run signoff/comparator_rc.toml -j 4`` is ``signoff/comparator.toml`` with ``parasitics = "rc"`` on the cell, so that Magic extracts the wire resistance (1289 resistors on drawing 3) as well as the capacitance. RC_TIME It ended in SIGNOFF FAIL:
+``signoff run signoff/comparator_rc.toml -j 4`` is ``signoff/comparator.toml`` with ``parasitics = "rc"`` on the cell, so that Magic extracts the wire resistance (1289 resistors on drawing 3) as well as the capacitance. It took 1 h 6 min 42 s and 9550 s of CPU with ``-j 4`` (``/usr/bin/time -v``; spec check 1356 s, faults 2646 s), eight times the CPU of the run without resistance. CI on two cores would need about 83 minutes with it (the 1549 s of CPU of the CI run below, less 1200 s for the sign-off without resistance, plus 9615 s), past the 45 minutes under which sign-off would take resistance from now on. It ended in SIGNOFF FAIL:
 
 - The kick falls to 0.500 / 0.564 / 0.509 mV at tt / ss_hot / ff_cold (0.555 mV at most over the crossings), as resistance slows the edges.
 - The delay at 1.5 V is 2.289 / 2.174 / 2.405 ns, and at ss and -40 C 5.100 ns, past the 5 ns of delay_crossings.
@@ -1254,6 +1254,8 @@ On this machine (8 cores), one extracted offset sample of the chosen block, 13 s
 ``signoff run signoff/comparator.toml -j 4`` on the chosen block took 6 min 11 s and 948 s of CPU (``/usr/bin/time -v``, with other study runs on the machine): the spec check 135 s and the four faults 235 s. CI runs the 40 samples at three corners at both supplies (240 offset runs), and the faults add 240 more.
 
 A clean clone of main at 32ff638 with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 0,1``, so on two cores of this machine: green in 12 min 47 s, with 1433 s of CPU (``/usr/bin/time -v``, 186% of a core). pytest took 4 min 7 s, the comparator's spec check 245 s and its faults 241 s, and the library's sign-off under half a minute. That is 21% of the 60 minutes that CI allows on a 2-core machine.
+
+After the compact redraw of step 6, ``signoff run signoff/comparator.toml -j 4`` took 7 min 55 s and 1200 s of CPU (spec check 159 s, faults 315 s, with other runs on the machine). A clean clone of main at ec061a7 with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 6,7``: green in 14 min 21 s with 1549 s of CPU, pytest 4 min 11 s for 755 tests. That is 24% of the 60 minutes.
 
 Not run
 -------

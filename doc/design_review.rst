@@ -398,5 +398,5 @@ Step 6 redrew the comparator compact and re-tuned it on its extraction. The figu
    * - C7
      - With wire resistance the first drawing's offset means moved by about -0.9 mV, and the decision bench printed no energy at 1.8 V.
      - high
-     - Not mended. The compact block moves by the same 0.93 mV with resistance (clocked trip point -1.037 / -0.966 / -1.097 mV against -0.113 / -0.118 / -0.105 mV), though its top level is mirrored and the clock reaches both halves along one path. Setting one net's resistors to 1 mOhm at a time in the tt run deck found 0.66 mV on the tail node t and 0.16 mV on the inputs' gates, both inside the one-row ABBA input pair, whose source and gate tracks are fed nearer the B units than the A units. With resistance, sign-off fails delay_crossings (5.100 ns) and prints no energy at tt and ff_cold, so sign-off stays with capacitance only.
+     - Not mended. The compact block moves by the same 0.93 mV with resistance (clocked trip point -1.037 / -0.966 / -1.097 mV against -0.113 / -0.118 / -0.105 mV), though its top level is mirrored and the clock reaches both halves along one path. Setting one net's resistors to 1 mOhm at a time in the tt run deck found 0.66 mV on the tail node t and 0.16 mV on the inputs' gates, both inside the one-row ABBA input pair, whose source and gate tracks are fed nearer the B units than the A units. With resistance, sign-off fails delay_crossings (5.100 ns) and prints no energy at tt and ff_cold, and it takes 9550 s of CPU, about 83 minutes of CI on two cores, so sign-off stays with capacitance only.
      - ``signoff run signoff/comparator_rc.toml``, ``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked``, and ``doc/comparator_sizing.rst`` (Wire resistance).

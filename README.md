@@ -124,11 +124,14 @@ The sizing study runs candidates of `studies/comparator_sizing/candidates.py` th
 python3 studies/comparator_sizing/run.py all --benches kickback,decision --table doc/comparator_candidates.rst
 python3 studies/comparator_sizing/run.py NAME --samples 40 --benches offset
 python3 studies/comparator_sizing/hand.py
-python3 studies/comparator_sizing/drawn.py NAME --set DRIVE_CHANNEL=-10.5 --benches kickback,decision
+python3 studies/comparator_sizing/drawn.py NAME --benches kickback,decision [--set CLKB_CHANNEL=-3.6]
 python3 studies/comparator_sizing/sensitivity.py [--loaded build/extracted/comparator.spice]
+python3 studies/comparator_sizing/wiring.py
+python3 studies/comparator_sizing/floor.py
+signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip
 ```
 
-`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search.
+`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search. `trip_clocked.sp` is the same search on the evaluate that follows a full clocked period. `wiring.py` prints each net's extracted wiring, its swing and its energy a period, and the energy by group of devices, each group on its own supply, against the decision bench's figures at tt. `floor.py` extracts each primitive of the block alone with Magic and gives each net's wiring inside the primitives, the part that no routing of the top cell removes. `signoff/comparator_rc.toml` is the sign-off configuration with wire resistance, and `studies/comparator_sizing/extracted_rc.toml` the trip searches with it.
 
 `doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`doc/plots/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
 
