@@ -349,7 +349,7 @@ The review of the signed-off comparator (923d9b4) planted faults on copies of th
      - The datasheet's energy row includes the clock's charge, with no vdd-only figure for an ADC designer's clock budget.
      - low
      - The decision bench also prints ``energy_vdd_pj``, and the datasheet gives it beside the row.
-     - ``tests/test_benches.py::test_energy_from_vdd_leaves_out_the_clock`` (3.6 pJ from vdd against 3.924 pJ with 100 fF of clock load, by hand) and ``test_energy_from_vdd_is_the_larger_polarity``.
+     - ``tests/test_benches.py::test_energy_from_vdd_leaves_out_the_clock`` (3.6 pJ from vdd against 3.924 pJ with 100 fF of clock load, the test's hand figures) and ``test_energy_from_vdd_is_the_larger_polarity``.
 
 Review of step 6
 ----------------

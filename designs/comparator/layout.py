@@ -47,8 +47,8 @@ DRIVE_JOIN = -2.3           # the compensation pair's drive tracks, met2
 X_CHANNEL = -2.6            # x to the output inverters, met2
 CLOCK_CHANNEL = -2.8        # clk, met3
 SIDE = -3.45                # the output inverters, beside the latches
-CLKB_CHANNEL = -3.6         # clkb, met2, from the tail row down over the compensation pair to the island
 DRIVE2 = -3.6               # the drive inverter's halves, flipped
+CLKB_CHANNEL = DRIVE2       # clkb, met2, on the drive inverter's gates from the tail row down to the island
 OUT_CHANNEL = -4.4          # outp, met2
 SUPPLY_STRAP = -4.9         # vss in the NMOS region, vdd in the PMOS region, met2
 ISLAND_GAP = 200            # the island's n-well to the NMOS ring, past difftap.11
@@ -164,6 +164,12 @@ class Comparator:
         for pin in (low, high):
             track_via(drawing, x, pin, net)
 
+    def drop(self, drawing, x, pin, y, net):
+        """A met2 link at x from a met1 track down or up to a ring's side at height y."""
+        track_via(drawing, x, pin, net)
+        wire(drawing, "met2", (x, centre_y(pin)), (x, y), net)
+        via1(drawing, x, y, net)
+
     def route(self):
         block, half, axis = self.block, self.half, self.axis
 
@@ -264,27 +270,17 @@ class Comparator:
             track_via(axis, x, tail_source, "vss")
         # the PMOS latch's lower bulk track down to the ring, as the inverter's gate lies along it
         bulk = min(self.left_pins("latch_p", "b"), key=lambda pin: pin.bottom)
-        x = bulk.right - 30                        # 0.14 um of met2 from the P riser
-        track_via(half, x, bulk, "vdd")
-        wire(half, "met2", (x, centre_y(bulk)), (x, pmos_outer[1] + 145), "vdd")
-        via1(half, x, pmos_outer[1] + 145, "vdd")
+        self.drop(half, bulk.right - 30, bulk, pmos_outer[1] + 145, "vdd")   # 0.14 um of met2 from the P riser
         source = self.track("drive1_n_left", "s")
         self.jumper(half, (source.left + source.right) // 2, source, tail_source, "vss")
         for name in ("reset_x_left", "reset_p_left"):
             source = self.track(name, "s")
-            x = (source.left + source.right) // 2
-            track_via(half, x, source, "vdd")
-            wire(half, "met2", (x, centre_y(source)), (x, top_ring), "vdd")
-            via1(half, x, top_ring, "vdd")
+            self.drop(half, (source.left + source.right) // 2, source, top_ring, "vdd")
 
         # ISLAND SUPPLY: its sources to its ring, and the ring up the left side on met3 to the PMOS ring
         extend(half, self.track("drive2_p_left", "s"), ring_left, "vdd")
         source = self.track("drive1_p_left", "s")
-        x = (source.left + source.right) // 2
-        island_top_ring = island_outer[3] - 145
-        track_via(half, x, source, "vdd")
-        wire(half, "met2", (x, centre_y(source)), (x, island_top_ring), "vdd")
-        via1(half, x, island_top_ring, "vdd")
+        self.drop(half, (source.left + source.right) // 2, source, island_outer[3] - 145, "vdd")
         low, high = island_outer[3] - 145 - 700, pmos_outer[1] + 145 + 700
         for y in (low, high):
             via1(half, ring_left, y, "vdd")

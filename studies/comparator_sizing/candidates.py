@@ -147,7 +147,7 @@ HALVES = {"h1": ((0.5, 1.0, 0.15), (0.5, 1.0, 0.15)), "h2": ((0.5, 1.0, 0.15), (
 for _name, ((_n1, _p1, _l1), (_n2, _p2, _l2)) in HALVES.items():
     for _w in (0.8, 0.9, 1.0):
         CANDIDATES[f"i4w15_t1{_name}_c4_{_w:g}_0.5"] = {
-            **CANDIDATES["i4w15_t1s3_c4_0.9_0.5"], "compensation": (4, _w, 0.5),
+            **CANDIDATES["i4w15_t1s3_c4_0.9_0.5"], "compensation": (4, _w, 0.5), "halves": True,
             "buffer1_n": (2, _n1, _l1), "buffer1_p": (2, _p1, _l1), "buffer2_n": (2, _n2, _l2), "buffer2_p": (2, _p2, _l2)}
 
 # a wider tail for the delay at slow and cold, with the cheaper drives
@@ -250,8 +250,8 @@ def drives(size):
     for stage, (node_in, node_out) in enumerate((("clk", "clkb"), ("clkb", "drive")), 1):
         for kind, rail in (("n", "vss"), ("p", "vdd")):
             fingers, w, l = size[f"buffer{stage}_{kind}"]
-            # the drawn block splits each inverter into one-finger halves, one each side of the axis
-            row = "halves" if drawn_in_rows(size) and fingers == 2 else None
+            # the compact block draws each inverter as one-finger halves, one each side of the axis
+            row = "halves" if size.get("halves") else None
             lines += fingers_of(f"MB{stage}{kind.upper()}", kind, node_out, node_in, rail, rail, fingers, w, l, row)
     return "drive", lines
 

@@ -47,7 +47,7 @@ def layout_of(name, settings):
     for stage in (1, 2):
         for kind, model in (("n", "nfet"), ("p", "pfet")):
             fingers, w, l = size[f"buffer{stage}_{kind}"]
-            if fingers != 2:
+            if fingers != 2 or not size.get("halves"):
                 raise run.RunError(f"{name}: layout.py draws each drive inverter as two one-finger halves")
             text = substitute(text, rf"^DRIVE{stage}_{kind.upper()} = Mosfet\(.*\)$",
                               f'DRIVE{stage}_{kind.upper()} = Mosfet("drive{stage}_{kind}", "{model}", {w:g}, {l:g})')
