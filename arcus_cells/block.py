@@ -27,10 +27,12 @@ class Instance:
 
 
 class Block:
-    def __init__(self, name, ports, pins=None):
-        """pins gives a port its LEF (direction, use), as views.lef takes it."""
+    def __init__(self, name, ports, pins=None, covered=("met4",)):
+        """pins gives a port its LEF (direction, use), and covered the metals its LEF obstructs over the
+        outline, as views.lef takes them."""
         self.name = name
         self.lef_pins = dict(pins or {})
+        self.covered = tuple(covered)
         self.top = Drawing(name, tuple(ports))
         self.instances = {}
         self.rings = []
@@ -154,8 +156,8 @@ class Block:
                 path.parent.mkdir(parents=True, exist_ok=True)
                 staged[view] = path.with_name(f".part.{path.name}")
             self.layout().write(str(staged["gds"]))
-            # No route may cross the block on met4, because a few aF from a net over the latch is a visible offset.
-            lef.write(self.flat(), staged["lef"], generator, self.lef_pins, covered=("met4",))
+            # No route may cross the block, because a few aF from a net over the latch is a visible offset
+            lef.write(self.flat(), staged["lef"], generator, self.lef_pins, covered=self.covered)
             staged["desc"].write_text(json.dumps(self.description(), indent=2) + "\n")
         except Exception:
             for path in staged.values():

@@ -46,6 +46,8 @@ def load(path):
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise InputError(f"{path}: no description, build the cell first") from None
+    except IsADirectoryError:
+        raise InputError(f"{path}: a directory, not a description") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: not a readable description: {error}") from None
     if not isinstance(data, dict):
@@ -97,6 +99,8 @@ def pin_faults(layout, cell, ports, owner, layers=("met1.label",)):
 
 def read_layout(path, name):
     path = Path(path)
+    if path.is_dir():
+        raise InputError(f"{path}: a directory, not a GDS file")
     if not path.is_file():
         raise InputError(f"{path}: no layout, build the cell first")
     layout = db.Layout()
@@ -550,7 +554,7 @@ def placed_fault(fault, name, placed):
 
 # MIRROR: the symmetry that the block's description claims, held against the GDS
 
-MIRROR_LIMIT = 5            # nm, one grid step, so that a diffusion an odd number of steps wide counts as centred
+MIRROR_LIMIT = 2.5          # nm, half a grid step: a diffusion an odd number of steps wide is centred to that at best
 MIRROR_KEYS = ("axis", "centred", "twins", "swap", "exceptions")
 EXCEPTION_KEYS = ("name", "instances", "region")
 ROUTING_LAYERS = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -633,10 +637,11 @@ def mirrored_names(mirror):
 
 def beyond_limit(region):
     """The pieces of a region that reach more than MIRROR_LIMIT across, largest first."""
-    # The region is doubled before it is shrunk by the limit, so that a sliver exactly MIRROR_LIMIT wide vanishes
-    doubled = db.ICplxTrans(2.0)
+    # The region is scaled by four before it is shrunk by twice the limit on each side, so that a sliver
+    # exactly MIRROR_LIMIT wide vanishes on the integer grid
+    scaled = db.ICplxTrans(4.0)
     pieces = [polygon for polygon in region.merged().each()
-              if not db.Region(polygon).transformed(doubled).sized(-MIRROR_LIMIT).is_empty()]
+              if not db.Region(polygon).transformed(scaled).sized(-round(2 * MIRROR_LIMIT)).is_empty()]
     return sorted(pieces, key=lambda polygon: (-polygon.area(), polygon.bbox().left, polygon.bbox().bottom))
 
 
@@ -680,7 +685,8 @@ def swapped_tracks(placed, block):
         if description["primitive"] != "pair":
             continue
         trans = placed[name].cell_inst.trans
-        pins = draw(rebuilt(description), ring=False).pins
+        # Horizontal tracks only: the jog where a pair's gate tracks cross is part of gb's pin
+        pins = [pin for pin in draw(rebuilt(description), ring=False).pins if pin.width > pin.height]
         for one, other in TRACK_SWAP:
             found = [sorted((trans * db.Box(*pin.box) for pin in pins if pin.net == net),
                             key=lambda box: (box.bottom, box.left)) for net in (one, other)]

@@ -1,7 +1,7 @@
 StrongARM comparator: datasheet
 ===============================
 
-The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM latch with kickback compensation and output inverters, drawn in sky130 from the arcus-cells primitives with nfet_01v8 and pfet_01v8 only. Every figure of the specification below is of the extracted compact block of step 6 (Magic's capacitance extraction) from ``signoff run signoff/comparator.toml`` on 25 December 2026 (``spec/table.md`` and ``values.csv`` of that run), which ended in SIGNOFF PASS. Every binding row holds at the three corners and at -40 C and 125 C of each process corner. How the sizes were found, with every candidate and run, is in ``doc/comparator_sizing.rst``, and the kickback analysis in ``doc/kickback_study.rst``.
+The comparator of the biopotential recording chip's 10-bit SAR ADC: a StrongARM latch with kickback compensation and output inverters, drawn in sky130 from the arcus-cells primitives with nfet_01v8 and pfet_01v8 only. Every figure of the specification below is of the extracted compact block of step 6 with the input and compensation pairs' gate tracks crossed at their middle (Magic's capacitance extraction) from ``signoff run signoff/comparator.toml`` on 25 December 2026 (``spec/table.md`` and ``values.csv`` of that run), which ended in SIGNOFF PASS. Every binding row holds at the three corners and at -40 C and 125 C of each process corner. The sizes and their margins are in ``doc/comparator_sizing.rst``, and how they were found, with every candidate and run, in ``doc/comparator_sizing_history.rst``. The kickback analysis is in ``doc/kickback_study.rst``.
 
 Circuit
 -------
@@ -48,7 +48,7 @@ Ports
      - met1, the p+ ring of the NMOS region
      - 0 V, also the substrate tie
 
-The block is 11.66 um wide and 33.96 um tall (395.97 um2), with nothing drawn above met3. From the bottom: an island in its own n-well holds the PMOS halves of the two drive inverters, the NMOS region holds the compensation pair, the tail beside the NMOS halves of the drive inverters, the input pair, and the NMOS latch beside the output inverters' NMOS devices, and the PMOS region holds the PMOS latch beside the output inverters' PMOS devices and one row of the four reset switches. Every device is on the vertical axis or mirrored about it, and the right half's routes are the left half's mirror image, with the nets of the two sides exchanged. The clock climbs the axis from its pin at the bottom to the tail and the island, and a met3 channel each side carries it up to the reset switches. Its LEF obstructs met4 over the whole block, so that no route of the ADC runs over the latch nodes. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``). It netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
+The block is 11.66 um wide and 33.96 um tall (395.97 um2), with nothing drawn above met3. From the bottom: an island in its own n-well holds the PMOS halves of the two drive inverters, the NMOS region holds the compensation pair, the tail beside the NMOS halves of the drive inverters, the input pair, and the NMOS latch beside the output inverters' NMOS devices, and the PMOS region holds the PMOS latch beside the output inverters' PMOS devices and one row of the four reset switches. Every device is on the vertical axis or mirrored about it, and the right half's routes are the left half's mirror image, with the nets of the two sides exchanged. The clock climbs the axis from its pin at the bottom to the tail and the island, and a met3 channel each side carries it up to the reset switches. Its LEF obstructs li1 to met4 over the whole block, so that no route of the ADC runs over the latch nodes, and leaves only met5 open above it. On met1 to met3 each pin is left open with a band of 0.28 um (met1, met2) or 0.4 um (met3) around it, wide enough for a router to land on the pin but too narrow for another net: the vdd and vss rings on met1, reached from the block's sides (24.7% of the block's met1), inp, inn, outp and outn on met2 at the bottom and top edges (0.66% of met2), and clk on met3 at the bottom edge (0.26% of met3). No via can land on the rings from above, so the supplies are joined on met1 at the block's sides. In OpenROAD, with the block in a die 1 um larger on each side and a net from each pin to an IO pin at the die edge, nothing was routed over the block outside the pin bands and detailed routing ended with no violation. With 0.5 um of margin the change of layer down to the met1 rings found no room outside the block and detailed routing left 14 to 71 violations, so the ADC's floorplan keeps at least 1 um around the block. ``designs/comparator/comparator.sym`` is an xschem symbol with these ports in the subcircuit's order (``clk inp inn outp outn vdd vss``). It netlists an instance of the subcircuit ``comparator``, which the testbench includes from the schematic or from the extracted netlist.
 
 Operating conditions
 --------------------
@@ -86,38 +86,38 @@ Specification after extraction
      - margin
      - samples
    * - kickback on 5 pF
-     - 0.635 / 0.672 / 0.597 mV
-     - 0.672 mV, ss_hot
+     - 0.632 / 0.669 / 0.594 mV
+     - 0.669 mV, ss_hot
      - at most 0.88 mV
-     - 0.208 mV (24%)
+     - 0.211 mV (24%)
      - nominal
    * - offset mean
-     - -0.349 / -0.334 / -0.352 mV
-     - -0.352 mV, ff_cold
+     - -0.334 / -0.327 / -0.332 mV
+     - -0.334 mV, tt
      - within +-2 mV
-     - 1.65 mV
+     - 1.67 mV
      - 40 a corner
    * - offset sigma
-     - 4.84 / 4.93 / 4.73 mV
-     - 4.93 mV, ss_hot
+     - 4.83 / 4.94 / 4.73 mV
+     - 4.94 mV, ss_hot
      - at most 6 mV
-     - 1.07 mV (18%)
+     - 1.06 mV (18%)
      - 40 a corner
    * - delay at 1.5 V, 1 mV input
-     - 1.948 / 1.887 / 2.012 ns
-     - 2.012 ns, ff_cold
+     - 1.947 / 1.886 / 2.010 ns
+     - 2.010 ns, ff_cold
      - at most 5 ns
      - 2.99 ns (60%)
      - nominal
    * - energy a decision at 1.8 V, clock included
-     - 0.4066 / 0.4317 / 0.3910 pJ
-     - 0.4317 pJ, ss_hot
+     - 0.4064 / 0.4314 / 0.3908 pJ
+     - 0.4314 pJ, ss_hot
      - at most 0.5 pJ
-     - 0.068 pJ (14%)
+     - 0.069 pJ (14%)
      - nominal
    * - of it from vdd, clock driver apart
-     - 0.3411 / 0.3659 / 0.3256 pJ
-     - 0.3659 pJ, ss_hot
+     - 0.3408 / 0.3656 / 0.3254 pJ
+     - 0.3656 pJ, ss_hot
      - none
      -
      - nominal
@@ -147,33 +147,81 @@ The rows kickback_crossings, delay_crossings and energy_crossings repeat the kic
      - ff -40 C
      - ff 125 C
    * - kickback on 5 pF, mV (at most 0.88)
+     - 0.591
+     - 0.682
+     - 0.572
+     - 0.669
      - 0.594
-     - 0.685
-     - 0.575
-     - 0.672
-     - 0.597
-     - 0.686
+     - 0.683
    * - delay at 1.5 V, ns (at most 5)
-     - 2.978
-     - 1.489
-     - 4.529
-     - 1.887
-     - 2.012
-     - 1.202
+     - 2.974
+     - 1.487
+     - 4.522
+     - 1.886
+     - 2.010
+     - 1.201
    * - energy at 1.8 V, pJ (at most 0.5)
-     - 0.3882
-     - 0.4410
-     - 0.3870
-     - 0.4317
-     - 0.3910
-     - 0.4667
+     - 0.3880
+     - 0.4406
+     - 0.3869
+     - 0.4314
+     - 0.3908
+     - 0.4663
 
-Every crossing is met. The least margins are the delay at ss and -40 C (9%), where the tail's current is lowest at 1.5 V, and the energy at ff and 125 C (7%), where leakage adds to the switched charge. The first drawing missed both (5.110 ns and 0.5088 pJ). The compact redraw and its 1.5 um tail met them, as ``doc/comparator_sizing.rst`` (The compact redraw) records with the design targets that were not reached.
+Every crossing is met. The least margins are the delay at ss and -40 C (9%), where the tail's current is lowest at 1.5 V, and the energy at ff and 125 C (7%), where leakage adds to the switched charge. The first drawing missed both (5.110 ns and 0.5088 pJ). The compact redraw and its 1.5 um tail met them (``doc/comparator_sizing_history.rst``, The compact redraw). The design targets that were not reached are listed in ``doc/comparator_sizing.rst`` (Design targets not reached).
+
+With wire resistance
+--------------------
+
+Every figure above is from Magic's capacitance extraction, which sign-off uses. ``signoff run signoff/comparator_rc.toml --only spec,pex,lvs -j 3`` extracts the same drawing with wire resistance as well (``parasitics = "rc"``) and runs the same benches. It took 29 min 3 s of wall time and 5112 s of CPU, and its spec check failed on two binding rows, which ``signoff/pending`` lists as ``comparator_rc:spec:delay_crossings`` and ``comparator_rc:spec:energy_crossings``. Worst figures of the two extractions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - row
+     - capacitance only
+     - with wire resistance
+     - limit
+   * - kickback on 5 pF, corners and crossings
+     - 0.683 mV, ff at 125 C
+     - 0.556 mV, ss at 125 C
+     - at most 0.88 mV
+   * - offset mean
+     - -0.334 mV, tt
+     - -1.138 mV, ff_cold
+     - within +-2 mV
+   * - offset sigma
+     - 4.94 mV, ss_hot
+     - 4.84 mV, ss_hot
+     - at most 6 mV
+   * - delay at 1.5 V, corners
+     - 2.010 ns, ff_cold
+     - 2.394 ns, ff_cold
+     - at most 5 ns
+   * - delay at 1.5 V, crossings
+     - 4.522 ns, ss at -40 C
+     - 5.079 ns, ss at -40 C, missed
+     - at most 5 ns
+   * - energy at 1.8 V, corners
+     - 0.4314 pJ, ss_hot
+     - 0.4352 pJ, ss_hot
+     - at most 0.5 pJ
+   * - energy at 1.8 V, crossings
+     - 0.4663 pJ, ff at 125 C
+     - 0.4572 pJ at tt and 125 C; no figure at ff and 125 C, not met
+     - at most 0.5 pJ
+   * - yield at 1.5 V
+     - 1
+     - 1
+     - at least 0.95
+
+The resistance moves the trip point without mismatch by -0.69 to -0.81 mV (clocked trip search of ``studies/comparator_sizing/extracted_rc.toml``, -0.844 / -0.789 / -0.890 mV at tt / ss_hot / ff_cold against -0.090 / -0.096 / -0.085 mV). At ff and 125 C that is past the decision bench's 1 mV input in one polarity, so the wrong output wins and the bench prints no energy. Most of the shift is the tail node t's feed in the one-row input pair (``doc/comparator_sizing.rst``, Wire resistance), which step 6b redraws. The resistance also slows the edges, so the kick falls and the delay at slow and cold rises past its row.
 
 Input common mode
 -----------------
 
-The stretch rows delay_common_mode and kickback_common_mode move both inputs 100 mV below and above vdd/2 (bench parameter ``cm_shift``). The kickback stays under its row, 0.512 to 0.832 mV, the largest with the inputs 100 mV high at ss_hot. The delay at 1.5 V is 1.08 to 1.28 ns with the inputs 100 mV high. With the inputs 100 mV low it is 5.842 ns at tt, 4.055 ns at ss_hot and 8.976 ns at ff_cold, which misses the stretch row. The first drawing gave no figure there at all, its winning output reaching only 1.19 V of 1.5 V. The cause has not been analysed, and step 7 measures the common-mode range.
+The stretch rows delay_common_mode and kickback_common_mode move both inputs 100 mV below and above vdd/2 (bench parameter ``cm_shift``). The kickback stays under its row, 0.507 to 0.827 mV, the largest with the inputs 100 mV high at ss_hot. The delay at 1.5 V is 1.08 to 1.28 ns with the inputs 100 mV high. With the inputs 100 mV low it is 5.838 ns at tt, 4.053 ns at ss_hot and 8.970 ns at ff_cold, which misses the stretch row. The first drawing gave no figure there at all, its winning output reaching only 1.19 V of 1.5 V. The cause has not been analysed, and step 7 measures the common-mode range.
 
 The yield is the share of samples whose trip point lies within +-20 mV and whose delay at 1 mV past it is at most 10 ns. The area, 395.97 um2, meets the stretch row of 400 um2.
 
@@ -182,16 +230,16 @@ Ten further 40-sample sets with other seeds, 400 samples a corner, gave means of
 Kickback in the reset phase
 ---------------------------
 
-When clk falls, S1 to S4 recharge P, Q, X and Y and the compensation's channels return. inp moves by 0.507 / 0.592 / 0.447 mV in the reset phase (``kick_reset_mv`` of the same run), less than in the evaluate at every corner, and it has settled to within about 0.001 mV by the next rising edge, which the kickback figure includes. A decision does not see the reset excursion, but a sampling switch that closes early in the reset phase samples it.
+When clk falls, S1 to S4 recharge P, Q, X and Y and the compensation's channels return. inp moves by 0.525 / 0.608 / 0.465 mV in the reset phase (``kick_reset_mv`` of the same run), less than in the evaluate at every corner, and it has settled to within about 0.001 mV by the next rising edge, which the kickback figure includes. A decision does not see the reset excursion, but a sampling switch that closes early in the reset phase samples it.
 
 Plots
 -----
 
-``doc/plots/plots.py`` generated these from extracted runs (``make plots``), the histogram from the ten seed sets' trip points (``doc/plots/offset_samples.csv``).
+``doc/plots/plots.py`` generated these from extracted runs of the drawing of 229ff1a, before the gate crossing (``make plots``), the histogram from the ten seed sets' trip points (``doc/plots/offset_samples.csv``).
 
 .. image:: plots/kickback_wave.png
 
-inp on 5 pF at ss_hot, the corner with the largest evaluate excursion (0.672 mV), both polarities of inn, with the clock below. The dip at the clock edge is the tail's fall through M1, the step up is the compensation's charge, and the level after 25 ns is the net kick, which the reset returns.
+inp on 5 pF at ss_hot, the corner with the largest evaluate excursion (0.672 mV on the drawing of 229ff1a, which the plots show; 0.669 mV with the gate tracks crossed), both polarities of inn, with the clock below. The dip at the clock edge is the tail's fall through M1, the step up is the compensation's charge, and the level after 25 ns is the net kick, which the reset returns.
 
 .. image:: plots/offset_histogram.png
 
@@ -204,5 +252,5 @@ Not characterised
 
 - Offset and delay over the input common mode beyond the two points above (pending row ``build:characterisation:common_mode``), and the supplies between 1.5 V and 1.8 V.
 - Noise.
-- Wire resistance, which sign-off's extraction leaves out. One sign-off run with it moved the offset means by about -0.9 mV and the delay at ss and -40 C to 5.10 ns (``doc/comparator_sizing.rst``, Wire resistance).
+- Wire resistance in sign-off, which runs on the capacitance extraction. The run with resistance is above (With wire resistance), and CI does not run it.
 - Metastability: the delay sweep starts at 0.5 mV.

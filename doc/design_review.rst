@@ -29,12 +29,12 @@ First review
      - Kickback was sized at the typical threshold with no tail term. At ss and 125 C a 2 um by 0.55 um device draws 4.6 fC, 0.91 mV on 5 pF.
      - high
      - The kickback budget is set at ss and 125 C, counts channel, both overlaps and the tail, and keeps 0.13 mV for extracted wiring.
-     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.441 mV at ss_hot in clocked operation with the row-end dummies, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.47 fC, 2.30 mV, against 2.01 mV from the bench without compensation). After extraction the kickback row gives 0.504 / 0.528 / 0.502 mV at tt / ss_hot / ff_cold, each within 0.13 mV of the schematic, once the drive channel moved and the compensation was re-tuned on the drawn block (``doc/comparator_sizing.rst``, Kickback after extraction). ``doc/kickback_study.rst`` holds the extracted table.
+     - The kickback/schematic item of ``signoff run signoff/comparator.toml``, 0.441 mV at ss_hot in clocked operation with the row-end dummies, and hand calculation 1 of ``doc/comparator_sizing.rst`` (11.47 fC, 2.30 mV, against 2.01 mV from the bench without compensation). After extraction the kickback row gives 0.504 / 0.528 / 0.502 mV at tt / ss_hot / ff_cold, each within 0.13 mV of the schematic, once the drive channel moved and the compensation was re-tuned on the drawn block (``doc/comparator_sizing_history.rst``, Kickback after extraction). ``doc/kickback_study.rst`` holds the extracted table.
    * - 4
      - Clock-driven compensation halves the evaluate peak but the node still dips by the whole input charge at the falling clock edge.
      - high
      - Kickback is the evaluate-phase peak and the residual before the next rising edge. The reset-phase dip is printed as ``kick_reset_mv`` for the datasheet. The compensation is driven by the clock through two inverters, so that its charge arrives with the input pair's draw (row Z1).
-     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive (before the row-end dummies, 0.441 mV with them). On the extracted block the reset excursion is 0.354 / 0.489 / 0.296 mV, under the evaluate's kick at every corner (``doc/kickback_study.rst``, On the extracted block).
+     - ``benches/comparator/kickback.sp`` at every corner, and ``doc/comparator_sizing_history.rst``, where the clock-driven drive gives 1.06 to 1.42 mV on the chosen pair against 0.432 mV with the two-inverter drive (before the row-end dummies, 0.441 mV with them). On the extracted block the reset excursion is 0.354 / 0.489 / 0.296 mV, under the evaluate's kick at every corner (``doc/kickback_study.rst``, On the extracted block).
    * - 5
      - Single-finger units in one ABBA row give device A both end strips and both dummies, about 1 fF more on P than on Q and an extracted offset of 7 to 25 mV.
      - high
@@ -54,7 +54,7 @@ First review
      - The sigma of 40 samples scatters by 11%, so a design with a true sigma of 5.7 mV fails the 6 mV row on about one extracted netlist in three.
      - high
      - Size for a true sigma of at most 4.9 mV and a systematic offset of at most 0.45 mV from 400 samples outside CI. CI keeps 40 fixed-seed samples.
-     - ``doc/comparator_sizing.rst``: 4.12 mV from 400 samples of the schematic at the worst corner, and ten independent 40-sample seed sets on the extracted block, each within the mean and sigma rows at every corner (sigmas 3.36 to 5.23 mV, means -1.16 to +0.84 mV), 4.33 mV over their 400 samples at ss_hot.
+     - ``doc/comparator_sizing_history.rst``: 4.12 mV from 400 samples of the schematic at the worst corner, and ten independent 40-sample seed sets on the extracted block, each within the mean and sigma rows at every corner (sigmas 3.36 to 5.23 mV, means -1.16 to +0.84 mV), 4.33 mV over their 400 samples at ss_hot.
    * - 9
      - An unmet stretch row on the pending list would block every release, and sign-off refuses a row under which nothing fails.
      - medium
@@ -193,7 +193,7 @@ Found while sizing
      - Compensation on the clock only halves the kick. Its devices give back their channel charge while clk passes 0.4 V, about 50 ps before the tail has pulled the input pair's sources down, so the peak is the compensation step or the pair's remaining draw. At WL = 3 um2 the best size gave 1.04 mV at ss_hot against the 0.75 mV target.
      - high
      - The compensation is driven by clk through two inverters, and the tail is one 1 um finger, so that the pair draws its charge over the drive's edge. The chosen sizing gives 0.432 mV at ss_hot in clocked operation (row K1), 0.441 mV with the row-end dummies.
-     - ``doc/comparator_sizing.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
+     - ``doc/comparator_sizing_history.rst`` and its candidate table. The extracted figure is ``comparator:spec:kickback``.
    * - Z2
      - Row D2 does not hold for the models that sign-off simulates. Sign-off loads ``libs.tech/combined``, whose nfet_01v8 draws vth0 mismatch alone, times the size factor F of finding 2 (1.348 for pair_n's 1 um fingers, 1.357 for the input pair's 1.5/0.5 fingers). D2 was read from ``libs.ref``, which ``libs.tech/ngspice`` loads, with vth0, voff and toxe terms and no F. The step 1 finger study ran on that library too, so its 2.68 to 2.74 mV for pair_n is not the figure sign-off sees. Run again on the combined library, ``python3 studies/pair_fingers/run.py`` gives 3.12 mV for pair_n over 400 pairs, and sign-off's pair bench 3.42 mV over 40 samples, against 3.20 mV from the expression. Row S1 holds after all.
      - high
@@ -203,7 +203,7 @@ Found while sizing
      - Kickback is sharp in the compensation size. In clocked operation, before the row-end dummies, 5% more or less width of MC1 and MC2 moves it from 0.432 mV to 0.494 and 0.496 mV, and 10% less width to 0.575 mV.
      - medium
      - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
-     - The kickback row on the extracted block, 0.504 / 0.528 / 0.502 mV, and the candidates drawn and extracted by ``studies/comparator_sizing/drawn.py`` (``doc/comparator_sizing.rst``, Kickback after extraction), where 0.05 um less width of MC1 and MC2 (0.85 against 0.9 um) moves the extracted kick at ss_hot by 0.023 mV with the ``s8`` drive and by 0.072 mV with ``s9``.
+     - The kickback row on the extracted block, 0.504 / 0.528 / 0.502 mV, and the candidates drawn and extracted by ``studies/comparator_sizing/drawn.py`` (``doc/comparator_sizing_history.rst``, Kickback after extraction), where 0.05 um less width of MC1 and MC2 (0.85 against 0.9 um) moves the extracted kick at ss_hot by 0.023 mV with the ``s8`` drive and by 0.072 mV with ``s9``.
 
 Review of steps 2 and 3
 -----------------------
@@ -220,7 +220,7 @@ Review of steps 2 and 3
    * - K1
      - The kickback bench opened the sampling switch 2 ns before the first clock edge, so the measured evaluate started from the DC operating point, where the tail node had charged to 0.710 V through leakage at ss and 125 C. In clocked operation it starts near 0.455 V, and the sizing chosen then kicked 0.674 mV at ss_hot, not 0.528 mV (tt 0.593 against 0.456, ff_cold 0.525 against 0.411). The margin to the 0.75 mV target fell from 30% to 10%. The energy bench took its period from the DC start as well.
      - high
-     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gave 0.432 mV at ss_hot, 0.441 mV with the row-end dummies. After extraction it was re-tuned again on the drawn block, to 4 x 0.9/0.5 with a three-finger first stage: 0.492 mV on the schematic and 0.528 mV extracted at ss_hot (``doc/comparator_sizing.rst``).
+     - The kickback and energy benches measure an evaluate that follows one full clocked period. The compensation was re-tuned in that state to 4 x 0.95/0.5 with a one-finger second drive stage, which gave 0.432 mV at ss_hot, 0.441 mV with the row-end dummies. After extraction it was re-tuned again on the drawn block, to 4 x 0.9/0.5 with a three-finger first stage: 0.492 mV on the schematic and 0.528 mV extracted at ss_hot (``doc/comparator_sizing_history.rst``).
      - ``tests/test_benches.py::test_kick_after_a_clocked_period`` and ``test_energy_after_a_clocked_period``, whose stand-in kicks and draws nothing in its first evaluate, and the kickback row at every corner in ``signoff run signoff/comparator.toml``.
    * - B1
      - Three edits of the benches passed every bench test: an evaluate window of the kickback bench widened into the reset phase (0.456 to about 0.59 mV on the schematic at tt), the upward kick dropped from the worst pick, and the energy of the first polarity kept instead of the larger.
@@ -248,7 +248,7 @@ Review of the layout plan
    * - L1
      - The row-end dummies of the input pair (source t), the compensation pair (source drive) and the NMOS latch (sources p and q) are devices to LVS, and the schematic had none, so the block could not pass LVS.
      - high
-     - The schematic carries the six dummies at their drawn sizes, with gate and drain on vss, and its figures were run again with them (``doc/comparator_sizing.rst``).
+     - The schematic carries the six dummies at their drawn sizes, with gate and drain on vss, and its figures were run again with them (``doc/comparator_sizing_history.rst``).
      - The lvs item of ``signoff run signoff/comparator.toml``, and ``tests/test_comparator.py``, which holds the six dummies and their sources.
    * - L2
      - The cross-coupled pairs fill the axis on met1 and met2, so a drive or clk route along the axis passes P's side or Q's.
@@ -269,7 +269,7 @@ Review of the layout plan
      - A summed-fF balance cannot hold the 0.45 mV systematic offset target, because each net at the other plate moves the trip point by its own mV per fF.
      - medium
      - The deciding figure is the extracted offset with mismatch off. The first drawing gave about -3 mV. Two causes were found and mended by construction: the P and Q risers ran 0.23 um beside the NMOS latch's cross routes, which lie on met1 on one side and met2 on the other (moved 0.5 um out, -1.6 mV), and both latches had X's cross route on met1 and Y's on met2 (the PMOS latch is now placed as the NMOS latch's mirror image, which swaps the two layers, -0.34 mV). The sensitivity table on the schematic gives 11.5, 24.1, 21.6, -2.9 and 7.3 mV per fF from P and 5.8 mV per fF from X at tt, near the review's figures, and the drawn wiring's own load halves them. The balance report weighs each capacitor's difference from its mirror image with the loaded table and fails past 0.45 mV.
-     - ``make balance``, whose report estimates -0.394 / -0.437 / -0.362 mV at tt / ss_hot / ff_cold against -0.388 / -0.427 / -0.357 mV from the extracted block's 18-step trip point (``doc/comparator_sizing.rst``, Offset from the layout), and ``tests/test_balance_report.py``, with cases just inside and just past 0.45 mV, both orders of the heavier side and the worst corner, and a missing or garbled netlist or table.
+     - ``make balance``, whose report estimates -0.394 / -0.437 / -0.362 mV at tt / ss_hot / ff_cold against -0.388 / -0.427 / -0.357 mV from the extracted block's 18-step trip point (``doc/comparator_sizing_history.rst``, Offset from the layout), and ``tests/test_balance_report.py``, with cases just inside and just past 0.45 mV, both orders of the heavier side and the worst corner, and a missing or garbled netlist or table.
 
 Review of steps 4a, 4b and 5
 ----------------------------
@@ -294,7 +294,7 @@ The review of the signed-off comparator (923d9b4) planted faults on copies of th
      - An input pair moved 20 nm right in ``designs/comparator/layout.py`` passed the own check, DRC, LVS and the balance report, because the GDS and the description agreed.
      - high
      - A block rule holds the mirror symmetry that the layout claims, with a 5 nm tolerance. Every instance on the axis must be centred on it (block.mirror.axis). Every left instance must have its twin, of the same cell mirrored, at the mirrored place (block.mirror.twin). The top cell's routes on the swapped nets must be mirror images (block.mirror.route), and so must the port labels (block.mirror.label). The description lists the intended exceptions by name: the drive inverters with their channels, and the clock port's feed from the left edge.
-     - ``tests/faults/shift_input_pair.patch`` applied to a copy by ``tests/test_block_check.py::test_shifted_input_pair_fault_is_caught``, and ``test_instance_mirror_limit``, ``test_route_mirror_limit`` and ``test_port_label_mirror_limit``, each with a case 5 nm inside and 6 nm past the tolerance. A blind spot is left: the drive feed's met1 on the compensation pair's upper source track is part of the named exception.
+     - ``tests/faults/shift_input_pair.patch`` applied to a copy by ``tests/test_block_check.py::test_shifted_input_pair_fault_is_caught``, and ``test_instance_mirror_limit``, ``test_route_mirror_limit`` and ``test_port_label_mirror_limit``, each with a case 5 nm inside and 6 nm past the tolerance. A blind spot is left: the drive feed's met1 on the compensation pair's upper source track is part of the named exception. Superseded by C1, where step 6 removed the exceptions and with them the blind spot, and by E3, which tightened the tolerance to half a grid step.
    * - R3
      - The balance report judged only the net pairs that had a weight, so inp to vss (2.51 against 3.16 fF) and clkb to outp (1.09 against 0 fF) passed unseen.
      - high
@@ -379,7 +379,7 @@ Step 6 redrew the comparator compact and re-tuned it on its extraction. The figu
      - kickback_crossings, the kick at -40 C and 125 C of each process corner.
      - high
      - Met, worst 0.686 mV at ff and 125 C against 0.88 mV. The first drawing gave 0.528 mV, and the compact drawing before its re-tune 0.956 mV.
-     - ``signoff run signoff/comparator.toml``, and the re-tune table of ``doc/comparator_sizing.rst``.
+     - ``signoff run signoff/comparator.toml``, and the re-tune table of ``doc/comparator_sizing_history.rst``.
    * - C4
      - delay_crossings, 5.110 ns at ss and -40 C on the first drawing.
      - high
@@ -393,10 +393,90 @@ Step 6 redrew the comparator compact and re-tuned it on its extraction. The figu
    * - C6
      - The wiring of clk, drive, x, y, p, q and clkb was to be halved.
      - medium
-     - Not reached: 0.82, 0.83, 0.93, 0.99 and 1.03 of the first drawing's. The primitives alone hold 2.88 fF of P's wiring against a half of 2.85 fF, and 3.71 fF of X's, which would leave 0.34 fF to join five devices. What is left for a later step is in the primitives (the pairs' full-width tracks).
+     - Not reached: 0.82, 0.83, 0.93, 0.99 and 1.03 of the first drawing's. The primitives alone hold about half of P's and Q's old wiring, 2.880 fF and 2.864 fF against a half of 2.865 fF, within the 0.2 fF to which the primitives' figures are good. They also hold 3.71 fF of X's, which would leave 0.35 fF to join five devices. What is left for a later step is in the primitives (the pairs' full-width tracks).
      - ``studies/comparator_sizing/floor.py`` with ``tests/test_floor.py``, and ``doc/comparator_sizing.rst`` (Wiring against its floor).
    * - C7
      - With wire resistance the first drawing's offset means moved by about -0.9 mV, and the decision bench printed no energy at 1.8 V.
      - high
-     - Not mended. The compact block moves by the same 0.93 mV with resistance (clocked trip point -1.037 / -0.966 / -1.097 mV against -0.113 / -0.118 / -0.105 mV), though its top level is mirrored and the clock reaches both halves along one path. Setting one net's resistors to 1 mOhm at a time in the tt run deck found 0.66 mV on the tail node t and 0.16 mV on the inputs' gates, both inside the one-row ABBA input pair, whose source and gate tracks are fed nearer the B units than the A units. With resistance, sign-off fails delay_crossings (5.100 ns) and prints no energy at tt and ff_cold, and it takes 9550 s of CPU, about 83 minutes of CI on two cores, so sign-off stays with capacitance only.
+     - Not mended. The compact block moves by the same 0.93 mV with resistance (clocked trip point -1.037 / -0.966 / -1.097 mV against -0.113 / -0.118 / -0.105 mV), though its top level is mirrored and the clock reaches both halves along one path. Setting one net's resistors to 1 mOhm at a time in the tt run deck found 0.66 mV on the tail node t and 0.16 mV on the inputs' gates, both inside the one-row ABBA input pair, whose source and gate tracks are fed nearer the B units than the A units. With resistance, sign-off fails delay_crossings (5.100 ns) and prints no energy at tt and ff_cold, and it takes 9550 s of CPU, about 82 minutes of CI on two cores, so sign-off stays with capacitance only. The gates' part is mended by E4, and the tail node's stays for step 6b.
      - ``signoff run signoff/comparator_rc.toml``, ``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked``, and ``doc/comparator_sizing.rst`` (Wire resistance).
+
+Review of the compact comparator
+--------------------------------
+
+The review of step 6 (229ff1a) planted faults on copies of the built block, fed new bad inputs to the checks, routed the LEF in OpenROAD and read the studies and documents. Each row gives what it found and what now shows it mended. The block's figures are from ``signoff run signoff/comparator.toml`` on the drawing of this commit, with the pairs' gate tracks crossed, extracted with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The sign-off with wire resistance ended in SIGNOFF FAIL, yet no list named its misses and the datasheet said every crossing was met.
+     - high
+     - ``signoff/pending`` lists the two binding rows that the run with wire resistance misses on the drawing of this commit: delay_crossings at 5.079 ns at ss and -40 C, and energy_crossings with no figure at ff and 125 C, where the 1 mV input loses to a trip point moved by -0.81 mV. The datasheet names the extraction of every figure and sets the worst figures of both extractions side by side. That run took 5112 s of CPU for the spec check with ``-j 3``.
+     - ``signoff/pending`` (rows ``comparator_rc:spec:...``), ``doc/comparator.rst`` (With wire resistance) and ``doc/comparator_sizing.rst`` (Wire resistance).
+   * - E2
+     - ``build:characterisation:common_mode`` said "not run yet" while both common-mode rows were measured and delay_common_mode missed.
+     - low
+     - The row gives the figures: 8.970 ns at ff_cold, 5.838 ns at tt and 4.053 ns at ss_hot with the inputs 100 mV low, against 5 ns, and the kickback row met at 0.827 mV. The sweep of step 7 is still to run.
+     - ``signoff/pending``.
+   * - E3
+     - The input pair moved 5 nm right, drawing and description together, passed the own check, DRC, LVS and the balance report, because the mirror tolerance was one whole grid step.
+     - medium
+     - ``MIRROR_LIMIT`` is now half a grid step, 2.5 nm, which a diffusion an odd number of steps wide needs at most. The block itself needs none: it passes with the limit at 0. Slivers are judged on the region scaled by four, so the limit need not be a whole nanometre.
+     - ``tests/test_block_check.py``: the input pair 5 nm right and left, the tail 2 nm (passes) and 3 nm (fails), a twin 2, 3 and 5 nm off, a route 2, 3 and 5 nm off, and a port label 2, 3 and 5 nm off.
+   * - E4
+     - The extracted drive net coupled 1.200 fF to inp and 0.994 fF to inn. With inn on its own 5 pF that moved the converter's transitions by 0.04 mV, and the weights file gave drive-inp a reason that holds only for an input held by a source.
+     - medium
+     - The 0.21 fF was in the pair primitive, whose gate tracks lay one above the other with ga next to the pads and the devices: in pair_n alone ga-s was 0.440 fF against 0.274 fF on gb-s. A one-row pair's gate tracks now change places at the row's middle (gb by a met1 jog, ga by li1 under it), and a two-row pair's second row takes them in the other order. drive-inp against drive-inn is now 1.123 against 1.076 fF. The pairs of inp with clk, clkb, drive and t are weighed on ``trip_floating.sp``, with each input on its own 5 pF, and the clock's weight, -0.355 mV per fF, lies 1.4% under the hand figure of 1.8 V over 5 pF. The pairs with vdd and vss keep a reason that holds with the input floating, since a supply does not swing. The crossing leaves inp 0.078 fF less to t than inn, weighed at -0.009 mV, and 0.40 fF more to vss.
+     - ``tests/test_gate_tracks.py`` (every library pair's A and B gate tracks at each distance from the devices for the same length, outside the crossing; pair_nmin, too narrow for the crossing, is the listed miss ``miss:gate_tracks:pair_nmin``), ``tests/test_study.py`` (the floating weights against the hand figure), ``make balance``, and ``doc/comparator_sizing.rst`` (Inputs on the sampling capacitor).
+   * - E5
+     - ``views/comparator.lef`` obstructed met4 over the block but only 25%, 18% and 12% of met1 to met3, and OpenROAD routed met3 along the axis and met2 over the latch.
+     - high
+     - The block LEF obstructs li1 to met4 over the whole outline, and on met1 to met3 leaves each pin open with a band of sky130's spacing to wide metal around it (0.28 um on met1 and met2, 0.4 um on met3), so that a router lands on the pin and no other net fits in. Open now: 24.7% of met1 (the supply rings, reached from the sides), 0.66% of met2 and 0.26% of met3, and met5. In OpenROAD with 1 um of margin nothing was routed over the block outside those bands, with no violation. With 0.5 um of margin the layer change down to the met1 rings found no room and detailed routing left 14 to 71 violations, so the ADC keeps 1 um round the block (datasheet).
+     - ``tests/test_views.py``: nothing open farther than the band from a pin, every pin reached by a minimum-width wire from outside, no other net's wire inside the outline, the open areas against hand figures, a band 5 nm wider and one 5 nm narrower, and a pin 0.28 um deep accepted and 0.285 um refused by the writer. The OpenROAD runs are not part of the tests.
+   * - E6
+     - ``arcus-cells check CELL`` with a directory in place of the description ended in a traceback, and with a directory in place of the GDS said "no layout, build the cell first".
+     - low
+     - Each is refused in one line that names the path as a directory.
+     - ``tests/test_check.py``, a case each.
+   * - E7
+     - The MC1 and MC2 share of the drive inverter's energy in ``wiring.py`` was compared with nothing, and a copy that doubled it passed every test. ``EDGE`` was 1 fs while the just-past cases sat 1 ps and 10 ps past it, and the ``expected > 0`` check had no zero or negative case.
+     - medium
+     - The deck also drives a copy of MC1 and MC2 alone with a ramp from 0 to vdd, and the script fails where the share lies more than 3% from the copy's charge. On the compact block at tt the share is 40.55 fJ against 40.52 fJ for the copy. On the level-1 stand-ins the hand figure is 16.51 fJ (channel, overlap and junction charge) against 16.43 fJ. The time cases sit 0.5 fs inside and 2 fs past the bounds.
+     - ``tests/test_wiring_energy.py``. A copy doubling ``energies["compensation"]`` fails two of its tests.
+   * - E8
+     - ``tests/test_floor.py`` tested only the capacitor reader, and its missing-netlist case passed for any failure.
+     - medium
+     - Cases just inside and just past ``AGREEMENT``, on both sides of the under, about and over decision, both orders for the largest-cells pick, a garbled ``.ext`` file with six variants, and a node that joins two nets. The missing-netlist case matches the script's whole message.
+     - ``tests/test_floor.py``.
+   * - E9
+     - floor.py claimed that P's and Q's wiring inside the primitives was above half the old figure, on 5.7 fF where the note had measured 5.73 fF.
+     - low
+     - ``OLD`` holds the measured figures of 54d2a90. P and Q hold 2.880 and 2.864 fF against a half of 2.865 fF, printed "about", within the 0.2 fF to which the primitives' figures are good.
+     - ``tests/test_floor.py``, row C6 and ``doc/comparator_sizing.rst`` (Wiring against its floor).
+   * - E10
+     - The sizing note's 83-minute estimate added 9615 s of CPU where the recorded run took 9550 s, and "the run takes about 10 s" named no measurement.
+     - low
+     - The estimate uses the recorded 9550 s, about 82 minutes on two cores, and the wiring script's time is that of three runs on 229ff1a.
+     - ``doc/comparator_sizing.rst`` (Wire resistance, Run time and the CI budget).
+   * - E11
+     - The kickback study read as if 8.28 fC of channel charge were 6.37 fF.
+     - low
+     - It now gives 11.47 fC in all, 8.28 fC of it channel charge and 3.19 fC overlap, and 6.37 fF as the 11.47 fC over the 1.8 V fall.
+     - ``doc/kickback_study.rst``.
+   * - E12
+     - Row R2 still described named exceptions and a blind spot that step 6 removed.
+     - low
+     - R2 is marked superseded by C1 and E3.
+     - This table.
+   * - E13
+     - ``doc/comparator_sizing.rst`` had grown to 1265 lines in the order the work was done.
+     - low
+     - The note now starts with the design as it is (sizes, floorplan, figures with their margins, targets not reached) in under 600 lines, and the history of candidates and drawings moved unchanged to ``doc/comparator_sizing_history.rst``. floor.py's opening summary is gone.
+     - ``doc/comparator_sizing.rst`` and ``doc/comparator_sizing_history.rst``.

@@ -1,7 +1,7 @@
 Kickback study
 ==============
 
-This study runs the kickback analysis of "Kickback: when the comparator kicks back into its input, and when you really have to worry" (sections 2 to 4) again on sky130 and on our comparator. The reference takes a 4/0.18 um input device in a 180 nm process, reads Cgd from the simulator, derives the smallest sampling capacitance Cs that keeps the kick under 0.5 LSB, and checks its ADC's 5 pF. Here the comparator is the chosen sizing ``i4w15_t1s8_c4_0.9_0.5`` of ``doc/comparator_sizing.rst``, whose input device M1 is four fingers of 1.5/0.5 um, and a copy of it without the compensation MC1 and MC2 (candidate ``i4w15_t1s8_nocomp``). Every run is on the schematic unless it says extracted, in clocked operation: the measured evaluate starts at 24 ns, after one full clock period at 50 MHz. 0.5 LSB is 0.879 mV at 1.8 V full scale and 10 bits.
+This study runs the kickback analysis of "Kickback: when the comparator kicks back into its input, and when you really have to worry" (sections 2 to 4) again on sky130 and on our comparator. The reference takes a 4/0.18 um input device in a 180 nm process, reads Cgd from the simulator, derives the smallest sampling capacitance Cs that keeps the kick under 0.5 LSB, and checks its ADC's 5 pF. Here the comparator is ``i4w15_t1s8_c4_0.9_0.5``, the sizing chosen for the first drawing (``doc/comparator_sizing_history.rst``, After extraction), whose input device M1 is four fingers of 1.5/0.5 um, and a copy of it without the compensation MC1 and MC2 (candidate ``i4w15_t1s8_nocomp``). Every run is on the schematic unless it says extracted, in clocked operation: the measured evaluate starts at 24 ns, after one full clock period at 50 MHz. 0.5 LSB is 0.879 mV at 1.8 V full scale and 10 bits.
 
 The scripts and decks are under ``studies/kickback/`` and run through ``signoff sim studies/kickback/study.toml``. ``tests/test_kickback_study.py`` holds their measurements to cases just past each bound, to both orders of each pick, and to missing or garbled input.
 
@@ -24,7 +24,7 @@ The effective kick capacitance
 - without compensation: 5.14 fF at tt, 5.58 fF at ss_hot, 4.92 fF at ff_cold, for a 1.80 V fall of P;
 - with compensation: 1.18, 1.37 and 1.06 fF.
 
-C_eff is the charge returned to the input per volt of drain fall. It is not a gate-drain capacitance, and most of it is channel charge that M1 draws as the tail falls and the device turns on. Hand calculation 1 of ``doc/comparator_sizing.rst`` (``python3 studies/comparator_sizing/hand.py``) puts 11.47 fC of M1's channel and overlap charge on the input at ss and 125 C, 8.28 fC of it channel charge, which is 6.37 fF for the 1.8 V fall. The bench's 5.58 fF at ss_hot lies 12% under it. Because dV_drain is close to 1.8 V, this is the same comparison as the bench's uncompensated kick against the hand figure, and the cause is the same: the latch and the gate-bulk capacitance keep part of the charge. The compensation cuts C_eff by a factor of 4.1 at ss_hot.
+C_eff is the charge returned to the input per volt of drain fall. It is not a gate-drain capacitance, and most of it is channel charge that M1 draws as the tail falls and the device turns on. Hand calculation 1 of ``doc/comparator_sizing.rst`` (``python3 studies/comparator_sizing/hand.py``) puts 11.47 fC of M1's channel and overlap charge on the input at ss and 125 C. Of that, 8.28 fC is channel charge and 3.19 fC overlap charge (2.55 fC at the drain, 0.64 fC at the source). Over the 1.8 V fall of the drain, the whole 11.47 fC is 6.37 fF, and the bench's 5.58 fF at ss_hot lies 12% under it. Because dV_drain is close to 1.8 V, this is the same comparison as the bench's uncompensated kick against the hand figure, and the cause is the same: the latch and the gate-bulk capacitance keep part of the charge. The compensation cuts C_eff by a factor of 4.1 at ss_hot.
 
 The smallest sampling capacitance
 ---------------------------------
@@ -67,7 +67,7 @@ The compact block of step 6 (sizing ``i4w15_tw1.5h2_c4_0.7_0.5``), with ``signof
      - -0.080
      - 0.447
 
-The extracted block kicks less than its schematic at every corner, because its sizes were re-tuned on the extraction (``doc/comparator_sizing.rst``, The compact redraw). The drawn clkb and drive wiring delays the compensation's edge to where the schematic's faster edge is early. The schematic alone kicks 0.905 mV at ff and 125 C, past 0.88 mV, so this sizing is held to its extracted figures, which sign-off judges. The first drawing's re-tuned sizing had moved +0.036 to +0.119 mV from its schematic (0.504 / 0.528 / 0.502 mV extracted). The reset-phase excursion, which a decision does not see, is under the evaluate's kick at every corner on the extracted block.
+The extracted block kicks less than its schematic at every corner, because its sizes were re-tuned on the extraction (``doc/comparator_sizing_history.rst``, Re-tune on the extracted block). The drawn clkb and drive wiring delays the compensation's edge to where the schematic's faster edge is early. The schematic alone kicks 0.905 mV at ff and 125 C, past 0.88 mV, so this sizing is held to its extracted figures, which sign-off judges. The first drawing's re-tuned sizing had moved +0.036 to +0.119 mV from its schematic (0.504 / 0.528 / 0.502 mV extracted). The reset-phase excursion, which a decision does not see, is under the evaluate's kick at every corner on the extracted block.
 
 Not run
 -------

@@ -387,12 +387,14 @@ def test_shifted_input_pair_fault_is_caught(tmp_path, baseline):
     assert "instance input" in found[0].text and "+20.0 nm" in found[0].text
 
 
+# The limit is half a grid step, 2.5 nm: 2 nm lies inside it, 3 nm and one whole step of 5 nm past it
 @pytest.mark.parametrize("name, dx, dy, found", [
-    ("tail", 5, 0, []), ("tail", 6, 0, ["block.mirror.axis"]), ("tail", -6, 0, ["block.mirror.axis"]),
+    ("tail", 2, 0, []), ("tail", -2, 0, []), ("tail", 3, 0, ["block.mirror.axis"]), ("tail", -3, 0, ["block.mirror.axis"]),
+    ("input", 5, 0, ["block.mirror.axis"]), ("input", -5, 0, ["block.mirror.axis"]),
     ("input", 0, 10, []),                                   # up and down the axis is no fault of the mirror
-    ("inverter_p_right", 5, 0, []), ("inverter_p_right", -5, 5, []),
-    ("inverter_p_right", 6, 0, ["block.mirror.twin"]), ("inverter_p_right", 0, -6, ["block.mirror.twin"]),
-    ("reset_x_left", -6, 0, ["block.mirror.twin"]),
+    ("inverter_p_right", 2, 0, []), ("inverter_p_right", -2, 2, []),
+    ("inverter_p_right", 3, 0, ["block.mirror.twin"]), ("inverter_p_right", 0, -3, ["block.mirror.twin"]),
+    ("inverter_p_right", 5, 0, ["block.mirror.twin"]), ("reset_x_left", -5, 0, ["block.mirror.twin"]),
 ])
 def test_instance_mirror_limit(block, baseline, name, dx, dy, found):
     shift(block, name, dx, dy)
@@ -402,8 +404,9 @@ def test_instance_mirror_limit(block, baseline, name, dx, dy, found):
         assert name in fault.text
 
 
-@pytest.mark.parametrize("dx, dy, found", [(5, 0, []), (0, -5, []), (6, 0, ["block.mirror.route"]),
-                                           (0, 6, ["block.mirror.route"]), (-100, 0, ["block.mirror.route"])])
+@pytest.mark.parametrize("dx, dy, found", [(2, 0, []), (0, -2, []), (3, 0, ["block.mirror.route"]),
+                                           (0, 3, ["block.mirror.route"]), (5, 0, ["block.mirror.route"]),
+                                           (-100, 0, ["block.mirror.route"])])
 def test_route_mirror_limit(block, baseline, dx, dy, found):
     """outn's met2 route, from the inverters to its pin at the top edge, moved as one polygon"""
     def move(layout, top):
@@ -417,25 +420,26 @@ def test_route_mirror_limit(block, baseline, dx, dy, found):
 
 
 def test_track_via_drawn_as_a_plain_mirror_fails(block, baseline):
-    """inn's via onto the input pair's gb track moved up to the height of inp's via on ga"""
+    """q's via onto the input pair's db track moved down to the height of p's via on da"""
     tracks = subcell_shapes(block, "input")
-    ga, gb = (tracks.of_net(net, "met1").bbox().center() for net in ("ga", "gb"))
+    da, db_ = (tracks.of_net(net, "met1").bbox().center() for net in ("da", "db"))
     axis = round(mirror_entry(block)["axis"] / kit.DBU)
 
     def move(layout, top):
         placed = next(placed for placed in top.each_inst() if placed.cell.name == f"{NAME}_input")
-        height = (placed.cell_inst.trans * gb).y
+        height = (placed.cell_inst.trans * db_).y
         vias = region(layout, top, "via")
-        (inn,) = [polygon for polygon in vias.each()
-                  if polygon.bbox().center().y == height and polygon.bbox().left > axis]
-        replace(layout, top, "via", vias - db.Region(inn) + db.Region(inn).moved(0, ga.y - gb.y))
+        (q,) = [polygon for polygon in vias.each()
+                if polygon.bbox().center().y == height and polygon.bbox().left > axis]
+        replace(layout, top, "via", vias - db.Region(q) + db.Region(q).moved(0, da.y - db_.y))
     edit(block, move)
     found = added(block, baseline)
     assert [fault.rule for fault in found] == ["block.mirror.route"]
     assert found[0].text.startswith("via ")
 
 
-@pytest.mark.parametrize("dx, found", [(5, []), (-5, []), (6, ["outn", "outp"]), (-6, ["outn", "outp"])])
+@pytest.mark.parametrize("dx, found", [(2, []), (-2, []), (3, ["outn", "outp"]), (-3, ["outn", "outp"]),
+                                       (5, ["outn", "outp"])])
 def test_port_label_mirror_limit(block, baseline, dx, found):
     """outn's label moved along the top edge: each of outp and outn then lacks its partner at its image"""
     def move(layout, top):

@@ -36,10 +36,10 @@ def axis_of(comparator):
 # SYMMETRY
 
 # The via stacks onto the pairs' own tracks: net, riser column, instance and track of A. The partner's stack
-# sits on B's track, above or below A's, so each is mirrored and lifted onto that track.
-TRACK_VIAS = [("inp", layout.INPUT_RISER, "compensation", "ga"), ("inp", layout.INPUT_RISER, "input", "ga"),
-              ("p", layout.P_RISER, "input", "da")]
-PARTNER_TRACK = {"ga": "gb", "da": "db"}
+# sits on B's track, above or below A's, so each is mirrored and lifted onto that track. The gate tracks cross
+# at the pair's middle, so inp's and inn's vias are plain mirror images and are not listed.
+TRACK_VIAS = [("p", layout.P_RISER, "input", "da")]
+PARTNER_TRACK = {"da": "db"}
 VIA_STACK = ("met1", "via", "met2")
 
 
@@ -129,9 +129,8 @@ def test_no_metal_above_met3(comparator):
     assert not {"via3", "met4"} & layers
 
 
-def test_lef_pins_on_their_metals(tmp_path, comparator):
-    comparator.block.write(tmp_path, "test")
-    text = (tmp_path / "lef" / "comparator.lef").read_text()
+def test_lef_pins_on_their_metals(tmp_path):
+    text = layout.build(tmp_path)["lef"].read_text()
     for port, metal in (("clk", "met3"), ("inp", "met2"), ("outn", "met2"), ("vss", "met1"), ("vdd", "met1")):
         block = re.search(rf"(?s)PIN {port}\n.*?END {port}\n", text)[0]
         assert re.findall(r"LAYER (\w+) ;", block) == [metal], port

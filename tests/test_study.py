@@ -203,3 +203,22 @@ def test_sensitivity_netlist_adds_the_load_and_one_capacitor_before_ends():
     lines = path.read_text().splitlines()
     assert lines[-3:] == ["Cwire0 clkb x 0.02f", "Cadded p vss 2f", ".ends comparator"]
     path.unlink()
+
+
+@pytest.mark.parametrize("table", ["sensitivity.csv", "sensitivity_loaded.csv"])
+def test_floating_clock_weights_against_their_hand_figure(table):
+    """A 1.8 V clock edge on 1 fF moves an input on 5 pF by 0.36 mV, less the input's own capacitance"""
+    from arcus_cells.balance import read_weights
+    weights, reasons = read_weights(ROOT / "designs" / "comparator" / table)
+    hand = 1.8 / 5.0
+    for pair, sense in ((("clk", "inp"), -1), (("clkb", "inp"), 1)):
+        for corner, value in weights[pair].items():
+            assert sense * value == pytest.approx(hand, rel=0.05), (pair, corner)
+    assert set(reasons) == {("inp", "vdd"), ("inp", "vss")}
+
+
+def test_floating_trip_deck_holds_each_input_on_5_pf():
+    text = (ROOT / "studies" / "comparator_sizing" / "trip_floating.sp").read_text()
+    assert "Cinp inp 0 5p" in text and "Cinn inn 0 5p" in text
+    assert "Rinp sinp inp 1g" in text and "Rinn sinn inn 1g" in text
+    assert "Vinp inp" not in text and "Vinn inn" not in text

@@ -1,4 +1,5 @@
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -6,8 +7,9 @@ import klayout.db as db
 import pytest
 
 from arcus_cells import build, kit, reader
+from arcus_cells.geometry import Drawing
 
-from conftest import CASES, SAMPLES
+from conftest import CASES, ROOT, SAMPLES
 
 DESCRIPTIONS = reader.read(SAMPLES) + reader.read(CASES / "minimum.toml")
 PAIRS = [description for description in DESCRIPTIONS if description.primitive == "pair"]
@@ -274,24 +276,77 @@ def test_comparator_lef_pins():
                               "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
 
 
-# MET4 OVER THE BLOCK
+# METALS OVER THE BLOCK
 
-COMPARATOR_LEF = Path(__file__).resolve().parents[1] / "views" / "comparator.lef"
+COMPARATOR_LEF = ROOT / "views" / "comparator.lef"
+EDGE_PIN = ROOT / "tests" / "cases" / "lef" / "edge_pin.lef"
+PIN_METALS = ("met1", "met2", "met3")
+NARROW_SPACING = {"met1": 0.14, "met2": 0.14, "met3": 0.3}     # um, m1.2, m2.2, m3.2
+WIDE_SPACING = {"met1": 0.28, "met2": 0.28, "met3": 0.4}       # um, to metal wider than 3 um
+WIDTH = {"met1": 0.14, "met2": 0.14, "met3": 0.3}              # um, m1.1, m2.1, m3.1
 
 
-def uncovered(path, layer):
-    """The part of the macro's outline that its obstruction on layer leaves open, through KLayout's LEF reader."""
+def macro(path):
+    """Outline and shapes by layer name of a one-macro LEF, through KLayout's LEF reader."""
     layout = db.Layout()
     layout.read(str(path))
     cells = list(layout.each_cell())
     assert len(cells) == 1, f"{path}: {len(cells)} macros"
-    outline = db.Region(cells[0].shapes(layer_named(layout, "OUTLINE")))
+    shapes = {layout.get_info(index).name: db.Region(cells[0].shapes(index)) for index in layout.layer_indexes()}
+    outline = shapes.get("OUTLINE", db.Region())
     assert not outline.is_empty(), f"{path}: no outline"
-    names = {layout.get_info(index).name: index for index in layout.layer_indexes()}
-    obstruction = db.Region()
-    if f"{layer}.OBS" in names:
-        obstruction.insert(cells[0].shapes(names[f"{layer}.OBS"]))
-    return outline - obstruction
+    return outline, shapes
+
+
+def uncovered(path, layer):
+    """The part of the macro's outline that its obstruction on layer leaves open."""
+    outline, shapes = macro(path)
+    return outline - shapes.get(f"{layer}.OBS", db.Region())
+
+
+def nm(um_value):
+    return round(um_value / kit.DBU)
+
+
+def past_access(path, layer):
+    """The open part of layer further than the wide-metal spacing from every pin on it."""
+    _, shapes = macro(path)
+    return uncovered(path, layer) - shapes.get(f"{layer}.PIN", db.Region()).sized(nm(WIDE_SPACING[layer]))
+
+
+def wire_centres(path, layer, keep_from_pins=None):
+    """Where the centre line of a least-width wire can run from outside the outline, keeping the wide-metal
+    spacing from the obstruction and, if given, keep_from_pins from the pins."""
+    outline, shapes = macro(path)
+    # One database unit inside each spacing, since a rule is met at equality
+    clear = nm(WIDE_SPACING[layer] + WIDTH[layer] / 2) - 1
+    world = db.Region(outline.bbox().enlarged(4 * clear, 4 * clear))
+    centres = world - shapes.get(f"{layer}.OBS", db.Region()).sized(clear)
+    if keep_from_pins is not None:
+        centres -= shapes.get(f"{layer}.PIN", db.Region()).sized(nm(keep_from_pins + WIDTH[layer] / 2) - 1)
+    return centres.overlapping(world - outline), outline, shapes
+
+
+def unreachable(path, layer):
+    """Pin shapes on layer that no least-width wire from outside the outline can land on."""
+    centres, _, shapes = wire_centres(path, layer)
+    pins = shapes.get(f"{layer}.PIN", db.Region()).merged()
+    return pins - pins.overlapping(centres)
+
+
+def foreign_entry(path, layer):
+    """Where a least-width wire of another net, clear of the pins and the obstruction, can enter the outline."""
+    centres, outline, _ = wire_centres(path, layer, NARROW_SPACING[layer])
+    return centres & outline
+
+
+@pytest.fixture(scope="module")
+def comparator_drawing():
+    sys.path.insert(0, str(ROOT / "designs" / "comparator"))
+    import layout
+    built = layout.Comparator()
+    built.block.moved_to_origin()
+    return built.block.flat(), layout
 
 
 def without_met4(text):
@@ -303,6 +358,77 @@ def test_comparator_lef_obstructs_met4_over_the_block():
     obstruction = re.search(r"(?s)\n    OBS\n(.*?)\n    END\n", text)[1]
     assert "LAYER met4 ;" in obstruction
     assert uncovered(COMPARATOR_LEF, "met4").is_empty()
+    assert uncovered(COMPARATOR_LEF, "li1").is_empty()
+    assert (uncovered(COMPARATOR_LEF, "met5") ^ macro(COMPARATOR_LEF)[0]).is_empty()
+
+
+@pytest.mark.parametrize("layer", PIN_METALS)
+def test_comparator_lef_is_open_only_at_the_pins(layer):
+    assert not macro(COMPARATOR_LEF)[1].get(f"{layer}.PIN", db.Region()).is_empty()
+    assert past_access(COMPARATOR_LEF, layer).is_empty()
+    assert unreachable(COMPARATOR_LEF, layer).is_empty()
+    assert foreign_entry(COMPARATOR_LEF, layer).is_empty()
+
+
+def open_area(layer):
+    return uncovered(COMPARATOR_LEF, layer).area() * kit.DBU ** 2
+
+
+def test_comparator_lef_open_area_by_hand():
+    # clk, 0.4 by 0.6 um at the bottom edge, with 0.4 um beside and above it less its own riser above the pin
+    assert open_area("met3") == pytest.approx(1.2 * 1.0 - 0.4 * 0.4, abs=1e-6)
+
+    # inp, inn, outp and outn, 0.32 by 0.6 um, with 0.28 um around each less the riser; the vdd straps run
+    # 0.18 um beside outp and outn and take 0.1 by 0.715 um each from their openings
+    pin = 0.88 * 0.88 - 0.32 * 0.28
+    assert open_area("met2") == pytest.approx(4 * pin - 2 * 0.1 * 0.715, abs=1e-6)
+
+    # The three rings, 0.29 um wide and 0.18 um inside the outline, each with a band of 0.28 um either side
+    # clipped to the outline; the lower vdd ring's band overlaps the vss ring's by 0.18 um. Vias and routes
+    # drawn within the bands stay obstructed, so the figure is an upper bound.
+    bands = (11.66 * 4.66 - 10.16 * 3.06) + (11.66 * 20.94 - 10.16 * 19.24) + (11.66 * 8.4 - 10.16 * 6.8) - 11.66 * 0.18
+    assert 0.98 * bands < open_area("met1") <= bands
+
+
+@pytest.mark.parametrize("layer", PIN_METALS)
+def test_an_opening_5_nm_past_the_spacing_is_found(tmp_path, monkeypatch, comparator_drawing, layer):
+    from arcus_cells.views import lef
+    drawing, layout = comparator_drawing
+    path = tmp_path / "comparator.lef"
+    path.write_text(lef.text(drawing, "test", layout.PINS, covered=layout.COVERED))
+    assert past_access(path, layer).is_empty()
+    monkeypatch.setitem(lef.CLEARANCE, layer, WIDE_SPACING[layer] + 0.005)
+    path.write_text(lef.text(drawing, "test", layout.PINS, covered=layout.COVERED))
+    past = past_access(path, layer)
+    assert past.area() > 0 and past.sized(-3).is_empty()
+
+
+def edge_pin(tmp_path, left):
+    """The edge pin case with the obstruction left of its pin ending at left (um)."""
+    text = EDGE_PIN.read_text()
+    rect = "RECT 0.000 0.000 0.650 0.680 ;"
+    assert text.count(rect) == 1
+    path = tmp_path / "edge_pin.lef"
+    path.write_text(text.replace(rect, f"RECT 0.000 0.000 {left:.3f} 0.680 ;"))
+    return path
+
+
+def test_edge_pin_open_by_the_wide_spacing():
+    assert past_access(EDGE_PIN, "met2").is_empty()
+    assert unreachable(EDGE_PIN, "met2").is_empty()
+    assert foreign_entry(EDGE_PIN, "met2").is_empty()
+
+
+def test_an_opening_5_nm_short_of_the_spacing_leaves_the_pin_unreached(tmp_path):
+    path = edge_pin(tmp_path, 0.655)
+    assert (unreachable(path, "met2") ^ macro(path)[1]["met2.PIN"]).is_empty()
+
+
+def test_an_opening_that_takes_another_wire_is_found(tmp_path):
+    # 0.14 um from the pin, 0.14 um of wire and 0.28 um from the obstruction
+    assert foreign_entry(edge_pin(tmp_path, 0.375), "met2").is_empty()
+    assert not foreign_entry(edge_pin(tmp_path, 0.370), "met2").is_empty()
+    assert not past_access(edge_pin(tmp_path, 0.375), "met2").is_empty()
 
 
 def test_met4_gap_found(tmp_path):
@@ -316,19 +442,21 @@ def test_met4_gap_found(tmp_path):
     size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
     short = tmp_path / "short.lef"
     full = f"RECT 0.000 0.000 {size[1]} {size[2]} ;"
-    assert text.count(full) == 1
-    short.write_text(text.replace(full, f"RECT 0.000 0.000 {float(size[1]) - 0.005:.3f} {size[2]} ;"))
+    met4 = text.index("LAYER met4 ;")
+    assert text.count(full, met4) == 1
+    short.write_text(text[:met4] + text[met4:].replace(full, f"RECT 0.000 0.000 {float(size[1]) - 0.005:.3f} {size[2]} ;"))
     assert uncovered(short, "met4").area() == 5 * round(float(size[2]) * 1000)
 
 
-def test_met4_check_refuses_a_truncated_or_missing_lef(tmp_path):
+@pytest.mark.parametrize("check", [uncovered, past_access, unreachable, foreign_entry])
+def test_obstruction_checks_refuse_a_truncated_or_missing_lef(tmp_path, check):
     text = COMPARATOR_LEF.read_text()
     truncated = tmp_path / "truncated.lef"
     truncated.write_text(text[:len(text) // 2])
     with pytest.raises(RuntimeError):
-        uncovered(truncated, "met4")
+        check(truncated, "met2")
     with pytest.raises(RuntimeError):
-        uncovered(tmp_path / "absent.lef", "met4")
+        check(tmp_path / "absent.lef", "met2")
 
 
 def test_lef_covers_a_named_upper_metal(tmp_path):
@@ -341,9 +469,34 @@ def test_lef_covers_a_named_upper_metal(tmp_path):
     assert not uncovered(path, "met4").is_empty()
 
 
-@pytest.mark.parametrize("layer", ["met3", "nosuch"])
-def test_lef_refuses_to_cover_a_pin_metal_or_unknown_layer(layer):
+@pytest.mark.parametrize("layer", ["poly", "nosuch"])
+def test_lef_refuses_to_cover_a_layer_that_is_no_metal(layer):
     from arcus_cells.views import lef
     drawing = build.draw(reader.read_files([SAMPLES])[0])
-    with pytest.raises(ValueError, match=f"{layer} is not a metal above the pins"):
+    with pytest.raises(ValueError, match=f"{layer} is not a metal"):
         lef.text(drawing, "test", covered=(layer,))
+
+
+def pin_inside(depth):
+    """A 2 um square cell with one met1 pin depth um inside its left edge."""
+    drawing = Drawing("inside", ("a",))
+    drawing.add("li1", 0, 0, 2000, 2000)
+    drawing.pin(drawing.add("met1", nm(depth), 800, nm(depth) + 140, 1200, "a"), "a")
+    return drawing
+
+
+def test_lef_covers_a_pin_metal_but_the_pin(tmp_path):
+    from arcus_cells.views import lef
+    path = tmp_path / "inside.lef"
+    path.write_text(lef.text(pin_inside(0.18), "test", covered=("met1",)))
+    assert not uncovered(path, "met1").is_empty()
+    assert past_access(path, "met1").is_empty()
+    assert unreachable(path, "met1").is_empty()
+    assert foreign_entry(path, "met1").is_empty()
+
+
+def test_lef_refuses_a_pin_5_nm_deeper_than_its_opening():
+    from arcus_cells.views import lef
+    assert "LAYER met1 ;" in lef.text(pin_inside(0.28), "test", covered=("met1",))
+    with pytest.raises(ValueError, match=r"pin a on met1 lies 0.285 um inside the outline"):
+        lef.text(pin_inside(0.285), "test", covered=("met1",))

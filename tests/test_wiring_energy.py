@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import sys
@@ -73,6 +74,21 @@ def test_compensation_and_clock_wiring_are_split_off():
     assert lines[".subckt"][1:] == ["comparator_split", *wiring.PORTS, *wiring.ADDED]
 
 
+def test_mc1_and_mc2_alone_are_a_subcircuit_of_their_own():
+    lines = wiring.alone(wiring.split(SMALL)).splitlines()
+    assert lines[0] == ".subckt compensation_alone drive_mc inp inn vss"
+    assert [line.split()[:5] for line in lines[1:-1]] == [["x15", "drive_mc", "inp", "drive_mc", "vss"],
+                                                           ["x16", "drive_mc", "inn", "drive_mc", "vss"]]
+
+
+def test_mc1_and_mc2_alone_need_their_body_on_vss_and_a_device(tmp_path):
+    path = variant(tmp_path, "X16 drive inn drive vss", "X16 drive inn drive t")
+    with pytest.raises(NetlistError, match="x16 has its body on t"):
+        wiring.alone(wiring.split(path))
+    with pytest.raises(NetlistError, match="no compensation device"):
+        wiring.alone(SMALL.read_text())
+
+
 def test_the_drive_chain_may_have_two_devices_a_stage(tmp_path):
     second = "X20 drive clkb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"
     path = variant(tmp_path, second, second + "\n" + second.replace("X20", "X22"))
@@ -140,7 +156,7 @@ def test_charge_over_a_period_and_over_the_clock_high_half():
     assert wiring.integral(found["time"], found["i(vclk)"], wiring.PERIOD / 2) == pytest.approx(-1e-12)
 
 
-def test_a_run_that_ends_with_the_period_is_read_and_one_just_short_of_it_fails():
+def test_a_run_that_ends_with_the_period_is_read_and_one_short_of_it_fails():
     found = wiring.waveforms(CASES / "ends.txt")
     assert wiring.swing(found["time"], found["v(x)"]) == pytest.approx(1.0)
     found = wiring.waveforms(CASES / "short.txt")
@@ -148,17 +164,31 @@ def test_a_run_that_ends_with_the_period_is_read_and_one_just_short_of_it_fails(
         wiring.swing(found["time"], found["v(x)"])
 
 
+# a run may miss the window by half of EDGE (1 fs) and not by twice it
+@pytest.mark.parametrize("first, last", [(wiring.START + 0.5e-15, 42e-9), (0, 42e-9 - 0.5e-15)])
+def test_a_run_within_the_edge_of_the_window_is_read(first, last):
+    assert wiring.swing([first, 30e-9, last], [0, 1, 0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, last, words", [(wiring.START + 2e-15, 42e-9, "covers 22.000002 to 42 ns"),
+                                                (0, 42e-9 - 2e-15, "covers 0 to 41.999998 ns")])
+def test_a_run_just_past_the_edge_of_the_window_fails(first, last, words):
+    with pytest.raises(run.RunError, match=words):
+        wiring.swing([first, 30e-9, last], [0, 1, 0])
+
+
 def test_a_swing_read_before_one_full_period_fails():
     found = wiring.waveforms(CASES / "period.txt")
     assert wiring.swing(found["time"], found["v(x)"], start=22e-9) == pytest.approx(1.5)
-    with pytest.raises(run.RunError, match="before one full clocked period"):
-        wiring.swing(found["time"], found["v(x)"], start=22e-9 - 1e-12)
+    assert wiring.swing(found["time"], found["v(x)"], start=22e-9 - 0.5e-15) == pytest.approx(1.5)
+    with pytest.raises(run.RunError, match="from 21.999998 ns starts before one full clocked period"):
+        wiring.swing(found["time"], found["v(x)"], start=22e-9 - 2e-15)
 
 
 def test_a_window_longer_than_a_period_fails():
     found = wiring.waveforms(CASES / "period.txt")
     with pytest.raises(run.RunError, match="longer than"):
-        wiring.integral(found["time"], found["i(vclk)"], wiring.PERIOD + 1e-12, start=22e-9)
+        wiring.integral(found["time"], found["i(vclk)"], math.nextafter(wiring.PERIOD, 1), start=22e-9)
 
 
 @pytest.mark.parametrize("case, reason", [("cut.txt", "2 values for 3 vectors"), ("not_finite.txt", "value nan"),
@@ -170,6 +200,8 @@ def test_a_bad_waveform_fails(case, reason):
 
 def test_a_waveform_without_a_group_fails():
     with pytest.raises(run.RunError, match="no v.clk. or v.drive."):
+        wiring.measured(wiring.waveforms(CASES / "period.txt"), 1.8)
+    with pytest.raises(run.RunError, match=r"or i\(vmc\) or i\(vmcalone\)$"):
         wiring.measured(wiring.waveforms(CASES / "period.txt"), 1.8)
 
 
@@ -210,7 +242,42 @@ def test_a_sum_just_past_the_allowance_fails(share):
         wiring.report(found, bench)
 
 
-@pytest.mark.parametrize("name", ["swing_x_down_v", "energy_compensation_up_fj", "supply_v", "wiring_outn_ff"])
+@pytest.mark.parametrize("value", [0.0, -0.264])
+def test_a_bench_energy_of_zero_or_less_fails(value):
+    found, bench = figures()
+    bench["energy_pj"] = value
+    with pytest.raises(run.RunError, match=f"energy_pj is {value:g}$"):
+        wiring.report(found, bench)
+
+
+@pytest.mark.parametrize("polarity", ["up", "down"])
+@pytest.mark.parametrize("share", [0.0299, -0.0299])
+def test_a_compensation_share_just_within_its_charge_alone_passes(polarity, share):
+    found, bench = figures()
+    found[f"energy_compensation_{polarity}_fj"] = 25 * (1 + share)
+    lines = wiring.report(found, bench)
+    assert f"their share of the drive {25 * (1 + share):.1f} fJ ({share:+.2%})" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("polarity", ["up", "down"])
+@pytest.mark.parametrize("share", [0.0301, -0.0301, 1.0])
+def test_a_compensation_share_just_past_its_charge_alone_fails(polarity, share):
+    found, bench = figures()
+    found[f"energy_compensation_{polarity}_fj"] = 25 * (1 + share)
+    with pytest.raises(run.RunError, match=rf"\({polarity}\) = 25.0 fJ, .* past the 3% allowed"):
+        wiring.report(found, bench)
+
+
+@pytest.mark.parametrize("value", [0.0, -25.0])
+def test_a_charge_alone_of_zero_or_less_fails(value):
+    found, bench = figures()
+    found["energy_compensation_alone_down_fj"] = value
+    with pytest.raises(run.RunError, match=f"energy_compensation_alone_down_fj is {value:g}$"):
+        wiring.report(found, bench)
+
+
+@pytest.mark.parametrize("name", ["swing_x_down_v", "energy_compensation_up_fj", "energy_compensation_alone_down_fj",
+                                  "supply_v", "wiring_outn_ff"])
 def test_a_run_without_a_figure_fails(name):
     found, bench = figures()
     del found[name]
@@ -310,6 +377,26 @@ def test_the_deck_runs_both_polarities(deck_run):
     # x falls fully where outp rises, so with inp above inn
     assert found["swing_x_up_v"] > 1.7 > found["swing_x_down_v"]
     assert found["swing_x_up_v"] == pytest.approx(found["swing_y_down_v"], rel=1e-3)
+
+
+def test_the_share_of_mc1_and_mc2_is_their_charge_by_hand(deck_run):
+    found, _ = deck_run
+    # MC1 and MC2 of small.spice on level1.spice, drive from 0 to 1.8 V under gates at 0.9 V, with ngspice's
+    # level-1 defaults pb = 0.8 V, mjsw = 0.5 and phi = 0.6 V
+    width, length, supply = 0.9e-6, 0.5e-6, 1.8
+    cox = 3.9 * 8.854214871e-12 / 4e-9 * width * length
+
+    # Meyer's channel holds all of Cox until vgs falls to vto (0.45 V), and none from phi / 2 below it
+    channel = 2 * cox * (0.45 + 0.6 / 4)
+    overlap = 2 * 2 * 0.3e-9 * width * supply
+    zero_bias = 4 * (1e-3 * 0.261e-12 + 0.1e-9 * 2.38e-6)
+    junction = zero_bias * 2 * 0.8 * (math.sqrt(1 + supply / 0.8) - 1)
+
+    hand = (channel + overlap + junction) * supply * 1e15
+    assert hand == pytest.approx(16.5, abs=0.01)
+    for polarity in wiring.POLARITIES:
+        assert found[f"energy_compensation_{polarity}_fj"] == pytest.approx(hand, rel=0.02)
+        assert found[f"energy_compensation_alone_{polarity}_fj"] == pytest.approx(hand, rel=0.02)
 
 
 def test_the_groups_of_the_deck_add_up_to_the_decision_bench(deck_run):

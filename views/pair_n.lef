@@ -28,7 +28,8 @@ MACRO pair_n
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 3.355 1.075 11.465 1.335 ;
+            RECT 7.680 0.615 11.465 0.875 ;
+            RECT 3.355 1.075 7.140 1.335 ;
         END
     END ga
     PIN gb
@@ -36,7 +37,9 @@ MACRO pair_n
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 3.355 0.615 11.465 0.875 ;
+            RECT 3.355 0.615 7.280 0.875 ;
+            RECT 7.280 0.615 7.540 1.335 ;
+            RECT 7.540 1.075 11.465 1.335 ;
         END
     END gb
     PIN s
@@ -68,6 +71,8 @@ MACRO pair_n
         RECT 14.405 0.415 14.695 5.505 ;
         RECT 3.455 0.660 3.625 1.855 ;
         RECT 6.035 0.660 6.205 1.855 ;
+        RECT 6.910 0.660 7.080 1.290 ;
+        RECT 7.080 0.660 7.910 0.830 ;
         RECT 8.615 0.660 8.785 1.855 ;
         RECT 11.195 0.660 11.365 1.855 ;
         RECT 0.875 2.100 1.045 5.215 ;

@@ -31,7 +31,7 @@ MACRO pair_n2
         PORT
         LAYER met1 ;
             RECT 0.555 1.535 9.105 1.795 ;
-            RECT 0.555 7.255 9.105 7.515 ;
+            RECT 0.555 6.795 9.105 7.055 ;
         END
     END ga
     PIN gb
@@ -40,7 +40,7 @@ MACRO pair_n2
         PORT
         LAYER met1 ;
             RECT 0.555 1.075 9.105 1.335 ;
-            RECT 0.555 6.795 9.105 7.055 ;
+            RECT 0.555 7.255 9.105 7.515 ;
         END
     END gb
     PIN s
@@ -106,8 +106,8 @@ MACRO pair_n2
         RECT 8.615 8.280 8.785 11.610 ;
         RECT 0.125 11.855 9.535 12.145 ;
         LAYER met2 ;
-        RECT 0.555 1.045 0.875 7.085 ;
-        RECT 2.395 1.505 2.715 7.545 ;
+        RECT 0.555 1.045 0.875 7.545 ;
+        RECT 2.395 1.505 2.715 7.085 ;
         RECT 1.475 3.805 1.795 11.225 ;
         RECT 1.935 4.265 2.255 10.305 ;
         RECT 1.015 4.725 1.335 10.765 ;

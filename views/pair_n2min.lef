@@ -31,7 +31,7 @@ MACRO pair_n2min
         PORT
         LAYER met1 ;
             RECT 0.555 1.535 4.245 1.795 ;
-            RECT 0.555 6.675 4.245 6.935 ;
+            RECT 0.555 6.215 4.245 6.475 ;
         END
     END ga
     PIN gb
@@ -40,7 +40,7 @@ MACRO pair_n2min
         PORT
         LAYER met1 ;
             RECT 0.555 1.075 4.245 1.335 ;
-            RECT 0.555 6.215 4.245 6.475 ;
+            RECT 0.555 6.675 4.245 6.935 ;
         END
     END gb
     PIN s
@@ -106,8 +106,8 @@ MACRO pair_n2min
         RECT 3.755 7.750 3.925 10.450 ;
         RECT 0.125 10.695 4.675 10.985 ;
         LAYER met2 ;
-        RECT 0.555 1.045 0.875 6.505 ;
-        RECT 2.395 1.505 2.715 6.965 ;
+        RECT 0.555 1.045 0.875 6.965 ;
+        RECT 2.395 1.505 2.715 6.505 ;
         RECT 1.475 3.225 1.795 10.065 ;
         RECT 1.935 3.685 2.255 9.145 ;
         RECT 1.015 4.145 1.335 9.605 ;

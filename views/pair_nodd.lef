@@ -28,7 +28,8 @@ MACRO pair_nodd
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 4.155 1.075 9.595 1.335 ;
+            RECT 7.145 0.615 9.595 0.875 ;
+            RECT 4.155 1.075 6.605 1.335 ;
         END
     END ga
     PIN gb
@@ -36,7 +37,9 @@ MACRO pair_nodd
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 4.155 0.615 9.595 0.875 ;
+            RECT 4.155 0.615 6.745 0.875 ;
+            RECT 6.745 0.615 7.005 1.335 ;
+            RECT 7.005 1.075 9.595 1.335 ;
         END
     END gb
     PIN s
@@ -68,6 +71,8 @@ MACRO pair_nodd
         RECT 13.335 0.415 13.625 5.890 ;
         RECT 4.255 0.660 4.425 1.855 ;
         RECT 5.945 0.660 6.115 1.855 ;
+        RECT 6.375 0.660 6.545 1.290 ;
+        RECT 6.545 0.660 7.375 0.830 ;
         RECT 7.635 0.660 7.805 1.855 ;
         RECT 9.325 0.660 9.495 1.855 ;
         RECT 0.875 2.120 1.045 5.600 ;

@@ -31,7 +31,7 @@ MACRO pair_p
         PORT
         LAYER met1 ;
             RECT 0.610 1.590 9.160 1.850 ;
-            RECT 0.610 8.310 9.160 8.570 ;
+            RECT 0.610 7.850 9.160 8.110 ;
         END
     END ga
     PIN gb
@@ -40,7 +40,7 @@ MACRO pair_p
         PORT
         LAYER met1 ;
             RECT 0.610 1.130 9.160 1.390 ;
-            RECT 0.610 7.850 9.160 8.110 ;
+            RECT 0.610 8.310 9.160 8.570 ;
         END
     END gb
     PIN s
@@ -106,8 +106,8 @@ MACRO pair_p
         RECT 8.670 9.325 8.840 13.665 ;
         RECT 0.180 13.910 9.590 14.200 ;
         LAYER met2 ;
-        RECT 0.610 1.100 0.930 8.140 ;
-        RECT 2.450 1.560 2.770 8.600 ;
+        RECT 0.610 1.100 0.930 8.600 ;
+        RECT 2.450 1.560 2.770 8.140 ;
         RECT 1.530 4.860 1.850 13.280 ;
         RECT 1.990 5.320 2.310 12.360 ;
         RECT 1.070 5.780 1.390 12.820 ;

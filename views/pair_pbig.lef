@@ -28,7 +28,8 @@ MACRO pair_pbig
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 4.670 1.130 31.920 1.390 ;
+            RECT 18.565 0.670 31.920 0.930 ;
+            RECT 4.670 1.130 18.025 1.390 ;
         END
     END ga
     PIN gb
@@ -36,7 +37,9 @@ MACRO pair_pbig
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 4.670 0.670 31.920 0.930 ;
+            RECT 4.670 0.670 18.165 0.930 ;
+            RECT 18.165 0.670 18.425 1.390 ;
+            RECT 18.425 1.130 31.920 1.390 ;
         END
     END gb
     PIN s
@@ -70,6 +73,8 @@ MACRO pair_pbig
         RECT 8.610 0.715 8.780 1.910 ;
         RECT 12.450 0.715 12.620 1.910 ;
         RECT 16.290 0.715 16.460 1.910 ;
+        RECT 17.795 0.715 17.965 1.345 ;
+        RECT 17.965 0.715 18.795 0.885 ;
         RECT 20.130 0.715 20.300 1.910 ;
         RECT 23.970 0.715 24.140 1.910 ;
         RECT 27.810 0.715 27.980 1.910 ;

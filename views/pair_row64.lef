@@ -28,7 +28,8 @@ MACRO pair_row64
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 5.615 1.075 24.465 1.335 ;
+            RECT 15.310 0.615 24.465 0.875 ;
+            RECT 5.615 1.075 14.770 1.335 ;
         END
     END ga
     PIN gb
@@ -36,7 +37,9 @@ MACRO pair_row64
         USE SIGNAL ;
         PORT
         LAYER met1 ;
-            RECT 5.615 0.615 24.465 0.875 ;
+            RECT 5.615 0.615 14.910 0.875 ;
+            RECT 14.910 0.615 15.170 1.335 ;
+            RECT 15.170 1.075 24.465 1.335 ;
         END
     END gb
     PIN s
@@ -68,6 +71,8 @@ MACRO pair_row64
         RECT 29.665 0.415 29.955 4.925 ;
         RECT 5.715 0.660 5.885 1.855 ;
         RECT 11.875 0.660 12.045 1.855 ;
+        RECT 14.540 0.660 14.710 1.290 ;
+        RECT 14.710 0.660 15.540 0.830 ;
         RECT 18.035 0.660 18.205 1.855 ;
         RECT 24.195 0.660 24.365 1.855 ;
         RECT 0.875 2.150 1.045 4.635 ;

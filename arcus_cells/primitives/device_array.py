@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..geometry import Device, Drawing, dbu
-from ..route import CONTACT, MCON, along, centred, track
+from ..route import CONTACT, MCON, along, centred, mcon, track
 from .guard_ring import CLEARANCE, WIDTH as RING_WIDTH, bare, ringed
 
 STRIP = dbu(kit.rule("licon.1") + 2 * 0.06)        # contacted source or drain, licon.11 with margin
@@ -25,6 +25,9 @@ TOP_TRACK_GAP = 400         # from the diffusion top to the first top track cent
 STRAP = 320                 # met2 between rows, wide enough to hold a via with m2.5 all round
 STRAP_PITCH = STRAP + dbu(kit.rule("m2.2"))
 VIA = dbu(kit.rule("via.1a"))
+M1_SPACE = dbu(kit.rule("m1.2"))
+M1_END = dbu(kit.rule("m1.5"))
+LI_SPACE = dbu(kit.rule("li.3"))
 
 
 @dataclass
@@ -60,7 +63,7 @@ def diffusion_shares(strips, gate_count):
 
 
 def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ring, x0=0, y0=0,
-             matched=(), breaks=(), bulk=None):
+             matched=(), breaks=(), bulk=None, crossed=()):
     """Draw one row.
 
     strips are the nets of the n + 1 source and drain strips, gates the nets of the n fingers.
@@ -69,7 +72,9 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
     the returned extent. A net may have more than one track. The nets of each group in matched
     get tracks of one common length and risers of one common reach, so that their wiring
     capacitances match. A new poly bar starts at every gate index in breaks. bulk names the
-    devices' bulk where ring is no net, for rows whose bulk has tracks of its own.
+    devices' bulk where ring is no net, for rows whose bulk has tracks of its own. crossed names the
+    first two bottom nets, whose tracks change places at the row's centre where the gate risers leave
+    room for the crossing.
     """
     assert len(strips) == len(gates) + 1 == len(names) + 1
     width, length = dbu(w), dbu(l)
@@ -136,11 +141,21 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
 
     # TRACKS
     taps = {**top_taps, **bottom_taps}
+    middle = (x0 + right) // 2
+    middle -= middle % 5
+    crossing = crossed and crossing_fits(pads, middle)
     for side, heights in ((top_taps, top_y), (bottom_taps, bottom_y)):
         for net, xs in side.items():
+            if crossing and net in crossed:
+                continue
             span = [x for other in partners[net] for x in taps[other]]
             for y in heights[net]:
                 drawing.pin(track(drawing, y, xs, TRACK, net, TRACK_OVERHANG, span), net)
+    if crossing:
+        first, second = crossed
+        span = taps[first] + taps[second]
+        cross_tracks(drawing, first, second, bottom_y[first][0], bottom_y[second][0], taps[first], taps[second],
+                     min(span) - MCON // 2 - TRACK_OVERHANG, max(span) + MCON // 2 + TRACK_OVERHANG, middle)
 
     # DEVICES, one per finger
     shares = diffusion_shares(strips, len(gates))
@@ -161,6 +176,43 @@ def draw_row(drawing, kind, w, l, strips, gates, names, sources, top, bottom, ri
             round(drain[1], 6), round(source[1], 6), round(drain[2], 6), round(source[2], 6)))
 
     return Row(diff=diff.box, routed=(x0, ring_bottom, right, ring_top))
+
+
+# GATE CROSSING: the second net's tracks join by a met1 jog at the centre, and the first net's pass
+# under it on li1, from an mcon at the end of its upper half to one at the start of its lower half
+CROSS_MCON = TRACK // 2 + M1_SPACE + M1_END + MCON // 2         # from the centre to each li1 mcon
+
+
+def crossing_fits(pads, middle):
+    """Whether the li1 of a crossing at middle keeps its spacing to every gate riser."""
+    clear = CROSS_MCON + MCON // 2 + LI_SPACE + CONTACT // 2
+    return all(abs(x - middle) >= clear for x in pads)
+
+
+def cross_tracks(drawing, first, second, upper, lower, first_taps, second_taps, left, right, middle):
+    """Two gate nets' tracks that change places at middle: first on the upper track left of it and
+    the lower one right of it, second the other way round, so that each net has one half next to the
+    gate pads and one half away from them."""
+    half = TRACK // 2
+    cut = middle - half - M1_SPACE
+    mcon_left, mcon_right = middle - CROSS_MCON, middle + CROSS_MCON
+
+    # FIRST NET, on li1 under the jog
+    for y, low, high, xs in ((upper, left, cut, [x for x in first_taps if x < middle] + [mcon_left]),
+                             (lower, 2 * middle - cut, right, [x for x in first_taps if x > middle] + [mcon_right])):
+        drawing.pin(drawing.add("met1", low, y - half, high, y + half, first), first)
+        for x in xs:
+            mcon(drawing, x, y, first)
+    drawing.add("li1", mcon_left - MCON // 2, lower - MCON // 2, mcon_left + MCON // 2, upper + MCON // 2, first)
+    drawing.add("li1", mcon_left - MCON // 2, lower - MCON // 2, mcon_right + MCON // 2, lower + MCON // 2, first)
+
+    # SECOND NET, a met1 jog at the centre
+    drawing.pin(drawing.add("met1", left, lower - half, middle + half, lower + half, second), second)
+    drawing.pin(drawing.add("met1", middle - half, lower - half, middle + half, upper + half, second), second,
+                label=False)
+    drawing.pin(drawing.add("met1", middle - half, upper - half, right, upper + half, second), second)
+    for x in second_taps:
+        mcon(drawing, x, lower if x < middle else upper, second)
 
 
 def unit_strips(sequence, nets, fingers, dummies):
@@ -203,18 +255,25 @@ def draw_units(drawing, description, nets, ring=True):
     top, bottom = ["s", *drains, "s"], gate_nets
     if stacked or not ring:
         top, bottom = top + ["b"], bottom + ["b"]
+    # A pair's two gate tracks change places, at the centre of a single row or from one row to the
+    # next, so that A's and B's gates see the same neighbours
+    balanced = description.primitive == "pair" and len(gate_nets) == 2
     count = {}
     rows, y0 = [], 0
-    for sequence in description.rows:
+    for index, sequence in enumerate(description.rows):
         strips, gates, labels = unit_strips(sequence, nets, fingers, dummies)
         names = []
         for label in labels:
             names.append(f"M{label.upper()}{count.get(label, 0)}")
             count[label] = count.get(label, 0) + 1
         breaks = {dummies + unit * fingers for unit in range(len(sequence))}
+        below = bottom
+        if balanced and index % 2:
+            below = gate_nets[::-1] + bottom[len(gate_nets):]
         row = draw_row(drawing, description.kind, description.w, description.l, strips, gates, names, {"s"},
-                       top=top, bottom=bottom, ring="" if stacked or not ring else "b", y0=y0, bulk="b",
-                       matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks)
+                       top=top, bottom=below, ring="" if stacked or not ring else "b", y0=y0, bulk="b",
+                       matched=[tuple(group) for group in (drains, gate_nets) if len(group) > 1], breaks=breaks,
+                       crossed=tuple(gate_nets) if balanced and not stacked else ())
         rows.append(row)
         # The next row's lowest track keeps the margin to the ring from this row's highest one
         y0 = row.routed[3] - (row.routed[1] - y0)

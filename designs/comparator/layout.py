@@ -16,6 +16,9 @@ PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 PINS = {"clk": ("INPUT", "SIGNAL"), "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"),
         "outp": ("OUTPUT", "SIGNAL"), "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
         "vss": ("INOUT", "GROUND")}
+# LEF obstruction over the whole block but for the pins, because a route over the latch would load p and q;
+# met5 stays open
+COVERED = ("li1", "met1", "met2", "met3", "met4")
 
 # DEVICES, sizes of designs/comparator/comparator.spice; each drive inverter is two halves, one per side
 INPUT = MatchedPair("input", "nfet", 1.5, 0.5, fingers=2, units=2, dummies=1)
@@ -51,6 +54,7 @@ DRIVE2 = -3.6               # the drive inverter's halves, flipped
 CLKB_CHANNEL = DRIVE2       # clkb, met2, on the drive inverter's gates from the tail row down to the island
 OUT_CHANNEL = -4.4          # outp, met2
 SUPPLY_STRAP = -4.9         # vss in the NMOS region, vdd in the PMOS region, met2
+T_WIDTH = 140               # t's met2 on the axis, m2.1
 ISLAND_GAP = 200            # the island's n-well to the NMOS ring, past difftap.11
 
 # MIRROR: the instances on the axis and the twins left and right
@@ -83,7 +87,7 @@ def extend(drawing, pin, x, net):
 
 class Comparator:
     def __init__(self):
-        self.block = Block("comparator", PORTS, PINS)
+        self.block = Block("comparator", PORTS, PINS, COVERED)
         self.half = Drawing("half", PORTS)          # left-half routes, mirrored into the right half
         self.axis = Drawing("axis", PORTS)          # routes on the axis, drawn once
         self.place_devices()
@@ -143,6 +147,13 @@ class Comparator:
     def left_pins(self, instance, net):
         return [pin for pin in self.pins(instance, net) if pin.right < 0]
 
+    def side_pin(self, instance, net, side):
+        """The net's track in the left (side -1) or right (side 1) half, where a pair's gate tracks cross;
+        the jog between the halves is no track."""
+        (pin,) = [pin for pin in self.pins(instance, net)
+                  if (pin.left + pin.right) * side > 0 and pin.right - pin.left > pin.top - pin.bottom]
+        return pin
+
     def track(self, instance, net, index=0):
         return self.pins(instance, net)[index]
 
@@ -191,13 +202,13 @@ class Comparator:
         ring_left = island_outer[0] + 145           # centre of the rings' left sides
 
         # INPUTS: inp on the left, its vias on ga of both pairs
-        input_top = max(centre_y(self.track("input", net)) for net in ("ga", "gb"))
+        input_top = max(centre_y(pin) for net in ("ga", "gb") for pin in self.pins("input", net))
         x = um(INPUT_RISER)
         wire(half, "met2", (x, bottom + VIA_PAD // 2), (x, input_top), "inp")
         half.pin(half.add("met2", x - VIA_PAD // 2, bottom, x + VIA_PAD // 2, bottom + 600, "inp"), "inp")
         for pair in ("compensation", "input"):
-            track_via(axis, x, self.track(pair, "ga"), "inp")
-            track_via(axis, -x, self.track(pair, "gb"), "inn")
+            track_via(axis, x, self.side_pin(pair, "ga", -1), "inp")
+            track_via(axis, -x, self.side_pin(pair, "gb", 1), "inn")
 
         # DRIVE: the compensation pair's tracks joined on both sides
         drive_tracks = [self.track("compensation", net, index) for net, index in (("s", 0), ("da", 0), ("db", 0), ("s", 1))]
@@ -206,9 +217,10 @@ class Comparator:
         for pin in drive_tracks:
             track_via(half, x, pin, "drive")
 
-        # TAIL: t on the axis up to the input pair's sources
+        # TAIL: t on the axis up to the input pair's sources, at the least width over the pair, whose middle
+        # strip is flanked by B's gates alone
         t_tracks = [self.track("tail", "d")] + self.pins("input", "s")
-        wire(axis, "met2", (0, centre_y(t_tracks[0])), (0, centre_y(t_tracks[-1])), "t")
+        wire(axis, "met2", (0, centre_y(t_tracks[0])), (0, centre_y(t_tracks[-1])), "t", width=T_WIDTH)
         for pin in t_tracks:
             track_via(axis, 0, pin, "t")
 

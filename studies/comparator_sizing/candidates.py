@@ -65,7 +65,7 @@ def buffered(stage1, stage2, **change):
             "buffer2_n": (stage2, 0.5, 0.15), "buffer2_p": (stage2, 1.0, 0.15), **change}
 
 
-# CANDIDATES in the order the study tried them; the names are those of doc/comparator_sizing.rst
+# CANDIDATES in the order the study tried them; the names are those of doc/comparator_sizing_history.rst
 CANDIDATES = {
     "base": {},
     "in8": {"input": (8, 1.0, 0.5)},

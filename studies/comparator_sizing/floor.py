@@ -1,8 +1,3 @@
-"""Wiring capacitance of the comparator's nets inside its primitives, the floor under any top-level routing.
-
-Each primitive cell of the block's GDS is extracted alone by Magic with its tracks labelled by block net.
-"""
-
 import argparse
 import os
 import re
@@ -24,15 +19,23 @@ EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 WORK = ROOT / "build" / "studies" / "comparator_sizing" / "floor"
 
 NETS = ("clk", "drive", "x", "y", "p", "q", "clkb", "t")
-OLD = {"clk": 13.9, "drive": 9.2, "x": 8.1, "y": 8.1, "p": 5.7, "q": 5.7, "clkb": 5.8}     # fF before the redraw
+OLD = {"clk": 13.86, "drive": 9.19, "x": 8.12, "y": 8.13, "p": 5.73, "q": 5.73, "clkb": 5.81}     # fF at 54d2a90
 SUBSTRATE = "vss"           # the p-substrate, which the block's ptap ring ties to vss
 WELL = "vdd"                # every n-well of the block is tied to vdd by its ntap ring
 WELL_MARGIN = 1000          # n-well kept around a lone cell, dbu
 MAGIC_TIME = 300            # s
 AGREEMENT = 0.005           # relabelled block against signoff's extraction, share of each net
+# A lone primitive keeps fringe that its neighbours take up in the block, so its figure is good to about
+# 0.2 fF (clk's primitives give 2.37 fF alone and 2.16 fF placed), and a net within that of half its old
+# wiring is called about half.
+ERROR = 0.2                 # fF
+LARGEST = 3                 # cells named a net
 NAMES = {f"{layer}/{datatype}": name for name, (layer, datatype) in kit.LAYERS.items()}
 WELL_LABEL = (64, 5)
 VALUE = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)([afp]?)")
+QUOTED = re.compile(r'"[^"\s]+"')
+EXT_WORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters", "node", "equiv",
+             "substrate", "cap", "device"}
 UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
 
 # BLOCK NETS of each primitive's nets, left half and axis; a right twin takes them through layout.SWAP
@@ -259,18 +262,35 @@ def extract(gds_path, cell, folder):
 
 def node_nets(ext, names):
     """Block net of every node of an .ext file, from the labels on it; two nets on one node is a short."""
-    nets = {"vsubs": SUBSTRATE}
-    for line in ext.read_text().splitlines():
+    if not ext.is_file():
+        raise FloorError(f"{ext}: no .ext file")
+    nets, classes, tech = {"vsubs": SUBSTRATE}, None, False
+    for number, line in enumerate(ext.read_text().splitlines(), 1):
         words = line.split()
-        if words[:1] not in (["node"], ["equiv"], ["substrate"]):
+        if not words:
             continue
-        aliases = [word.strip('"').lower() for word in words[1:3 if words[0] == "equiv" else 2]]
+        if words[0] not in EXT_WORDS:
+            raise FloorError(f"{ext}:{number}: unexpected line: {line.strip()}")
+        tech |= words[0] == "tech"
+        if words[0] == "resistclasses":
+            classes = len(words) - 1
+        if words[0] not in ("node", "equiv", "substrate"):
+            continue
+
+        # a node is its name, R, C, x, y, type, and an area and perimeter for each resistance class
+        named = 2 if words[0] == "equiv" else 1
+        size = 3 if words[0] == "equiv" else None if classes is None else 7 + 2 * classes
+        if len(words) != size or not all(QUOTED.fullmatch(word) for word in words[1:1 + named]):
+            raise FloorError(f"{ext}:{number}: garbled {words[0]} line: {line.strip()}")
+        aliases = [word.strip('"').lower() for word in words[1:1 + named]]
         found = {names[text] for text in aliases if text in names} | {nets[text] for text in aliases if text in nets}
         found |= {SUBSTRATE} if words[0] == "substrate" else set()
         if len(found) > 1:
-            raise FloorError(f"{ext}: node {aliases[0]} joins {', '.join(sorted(found))}")
+            raise FloorError(f"{ext}:{number}: node {aliases[0]} joins {', '.join(sorted(found))}")
         for text in aliases if found else ():
             nets[text] = next(iter(found))
+    if not tech:
+        raise FloorError(f"{ext}: no tech line, not an extraction of Magic")
     missing = sorted(text for text in names if text not in nets)
     if missing:
         raise FloorError(f"{ext}: labels {', '.join(missing)} are on no node")
@@ -324,6 +344,56 @@ def loads_of(gds_path, cell, names, folder):
 
 # TABLE
 
+def block_wiring(path):
+    """fF of every net of NETS to any other net in signoff's extraction of the block."""
+    given = wiring(path, "comparator")
+    total = {net: sum(value for pair, value in given.items() if net in pair and pair[0] != pair[1]) for net in NETS}
+    unknown = [net for net in NETS if total[net] <= 0]
+    if unknown:
+        raise FloorError(f"{path}: no wiring capacitance on {', '.join(unknown)}")
+    return total
+
+
+def agreement(routed, total, where):
+    """fF by which the relabelled block misses signoff's figures at most; past AGREEMENT of a net, the labels
+    or the GDS are not what signoff read."""
+    for net in NETS:
+        if abs(routed.get(net, 0.0) - total[net]) > AGREEMENT * total[net]:
+            raise FloorError(f"{net} is {routed.get(net, 0.0):.3f} fF in the relabelled block against "
+                             f"{total[net]:.3f} fF in {where}")
+    return max(abs(routed.get(net, 0.0) - total[net]) for net in NETS)
+
+
+def against_half(inside, old):
+    """under, about or over half of the old wiring, about within ERROR."""
+    half = old / 2
+    if abs(inside - half) <= ERROR:
+        return "about"
+    return "under" if inside < half else "over"
+
+
+def largest(per_cell, net):
+    """(fF, cell) of the cells with the most of a net's wiring, greatest first."""
+    found = sorted(((loads.get(net, 0.0), name) for name, loads in per_cell.items()), reverse=True)
+    return [(value, name) for value, name in found[:LARGEST] if value > 0]
+
+
+def table(per_cell, placed, total):
+    lines = [f"{'net':6} {'cells':>6} {'placed':>7} {'block':>6} {'top':>6} {'old':>6} {'half':>6} "
+             f"{'top at half':>11}  {'against half':12}  largest cells"]
+    for net in NETS:
+        inside = sum(loads.get(net, 0.0) for loads in per_cell.values())
+        cells = ", ".join(f"{name} {value:.2f}" for value, name in largest(per_cell, net))
+        if net in OLD:
+            half = OLD[net] / 2
+            columns = f"{OLD[net]:6.2f} {half:6.3f} {half - inside:11.3f}  {against_half(inside, OLD[net]):12}"
+        else:
+            columns = f"{'':6} {'':6} {'':11}  {'':12}"
+        lines.append(f"{net:6} {inside:6.3f} {placed.get(net, 0.0):7.3f} {total[net]:6.2f} "
+                     f"{total[net] - inside:6.2f} {columns}  {cells}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="floor.py")
     parser.add_argument("--gds", default=str(GDS))
@@ -331,47 +401,22 @@ def main(argv=None):
     parser.add_argument("--work", default=str(WORK))
     args = parser.parse_args(argv)
     folder = Path(args.work)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
+        total = block_wiring(args.extracted)
         block, rings, mapping = drawing()
         gds = read_gds(args.gds, block)
-        given = wiring(args.extracted, "comparator")
-        total = {net: sum(value for pair, value in given.items() if net in pair and pair[0] != pair[1])
-                 for net in NETS}
-        unknown = [net for net in NETS if total[net] <= 0]
-        if unknown:
-            raise FloorError(f"{args.extracted}: no wiring capacitance on {', '.join(unknown)}")
-
+        folder.mkdir(parents=True, exist_ok=True)
         per_cell = {}
         for name in block.instances:
             per_cell[name] = loads_of(*lone_cell(gds, block, name, folder), folder)
         placed = loads_of(*flat_block(gds, block, rings, mapping, folder, routed=False), folder)
         routed = loads_of(*flat_block(gds, block, rings, mapping, folder, routed=True), folder)
+        spread = agreement(routed, total, args.extracted)
     except (FloorError, NetlistError, OSError) as error:
         print(f"floor.py: {error}", file=sys.stderr)
         return 1
 
-    # The relabelled block must give signoff's own figures, or the labels or the GDS are not what it read.
-    for net in NETS:
-        if abs(routed.get(net, 0.0) - total[net]) > AGREEMENT * total[net]:
-            print(f"floor.py: {net} is {routed.get(net, 0.0):.2f} fF in the relabelled block against "
-                  f"{total[net]:.2f} fF in {args.extracted}", file=sys.stderr)
-            return 1
-
-    print(f"{'net':6} {'cells':>6} {'placed':>7} {'block':>6} {'top':>6} {'old':>5} {'half':>5} "
-          f"{'top at half':>11}  under half  largest cells")
-    for net in NETS:
-        inside = sum(loads.get(net, 0.0) for loads in per_cell.values())
-        largest = sorted(((loads.get(net, 0.0), name) for name, loads in per_cell.items()), reverse=True)[:3]
-        cells = ", ".join(f"{name} {value:.2f}" for value, name in largest if value > 0)
-        if net in OLD:
-            half = OLD[net] / 2
-            columns = f"{OLD[net]:5.1f} {half:5.2f} {half - inside:11.2f}  {'yes' if half > inside else 'no':9}"
-        else:
-            columns = f"{'':5} {'':5} {'':11}  {'':9}"
-        print(f"{net:6} {inside:6.2f} {placed.get(net, 0.0):7.2f} {total[net]:6.2f} {total[net] - inside:6.2f} "
-              f"{columns}  {cells}")
-    spread = max(abs(routed.get(net, 0.0) - total[net]) for net in NETS)
+    print("\n".join(table(per_cell, placed, total)))
     print(f"relabelled block against {args.extracted}: {spread:.3f} fF at most")
     return 0
 

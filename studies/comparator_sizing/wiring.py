@@ -27,6 +27,7 @@ PERIOD = 20e-9                  # clk is high for the first half
 START = FIRST_EDGE + PERIOD
 EDGE = 1e-15                    # s, what a time may miss a window's bound by
 TOLERANCE = 0.02                # of the decision bench's energy, under the smallest group's share (7% at 54d2a90)
+ALONE_TOLERANCE = 0.03          # of MC1 and MC2's charge on their own ramp (0.08% apart at 229ff1a)
 
 # group: words, current of its source in wiring.sp, and the span it is counted over from START
 # The clock counts only up to its falling ramp, as in the decision bench, because a CMOS driver gives
@@ -132,6 +133,24 @@ def split(path):
     return "\n".join(lines) + "\n"
 
 
+def alone(text):
+    """MC1 and MC2 of a split netlist as a subcircuit of their own, compensation_alone."""
+    devices, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "comparator_split"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) > 5 and words[0][0] == "x" and words[1] == words[3] == "drive_mc":
+            if words[4] != "vss":
+                raise NetlistError(f"compensation device {words[0]} has its body on {words[4]}, not vss")
+            devices.append(line)
+    if not devices:
+        raise NetlistError("the split has no compensation device")
+    return "\n".join([".subckt compensation_alone drive_mc inp inn vss", *devices, ".ends compensation_alone"]) + "\n"
+
+
 # WAVEFORMS
 
 def waveforms(path):
@@ -169,13 +188,13 @@ def window(times, values, span, start=START):
     The window must follow one full clocked period from the DC start, last no more than a period and
     lie within the run."""
     if start < FIRST_EDGE + PERIOD - EDGE:
-        raise run.RunError(f"a window from {start * 1e9:.3f} ns starts before one full clocked period "
+        raise run.RunError(f"a window from {start * 1e9:.9g} ns starts before one full clocked period "
                            f"({(FIRST_EDGE + PERIOD) * 1e9:g} ns)")
     if span > PERIOD:
         raise run.RunError(f"a window of {span * 1e9:g} ns is longer than the {PERIOD * 1e9:g} ns period")
     stop = start + span
     if times[0] > start + EDGE or times[-1] < stop - EDGE:
-        raise run.RunError(f"the run covers {times[0] * 1e9:g} to {times[-1] * 1e9:g} ns, "
+        raise run.RunError(f"the run covers {times[0] * 1e9:.9g} to {times[-1] * 1e9:.9g} ns, "
                            f"not the window from {start * 1e9:g} to {stop * 1e9:g} ns")
 
     def at(time):
@@ -202,9 +221,10 @@ def integral(times, values, span, start=START):
 
 
 def measured(found, supply):
-    """Swing in V of every net, and energy in fJ of every group and of MC1 and MC2's share, of one run."""
-    missing = [name for name in [*VOLTAGES.values(), *(vector for _, vector, _ in GROUPS.values()), "i(vmc)"]
-               if name not in found]
+    """Swing in V of every net, and energy in fJ of every group, of MC1 and MC2's share and of MC1 and MC2
+    alone on their ramp, of one run."""
+    vectors = [*VOLTAGES.values(), *(vector for _, vector, _ in GROUPS.values()), "i(vmc)", "i(vmcalone)"]
+    missing = [name for name in vectors if name not in found]
     if missing:
         raise run.RunError(f"the waveform has no {' or '.join(missing)}")
     times = next(iter(found.values()))
@@ -212,6 +232,7 @@ def measured(found, supply):
     energies = {group: -supply * integral(times, found[vector], span) * 1e15
                 for group, (_, vector, span) in GROUPS.items()}
     energies["compensation"] = supply * integral(times, found["i(vmc)"], PERIOD / 2) * 1e15
+    energies["compensation_alone"] = -supply * integral(times, found["i(vmcalone)"], PERIOD / 2) * 1e15
     return swings, energies
 
 
@@ -227,7 +248,8 @@ def bench():
     netlist = os.environ["SIGNOFF_NETLIST"]
     supply = float(os.environ["SIGNOFF_VDD"])
     capacitance = net_wiring(netlist)
-    (folder / "split.spice").write_text(split(netlist))
+    text = split(netlist)
+    (folder / "split.spice").write_text(text + alone(text))
 
     title, *body = DECK.read_text().splitlines()
     deck = [title, f".include {os.environ['SIGNOFF_HEADER']}", ".include split.spice",
@@ -268,7 +290,8 @@ def greatest(values):
 
 
 def report(figures, bench_figures, where="wiring", bench_where="decision"):
-    """The report's lines; the groups' worst sum must lie within TOLERANCE of the decision bench."""
+    """The report's lines; the groups' worst sum must lie within TOLERANCE of the decision bench, and MC1
+    and MC2's share of the drive within ALONE_TOLERANCE of their charge alone."""
     supply = need(figures, "supply_v", where)
     lines = [f"Nets at {supply:g} V, up is {POLARITIES['up']}: energy a period = wiring C x swing x vdd, "
              "with the swing the mean of the two polarities",
@@ -279,7 +302,7 @@ def report(figures, bench_figures, where="wiring", bench_where="decision"):
         energy = capacitance * sum(swings.values()) / len(swings) * supply
         lines.append(f"{net:8}{capacitance:12.2f}{swings['up']:12.3f}{swings['down']:14.3f}{energy:12.1f}")
 
-    names = [*GROUPS, "compensation"]
+    names = [*GROUPS, "compensation", "compensation_alone"]
     energies = {polarity: {group: need(figures, f"energy_{group}_{polarity}_fj", where) for group in names}
                 for polarity in POLARITIES}
     lines += ["", f"Groups at {supply:g} V, fJ a period", f"{'group':44}{'up':>10}{'down':>10}"]
@@ -294,6 +317,17 @@ def report(figures, bench_figures, where="wiring", bench_where="decision"):
         totals = {polarity: sum(energies[polarity][group] for group in members) for polarity in POLARITIES}
         lines.append(f"{words:44}{totals['up']:10.1f}{totals['down']:10.1f}")
         sums[key] = greatest(totals)
+
+    lines.append("")
+    for polarity in POLARITIES:
+        share, own = energies[polarity]["compensation"], energies[polarity]["compensation_alone"]
+        if not own > 0:
+            raise run.RunError(f"{where}: energy_compensation_alone_{polarity}_fj is {own:g}")
+        line = (f"MC1 and MC2 alone on a 0 to {supply:g} V ramp ({polarity}) = {own:.1f} fJ, "
+                f"their share of the drive {share:.1f} fJ ({share / own - 1:+.2%})")
+        if abs(share - own) > ALONE_TOLERANCE * own:
+            raise run.RunError(f"{line}, past the {ALONE_TOLERANCE:.0%} allowed")
+        lines.append(line)
 
     lines.append("")
     for key, (total, polarity) in sums.items():

@@ -26,6 +26,12 @@ Xdut clk inp inn outp outn vdd vss clk_wire vdd_reset vdd_drive vdd_clkb vdd_out
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 
+* COMPENSATION ALONE
+* A copy of MC1 and MC2 on the same inputs, its drive a 1 ns ramp from 0 to vdd inside the measured half,
+* gives their charge without the rest of the block to check the share split off drive.
+Vmcalone mc_alone 0 pwl(0 0 {first_edge + period + 1e-9} 0 {first_edge + period + 2e-9} {vdd})
+Xmcalone mc_alone inp inn vss compensation_alone
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -44,7 +50,7 @@ foreach sign 1 -1
   let level = half - $sign * 0.5e-3
   alter vinn dc = level
   tran 10p $&stop
-  wrdata $file v(clk) v(drive) v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q) v(xdut.clkb) v(xdut.t) v(inp) v(inn) v(outp) v(outn) i(vdd) i(vreset) i(vdrive) i(vclkb) i(voutput) i(vlatch) i(vclk) i(vclkwire) i(vmc)
+  wrdata $file v(clk) v(drive) v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q) v(xdut.clkb) v(xdut.t) v(inp) v(inn) v(outp) v(outn) i(vdd) i(vreset) i(vdrive) i(vclkb) i(voutput) i(vlatch) i(vclk) i(vclkwire) i(vmc) i(vmcalone)
   destroy all
 end
 .endc

@@ -46,7 +46,7 @@ A row holds at most 64 gates, dummies included. A one-row pair allows 2 x units 
 | primitive | drawn as | ports |
 |---|---|---|
 | `mosfet` | fingers over one diffusion, sources and drains to met1 tracks above, gates to a met1 track below, inside a guard ring | d g s b |
-| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain. `pattern = "abba/baab"` stacks ABBA over BAAB, where units of an odd finger count turn round so that neighbours share a source or a drain, and each row's end drains go to one device; every net is joined across the rows by a met2 strap, and each row's bulk tracks reach the ring | da db ga gb s b |
+| `pair` | devices A and B in one ABBA row, each unit an even finger count around private drains, dummies at the row ends on the shared source, inside a guard ring; drain tracks of one length between two source tracks, and a gate pad under every unit's drain. The two gate tracks change places at the row's middle, ga on the upper track left of it and gb right of it, gb's tracks joined by a met1 jog and ga's by li1 under it, so that each gate has half its track next to the pads; a row too narrow for that crossing (li1 clear of the gate risers needs about 0.75 um each side of the middle, so pair_nmin) keeps ga on the upper track. `pattern = "abba/baab"` stacks ABBA over BAAB, the gate tracks in the other order in the second row, where units of an odd finger count turn round so that neighbours share a source or a drain, and each row's end drains go to one device; every net is joined across the rows by a met2 strap, and each row's bulk tracks reach the ring | da db ga gb s b |
 | `array` | devices named by one letter each, `devices = { a = 2, b = 1 }` units, placed by `pattern` in common-centroid rows split by `/`, each unit an even finger count, drawn as the pair is | dX gX for each device X, s b |
 | `cross` | devices 1 and 2, each gate on the other's drain, in two diffusions mirrored about the cell's vertical axis with dummies at the outer ends; d1 crosses the axis on met1 and d2 on met2, and each route has the same length on met1 and on met2 | d1 d2 s1 s2 b |
 | `mirror` | a reference of `reference` units and outputs of `outputs = [...]` units on one gate, placed by `pattern` (r for the reference, a, b, ... for the outputs) in common-centroid rows; the reference is diode connected where the mirror is used, by tying dref to g | dref, dout (or dout1, dout2, ...), g, s, b |
@@ -104,9 +104,9 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 `designs/comparator/comparator.spice` is the schematic of the StrongARM comparator of the SAR ADC, with ports `clk inp inn outp outn vdd vss`. Its instance lines are those that `studies/comparator_sizing/candidates.py` writes for the chosen candidate, and `tests/test_comparator.py` holds the two equal. It holds only nfet_01v8 and pfet_01v8, one instance per finger, with the junction figures of fingers that share 0.29 um strips. Its sizes and their margins are in `doc/comparator_sizing.rst`. The schematic carries the row-end dummies whose source sits on a signal net (t, drive, p and q), because LVS sees them as devices.
 
-The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. Every pair of images must have a weight in the table or a row with the weights left empty and a written reason, in the column `reason`, that it moves no trip point. The report prints such a pair's difference with its reason, and the wiring of inp against inn and of outp against outn beside the estimate, so that an asymmetry the trip point does not see is still shown. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner, in either sense. A net that the block does not have, a pair with neither a weight nor a reason, an unreadable netlist or weights table (a byte that is not UTF-8 included), and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing.rst`, Offset from the layout).
+The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. Every pair of images must have a weight in the table or a row with the weights left empty and a written reason, in the column `reason`, that it moves no trip point. The report prints such a pair's difference with its reason, and the wiring of inp against inn and of outp against outn beside the estimate, so that an asymmetry the trip point does not see is still shown. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner, in either sense. A net that the block does not have, a pair with neither a weight nor a reason, an unreadable netlist or weights table (a byte that is not UTF-8 included), and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing_history.rst`, Offset from the layout). The pairs of inp with clk, clkb, drive and t are weighed with each input floating on its own 5 pF, as the ADC's top plates float once sampled, so the estimate holds what those capacitors do in a conversion, which an input held by a source does not see (`doc/comparator_sizing.rst`, Inputs on the sampling capacitor). The pairs of an input with vdd or vss keep a reason, since a supply does not swing.
 
-`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the three rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd, and the PMOS halves of the two drive inverters sit in an island of their own n-well and n+ ring under the NMOS region. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every other device has a mirrored twin, each drive inverter being drawn as two halves, and every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn, so the mirror entry names no exception. clk climbs the axis from its pin to the tail and a met3 channel each side carries it up to the reset switches. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the bottom edge on the axis, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built. Its pins carry their directions, clk, inp and inn INPUT and outp and outn OUTPUT, and vdd and vss are INOUT with USE POWER and GROUND; a primitive's pins are all INOUT SIGNAL. The block LEF's obstruction holds the drawn li1, met1, met2 and met3 outside the pins, and met4 over the whole outline. A router must not run met4 over the latch, because `designs/comparator/sensitivity_loaded.csv` gives 7.6 to 15.9 mV of trip point per fF added on p at tt, so a few aF from a digital net is a visible offset.
+`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the three rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd, and the PMOS halves of the two drive inverters sit in an island of their own n-well and n+ ring under the NMOS region. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every other device has a mirrored twin, each drive inverter being drawn as two halves, and every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn, so the mirror entry names no exception. clk climbs the axis from its pin to the tail and a met3 channel each side carries it up to the reset switches. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the bottom edge on the axis, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built. Its pins carry their directions, clk, inp and inn INPUT and outp and outn OUTPUT, and vdd and vss are INOUT with USE POWER and GROUND; a primitive's pins are all INOUT SIGNAL. The block LEF obstructs li1 to met4 over the whole outline, but for each pin on met1 to met3 with a band of 0.28 um (met1, met2) or 0.4 um (met3) around it, sky130's spacing to wide metal, so that a router lands on the pin and no other net fits in; a pin deeper inside the outline than its band is refused. A router must not run over the latch, because `designs/comparator/sensitivity_loaded.csv` gives 7.6 to 15.9 mV of trip point per fF added on p at tt, so a few aF from a digital net is a visible offset.
 
 | bench | prints | every evaluate |
 |---|---|---|
@@ -131,7 +131,7 @@ python3 studies/comparator_sizing/floor.py
 signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip
 ```
 
-`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search. `trip_clocked.sp` is the same search on the evaluate that follows a full clocked period. `wiring.py` prints each net's extracted wiring, its swing and its energy a period, and the energy by group of devices, each group on its own supply, against the decision bench's figures at tt. `floor.py` extracts each primitive of the block alone with Magic and gives each net's wiring inside the primitives, the part that no routing of the top cell removes. `signoff/comparator_rc.toml` is the sign-off configuration with wire resistance, and `studies/comparator_sizing/extracted_rc.toml` the trip searches with it.
+`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search, and for the pairs of an input with a net of both halves through `trip_floating.sp`, the same search with each input set through 1 GOhm onto its own 5 pF. `trip_clocked.sp` is the same search on the evaluate that follows a full clocked period. `wiring.py` prints each net's extracted wiring, its swing and its energy a period, and the energy by group of devices, each group on its own supply, against the decision bench's figures at tt. `floor.py` extracts each primitive of the block alone with Magic and gives each net's wiring inside the primitives, the part that no routing of the top cell removes. `signoff/comparator_rc.toml` is the sign-off configuration with wire resistance, and `studies/comparator_sizing/extracted_rc.toml` the trip searches with it.
 
 `doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`doc/plots/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
 
