@@ -418,7 +418,7 @@ The review of step 6 (229ff1a) planted faults on copies of the built block, fed 
    * - E1
      - The sign-off with wire resistance ended in SIGNOFF FAIL, yet no list named its misses and the datasheet said every crossing was met.
      - high
-     - ``signoff/pending`` lists the two binding rows that the run with wire resistance misses on the drawing of this commit: delay_crossings at 5.079 ns at ss and -40 C, and energy_crossings with no figure at ff and 125 C, where the 1 mV input loses to a trip point moved by -0.81 mV. The datasheet names the extraction of every figure and sets the worst figures of both extractions side by side. That run took 5112 s of CPU for the spec check with ``-j 3``.
+     - ``signoff/pending`` lists the two binding rows that the run with wire resistance misses on the drawing of this commit: delay_crossings at 5.079 ns at ss and -40 C, and energy_crossings with no figure at ff and 125 C, where the 1 mV input loses in one polarity to a trip point that the resistance moves by -0.81 mV at ff_cold. The datasheet names the extraction of every figure and sets the worst figures of both extractions side by side. That run took 5112 s of CPU for the spec check with ``-j 3``.
      - ``signoff/pending`` (rows ``comparator_rc:spec:...``), ``doc/comparator.rst`` (With wire resistance) and ``doc/comparator_sizing.rst`` (Wire resistance).
    * - E2
      - ``build:characterisation:common_mode`` said "not run yet" while both common-mode rows were measured and delay_common_mode missed.
