@@ -264,22 +264,15 @@ def test_missing_description_fails(pair):
     assert rules(pair) == ["input"]
 
 
-def test_directory_in_place_of_the_gds_is_refused_in_one_line(pair, capsys):
-    path = pair / "gds" / "pair_n.gds"
+@pytest.mark.parametrize("view, words", [("gds/pair_n.gds", "a directory, not a GDS file"),
+                                         ("desc/pair_n.json", "a directory, not a description")])
+def test_directory_in_place_of_an_input_is_refused_in_one_line(pair, capsys, view, words):
+    path = pair / view
     path.unlink()
     path.mkdir()
     assert cli.main(["check", "pair_n", "--out", str(pair)]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert out == [f"pair_n: input at (0.000, 0.000): {path}: a directory, not a GDS file", "pair_n: FAIL"]
-
-
-def test_directory_in_place_of_the_description_is_refused_in_one_line(pair, capsys):
-    path = pair / "desc" / "pair_n.json"
-    path.unlink()
-    path.mkdir()
-    assert cli.main(["check", "pair_n", "--out", str(pair)]) == 1
-    out = capsys.readouterr().out.splitlines()
-    assert out == [f"pair_n: input at (0.000, 0.000): {path}: a directory, not a description", "pair_n: FAIL"]
+    assert out == [f"pair_n: input at (0.000, 0.000): {path}: {words}", "pair_n: FAIL"]
 
 
 def test_garbled_description_fails(pair):

@@ -151,7 +151,7 @@ class Comparator:
         """The net's track in the left (side -1) or right (side 1) half, where a pair's gate tracks cross;
         the jog between the halves is no track."""
         (pin,) = [pin for pin in self.pins(instance, net)
-                  if (pin.left + pin.right) * side > 0 and pin.right - pin.left > pin.top - pin.bottom]
+                  if (pin.left + pin.right) * side > 0 and pin.width > pin.height]
         return pin
 
     def track(self, instance, net, index=0):
