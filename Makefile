@@ -4,9 +4,9 @@ RUN := $(VENV)/bin/python
 CELLS := pair_n nmos_sample pmos_sample mirror_n mirror_p cross_n cross_p pair_n2 pair_p n_min1 p_min3 n_wide5 p_odd n_row64 pair_nmin pair_pbig pair_nodd pair_row64 array_nmin array_p3 array_row64 mirror_nmin mirror_row64 cross_nmin cross_pwide cross_row64 pair_n2min pair_row64two array_two mirror_two
 DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 PAIRS := pair_n pair_n2 pair_p pair_nmin pair_pbig pair_nodd pair_row64 pair_n2min pair_row64two
-CONFIGS := signoff/library.toml signoff/comparator.toml
+CONFIGS := signoff/library.toml signoff/comparator.toml signoff/comparator_cmax.toml
 
-.PHONY: all views publish check balance plots test clean
+.PHONY: all views publish check balance cmax plots test clean
 
 all: views
 
@@ -41,6 +41,11 @@ balance: views
 	signoff extract signoff/comparator.toml comparator
 	$(RUN) -m arcus_cells balance-report comparator
 
+# The block's wiring at the kit's maximum capacitance (Magic style ngspice(hrhc)), for signoff/comparator_cmax.toml
+cmax: views
+	signoff extract signoff/comparator.toml comparator
+	$(RUN) designs/comparator/extract_cmax.py
+
 # The datasheet's plots, from extracted runs of studies/datasheet/ and the seed sets' offsets; matplotlib is
 # installed into the venv for them only, and CI does not draw them.
 plots: views
@@ -50,7 +55,7 @@ plots: views
 test: views
 	$(RUN) -m pytest -q
 	$(RUN) -m arcus_cells check $(CELLS) comparator
-	$(MAKE) --no-print-directory balance
+	$(MAKE) --no-print-directory balance cmax
 	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

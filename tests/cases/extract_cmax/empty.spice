@@ -1,0 +1,3 @@
+.subckt flat a
+C0 a b 0.3f
+.ends

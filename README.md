@@ -6,7 +6,7 @@ arcus-cells is a Python library of layout primitives for the SkyWater sky130 pro
 
 ```
 make        # builds every view from source into build/
-make test   # runs the tests, the own layout check, the pair wiring balance, the comparator's balance report and sign-off, then prints signoff/pending
+make test   # runs the tests, the own layout check, the pair wiring balance, the comparator's balance report, its extraction at maximum wiring capacitance and sign-off, then prints signoff/pending
 ```
 
 `make` creates `.venv` with the dependencies named in `pyproject.toml` (klayout, numpy and pytest), puts this tree on the venv's path and writes the `.venv/bin/arcus-cells` command, so the package imports from any folder. The machine must also have ngspice, Magic, Netgen, KLayout, xschem (for the symbol's test), the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` is what CI runs on a clean clone.
@@ -131,7 +131,7 @@ python3 studies/comparator_sizing/floor.py
 signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip
 ```
 
-`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search, and for the pairs of an input with a net of both halves through `trip_floating.sp`, the same search with each input set through 1 GOhm onto its own 5 pF. `trip_clocked.sp` is the same search on the evaluate that follows a full clocked period. `wiring.py` prints each net's extracted wiring, its swing and its energy a period, and the energy by group of devices, each group on its own supply, against the decision bench's figures at tt. `floor.py` extracts each primitive of the block alone with Magic and gives each net's wiring inside the primitives, the part that no routing of the top cell removes. `signoff/comparator_rc.toml` is the sign-off configuration with wire resistance, and `studies/comparator_sizing/extracted_rc.toml` the trip searches with it.
+`drawn.py` builds a candidate's layout in a copy of the project under `build/studies/comparator_sizing/drawn/` and runs the benches on its extraction. `sensitivity.py` writes the trip point's shift per fF between each pair of mirrored nets, on the schematic alone (`designs/comparator/sensitivity.csv`) or with the symmetric part of the drawn wiring (`designs/comparator/sensitivity_loaded.csv`, which the balance report reads), through `studies/comparator_sizing/trip.sp`, an 18-step trip-point search, and for the pairs of an input with a net of both halves through `trip_floating.sp`, the same search with each input set through 1 GOhm onto its own 5 pF. `trip_clocked.sp` is the same search on the evaluate that follows a full clocked period. `wiring.py` prints each net's extracted wiring, its swing and its energy a period, and the energy by group of devices, each group on its own supply, against the decision bench's figures at tt. `floor.py` extracts each primitive of the block alone with Magic and gives each net's wiring inside the primitives, the part that no routing of the top cell removes. `signoff/comparator_rc.toml` is the sign-off configuration with wire resistance, and `studies/comparator_sizing/extracted_rc.toml` the trip searches with it. `signoff/comparator_cmax.toml` runs the same benches on the block's wiring at the kit's maximum capacitance, which `make cmax` writes to `build/extracted/comparator_cmax.spice`. Sign-off extracts the wiring once, with Magic's nominal style, and a corner's `res` and `cap` select only the kit's resistor and capacitor models, which the block does not contain. `designs/comparator/extract_cmax.py` flattens the block as sign-off does, extracts it with Magic in the kit's styles `ngspice()` and `ngspice(hrhc)` (capacitance only), and names the nets after signoff's extraction, device by device. It stops where the nominal style does not give signoff's netlist again, capacitor by capacitor within 0.1 aF, or where a net would take two names. CI runs both configurations.
 
 `doc/comparator.rst` is the comparator's datasheet, with the extracted figures of every row and corner and three plots that `make plots` draws with matplotlib (`doc/plots/plots.py`, which CI does not run). `designs/comparator/comparator.sym` is an xschem symbol with the subcircuit's ports in order, and `tests/test_comparator_symbol.py` netlists an instance of it with xschem. The kickback study (`doc/kickback_study.rst`) runs the scripts of `studies/kickback/`:
 
