@@ -3,16 +3,16 @@ Comparator sizing
 
 The comparator is a StrongARM latch with output inverters and kickback compensation. The input pair M1 M2 discharges P and Q from the tail M0, the NMOS latch M3 M4 sits on P and Q under the PMOS latch M5 M6, and S1 to S4 reset P, Q, X and Y to vdd while clk is low. outp is X inverted and rises when inp is above inn. The compensation devices MC1 and MC2 are nfet_01v8 with their gates on inp and inn and their sources and drains on ``drive``, which is clk through two inverters (MB1, MB2).
 
-The block is the compact drawing of step 6 (``designs/comparator/layout.py``, drawing 3 of the redraw). Sign-off (``signoff run signoff/comparator.toml``) extracts it with Magic, capacitance only, and runs the benches of ``signoff/comparator.toml`` on the extracted netlist against the rows of ``signoff/comparator.limits.toml``. Every figure below is of that extraction unless it says otherwise.
+The block is the compact drawing of step 6 (``designs/comparator/layout.py``, drawing 3 of the redraw), re-sized so that its rows hold with the kit's maximum wiring capacitance. Sign-off (``signoff run signoff/comparator.toml``) extracts it with Magic, capacitance only, and runs the benches of ``signoff/comparator.toml`` on the extracted netlist against the rows of ``signoff/comparator.limits.toml``. ``signoff/comparator_cmax.toml`` runs the same benches on the block extracted with the kit's maximum-capacitance style (section Maximum wiring capacitance). Every figure below is of the nominal extraction unless it says otherwise.
 
-The kickback and energy benches measure an evaluate that follows one full clocked period, because the first evaluate after the DC operating point starts with the tail node charged through leakage and kicks less than the comparator does in the ADC. On the chosen schematic at ss and 125 C the tail node sits at 0.453 V after one period and at 0.710 V from the DC start (``kick_charge`` of ``studies/comparator_sizing/hand.py``, run at 229ff1a). The offset search and the delay start from the DC operating point.
+The kickback and energy benches measure an evaluate that follows one full clocked period, because the first evaluate after the DC operating point starts with the tail node charged through leakage and kicks less than the comparator does in the ADC. On the chosen schematic at ss and 125 C the tail node sits at 0.459 V after one period and at 0.716 V from the DC start (``kick_charge`` of ``studies/comparator_sizing/hand.py``). The offset search and the delay start from the DC operating point.
 
 The candidates and drawings that led here are in ``doc/comparator_sizing_history.rst``, in the order the work was done, with every figure and run.
 
 Chosen sizes
 ------------
 
-The chosen candidate is ``i4w15_tw1.5h2_c4_0.7_0.5``, re-tuned on the extraction of the compact block (``doc/comparator_sizing_history.rst``, Re-tune on the extracted block). ``tests/test_comparator.py`` holds the schematic ``designs/comparator/comparator.spice`` to it instance by instance.
+The chosen candidate is ``i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim``. It is ``i4w15_tw1.5h2_c4_0.7_0.5``, the re-tune on the extraction of the compact block (``doc/comparator_sizing_history.rst``, Re-tune on the extracted block), re-sized for the maximum wiring capacitance (section Maximum wiring capacitance). ``tests/test_comparator.py`` holds the schematic ``designs/comparator/comparator.spice`` to it instance by instance.
 
 .. list-table::
    :header-rows: 1
@@ -24,27 +24,27 @@ The chosen candidate is ``i4w15_tw1.5h2_c4_0.7_0.5``, re-tuned on the extraction
      - note
    * - M1, M2 input pair
      - nfet
-     - 4 x 1.5/0.5
-     - WL = 3 um2 a device, two units of two fingers in one ABBA row
+     - 4 x 1.75/0.465
+     - WL = 3.26 um2 a device, two units of two fingers in one ABBA row. 0.465 um is the shortest length at which the row's middle gate pads lie 0.755 um from its middle, as the gate-track crossing needs
    * - M0 tail
      - nfet
-     - 1 x 1.5/0.15
-     - 1.5 um for the delay at ss and -40 C, against 1 um in the first drawing
+     - 1 x 1.1/0.15
+     - narrower than the 1.5 um of a051b1f, because its current sets the kick and the trip point's shift with wire resistance
    * - M3, M4 latch
      - nfet
      - 2 x 1/0.15
      - sources on P and Q
    * - M5, M6 latch
      - pfet
-     - 2 x 1/0.15
-     -
+     - 2 x 0.5/0.15
+     - half the width of a051b1f, for the energy at ff and 125 C
    * - S1 to S4 reset
      - pfet
-     - 1 x 0.5/0.15
-     -
+     - 1 x 0.42/0.15
+     - the least width
    * - MIN1, MIN2 and MIP1, MIP2 output inverters
      - nfet, pfet
-     - 1 x 0.5/0.15, 1 x 1/0.15
+     - 1 x 0.42/0.15, 1 x 0.75/0.15
      - 10 fF load each
    * - MC1, MC2 compensation
      - nfet
@@ -52,19 +52,19 @@ The chosen candidate is ``i4w15_tw1.5h2_c4_0.7_0.5``, re-tuned on the extraction
      - gate on inp or inn, source and drain on drive
    * - MB1 first drive inverter
      - nfet, pfet
-     - 2 x 0.5/0.15, 2 x 1/0.15
-     - clk to clkb, drawn as two one-finger halves, one each side of the axis
+     - 2 x 0.42/0.15, 2 x 0.5/0.15
+     - clk to clkb, drawn as two one-finger halves, one each side of the axis, at the least widths
    * - MB2 second drive inverter
      - nfet, pfet
      - 2 x 0.42/0.15, 2 x 0.5/0.15
      - clkb to drive, two halves of the narrowest widths, which slow the drive's edge and cost the least
 
-The input pair, the compensation pair and each latch are drawn as rows with one dummy finger at each end. A dummy whose source strip is a signal net is a device for LVS, so the schematic carries it at its drawn size: XMD1_0 and XMD1_1 (1.5/0.5, source on t), XMDC_0 and XMDC_1 (0.7/0.5, source on drive), and XMD3 and XMD4 (1/0.15, sources on p and q). The PMOS latch's dummies have every terminal on vdd, and LVS drops them.
+The input pair, the compensation pair and each latch are drawn as rows with one dummy finger at each end. A dummy whose source strip is a signal net is a device for LVS, so the schematic carries it at its drawn size: XMD1_0 and XMD1_1 (1.75/0.465, source on t), XMDC_0 and XMDC_1 (0.7/0.5, source on drive), and XMD3 and XMD4 (1/0.15, sources on p and q). The PMOS latch's dummies have every terminal on vdd, and LVS drops them.
 
 Floorplan
 ---------
 
-The block is 11.66 x 33.96 um, 395.97 um2. Every instance is on the vertical axis or has a mirrored twin, so the mirror entry of the description names no exception. From the bottom:
+The block is 11.66 x 32.73 um, 381.63 um2. Every instance is on the vertical axis or has a mirrored twin, so the mirror entry of the description names no exception. From the bottom:
 
 - An island with its own n-well and n+ ring holds the PMOS halves of both drive inverters, one half each side of the axis, under the compensation pair. clkb and drive then run a few um instead of the block's height.
 - The NMOS region holds the compensation pair, then the tail with the NMOS halves of both drive inverters beside it, then the input pair, then the NMOS latch with the output inverters' NMOS devices beside it. The output inverters' NMOS devices are flipped, so that their source track continues the latch's lower bulk track.
@@ -77,7 +77,7 @@ Rows are 0.3 um apart and 0.3 um from the rings, and the regions are 0.7 um apar
 Figures and margins
 -------------------
 
-``signoff run signoff/comparator.toml`` on this block, with the pairs' gate tracks crossed (review of step 6), met every binding row at every corner and crossing. Its verdict was SIGNOFF FAIL only on the rebuilt check, before the committed views were refreshed; the same drawing at 229ff1a ended in SIGNOFF PASS (7 min 55 s of wall time and 1200 s of CPU with ``-j 4``). The figures at the corners are those of the datasheet (``doc/comparator.rst``, from sign-off on the compact block), and the crossing figures those of the run above. The corners are tt, ss_hot and ff_cold, and the crossings repeat the kickback, delay and energy rows at -40 C and 125 C of each process corner. The design targets are the plan's budgets and those set for step 6.
+``signoff run signoff/comparator.toml -j 3`` on this block ended in SIGNOFF PASS (section Run time and the CI budget). The corners are tt, ss_hot and ff_cold, and the crossings repeat the kickback, delay and energy rows at -40 C and 125 C of each process corner. The design targets are the plan's budgets and those set for step 6.
 
 .. list-table::
    :header-rows: 1
@@ -90,41 +90,41 @@ Figures and margins
      - margin to the limit
      - design target
    * - kickback (mV)
-     - 0.632 / 0.669 / 0.594
-     - 0.683, ff at 125 C
+     - 0.580 / 0.617 / 0.554
+     - 0.723, ff at 125 C
      - 0.88
-     - 0.197 (22%)
-     - 0.75, met by 0.067
+     - 0.157 (18%)
+     - 0.75, met by 0.027
    * - offset mean, 40 samples (mV)
-     - -0.334 / -0.327 / -0.332
-     - -0.334, tt
+     - +0.344 / +0.398 / +0.305
+     - +0.398, ss_hot
      - +-2
-     - 1.67
+     - 1.60
      -
    * - offset sigma, 40 samples (mV)
-     - 4.83 / 4.94 / 4.73
-     - 4.94, ss_hot
+     - 3.52 / 3.65 / 3.40
+     - 3.65, ss_hot
      - 6
-     - 1.06 (18%)
-     - 4.9 over 400 samples, met by 0.51 (4.39 at ss_hot, section Ten seed sets after the redraw)
+     - 2.35 (39%)
+     - 4.9 over 400 samples, met by 0.96 (3.94 at ss_hot, section Ten seed sets)
    * - systematic offset without mismatch (mV)
-     - -0.113 / -0.118 / -0.105
-     - -0.118, ss_hot
+     - -0.075 / -0.075 / -0.074
+     - -0.075, tt
      -
      -
-     - 0.45 in the plan's budget, met by 0.33. 0.30 with wire resistance, missed (section Wire resistance)
+     - 0.45 in the plan's budget, and 0.30 with wire resistance (section Wire resistance)
    * - delay at 1.5 V (ns)
-     - 1.947 / 1.886 / 2.010
-     - 4.522, ss at -40 C
+     - 1.919 / 1.941 / 1.877
+     - 4.171, ss at -40 C
      - 5
-     - 0.478 (10%)
-     - 4.0, missed by 0.522
+     - 0.829 (17%)
+     - 4.0, missed by 0.171
    * - energy at 1.8 V (pJ)
-     - 0.4064 / 0.4314 / 0.3908
-     - 0.4663, ff at 125 C
+     - 0.3866 / 0.4093 / 0.3715
+     - 0.4253, ff at 125 C
      - 0.5
-     - 0.0337 (7%)
-     - 0.40, missed by 0.0663
+     - 0.0747 (15%)
+     - 0.40, missed by 0.0253
    * - yield at 1.5 V
      - 1 / 1 / 1
      - 1
@@ -132,25 +132,25 @@ Figures and margins
      - 0.05
      -
    * - area (um2), stretch
-     - 395.97
+     - 381.63
      -
      - 400
-     - 4.03 (1%)
+     - 18.37 (5%)
      -
    * - kickback, inputs 100 mV low and high (mV), stretch
-     - 0.507 to 0.827
-     - 0.827, inputs high, ss_hot
+     - 0.450 to 0.850
+     - 0.850, inputs high, ss_hot
      - 0.88
-     - 0.053
+     - 0.030
      -
    * - delay at 1.5 V, inputs 100 mV low (ns), stretch
-     - 5.838 / 4.053 / 8.970
-     - 8.970, ff_cold
+     - 5.129 / 3.769 / 7.418
+     - 7.418, ff_cold
      - 5
-     - missed by 3.970
+     - missed by 2.418
      -
 
-With the inputs 100 mV high the delay is 1.08 to 1.28 ns. The crossing rows of the same run, at -40 C and 125 C of each process corner, in the order tt / ss / ff:
+With the inputs 100 mV high the delay is 1.08 to 1.41 ns. The crossing rows of the same run, at -40 C and 125 C of each process corner, in the order tt / ss / ff:
 
 .. list-table::
    :header-rows: 1
@@ -161,26 +161,26 @@ With the inputs 100 mV high the delay is 1.08 to 1.28 ns. The crossing rows of t
      - 125 C
      - worst against limit
    * - kickback_crossings (mV)
-     - 0.591 / 0.572 / 0.594
-     - 0.682 / 0.669 / 0.683
-     - 0.683 of 0.88 (22% margin)
+     - 0.563 / 0.554 / 0.554
+     - 0.669 / 0.617 / 0.723
+     - 0.723 of 0.88 (18% margin)
    * - delay_crossings at 1.5 V (ns)
-     - 2.974 / 4.522 / 2.010
-     - 1.487 / 1.886 / 1.201
-     - 4.522 of 5 (10% margin)
+     - 2.767 / 4.171 / 1.877
+     - 1.507 / 1.941 / 1.188
+     - 4.171 of 5 (17% margin)
    * - energy_crossings at 1.8 V (pJ)
-     - 0.388 / 0.387 / 0.391
-     - 0.441 / 0.431 / 0.466
-     - 0.466 of 0.5 (7% margin)
+     - 0.371 / 0.371 / 0.372
+     - 0.414 / 0.409 / 0.425
+     - 0.425 of 0.5 (15% margin)
 
-With wire resistance, delay_crossings reaches 5.079 ns at ss and -40 C and energy_crossings gives no figure at ff and 125 C (section Wire resistance, With the gate tracks crossed). ``doc/comparator.rst`` sets the two extractions' worst figures side by side.
+With the kit's maximum wiring capacitance the least margins fall to 5% (4.770 ns at ss and -40 C) and 6% (0.4717 pJ at ff and 125 C), section Maximum wiring capacitance. With wire resistance every binding row holds too, with 7% on the delay (4.658 ns at ss and -40 C) and 11% on the energy (0.4455 pJ at ff and 125 C), section Wire resistance. ``doc/comparator.rst`` sets the extractions' worst figures side by side.
 
-The least margins are the delay at ss and -40 C (10%), where the tail's current is lowest at 1.5 V, and the energy at ff and 125 C (7%). The plan's 0.75 mV kickback target is a schematic figure that keeps 0.13 mV for the extracted wiring. This sizing was re-tuned on the extraction, and its schematic alone kicks 0.905 mV at ff and 125 C (``doc/kickback_study.rst``), so it is held to its extracted figures, 0.067 mV under 0.75 mV.
+The least margins are the delay at ss and -40 C, where the input pair at vdd/2 of 1.5 V is barely above threshold, and the energy at ff and 125 C, where the leakage of the minimum-length devices adds to the switched charge. The plan's 0.75 mV kickback target is a schematic figure that keeps 0.13 mV for the extracted wiring. This sizing was tuned on the extraction, so it is held to its extracted figures, 0.027 mV under 0.75 mV. Its schematic alone kicks 0.931 / 1.032 / 0.874 mV (``doc/kickback_study.rst``, On the extracted block).
 
 Design targets not reached
 --------------------------
 
-Every binding row is met. Four design targets are not. The first three were worked on over the three drawings and the re-tune of step 6 (``doc/comparator_sizing_history.rst``, The compact redraw), and the fourth was measured once, on drawing 3.
+Every binding row is met. Four design targets are not. The delay and energy targets were worked on over the three drawings and the re-tune of step 6 (``doc/comparator_sizing_history.rst``, The compact redraw) and again in the re-sizing for the maximum wiring capacitance. The wiring target was measured on drawing 3.
 
 .. list-table::
    :header-rows: 1
@@ -188,37 +188,120 @@ Every binding row is met. Four design targets are not. The first three were work
 
    * - target
      - chosen block
-     - best of the re-tune
+     - block of a051b1f
      - first drawing
    * - delay at 1.5 V at most 4.0 ns at every corner and crossing
-     - 4.522 ns at ss and -40 C
-     - 4.391 ns (``tw2h2``, whose kick of 0.793 mV misses its own target)
+     - 4.171 ns at ss and -40 C
+     - 4.522 ns
      - 5.110 ns
    * - energy at most 0.40 pJ at every corner and crossing
-     - 0.4663 pJ at ff and 125 C, 0.4064 pJ at tt
-     - 0.4641 pJ (``tw1.5h4_c4_0.7_0.5``)
+     - 0.4253 pJ at ff and 125 C, 0.3866 pJ at tt
+     - 0.4663 pJ, 0.4064 pJ at tt
      - 0.5088 pJ
    * - wiring at most half of the first drawing's on clk, drive, x, y, p, q and clkb
-     - 0.82 (clk), 0.83 (drive), 0.93 (x, y), 0.99 (p, q) and 1.03 (clkb) of it
-     -
+     - 0.80 (clk), 0.82 (drive), 0.92 (x, y), 0.99 (p, q) and 1.04 (clkb) of it
+     - 0.82 (clk), 0.83 (drive), 0.93 (x, y), 0.99 (p, q) and 1.03 (clkb)
      -
    * - systematic offset within 0.30 mV with wire resistance
-     - -0.844 / -0.789 / -0.890 mV at tt / ss_hot / ff_cold (-1.037 / -0.966 / -1.097 mV before the gate crossing)
-     -
+     - -0.763 / -0.692 / -0.821 mV at tt / ss_hot / ff_cold
+     - -0.844 / -0.789 / -0.890 mV at tt / ss_hot / ff_cold
      - -1.318 mV at tt
 
-The delay at slow and cold is set by the tail's current and by P, Q, X and Y, whose capacitance is mostly the devices' own and the primitives' tracks. A faster block needs a larger tail with a stronger compensation, or a faster latch, on the schematic first.
+The delay at slow and cold is set by the input pair's current at vdd/2 and by P, Q, X and Y, whose capacitance is mostly the devices' own and the primitives' tracks. The input pair is at the shortest length that keeps its gate-track crossing, and a wider pair or a wider tail kicks more and moves the trip point further with wire resistance (section Maximum wiring capacitance).
 
 A third of the energy is the reset switches' recharge of P, Q, X and Y, and an eighth is the output inverters with their 10 fF loads (section Wiring and energy by net). The drawing sets neither.
 
 Why half of the old wiring is out of reach, net by net, is in section Wiring against its floor. The offset with resistance comes from the input pair's drawing (section Wire resistance).
 
+Maximum wiring capacitance
+--------------------------
+
+Sign-off extracts the wiring once, with Magic's nominal style, and simulates that netlist at every corner. A corner's res and cap select only the kit's resistor and capacitor models, which the block does not contain, so the wiring never reaches its own corner there. ``make cmax`` extracts the block with the kit's style ``ngspice(hrhc)``, which sky130A.tech gives as the capacitance values for the maximum corner, through ``designs/comparator/extract_cmax.py``. The script flattens the block as sign-off does, runs Magic with the styles ``ngspice()`` and ``ngspice(hrhc)``, and names the nets after signoff's extraction device by device. It stops unless the nominal style gives signoff's netlist again, every capacitor within 0.1 aF. On this block every signal net carries 1.19 (clk) to 1.34 (inn) times its nominal wiring.
+
+``signoff run signoff/comparator_cmax.toml -j 2`` runs the benches of ``signoff/comparator.toml`` on that netlist against the same rows. On the drawing of a051b1f it missed delay_crossings (5.111 ns at ss and -40 C) and energy_crossings (0.5143 pJ at ff and 125 C). On this block it ends in SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - row
+     - nominal wiring
+     - maximum wiring
+     - maximum wiring, a051b1f
+   * - kickback, corners and crossings (mV)
+     - 0.723, ff at 125 C
+     - 0.605, ss_hot
+     - 0.673, ff at 125 C
+   * - delay at 1.5 V, crossings (ns)
+     - 4.171, ss at -40 C
+     - 4.770, ss at -40 C
+     - 5.111, missed
+   * - energy at 1.8 V, crossings (pJ)
+     - 0.4253, ff at 125 C
+     - 0.4717, ff at 125 C
+     - 0.5143, missed
+   * - delay at 1.5 V, corners (ns)
+     - 1.941, ss_hot
+     - 2.176, ss_hot
+     - 2.256, ff_cold
+   * - energy at 1.8 V, corners (pJ)
+     - 0.4093, ss_hot
+     - 0.4530, ss_hot
+     - 0.4764, ss_hot
+   * - offset sigma, 40 samples (mV)
+     - 3.65, ss_hot
+     - 3.67, ss_hot
+     - 4.96, ss_hot
+
+On the maximum-capacitance netlist of a051b1f, 1 fF more on each of x and y moved the delay at ss and -40 C by +0.195 ns and 1 fF on each of p and q by +0.076 ns, while 1 fF on clk, clkb or drive moved the energy at ff and 125 C by +3.2 fJ. The delay there is mostly the input pair's discharge of P and X at an overdrive near zero: 0.92 ns to pull P down by 0.5 V, and 1.65 ns from X at vdd/2 to outp at vdd/2. Between -40 C and 125 C at ff the energy grew by 80 fJ, in the output inverters (+25 fJ), the PMOS latch (+20 fJ), the reset switches (+18 fJ) and the clock inverter (+8 fJ), by ``wiring.py``'s groups. About 23 fJ of it is the leakage of the minimum-length devices, 0.81 uA from vdd through the evaluate and 0.47 uA through the reset at 125 C, and most of the rest is the same devices conducting longer while the slower edges pass.
+
+The re-sizing therefore shortens the input pair at about its gate area, which keeps its mismatch and its kick, and narrows the devices whose leakage and gate load cost energy. The sizes were first tried by editing them into that netlist, and then drawn and extracted:
+
+- M1, M2 from 4 x 1.5/0.5 to 4 x 1.75/0.465. 0.465 um is the shortest length at which the pair's row still crosses its gate tracks. In the edited netlist a 0.4 um length (4 x 1.875/0.4) gave 4.26 ns with the other changes then tried, but its middle gate pads lie 0.69 um from the row's middle, and layout.py could not draw it.
+- M0 from 1.5 to 1.1 um. Its current sets how far the wire resistance of the pair's source tracks moves the trip point (section Wire resistance), and the kick.
+- MB1 at the least widths (2 x 0.42 and 2 x 0.5 um), M5 and M6 at 2 x 0.5 um, the output inverters at 0.42 and 0.75 um and S1 to S4 at 0.42 um.
+
+The tail was chosen on drawn copies of the block, by the clocked trip search with wire resistance (``studies/comparator_sizing/extracted_rc.toml``) and the decision bench on the maximum-capacitance extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - M0 (um)
+     - trip point with resistance, ff_cold / tt (mV)
+     - delay at ss and -40 C, maximum wiring (ns)
+     - energy at ff and 125 C, maximum wiring (pJ)
+   * - 1.5, a051b1f
+     - -0.890 / -0.844
+     - 5.111
+     - 0.5143
+   * - 1.5, a051b1f with only M1 and M2 changed
+     - -1.039 / -0.976
+     - 4.543
+     - 0.5184
+   * - 1.25
+     - -1.103 / -1.014
+     - 4.654
+     - 0.4729
+   * - 1.1, chosen
+     - -0.821 / -0.763
+     - 4.770
+     - 0.4717
+   * - 1.0
+     - -0.799 / -0.738
+     - 4.869
+     - 0.4709
+
+With 1.25 um the trip point with resistance lay past the decision bench's 1 mV input at tt and ff_cold, so the bench gave no energy there with resistance, where a051b1f had given one. 1.1 um keeps the trip point with resistance within that of a051b1f and 4.6% of margin on the delay with the maximum wiring.
+
+Three other drawn variants were dropped. The first drawn re-sizing, with M1 and M2 at 4 x 1.615/0.465, the 1.5 um tail and M3 and M4 at 2 x 0.75 um, gave 4.616 ns and 0.4624 pJ with the maximum wiring, but a sigma of 5.82 mV over sign-off's 40 samples at ss_hot (4.93 mV over 400), because the narrower NMOS latch adds its mismatch: on the schematic it alone moves the 40-sample sigma at ss_hot from 4.64 to 4.99 mV. MC1 and MC2 at 0.6 um with the 1.25 um tail kicked 0.917 mV at ff and 125 C. M1 and M2 at 4 x 2/0.465 with the 1.0 um tail kicked 0.943 mV at ff and 125 C with the maximum wiring.
+
 Systematic offset
 -----------------
 
-The balance report (``make balance``) weighs each pair of mirror-image capacitors of the extraction by the trip point's shift per fF in ``designs/comparator/sensitivity_loaded.csv``. For this sizing the weights were run again with ``studies/comparator_sizing/sensitivity.py``, and the loaded table carries the compact drawing's symmetric wiring. How the weights are made, and how the report's estimate held against a trip-point run on the first drawing, is in ``doc/comparator_sizing_history.rst`` (Offset from the layout).
+The balance report (``make balance``) weighs each pair of mirror-image capacitors of the extraction by the trip point's shift per fF in ``designs/comparator/sensitivity_loaded.csv``. For this sizing the weights were run again with ``studies/comparator_sizing/sensitivity.py``, and the loaded table carries this drawing's symmetric wiring. How the weights are made, and how the report's estimate held against a trip-point run on the first drawing, is in ``doc/comparator_sizing_history.rst`` (Offset from the layout).
 
-``signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip -j 2`` searches the extracted block's trip point without mismatch to 0.4 uV, here on the drawing with the pairs' gate tracks crossed. In mV:
+``signoff sim studies/comparator_sizing/extracted.toml trip_clocked trip -j 2`` searches the extracted block's trip point without mismatch to 0.4 uV. In mV:
 
 .. list-table::
    :header-rows: 1
@@ -229,21 +312,25 @@ The balance report (``make balance``) weighs each pair of mirror-image capacitor
      - ss_hot
      - ff_cold
    * - ``trip_clocked.sp``, the evaluate that follows a full clocked period
+     - -0.075
+     - -0.075
+     - -0.074
+   * - ``trip.sp``, the first evaluate after the DC operating point
+     - -0.051
+     - -0.048
+     - -0.056
+   * - balance report estimate
+     - -0.064
+     - -0.062
+     - -0.068
+   * - of it, inp and inn against clk, clkb, drive and t, weighed with the inputs floating
+     - -0.014
+     - -0.015
+     - -0.013
+   * - sizing of a051b1f, ``trip_clocked.sp``
      - -0.090
      - -0.096
      - -0.085
-   * - ``trip.sp``, the first evaluate after the DC operating point
-     - -0.067
-     - -0.068
-     - -0.068
-   * - balance report estimate
-     - -0.083
-     - -0.085
-     - -0.083
-   * - of it, inp and inn against clk, clkb, drive and t, weighed with the inputs floating
-     - -0.015
-     - -0.015
-     - -0.014
    * - before the crossing (229ff1a), ``trip_clocked.sp``
      - -0.113
      - -0.118
@@ -253,7 +340,7 @@ The balance report (``make balance``) weighs each pair of mirror-image capacitor
      - -0.437
      - -0.362
 
-The report's estimate includes four rows that only an input floating on its 5 pF sees (section Inputs on the sampling capacitor below). Without them it gives -0.068 / -0.070 / -0.069 mV, which matches the first-evaluate search, where the inputs are held by sources. The clocked figure is 0.02 to 0.03 mV more negative, as on the earlier drawings, and every figure is inside the 0.30 mV target. The mirror halves are drawn alike, so what remains is the latch's own asymmetry. The NMOS and PMOS latches route X's cross connection on met1 and Y's on met2.
+The report's estimate includes four rows that only an input floating on its 5 pF sees (section Inputs on the sampling capacitor below). Without them it gives -0.050 / -0.047 / -0.055 mV, which matches the first-evaluate search, where the inputs are held by sources. The clocked figure is 0.02 to 0.03 mV more negative, as on the earlier drawings, and every figure is inside the 0.30 mV target. The mirror halves are drawn alike, so what remains is the latch's own asymmetry. The NMOS and PMOS latches route X's cross connection on met1 and Y's on met2.
 
 Inputs on the sampling capacitor
 --------------------------------
@@ -268,16 +355,16 @@ In the ADC, inp and inn float on the CDAC's top plates once sampled, so a net th
      - weight
      - hand figure, the net's swing over 5 pF
    * - clk-inp
-     - -0.355 / -0.355 / -0.355
+     - -0.354 / -0.355 / -0.354
      - -1.8 V / 5 pF = -0.360, clk rising
    * - clkb-inp
-     - +0.346 / +0.343 / +0.346
+     - +0.348 / +0.344 / +0.349
      - +1.8 V / 5 pF = +0.360, clkb falling
    * - drive-inp
-     - -0.175 / -0.175 / -0.182
+     - -0.183 / -0.189 / -0.185
      - drive has risen about half way when the decision is taken
    * - inp-t
-     - +0.118 / +0.123 / +0.099
+     - +0.114 / +0.119 / +0.097
      - t falls about 0.6 V before the decision
 
 The clock's weight lies 1.4% under its hand figure, which the input's own gate and wiring capacitance, about 0.07 pF beside the 5 pF, accounts for. drive and t have not swung all the way when the latch decides, so their weights are fractions of the same figure. A supply does not swing, so the capacitors from an input to vdd or vss keep a written reason instead of a weight.
@@ -286,14 +373,14 @@ The step 6 drawing coupled drive 1.200 fF to inp and 0.994 fF to inn. The 0.21 f
 
 The two gate tracks of a one-row pair now change places at the row's middle. gb's halves are joined by a met1 jog and ga's by li1 under it, so that each net has half its track next to the pads. pair_n now extracts ga-s to 0.354 fF and gb-s to 0.364 fF. In the block:
 
-- drive-inp against drive-inn is 1.123 against 1.076 fF, +0.047 fF, weighed at -0.008 mV with the inputs floating.
-- inn has 0.078 fF more than inp to t (-0.009 mV with the inputs floating). t's riser on the axis runs over the input pair's centre strip, which only B's gates flank, and over gb's jog. Narrowing the riser to 0.14 um over the pair took 0.014 fF of it.
-- inp has 0.40 fF more than inn to vss, from ga's li1 link over the substrate. A supply does not turn it into offset.
+- drive-inp against drive-inn is 1.099 against 1.053 fF, +0.047 fF, weighed at -0.009 mV with the inputs floating.
+- inn has 0.077 fF more than inp to t (-0.009 mV with the inputs floating). t's riser on the axis runs over the input pair's centre strip, which only B's gates flank, and over gb's jog. Narrowing the riser to 0.14 um over the pair took 0.014 fF of it.
+- inp has 0.40 fF more than inn to vss (2.931 against 2.530 fF), from ga's li1 link over the substrate. A supply does not turn it into offset.
 
-Ten seed sets after the redraw
-------------------------------
+Ten seed sets
+-------------
 
-``signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8 -j 4`` was run for S from 1 to 10 on the extraction of drawing 3. Seed S draws the samples of seeds S0001 to S0040, as on the first drawing, and none of them is one of sign-off's own seeds 1 to 40. Each set's mean and sigma of the trip point, in mV:
+``signoff sim signoff/comparator.toml offset --samples 40 --seed S --at vdd=1.8 -j 2`` was run for S from 1 to 10 on the extraction of this block. Seed S draws the samples of seeds S0001 to S0040, and none of them is one of sign-off's own seeds 1 to 40. Each set's mean and sigma of the trip point, in mV:
 
 .. list-table::
    :header-rows: 1
@@ -306,58 +393,58 @@ Ten seed sets after the redraw
      - ff_cold, mean / sigma
    * - 1
      - 10001 to 10040
-     - -0.11 / 3.46
-     - -0.12 / 3.55
-     - -0.12 / 3.39
+     - +0.15 / 3.98
+     - +0.18 / 4.11
+     - +0.12 / 3.86
    * - 2
      - 20001 to 20040
-     - -0.48 / 4.59
-     - -0.48 / 4.66
-     - -0.48 / 4.52
+     - +1.14 / 4.20
+     - +1.14 / 4.34
+     - +1.13 / 4.07
    * - 3
      - 30001 to 30040
-     - +0.24 / 3.91
-     - +0.27 / 3.98
-     - +0.21 / 3.82
+     - -0.31 / 3.73
+     - -0.37 / 3.85
+     - -0.26 / 3.64
    * - 4
      - 40001 to 40040
-     - -0.71 / 4.93
-     - -0.71 / 5.09
-     - -0.70 / 4.75
+     - +0.82 / 3.46
+     - +0.81 / 3.49
+     - +0.79 / 3.42
    * - 5
      - 50001 to 50040
-     - -0.45 / 4.10
-     - -0.48 / 4.23
-     - -0.43 / 3.97
+     - -0.47 / 3.59
+     - -0.48 / 3.68
+     - -0.47 / 3.50
    * - 6
      - 60001 to 60040
-     - -0.17 / 4.74
-     - -0.17 / 4.88
-     - -0.16 / 4.65
+     - -0.69 / 4.61
+     - -0.73 / 4.69
+     - -0.66 / 4.52
    * - 7
      - 70001 to 70040
-     - -0.71 / 3.87
-     - -0.69 / 4.01
-     - -0.70 / 3.77
+     - +0.87 / 4.09
+     - +0.89 / 4.17
+     - +0.85 / 4.01
    * - 8
      - 80001 to 80040
-     - -0.20 / 4.78
-     - -0.18 / 4.85
-     - -0.22 / 4.71
+     - +0.32 / 2.64
+     - +0.34 / 2.69
+     - +0.33 / 2.58
    * - 9
      - 90001 to 90040
-     - +0.47 / 4.20
-     - +0.50 / 4.29
-     - +0.47 / 4.11
+     - +0.77 / 3.43
+     - +0.78 / 3.53
+     - +0.77 / 3.35
    * - 10
      - 100001 to 100040
-     - -0.05 / 4.43
-     - -0.07 / 4.48
-     - -0.03 / 4.40
+     - -0.20 / 4.34
+     - -0.19 / 4.42
+     - -0.20 / 4.27
 
-Every set meets both rows at every corner. The means lie from -0.71 to +0.50 mV against +-2 mV, and the sigmas from 3.39 to 5.09 mV against 6 mV. Over all 400 samples the mean is -0.217 / -0.213 / -0.215 mV and the sigma 4.29 / 4.39 / 4.20 mV at tt / ss_hot / ff_cold, against 4.26 / 4.33 / 4.18 mV on the first drawing. The compact block keeps the first drawing's spread and moves its mean by about +0.2 mV, the change of its systematic offset. Sign-off's own 40 samples (seeds 1 to 40) gave sigmas of 4.73 to 4.93 mV, inside the spread of the sets.
+Every set meets both rows at every corner. The means lie from -0.73 to +1.14 mV against +-2 mV, and the sigmas from 2.58 to 4.69 mV against 6 mV. Over all 400 samples the mean is +0.239 / +0.236 / +0.240 mV and the sigma 3.85 / 3.94 / 3.76 mV at tt / ss_hot / ff_cold, against 4.29 / 4.39 / 4.20 mV on drawing 3 before the re-sizing, which meets the target of 4.9 mV. The larger pair's own sigma is 3.51 mV against 3.72 mV (section Hand calculations), and its higher gain takes more of the latch's mismatch. Sign-off's own 40 samples (seeds 1 to 40) gave sigmas of 3.40 to 3.65 mV, inside the spread of the sets.
 
-The yield at 1.5 V was run on one set of new seeds, ``signoff sim signoff/comparator.toml offset --samples 40 --seed 11 --at vdd=1.5 -j 4``, which draws seeds 110001 to 110040. Neither sign-off nor the sets above draw them. Every sample at every corner lies within +-20 mV (the widest at -7.08 mV, at ss_hot), with a delay of at most 2.12 ns at 1 mV past its trip point. The yield is therefore 1 at tt, ss_hot and ff_cold against 0.95.
+The yield at 1.5 V was run on one set of new seeds, ``signoff sim signoff/comparator.toml offset --samples 40 --seed 11 --at vdd=1.5 -j 2``, which draws seeds 110001 to 110040. Neither sign-off nor the sets above draw them. Every sample at every corner lies within +-20 mV (the widest at +9.33 mV, at ss_hot), with a delay of at most 2.04 ns at 1 mV past its trip point. The yield is therefore 1 at tt, ss_hot and ff_cold against 0.95.
 
 Wire resistance
 ---------------
@@ -406,12 +493,52 @@ Both parts are set by the pair primitive's one-row drawing and its feed points, 
 With the gate tracks crossed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the drawing of this commit, ``signoff run signoff/comparator_rc.toml --only spec,pex,lvs -j 3`` took 29 min 3 s of wall time and 5112 s of CPU, and its spec check failed on two binding rows, listed in ``signoff/pending``:
+On the drawing of a051b1f, ``signoff run signoff/comparator_rc.toml --only spec,pex,lvs -j 3`` took 29 min 3 s of wall time and 5112 s of CPU, and its spec check failed on two binding rows:
 
 - delay_crossings: 5.079 ns at ss and -40 C against 5 ns. The corners give 2.279 / 2.162 / 2.394 ns.
 - energy_crossings: no figure at ff and 125 C, where the decision bench's 1 mV input loses in one polarity. The other crossings give 0.3808 to 0.4572 pJ, and the corners 0.4114 / 0.4352 / 0.3990 pJ, so the energy row itself is now measured at every corner.
 
 Every other binding row is met: the kick is 0.491 / 0.556 / 0.489 mV (0.556 mV at most over the crossings), the means -1.084 / -1.018 / -1.138 mV with sigmas of 4.72 / 4.84 / 4.61 mV, and the yield 1. ``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked -j 2`` (2 min 1 s, 185 s of CPU) gives -0.844 / -0.789 / -0.890 mV against -1.037 / -0.966 / -1.097 mV before the crossing. The crossing took 0.18 to 0.21 mV of the shift, which matches the 0.16 mV that the gates' resistors carried. The tail node t's 0.66 mV is still there, and it is what step 6b's pair redraw is for.
+
+After the re-sizing
+~~~~~~~~~~~~~~~~~~~
+
+On this block ``signoff run signoff/comparator_rc.toml --only spec,pex,lvs -j 3`` took 45 min 20 s of wall time and 7901 s of CPU, with other runs on the machine, and met every binding row. Its verdict was SIGNOFF FAIL only because ``signoff/pending`` still listed the two rows that it now meets, which are removed. In mV, ns and pJ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 22 22
+
+   * - row
+     - tt / ss_hot / ff_cold
+     - worst, crossings included
+     - a051b1f
+   * - kickback
+     - 0.515 / 0.618 / 0.458
+     - 0.723, ff at 125 C
+     - 0.556
+   * - offset mean, 40 samples
+     - -0.361 / -0.242 / -0.469
+     - -0.469, ff_cold
+     - -1.138
+   * - offset sigma, 40 samples
+     - 3.45 / 3.59 / 3.30
+     - 3.59, ss_hot
+     - 4.84
+   * - delay at 1.5 V
+     - 2.206 / 2.177 / 2.204
+     - 4.658, ss at -40 C
+     - 5.079, missed
+   * - energy at 1.8 V
+     - 0.3865 / 0.4079 / 0.3741
+     - 0.4455, ff at 125 C
+     - no figure at ff and 125 C
+   * - yield at 1.5 V
+     - 1 / 1 / 1
+     - 1
+     - 1
+
+``signoff sim studies/comparator_sizing/extracted_rc.toml trip_clocked -j 3`` (1 min 46 s, 291 s of CPU) gives -0.763 / -0.692 / -0.821 mV, inside the decision bench's 1 mV at every corner, so the bench finds the right output winning in both polarities everywhere. The narrower tail carries less current through the source tracks of the one-row pair, whose feed on the axis still sets most of the shift. The systematic offset with resistance still misses its 0.30 mV target, and the pair's redraw of step 6b stays.
 
 Wiring and energy by net
 ------------------------
@@ -436,7 +563,7 @@ A device on vdd that fits none of these stops the script, unless all its termina
 
 The share of MC1 and MC2 is checked against a second simulation. The deck also drives a copy of MC1 and MC2 alone, on the same inputs, with a 1 ns ramp from 0 to vdd inside the measured half, and the script fails where the share lies more than 3% from the copy's charge. On the compact block at tt (229ff1a) the copy takes 40.52 fJ against a share of 40.55 fJ (+0.08%). On the level-1 stand-ins of ``tests/cases/wiring/level1.spice`` the hand figure is 16.51 fJ (channel 8.39 fJ, overlap 3.50 fJ, junction 4.61 fJ), against 16.43 fJ for the share and 16.49 fJ for the copy (``tests/test_wiring_energy.py``).
 
-The script on drawing 3 printed the tables below at ec061a7, and the same figures to every digit in each of the three runs at 229ff1a. The last columns give the first drawing's wiring (54d2a90, ``doc/comparator_sizing_history.rst``) and the share of it that is left:
+The script printed the tables below on this block. The last columns give the first drawing's wiring (54d2a90, ``doc/comparator_sizing_history.rst``) and the share of it that is left:
 
 .. list-table::
    :header-rows: 1
@@ -449,51 +576,51 @@ The script on drawing 3 printed the tables below at ec061a7, and the same figure
      - before (fF)
      - after / before
    * - clk
-     - 11.31
+     - 11.07
      - 1.800 / 1.800
-     - 36.6, from the clock
+     - 35.9, from the clock
      - 13.86
-     - 0.82
+     - 0.80
    * - drive
-     - 7.67
-     - 1.879 / 1.879
-     - 25.9
+     - 7.58
+     - 1.874 / 1.874
+     - 25.6
      - 9.19
-     - 0.83
+     - 0.82
    * - x, y
-     - 7.53, 7.54
-     - 1.972 / 0.982, 0.972 / 1.973
-     - 20.0, 20.0
+     - 7.44, 7.47
+     - 1.987 / 1.023, 1.014 / 1.988
+     - 20.2, 20.2
      - 8.12, 8.13
-     - 0.93
+     - 0.92
    * - p, q
-     - 5.67, 5.67
-     - 2.019 / 2.014, 2.012 / 2.017
-     - 20.6, 20.6
+     - 5.68, 5.66
+     - 2.008 / 2.002, 2.001 / 2.007
+     - 20.5, 20.4
      - 5.73, 5.73
      - 0.99
    * - clkb
-     - 6.00
-     - 1.917 / 1.917
-     - 20.7
+     - 6.05
+     - 1.912 / 1.912
+     - 20.8
      - 5.81
-     - 1.03
+     - 1.04
    * - t
-     - 5.71
-     - 0.438 / 0.438
+     - 5.70
+     - 0.436 / 0.436
      - 4.5
      - 5.48
      - 1.04
    * - inp, inn
-     - 7.39, 7.70
+     - 7.89, 7.48
      - 0 / 0
      - 0, held by the sources
      - 6.05, 6.49
-     - 1.22, 1.19
+     - 1.30, 1.15
    * - outp, outn
-     - 3.23, 3.23
-     - 1.835 / 0.076, 0.069 / 1.835
-     - 5.6, 5.5
+     - 3.10, 3.10
+     - 1.832 / 0.073, 0.067 / 1.832
+     - 5.3, 5.3
      - 3.29, 2.53
      -
 
@@ -504,56 +631,56 @@ The script on drawing 3 printed the tables below at ec061a7, and the same figure
    * - group
      - up (fJ)
      - down (fJ)
-     - before, down (fJ)
+     - 229ff1a, down (fJ)
    * - reset switches S1 to S4
-     - 134.1
+     - 133.0
+     - 133.1
      - 134.2
-     - 135.3
    * - drive inverter MB2
+     - 77.6
+     - 77.6
      - 77.7
-     - 77.7
-     - 91.6
    * - of it, charging MC1 and MC2
      - 40.6
      - 40.6
-     - 51.0
+     - 40.6
    * - output inverters with their 10 fF loads
-     - 53.3
+     - 51.0
+     - 51.4
      - 53.9
-     - 53.5
    * - clkb inverter MB1
+     - 37.6
+     - 37.6
      - 40.0
-     - 40.0
-     - 38.6
    * - PMOS latch M5, M6
-     - 34.1
+     - 29.1
+     - 29.6
      - 35.2
-     - 37.7
    * - clk wiring, from the clock
+     - 39.0
+     - 39.1
      - 39.9
-     - 39.9
-     - 48.3
    * - clock's gate load, from the clock
+     - 18.6
+     - 18.6
      - 26.2
-     - 26.2
-     - 30.2
    * - sum from vdd
-     - 339.2
+     - 328.3
+     - 329.3
      - 341.0
-     - 356.6
    * - sum with the clock
-     - 405.3
+     - 385.9
+     - 386.9
      - 407.1
-     - 435.1
 
-The decision bench of the same run printed ``energy_pj`` = 0.4066 pJ and ``energy_vdd_pj`` = 0.3411 pJ. The worse polarity of the groups gives 0.4071 pJ (+0.4 fJ, +0.11%) and 0.3410 pJ (-0.1 fJ). The script fails when either sum is more than 2% from the bench.
+The decision bench of the same run printed ``energy_pj`` = 0.3866 pJ and ``energy_vdd_pj`` = 0.3294 pJ. The worse polarity of the groups gives 0.3869 pJ (+0.3 fJ, +0.09%) and 0.3293 pJ (-0.1 fJ). The script fails when either sum is more than 2% from the bench. MC1 and MC2 alone on their ramp took 40.5 fJ against their share of 40.6 fJ (+0.08%).
 
-The block saves 28 fJ at tt against the first drawing: 14 fJ in the drive inverter (10 fJ of it the smaller MC1 and MC2), 12 fJ in the clock and 4 fJ in the PMOS latch. The reset switches, a third of the budget, recharge P, Q, X and Y, whose devices the redraw did not change. Why the wiring shrank by so little is in the next section.
+The re-sizing saves 20 fJ at tt against 229ff1a: 7.6 fJ in the clock's gate load, mostly the narrower MB1 and tail, 5.6 fJ in the PMOS latch, 2.5 fJ each in the clkb inverter and the output inverters, and 1 fJ in the reset switches. At ff and 125 C, where the leakage adds to it, the sign-off energy falls from 0.4663 to 0.4253 pJ. The reset switches, a third of the budget, recharge P, Q, X and Y. Why the wiring shrank by so little since the first drawing is in the next section.
 
 Wiring against its floor
 ------------------------
 
-The redraw did not halve the wiring of clk, drive, x, y, p, q and clkb. ``python3 studies/comparator_sizing/floor.py --extracted build/extracted/comparator.spice`` extracts each of the block's primitives alone with Magic, with its tracks labelled with their block nets, and sums each net's capacitance inside the primitives. The whole block, flattened and relabelled the same way, reproduces the sign-off extraction to 0.000 fF. Values in fF:
+The redraw did not halve the wiring of clk, drive, x, y, p, q and clkb. ``python3 studies/comparator_sizing/floor.py --extracted build/extracted/comparator.spice`` extracts each of the block's primitives alone with Magic, with its tracks labelled with their block nets, and sums each net's capacitance inside the primitives. The whole block, flattened and relabelled the same way, reproduces the sign-off extraction to 0.000 fF. Values in fF, on this block:
 
 .. list-table::
    :header-rows: 1
@@ -566,39 +693,39 @@ The redraw did not halve the wiring of clk, drive, x, y, p, q and clkb. ``python
      - half of the old
      - top level left for half
    * - clk
-     - 2.37
-     - 11.31
-     - 8.94
+     - 2.35
+     - 11.07
+     - 8.72
      - 6.93
-     - 4.56, a cut of 49%
+     - 4.58, a cut of 47%
    * - drive
      - 3.10
-     - 7.67
-     - 4.57
+     - 7.58
+     - 4.48
      - 4.60
      - 1.49, a cut of 67%
    * - x, y
-     - 3.71, 3.72
-     - 7.53, 7.54
-     - 3.82
+     - 3.61, 3.62
+     - 7.44, 7.47
+     - 3.83, 3.85
      - 4.06, 4.07
-     - 0.35, a cut of 91%
+     - 0.45, a cut of 88%
    * - p, q
-     - 2.88, 2.86
-     - 5.67, 5.66
-     - 2.79, 2.80
+     - 2.91, 2.90
+     - 5.68, 5.66
+     - 2.77, 2.76
      - 2.865
      - none, about half within 0.2 fF
    * - clkb
-     - 1.87
-     - 6.00
-     - 4.14
+     - 1.72
+     - 6.05
+     - 4.33
      - 2.91
-     - 1.04, a cut of 75%
+     - 1.18, a cut of 73%
 
-P's and Q's primitives alone hold about half of their old wiring: 2.880 fF and 2.864 fF against half of the 5.73 fF measured on the drawing of 54d2a90 (2.865 fF). That is within the 0.2 fF to which the primitives' figures are good, because neighbours in the block take up some fringe. Most of it is the input pair's full-width drain track (1.93 fF, with 1.03 fF of it to the source track t beside it).
+P's and Q's primitives alone hold about half of their old wiring: 2.913 fF and 2.898 fF against half of the 5.73 fF measured on the drawing of 54d2a90 (2.865 fF). That is within the 0.2 fF to which the primitives' figures are good, because neighbours in the block take up some fringe. Most of it is the input pair (1.97 fF), whose drain track runs the full width of the row beside the source track t.
 
-For X and Y, half would leave 0.35 fF of top-level wiring to join two latches, a reset switch and two inverters.
+For X and Y, half would leave 0.45 fF of top-level wiring to join two latches, a reset switch and two inverters.
 
 clk, drive and clkb keep most of their wiring at the top level. For clk it is the met3 channels over the block's height, and for clkb and drive the links between the tail row and the island. The pair's tracks span the whole row so that the two devices see the same wiring. Shorter tracks, or the pair split into two rows, are changes to the primitives and stay for a later step.
 
@@ -607,8 +734,8 @@ Hand calculations
 
 ``python3 studies/comparator_sizing/hand.py`` prints both.
 
-1. Kickback charge of M1 at ss and 125 C. The channel draws Cox W L (vdd/2 - Vth), the drain overlap cgdo W times the swing of P (1.8 V), and the source overlap cgso W times the swing of the tail node from its level before the edge. The script reads toxe, cgdo and cgso from the combined library that sign-off loads, and the tail level from a clocked transient of the schematic. With toxe 4.148 nm (Cox 8.32 fF/um2), Vth 0.568 V at vgs = vdd/2, and cgdo = cgso = 0.236 fF/um, W = 6 um and L = 0.5 um give 8.28 fC, 2.55 fC and 0.64 fC, in all 11.47 fC or 2.30 mV on 5 pF. The tail level was 0.454 V after one period (0.714 V from the DC start) on the schematic of ``i4w15_t1s5_c4_0.95_0.5`` with its dummies, and 0.453 V (0.710 V) on the chosen schematic at 229ff1a, which gives the same charges. The clocked kickback bench gives 2.01 mV at ss_hot for this pair without its compensation (candidate ``i4w15_t1s3_nocomp``), 12% under the hand figure. The hand figure leaves out the charge that the latch and the gate-bulk capacitance keep, and the bench's peak comes before the pair has drawn all of it.
-2. Pair sigma of M1 from the kit's mismatch expression. The combined library draws each nfet_01v8 finger's vth0 with 3.356 mV um / sqrt(w l) times the factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), 1.357 for 1.5/0.5 fingers, and has no other mismatch term. Four fingers halve the finger's 5.26 mV and the difference of two devices multiplies it by sqrt(2), 3.72 mV. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 4.02 mV at the current of vgs = vdd/2 (106 uA) and 4.00 mV at 20 uA, 8% above the hand figure, which is more than the 3.5% scatter of 400 pairs. The runs here do not explain the rest. The 400-sample sigma of the schematic of ``i4w15_t1s8_c4_0.9_0.5`` is 4.12 mV (3.92 mV with the draws of the run before the dummies), close to the pair's own, and the latch and the switches add little.
+1. Kickback charge of M1 at ss and 125 C. The channel draws Cox W L (vdd/2 - Vth), the drain overlap cgdo W times the swing of P (1.8 V), and the source overlap cgso W times the swing of the tail node from its level before the edge. The script reads toxe, cgdo and cgso from the combined library that sign-off loads, and the tail level from a clocked transient of the schematic. With toxe 4.148 nm (Cox 8.32 fF/um2), Vth 0.570 V at vgs = vdd/2, and cgdo = cgso = 0.236 fF/um, W = 7 um and L = 0.465 um give 8.95 fC, 2.98 fC and 0.76 fC, in all 12.69 fC or 2.537 mV on 5 pF. The tail level is 0.459 V after one period (0.716 V from the DC start). The clocked kickback bench gives 2.220 mV at ss_hot for this pair without its compensation (candidate ``i4w1.75l0.465_tw1.1h6_slim_nocomp``, ``run.py`` on the schematic), 12% under the hand figure, as it was for the 1.5/0.5 pair (2.01 mV against 2.30 mV). The hand figure leaves out the charge that the latch and the gate-bulk capacitance keep, and the bench's peak comes before the pair has drawn all of it.
+2. Pair sigma of M1 from the kit's mismatch expression. The combined library draws each nfet_01v8 finger's vth0 with 3.356 mV um / sqrt(w l) times the factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), 1.333 for 1.75/0.465 fingers, and has no other mismatch term. Four fingers halve the finger's 4.96 mV and the difference of two devices multiplies it by sqrt(2), 3.51 mV, against 3.72 mV for the 1.5/0.5 fingers of a051b1f. A tt_mm Monte Carlo of 400 diode-connected M1 pairs gave 3.79 mV at the current of vgs = vdd/2 (133 uA) and 3.77 mV at 20 uA, 8% above the hand figure, as for the 1.5/0.5 pair (4.02 mV against 3.72 mV), which is more than the 3.5% scatter of 400 pairs. The runs here do not explain the rest. The block's sigma over 400 samples is in section Ten seed sets.
 
 Run time and the CI budget
 --------------------------
@@ -626,7 +753,7 @@ The first drawing's figures, on this machine (8 cores):
 Not run
 -------
 
-- Sign-off extracts capacitance only. Wire resistance was run once on the compact block (section Wire resistance), and its offset is not mended.
+- Sign-off extracts capacitance only, and CI runs it with nominal and with maximum wiring capacitance. Wire resistance was run on the compact block before and after the re-sizing (section Wire resistance), and its offset is not mended.
 - The 400-sample runs were made at 1.8 V only. The yield at 1.5 V rests on the 40 samples of CI and one set of 40 new seeds.
 - The static preamplifier, because the compensated StrongARM meets every target.
 

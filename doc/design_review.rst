@@ -204,6 +204,11 @@ Found while sizing
      - medium
      - None on the schematic. The layout must draw MC1, MC2 and the drive inverters as sized, and the 0.13 mV kept for extracted wiring stays.
      - The kickback row on the extracted block, 0.504 / 0.528 / 0.502 mV, and the candidates drawn and extracted by ``studies/comparator_sizing/drawn.py`` (``doc/comparator_sizing_history.rst``, Kickback after extraction), where 0.05 um less width of MC1 and MC2 (0.85 against 0.9 um) moves the extracted kick at ss_hot by 0.023 mV with the ``s8`` drive and by 0.072 mV with ``s9``.
+   * - Z4
+     - Sign-off's one nominal wiring extraction hid the kit's maximum capacitance, where delay and energy missed at the crossings.
+     - medium
+     - Shorter input pair, narrower tail and slimmer devices.
+     - ``signoff/comparator_cmax.toml``, run by CI.
 
 Review of steps 2 and 3
 -----------------------

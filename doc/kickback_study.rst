@@ -35,12 +35,12 @@ Cs_min = C_eff (dV_drain / 0.879 mV - 1) at each corner, and a second kickback r
 
 The runs at Cs_min kick 0.873 to 0.882 mV, within 0.7% of 0.5 LSB at every corner, so the effective-capacitance model holds for this comparator over the range from 2 to 11 pF. The largest Cs_min is that of ss_hot: 2.80 pF with the compensation and 11.4 pF without.
 
-The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation. The margin at the worst corner was 44% on that sizing's schematic (0.492 mV at ss_hot). The compact block of step 6, re-tuned on its extraction to ``i4w15_tw1.5h2_c4_0.7_0.5``, keeps 24% (0.672 mV at ss_hot, table below).
+The reference's table, run again in the second table above, tells the same story with other numbers. Its latch needed 3.4 pF, and the ADC's 5 pF passed at 0.34 LSB. Our uncompensated comparator needs 11.4 pF, and on 5 pF it kicks 2.01 mV at ss_hot, 1.14 LSB, which fails. The compensation brings it to 0.49 mV, 0.28 LSB, on the same 5 pF, and 0.72 mV at 3.4 pF. At 100 fF both are far out of reach (19.5 and 82.1 mV at ss_hot), as in the reference. The 5 pF CDAC therefore holds kickback under 0.5 LSB only with the compensation. The margin at the worst corner was 44% on that sizing's schematic (0.492 mV at ss_hot). The compact block of step 6, re-sized for the maximum wiring capacitance to ``i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim``, keeps 30% at the corners (0.617 mV at ss_hot, table below) and 18% over the crossings (0.723 mV at ff and 125 C).
 
 On the extracted block
 ----------------------
 
-The compact block of step 6 (sizing ``i4w15_tw1.5h2_c4_0.7_0.5``), with ``signoff sim signoff/comparator.toml kickback --schematic`` against ``signoff run signoff/comparator.toml`` on its extraction, at 5 pF in clocked operation:
+The compact block of step 6 (sizing ``i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim``), with ``signoff sim signoff/comparator.toml kickback --schematic`` against ``signoff run signoff/comparator.toml`` on its extraction, at 5 pF in clocked operation:
 
 .. list-table::
    :header-rows: 1
@@ -52,22 +52,22 @@ The compact block of step 6 (sizing ``i4w15_tw1.5h2_c4_0.7_0.5``), with ``signof
      - move
      - extracted kick_reset_mv
    * - tt
-     - 0.730
-     - 0.635
-     - -0.095
-     - 0.507
+     - 0.931
+     - 0.580
+     - -0.351
+     - 0.758
    * - ss_hot
-     - 0.817
-     - 0.672
-     - -0.145
-     - 0.592
+     - 1.032
+     - 0.617
+     - -0.415
+     - 0.859
    * - ff_cold
-     - 0.677
-     - 0.597
-     - -0.080
-     - 0.447
+     - 0.874
+     - 0.554
+     - -0.320
+     - 0.693
 
-The extracted block kicks less than its schematic at every corner, because its sizes were re-tuned on the extraction (``doc/comparator_sizing_history.rst``, Re-tune on the extracted block). The drawn clkb and drive wiring delays the compensation's edge to where the schematic's faster edge is early. The schematic alone kicks 0.905 mV at ff and 125 C, past 0.88 mV, so this sizing is held to its extracted figures, which sign-off judges. The first drawing's re-tuned sizing had moved +0.036 to +0.119 mV from its schematic (0.504 / 0.528 / 0.502 mV extracted). The reset-phase excursion, which a decision does not see, is under the evaluate's kick at every corner on the extracted block.
+The extracted block kicks less than its schematic at every corner, because its sizes were tuned on the extraction (``doc/comparator_sizing_history.rst``, Re-tune on the extracted block, and ``doc/comparator_sizing.rst``, Maximum wiring capacitance). On the schematic the dip at the clock edge sets the kick (1.031 mV down against 0.028 mV up at ss_hot), because the pair draws its charge before the drive's edge returns any. In the drawing each input couples 0.48 fF to clk and 1.10 fF to drive, which return charge from the clock's own edge on. The schematic with only the inputs' extracted capacitors added kicks 0.622 mV at ss_hot, with the clk-input pairs alone 0.858 mV, and with every extracted capacitor but the inputs' 1.024 mV (copies of the ss_hot run deck). The schematic alone misses 0.88 mV at tt and ss_hot, so this sizing is held to its extracted figures, which sign-off judges. With the kit's maximum wiring capacitance the kick is 0.605 mV at most (``signoff/comparator_cmax.toml``). The sizing of a051b1f had moved -0.080 to -0.145 mV from its schematic (0.730 / 0.817 / 0.677 mV), and the first drawing's re-tuned sizing +0.036 to +0.119 mV (0.504 / 0.528 / 0.502 mV extracted). The reset-phase excursion, which a decision does not see, is above the evaluate's kick at every corner on this block (section Kickback in the reset phase of ``doc/comparator.rst``) and settles before the next edge.
 
 Not run
 -------

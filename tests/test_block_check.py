@@ -217,12 +217,15 @@ def test_pair_without_a_dummy_fails(block, name):
 
 @pytest.mark.parametrize("name, net", [("latch_n", "d1"), ("latch_n", "d2"), ("latch_p", "d1")])
 def test_cross_route_5nm_longer_fails(block, name, net):
-    route = subcell_shapes(block, name).of_net(net, "met2").bbox()
+    """5 nm more at the lower end of the route's met2, which is a jog and not the bounding box's corner
+    where the latch's devices are narrower than the route's turn"""
+    route = subcell_shapes(block, name).of_net(net, "met2")
+    bottom = route.bbox().bottom
+    left = min(point.x for polygon in route.each() for point in polygon.each_point_hull() if point.y == bottom)
 
     def grow(layout, top):
         cell = layout.cell(f"{NAME}_{name}")
-        cell.shapes(layout.layer(*kit.LAYERS["met2"])).insert(
-            db.Box(route.left, route.bottom - 5, route.left + 320, route.bottom))
+        cell.shapes(layout.layer(*kit.LAYERS["met2"])).insert(db.Box(left, bottom - 5, left + 320, bottom))
     edit(block, grow)
     result = faults(block)
     assert {fault.rule for fault in result} == {"cross.route"}

@@ -8,7 +8,7 @@ from conftest import ROOT
 
 SCHEMATIC = ROOT / "designs" / "comparator" / "comparator.spice"
 STUDY = ROOT / "studies" / "comparator_sizing"
-CHOSEN = "i4w15_tw1.5h2_c4_0.7_0.5"
+CHOSEN = "i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim"
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
 

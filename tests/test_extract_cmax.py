@@ -3,6 +3,7 @@ import sys
 
 import pytest
 
+from arcus_cells import magic
 from arcus_cells.parasitics import wiring
 from conftest import ROOT
 
@@ -127,3 +128,17 @@ def test_the_block_at_maximum_capacitance(tmp_path):
         low = sum(value for pair, value in before.items() if net in pair)
         high = sum(value for pair, value in after.items() if net in pair)
         assert 1.1 < high / low < 1.4, net
+
+
+# MAGIC
+
+def test_magic_without_the_kit_stops(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(magic.MagicError, match="PDK_ROOT is not set"):
+        magic.extract(tmp_path / "flat.gds", "flat", tmp_path)
+
+
+def test_magic_refuses_a_style_that_the_kit_lacks(tmp_path):
+    extract_cmax.flatten(ROOT / "build" / "gds" / "comparator.gds", tmp_path / "flat.gds")
+    with pytest.raises(magic.MagicError, match=r"did not take the style ngspice\(nokit\)"):
+        magic.extract(tmp_path / "flat.gds", "flat", tmp_path / "work", "ngspice(nokit)")

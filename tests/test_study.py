@@ -137,17 +137,21 @@ def test_parameter_expression_that_cannot_be_read(expression, reason):
 
 
 def test_pair_sigma_expression():
-    """3.356 mV um over sqrt(0.75 um2) times the kit's factor 1.357, halved for four fingers and times
+    """3.356 mV um over sqrt(0.814 um2) times the kit's factor 1.333, halved for four fingers and times
     sqrt(2) for the pair"""
-    factor = (0.064 / 0.5 + 0.992) * (0.245 / 1.5 + 0.965) * (0.056 / 0.75 + 0.999)
-    assert hand.pair_sigma_hand() == pytest.approx(3.356 / 0.75 ** 0.5 * factor / 2 * 2 ** 0.5, rel=1e-6)
-    assert hand.pair_sigma_hand() == pytest.approx(3.718, abs=1e-3)
+    area = 1.75 * 0.465
+    factor = (0.064 / 0.465 + 0.992) * (0.245 / 1.75 + 0.965) * (0.056 / area + 0.999)
+    assert hand.pair_sigma_hand() == pytest.approx(3.356 / area ** 0.5 * factor / 2 * 2 ** 0.5, rel=1e-6)
+    assert hand.pair_sigma_hand() == pytest.approx(3.506, abs=1e-3)
 
 
 # DRAWN CANDIDATES AND THE SENSITIVITY TABLE
 
+import candidates  # noqa: E402
 import drawn  # noqa: E402
 import sensitivity  # noqa: E402
+
+CHOSEN = sensitivity.CHOSEN
 
 
 @pytest.mark.parametrize("log", ["up_first.log", "up_second.log"])
@@ -166,24 +170,33 @@ def test_drawn_copy_refuses_a_candidate_that_layout_py_cannot_draw():
         drawn.layout_of("in6_t1s3_c4_1_0.5", [])
 
 
-def test_drawn_copy_sets_the_candidate_sizes_in_layout_py():
-    text = drawn.layout_of("i4w15_t1h3_c4_0.8_0.5", ["CLKB_CHANNEL=-3.65"])
+def test_drawn_copy_sets_the_candidate_sizes_in_layout_py(monkeypatch):
+    chosen = candidates.CANDIDATES[CHOSEN]
+    monkeypatch.setitem(candidates.CANDIDATES, "wider_compensation", {
+        **chosen, "compensation": (4, 0.8, 0.5), "buffer1_n": (2, 0.5, 0.15), "buffer2_p": (2, 0.84, 0.3)})
+    text = drawn.layout_of("wider_compensation", ["CLKB_CHANNEL=-3.65"])
     assert 'COMPENSATION = MatchedPair("compensation", "nfet", 0.8, 0.5,' in text
     assert 'DRIVE1_N = Mosfet("drive1_n", "nfet", 0.5, 0.15)\n' in text
     assert 'DRIVE2_P = Mosfet("drive2_p", "pfet", 0.84, 0.3)\n' in text
     assert "\nCLKB_CHANNEL = -3.65" in text
 
 
-@pytest.mark.parametrize("candidate", ["i4w15_t1s9_c4_0.85_0.5", "i4w15_t1s8_c4_0.9_0.5"])
-def test_drawn_copy_refuses_a_drive_that_is_not_two_halves(candidate):
-    """Four and three fingers in the first stage, where the block draws one finger each side"""
+def test_drawn_copy_of_the_chosen_candidate_is_layout_py():
+    assert drawn.layout_of(CHOSEN, []) == (ROOT / "designs" / "comparator" / "layout.py").read_text()
+
+
+@pytest.mark.parametrize("stage", ["buffer1_n", "buffer2_p"])
+def test_drawn_copy_refuses_a_drive_that_is_not_two_halves(monkeypatch, stage):
+    """Three fingers in one stage, where the block draws one finger each side"""
+    chosen = candidates.CANDIDATES[CHOSEN]
+    monkeypatch.setitem(candidates.CANDIDATES, "three_fingers", {**chosen, stage: (3, 0.5, 0.15)})
     with pytest.raises(run.RunError, match="two one-finger halves"):
-        drawn.layout_of(candidate, [])
+        drawn.layout_of("three_fingers", [])
 
 
 def test_drawn_copy_refuses_an_unknown_column():
     with pytest.raises(run.RunError, match="0 lines match"):
-        drawn.layout_of("i4w15_t1h1_c4_0.9_0.5", ["NO_CHANNEL=-1"])
+        drawn.layout_of(CHOSEN, ["NO_CHANNEL=-1"])
 
 
 def test_symmetric_wiring_gives_a_capacitor_without_its_image_half_on_each_side():

@@ -386,7 +386,7 @@ def test_comparator_lef_open_area_by_hand():
     # The three rings, 0.29 um wide and 0.18 um inside the outline, each with a band of 0.28 um either side
     # clipped to the outline; the lower vdd ring's band overlaps the vss ring's by 0.18 um. Vias and routes
     # drawn within the bands stay obstructed, so the figure is an upper bound.
-    bands = (11.66 * 4.66 - 10.16 * 3.06) + (11.66 * 20.94 - 10.16 * 19.24) + (11.66 * 8.4 - 10.16 * 6.8) - 11.66 * 0.18
+    bands = (11.66 * 4.16 - 10.16 * 2.56) + (11.66 * 20.79 - 10.16 * 19.09) + (11.66 * 7.82 - 10.16 * 6.22) - 11.66 * 0.18
     assert 0.98 * bands < open_area("met1") <= bands
 
 

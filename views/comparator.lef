@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO comparator
     CLASS BLOCK ;
     ORIGIN 0 0 ;
-    SIZE 11.660 BY 33.960 ;
+    SIZE 11.660 BY 32.730 ;
     PIN clk
         DIRECTION INPUT ;
         USE SIGNAL ;
@@ -36,7 +36,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 1.270 33.360 1.590 33.960 ;
+            RECT 1.270 32.130 1.590 32.730 ;
         END
     END outp
     PIN outn
@@ -44,7 +44,7 @@ MACRO comparator
         USE SIGNAL ;
         PORT
         LAYER met2 ;
-            RECT 10.070 33.360 10.390 33.960 ;
+            RECT 10.070 32.130 10.390 32.730 ;
         END
     END outn
     PIN vdd
@@ -53,13 +53,13 @@ MACRO comparator
         PORT
         LAYER met1 ;
             RECT 0.180 0.180 11.480 0.470 ;
-            RECT 0.180 0.470 0.470 4.090 ;
-            RECT 11.190 0.470 11.480 4.380 ;
-            RECT 0.180 4.090 11.190 4.380 ;
-            RECT 0.180 25.840 11.480 26.130 ;
-            RECT 0.180 26.130 0.470 33.490 ;
-            RECT 11.190 26.130 11.480 33.780 ;
-            RECT 0.180 33.490 11.190 33.780 ;
+            RECT 0.180 0.470 0.470 3.590 ;
+            RECT 11.190 0.470 11.480 3.880 ;
+            RECT 0.180 3.590 11.190 3.880 ;
+            RECT 0.180 25.190 11.480 25.480 ;
+            RECT 0.180 25.480 0.470 32.260 ;
+            RECT 11.190 25.480 11.480 32.550 ;
+            RECT 0.180 32.260 11.190 32.550 ;
         END
     END vdd
     PIN vss
@@ -67,81 +67,81 @@ MACRO comparator
         USE GROUND ;
         PORT
         LAYER met1 ;
-            RECT 0.180 4.760 11.480 5.050 ;
-            RECT 0.180 5.050 0.470 24.850 ;
-            RECT 11.190 5.050 11.480 24.850 ;
-            RECT 0.180 24.850 11.480 25.140 ;
+            RECT 0.180 4.260 11.480 4.550 ;
+            RECT 0.180 4.550 0.470 24.200 ;
+            RECT 11.190 4.550 11.480 24.200 ;
+            RECT 0.180 24.200 11.480 24.490 ;
         END
     END vss
     OBS
         LAYER li1 ;
-        RECT 0.000 0.000 11.660 33.960 ;
+        RECT 0.000 0.000 11.660 32.730 ;
         LAYER met1 ;
         RECT 0.750 0.750 10.910 0.770 ;
         RECT 0.165 0.770 0.180 1.030 ;
         RECT 0.470 0.770 11.190 1.030 ;
         RECT 11.480 0.770 11.495 1.030 ;
-        RECT 0.750 1.030 10.910 3.810 ;
-        RECT 0.165 3.375 0.180 3.695 ;
-        RECT 0.470 3.375 0.485 3.695 ;
-        RECT 11.175 3.375 11.190 3.695 ;
-        RECT 11.480 3.375 11.495 3.695 ;
-        RECT 3.990 4.075 4.310 4.090 ;
-        RECT 7.350 4.075 7.670 4.090 ;
-        RECT 3.990 4.380 4.310 4.395 ;
-        RECT 7.350 4.380 7.670 4.395 ;
-        RECT 0.770 4.745 1.090 4.760 ;
-        RECT 10.570 4.745 10.890 4.760 ;
-        RECT 0.770 5.050 1.090 5.065 ;
-        RECT 10.570 5.050 10.890 5.065 ;
-        RECT 0.750 5.330 10.910 24.570 ;
-        RECT 3.070 25.330 4.990 25.420 ;
-        RECT 6.670 25.330 8.590 25.650 ;
-        RECT 0.000 25.420 6.670 25.560 ;
-        RECT 8.590 25.420 11.660 25.560 ;
-        RECT 3.070 25.560 4.990 25.650 ;
-        RECT 4.130 25.825 4.450 25.840 ;
-        RECT 7.210 25.825 7.530 25.840 ;
-        RECT 4.130 26.130 4.450 26.145 ;
-        RECT 7.210 26.130 7.530 26.145 ;
-        RECT 0.750 26.410 10.910 33.210 ;
-        RECT 0.165 26.525 0.180 26.845 ;
-        RECT 0.470 26.525 0.485 26.845 ;
-        RECT 11.175 26.525 11.190 26.845 ;
-        RECT 11.480 26.525 11.495 26.845 ;
-        RECT 0.770 33.475 1.090 33.490 ;
-        RECT 3.230 33.475 3.550 33.490 ;
-        RECT 5.110 33.475 5.430 33.490 ;
-        RECT 6.230 33.475 6.550 33.490 ;
-        RECT 8.110 33.475 8.430 33.490 ;
-        RECT 10.570 33.475 10.890 33.490 ;
-        RECT 0.770 33.780 1.090 33.795 ;
-        RECT 3.230 33.780 3.550 33.795 ;
-        RECT 5.110 33.780 5.430 33.795 ;
-        RECT 6.230 33.780 6.550 33.795 ;
-        RECT 8.110 33.780 8.430 33.795 ;
-        RECT 10.570 33.780 10.890 33.795 ;
+        RECT 0.750 1.030 10.910 3.310 ;
+        RECT 0.165 2.875 0.180 3.195 ;
+        RECT 0.470 2.875 0.485 3.195 ;
+        RECT 11.175 2.875 11.190 3.195 ;
+        RECT 11.480 2.875 11.495 3.195 ;
+        RECT 3.990 3.575 4.310 3.590 ;
+        RECT 7.350 3.575 7.670 3.590 ;
+        RECT 3.990 3.880 4.310 3.895 ;
+        RECT 7.350 3.880 7.670 3.895 ;
+        RECT 0.770 4.245 1.090 4.260 ;
+        RECT 10.570 4.245 10.890 4.260 ;
+        RECT 0.770 4.550 1.090 4.565 ;
+        RECT 10.570 4.550 10.890 4.565 ;
+        RECT 0.750 4.830 10.910 23.920 ;
+        RECT 3.070 24.680 4.990 24.770 ;
+        RECT 6.670 24.680 8.590 25.000 ;
+        RECT 0.000 24.770 6.670 24.910 ;
+        RECT 8.590 24.770 11.660 24.910 ;
+        RECT 3.070 24.910 4.990 25.000 ;
+        RECT 4.130 25.175 4.450 25.190 ;
+        RECT 7.210 25.175 7.530 25.190 ;
+        RECT 4.130 25.480 4.450 25.495 ;
+        RECT 7.210 25.480 7.530 25.495 ;
+        RECT 0.750 25.760 10.910 31.980 ;
+        RECT 0.165 25.875 0.180 26.195 ;
+        RECT 0.470 25.875 0.485 26.195 ;
+        RECT 11.175 25.875 11.190 26.195 ;
+        RECT 11.480 25.875 11.495 26.195 ;
+        RECT 0.770 32.245 1.090 32.260 ;
+        RECT 3.230 32.245 3.550 32.260 ;
+        RECT 5.110 32.245 5.430 32.260 ;
+        RECT 6.230 32.245 6.550 32.260 ;
+        RECT 8.110 32.245 8.430 32.260 ;
+        RECT 10.570 32.245 10.890 32.260 ;
+        RECT 0.770 32.550 1.090 32.565 ;
+        RECT 3.230 32.550 3.550 32.565 ;
+        RECT 5.110 32.550 5.430 32.565 ;
+        RECT 6.230 32.550 6.550 32.565 ;
+        RECT 8.110 32.550 8.430 32.565 ;
+        RECT 10.570 32.550 10.890 32.565 ;
         LAYER met2 ;
         RECT 0.000 0.000 4.190 0.880 ;
         RECT 5.070 0.000 6.590 0.880 ;
-        RECT 7.470 0.000 10.570 33.080 ;
-        RECT 10.570 0.000 10.670 33.795 ;
-        RECT 10.670 0.000 11.660 33.960 ;
+        RECT 7.470 0.000 10.570 31.850 ;
+        RECT 10.570 0.000 10.670 32.565 ;
+        RECT 10.670 0.000 11.660 32.730 ;
         RECT 4.470 0.600 4.790 0.880 ;
         RECT 6.870 0.600 7.190 0.880 ;
-        RECT 0.000 0.880 7.470 33.080 ;
-        RECT 0.000 33.080 1.090 33.795 ;
-        RECT 1.270 33.080 1.590 33.360 ;
-        RECT 1.870 33.080 9.790 33.960 ;
-        RECT 10.070 33.080 10.390 33.360 ;
-        RECT 0.000 33.795 0.990 33.960 ;
+        RECT 0.000 0.880 7.470 31.850 ;
+        RECT 0.000 31.850 1.090 32.565 ;
+        RECT 1.270 31.850 1.590 32.130 ;
+        RECT 1.870 31.850 9.790 32.730 ;
+        RECT 10.070 31.850 10.390 32.130 ;
+        RECT 0.000 32.565 0.990 32.730 ;
         LAYER met3 ;
         RECT 0.000 0.000 5.230 1.000 ;
-        RECT 6.430 0.000 11.660 33.960 ;
+        RECT 6.430 0.000 11.660 32.730 ;
         RECT 5.630 0.600 6.030 1.000 ;
-        RECT 0.000 1.000 6.430 33.960 ;
+        RECT 0.000 1.000 6.430 32.730 ;
         LAYER met4 ;
-        RECT 0.000 0.000 11.660 33.960 ;
+        RECT 0.000 0.000 11.660 32.730 ;
     END
 END comparator
 

@@ -1,13 +1,16 @@
 """The comparator's wiring extracted at the kit's maximum capacitance, for signoff/comparator_cmax.toml."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from arcus_cells.magic import MagicError, extract as extract_cell  # noqa: E402
+
 GDS = ROOT / "build" / "gds" / "comparator.gds"
 NOMINAL = ROOT / "build" / "extracted" / "comparator.spice"
 OUT = ROOT / "build" / "extracted" / "comparator_cmax.spice"
@@ -15,32 +18,9 @@ WORK = ROOT / "build" / "extract_cmax"
 CELL = "comparator"
 NOMINAL_STYLE = "ngspice()"
 MAXIMUM_STYLE = "ngspice(hrhc)"     # sky130A.tech: parasitic capacitance values for maximum corner
-MAGIC_TIME = 300                    # s
 TOLERANCE = 1e-4                    # fF, on the nominal run against signoff's netlist (5 digits printed)
 VALUE = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)([afp]?)")
 UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
-
-# Same settings as signoff's own extraction, with the style chosen
-SCRIPT = """crashbackups stop
-if {{[catch {{
-drc off
-gds read "{gds}"
-load "{cell}"
-select top cell
-expand
-extract style {style}
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o "{cell}.spice"
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
-quit -noprompt
-"""
 
 
 class ExtractError(Exception):
@@ -51,8 +31,6 @@ class ExtractError(Exception):
 
 def flatten(gds, out):
     """The block as sign-off reads it: the subcells' labels dropped and the top cell flattened."""
-    import klayout.db as db
-
     if not Path(gds).is_file():
         raise ExtractError(f"{gds}: no layout")
     layout = db.Layout()
@@ -78,28 +56,10 @@ def flatten(gds, out):
 # EXTRACTION
 
 def magic(gds, style, folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ExtractError("PDK_ROOT is not set")
-    rc = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise ExtractError(f"{rc}: no Magic set-up for sky130A")
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "extract.tcl"
-    script.write_text(SCRIPT.format(gds=Path(gds).resolve(), cell="flat", style=style))
-    spice = folder / "flat.spice"
-    spice.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd=folder,
-                              capture_output=True, text=True, timeout=MAGIC_TIME)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ExtractError(f"magic with style {style}: {error}") from None
-    log = folder / "extract.log"
-    log.write_text(done.stdout + done.stderr)
-    if f'Extraction style is now "{style}"' not in done.stdout:
-        raise ExtractError(f"magic did not take the style {style}, see {log}")
-    if done.returncode or "SCRIPT FINISHED" not in done.stdout or not spice.is_file():
-        raise ExtractError(f"magic failed with style {style} (exit {done.returncode}), see {log}")
+        spice, _ = extract_cell(gds, "flat", folder, style)
+    except MagicError as error:
+        raise ExtractError(str(error)) from None
     return spice
 
 

@@ -157,8 +157,21 @@ for _tail in (1.5, 2.0):
             CANDIDATES[f"i4w15_tw{_tail:g}{_name}_c4_{_w:g}_0.5"] = {
                 **CANDIDATES[f"i4w15_t1{_name}_c4_0.8_0.5"], "tail": (1, _tail, 0.15), "compensation": (4, _w, 0.5)}
 
-# the chosen sizing without its compensation, for the kickback study
+# re-tune for the kit's maximum wiring capacitance: the input pair at the shortest length whose row still
+# crosses its gate tracks, for the delay at slow and cold; the clock inverter at the least widths and a
+# slimmer PMOS latch, output inverters and reset switches, for the energy at fast and hot; a narrower tail,
+# whose current sets the trip point's shift with wire resistance and the kick
+for _tail in (1.0, 1.1, 1.25):
+    CANDIDATES[f"i4w1.75l0.465_tw{_tail:g}h6_c4_0.7_0.5_slim"] = {
+        **CANDIDATES["i4w15_tw1.5h2_c4_0.7_0.5"], "input": (4, 1.75, 0.465), "tail": (1, _tail, 0.15),
+        "buffer1_n": (2, 0.42, 0.15), "buffer1_p": (2, 0.5, 0.15), "latch_p": (2, 0.5, 0.15),
+        "inverter_n": (1, 0.42, 0.15), "inverter_p": (1, 0.75, 0.15), "reset_pq": (1, 0.42, 0.15),
+        "reset_xy": (1, 0.42, 0.15)}
+
+# the chosen sizings without their compensation, for the kickback study and the hand figure of the kick
 CANDIDATES["i4w15_t1s8_nocomp"] = {**CANDIDATES["i4w15_t1s8_c4_0.9_0.5"], "compensation": None}
+CANDIDATES["i4w1.75l0.465_tw1.1h6_slim_nocomp"] = {
+    **CANDIDATES["i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim"], "compensation": None}
 
 
 def sizes(name):

@@ -15,9 +15,9 @@ from arcus_cells.parasitics import NetlistError, wiring  # noqa: E402
 
 OUT = run.OUT / "drawn"
 # what layout.py draws, and so what a candidate must keep
-DRAWN = {"input": (4, 1.5, 0.5), "latch_n": (2, 1.0, 0.15), "latch_p": (2, 1.0, 0.15),
-         "reset_pq": (1, 0.5, 0.15), "reset_xy": (1, 0.5, 0.15), "inverter_n": (1, 0.5, 0.15),
-         "inverter_p": (1, 1.0, 0.15)}
+DRAWN = {"input": (4, 1.75, 0.465), "latch_n": (2, 1.0, 0.15), "latch_p": (2, 0.5, 0.15),
+         "reset_pq": (1, 0.42, 0.15), "reset_xy": (1, 0.42, 0.15), "inverter_n": (1, 0.42, 0.15),
+         "inverter_p": (1, 0.75, 0.15)}
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 

@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "designs" / "comparator"))
 import layout  # noqa: E402
-from arcus_cells import kit  # noqa: E402
+from arcus_cells import kit, magic  # noqa: E402
 from arcus_cells.parasitics import NetlistError, wiring  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "comparator.gds"
@@ -23,7 +21,6 @@ OLD = {"clk": 13.86, "drive": 9.19, "x": 8.12, "y": 8.13, "p": 5.73, "q": 5.73, 
 SUBSTRATE = "vss"           # the p-substrate, which the block's ptap ring ties to vss
 WELL = "vdd"                # every n-well of the block is tied to vdd by its ntap ring
 WELL_MARGIN = 1000          # n-well kept around a lone cell, dbu
-MAGIC_TIME = 300            # s
 AGREEMENT = 0.005           # relabelled block against signoff's extraction, share of each net
 # A lone primitive keeps fringe that its neighbours take up in the block, so its figure is good to about
 # 0.2 fF (clk's primitives give 2.37 fF alone and 2.16 fF placed), and a net within that of half its old
@@ -54,27 +51,6 @@ NETS_OF = {
     "drive2_n": {"g": "clkb", "d": "drive", "s": "vss"},
     "drive2_p": {"g": "clkb", "d": "drive", "s": "vdd"},
 }
-
-# Same settings as signoff's own extraction, so that the lone cells and the block are read alike
-SCRIPT = """crashbackups stop
-if {{[catch {{
-drc off
-gds read "{gds}"
-load "{cell}"
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o "{cell}.spice"
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
-quit -noprompt
-"""
 
 
 class FloorError(Exception):
@@ -241,23 +217,11 @@ def flat_block(gds, block, rings, mapping, folder, routed):
 # EXTRACTION
 
 def extract(gds_path, cell, folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FloorError("PDK_ROOT is not set")
-    rc = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    script = folder / f"{cell}.tcl"
-    script.write_text(SCRIPT.format(gds=gds_path.name, cell=cell))
-    for stale in (folder / f"{cell}.spice", folder / f"{cell}.ext"):
-        stale.unlink(missing_ok=True)
+    """Signoff's own settings, so that the lone cells and the block are read alike"""
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd=folder,
-                              capture_output=True, text=True, timeout=MAGIC_TIME)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise FloorError(f"magic on {cell}: {error}") from None
-    (folder / f"{cell}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "SCRIPT FINISHED" not in done.stdout or not (folder / f"{cell}.spice").is_file():
-        raise FloorError(f"magic failed on {cell} (exit {done.returncode}), see {folder / f'{cell}.log'}")
-    return folder / f"{cell}.spice", folder / f"{cell}.ext"
+        return magic.extract(gds_path, cell, folder)
+    except magic.MagicError as error:
+        raise FloorError(str(error)) from None
 
 
 def node_nets(ext, names):

@@ -16,8 +16,8 @@ from arcus_cells import kit  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"      # main stops when PDK_ROOT is unset
 COMBINED = KIT / "libs.tech" / "combined"
 LIB = COMBINED / "sky130.lib.spice"
-FINGERS, W, L = 4, 1.5, 0.5
-FINGER = f"w={W} l={L} ad=0.2175 as=0.2175 pd=1.79 ps=1.79"
+FINGERS, W, L = 4, 1.75, 0.465
+FINGER = f"w={W} l={L} ad=0.25375 as=0.25375 pd=2.04 ps=2.04"
 VDD = 1.8
 CS = 5e-12
 EPS_OX = 3.9 * 8.854e-12        # F/m

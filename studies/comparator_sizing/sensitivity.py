@@ -11,7 +11,7 @@ sys.path.insert(0, str(run.ROOT))
 from arcus_cells.balance import classes, key, mirror  # noqa: E402
 from arcus_cells.parasitics import NetlistError, wiring  # noqa: E402
 
-CHOSEN = "i4w15_tw1.5h2_c4_0.7_0.5"
+CHOSEN = "i4w1.75l0.465_tw1.1h6_c4_0.7_0.5_slim"
 CONFIG = "studies/comparator_sizing/sensitivity.toml"
 OUT = run.OUT / "sensitivity"
 CORNERS = ("tt", "ss_hot", "ff_cold")

@@ -106,7 +106,7 @@ The drain wiring of a pair is judged after extraction. `make balance` has `signo
 
 The block's balance report estimates how far the drawn wiring moves the trip point. `make balance` extracts the block with `signoff extract` and runs `arcus-cells balance-report comparator`, which reads the subcircuit comparator of `build/extracted/comparator.spice`. The right half mirrors the left with p and q, x and y, inp and inn, and outp and outn exchanged, so each capacitor from one of those nets to another net has a mirror image. For each such pair of images, written once, the difference in fF is weighted by the trip point's shift per fF of `designs/comparator/sensitivity_loaded.csv`, and the report lists the largest terms and their sum at each corner. Every pair of images must have a weight in the table or a row with the weights left empty and a written reason, in the column `reason`, that it moves no trip point. The report prints such a pair's difference with its reason, and the wiring of inp against inn and of outp against outn beside the estimate, so that an asymmetry the trip point does not see is still shown. It fails (rule balance.offset) where the sum lies past the plan's 0.45 mV target for the systematic offset at any corner, in either sense. A net that the block does not have, a pair with neither a weight nor a reason, an unreadable netlist or weights table (a byte that is not UTF-8 included), and a missing file stop it with rule input and exit 1. The weights come from `studies/comparator_sizing/sensitivity.py`, on the schematic loaded with the symmetric part of the drawn wiring (`doc/comparator_sizing_history.rst`, Offset from the layout). The pairs of inp with clk, clkb, drive and t are weighed with each input floating on its own 5 pF, as the ADC's top plates float once sampled, so the estimate holds what those capacitors do in a conversion, which an input held by a source does not see (`doc/comparator_sizing.rst`, Inputs on the sampling capacitor). The pairs of an input with vdd or vss keep a reason, since a supply does not swing.
 
-`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the three rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd, and the PMOS halves of the two drive inverters sit in an island of their own n-well and n+ ring under the NMOS region. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every other device has a mirrored twin, each drive inverter being drawn as two halves, and every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn, so the mirror entry names no exception. clk climbs the axis from its pin to the tail and a met3 channel each side carries it up to the reset switches. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the bottom edge on the axis, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built. Its pins carry their directions, clk, inp and inn INPUT and outp and outn OUTPUT, and vdd and vss are INOUT with USE POWER and GROUND; a primitive's pins are all INOUT SIGNAL. The block LEF obstructs li1 to met4 over the whole outline, but for each pin on met1 to met3 with a band of 0.28 um (met1, met2) or 0.4 um (met3) around it, sky130's spacing to wide metal, so that a router lands on the pin and no other net fits in; a pin deeper inside the outline than its band is refused. A router must not run over the latch, because `designs/comparator/sensitivity_loaded.csv` gives 7.6 to 15.9 mV of trip point per fF added on p at tt, so a few aF from a digital net is a visible offset.
+`designs/comparator/layout.py` assembles the layout from the library's primitives, each drawn without its own ring (`build.draw(description, ring=False)`), and `make` writes `build/gds/comparator.gds`, `build/lef/comparator.lef` and `build/desc/comparator.json`. Every primitive is a GDS subcell of the top cell, which holds the routing, the three rings and the ports. The NMOS devices sit in a p+ ring on vss, below the PMOS devices in an n-well with an n+ ring on vdd, and the PMOS halves of the two drive inverters sit in an island of their own n-well and n+ ring under the NMOS region. The input pair, the compensation pair, the tail and both latches stand on one vertical axis, the PMOS latch placed as the NMOS latch's mirror image so that X and Y each cross the axis once on met1 and once on met2. Every other device has a mirrored twin, each drive inverter being drawn as two halves, and every route of the top cell on p, x, inp and outp is drawn once and mirrored for q, y, inn and outn, so the mirror entry names no exception. clk climbs the axis from its pin to the tail and a met3 channel each side carries it up to the reset switches. inp and inn are met2 pins at the bottom edge, outp and outn met2 pins at the top edge, clk a met3 pin at the bottom edge on the axis, and vss and vdd the rings' met1. Nothing is drawn above met3. `views/comparator.lef` is the committed LEF, and sign-off compares it with the one just built. Its pins carry their directions, clk, inp and inn INPUT and outp and outn OUTPUT, and vdd and vss are INOUT with USE POWER and GROUND; a primitive's pins are all INOUT SIGNAL. The block LEF obstructs li1 to met4 over the whole outline, but for each pin on met1 to met3 with a band of 0.28 um (met1, met2) or 0.4 um (met3) around it, sky130's spacing to wide metal, so that a router lands on the pin and no other net fits in; a pin deeper inside the outline than its band is refused. A router must not run over the latch, because `designs/comparator/sensitivity_loaded.csv` gives 6.8 to 14.5 mV of trip point per fF added on p at tt, so a few aF from a digital net is a visible offset.
 
 | bench | prints | every evaluate |
 |---|---|---|
