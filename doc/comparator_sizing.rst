@@ -740,7 +740,9 @@ Hand calculations
 Run time and the CI budget
 --------------------------
 
-With the pairs' gate tracks crossed, ``signoff run signoff/comparator.toml -j 3`` took 8 min 6 s of wall time and 1174 s of CPU (``/usr/bin/time -v``, with the run with resistance beside it on the machine). A clean clone of main at 9bbd21e with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 6,7``. It was green in 14 min 11 s with 1595 s of CPU, and pytest took 3 min 56 s for 850 tests and 2 expected failures (the listed miss). That is 24% of the 60 minutes.
+On this block, ``signoff run signoff/comparator.toml -j 3`` took 11 min 48 s of wall time and 1710 s of CPU, and ``signoff run signoff/comparator_cmax.toml -j 2`` 7 min 46 s and 917 s of CPU (``/usr/bin/time -v``, both with the run with resistance beside them on the machine). A clean clone of main at 13d331f with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 6,7``. It was green in 25 min 34 s with 2886 s of CPU (188% of a core). pytest took 6 min 32 s for 874 tests and 2 expected failures (the listed miss), the comparator's spec check 384 s and its faults 348 s, the maximum-capacitance spec check 358 s, and the library's sign-off under half a minute. That is 43% of the 60 minutes.
+
+With the pairs' gate tracks crossed (a051b1f), ``signoff run signoff/comparator.toml -j 3`` took 8 min 6 s of wall time and 1174 s of CPU, and CI on a clean clone of 9bbd21e under ``taskset -c 6,7`` was green in 14 min 11 s with 1595 s of CPU, before it ran the maximum-capacitance sign-off.
 
 After the compact redraw, ``signoff run signoff/comparator.toml -j 4`` took 7 min 55 s of wall time (spec check 159 s, faults 315 s) and 1200 s of CPU, with other runs on the machine. A clean clone of main at ec061a7 with shared/ beside it ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` under ``taskset -c 6,7``. It was green in 14 min 21 s with 1549 s of CPU, and pytest took 4 min 11 s for 755 tests. That is 24% of the 60 minutes that CI allows on a 2-core machine.
 

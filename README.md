@@ -140,7 +140,7 @@ python3 studies/kickback/cgd.py     # Cgd of M1 from the operating point, an AC 
 python3 studies/kickback/cs.py      # the effective kick capacitance, Cs for 0.5 LSB and kick against Cs
 ```
 
-`signoff run signoff/comparator.toml -j 3` took 8.1 minutes and 1174 s of CPU, and `.ci/run` on a clean clone of 9bbd21e took 14.2 minutes on two cores (`doc/comparator_sizing.rst`, Run time and the CI budget).
+`signoff run signoff/comparator.toml -j 3` took 11.8 minutes and 1710 s of CPU, `signoff run signoff/comparator_cmax.toml -j 2` 7.8 minutes, and `.ci/run` on a clean clone of 13d331f took 25.6 minutes on two cores (`doc/comparator_sizing.rst`, Run time and the CI budget).
 
 ## Sign-off and the pending list
 
