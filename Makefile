@@ -6,7 +6,7 @@ DESCRIPTIONS := designs/library/samples.toml designs/library/sizes.toml
 PAIRS := pair_n pair_n2 pair_p pair_nmin pair_pbig pair_nodd pair_row64 pair_n2min pair_row64two
 CONFIGS := signoff/library.toml signoff/comparator.toml signoff/comparator_cmax.toml
 
-.PHONY: all views publish check balance cmax plots test clean
+.PHONY: all views publish check extracted balance cmax plots test clean
 
 all: views
 
@@ -34,16 +34,18 @@ publish: views
 check: views
 	$(RUN) -m arcus_cells check $(CELLS) comparator
 
+# The comparator's extraction by signoff, which the balance report and the maximum-capacitance netlist read
+extracted: views
+	signoff extract signoff/comparator.toml comparator
+
 # Magic's extraction through signoff, then the drain wiring of every pair and the comparator's balance report
-balance: views
+balance: extracted
 	signoff extract signoff/library.toml $(PAIRS)
 	$(RUN) -m arcus_cells balance $(PAIRS)
-	signoff extract signoff/comparator.toml comparator
 	$(RUN) -m arcus_cells balance-report comparator
 
 # The block's wiring at the kit's maximum capacitance (Magic style ngspice(hrhc)), for signoff/comparator_cmax.toml
-cmax: views
-	signoff extract signoff/comparator.toml comparator
+cmax: extracted
 	$(RUN) designs/comparator/extract_cmax.py
 
 # The datasheet's plots, from extracted runs of studies/datasheet/ and the seed sets' offsets; matplotlib is

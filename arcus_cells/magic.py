@@ -1,10 +1,13 @@
 """Magic's capacitance extraction of one cell of a GDS file, with the settings of signoff's own."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 TIME = 300                  # s
+VALUE = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)([afp]?)")
+UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}         # to fF; no suffix is farads
 
 SCRIPT = """crashbackups stop
 if {{[catch {{
@@ -29,6 +32,12 @@ quit -noprompt
 
 class MagicError(Exception):
     pass
+
+
+def femtofarads(word):
+    """A capacitance as Magic writes it (1.5f, 250a) or as signoff does (1.5e-15) in fF, None where unreadable."""
+    match = VALUE.fullmatch(word.lower())
+    return float(match[1]) * UNITS[match[2]] if match else None
 
 
 def extract(gds, cell, folder, style=None):

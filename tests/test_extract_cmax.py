@@ -42,19 +42,15 @@ def test_a_netlist_that_cannot_be_read_fails(case, words):
 
 # NAMES
 
-def test_a_net_that_would_take_two_names_fails():
+@pytest.mark.parametrize("index, nets, words", [
+    (1, ["b", "vdd", "vdd", "vdd"], "device 1: net a is both a and vdd"),     # one net, two names
+    (0, ["a", "a", "vss", "vss"], "device 0: nets a and a_10_20# are both a"),  # two nets, one name
+])
+def test_a_name_that_does_not_map_one_to_one_fails(index, nets, words):
     _, ours, _ = extract_cmax.read(CASES / "magic.spice")
     _, theirs, _ = extract_cmax.read(CASES / "signoff.spice")
-    theirs[1] = (["b", "vdd", "vdd", "vdd"], theirs[1][1])
-    with pytest.raises(extract_cmax.ExtractError, match="device 1: net a is both a and vdd"):
-        extract_cmax.net_names(ours, theirs)
-
-
-def test_two_nets_that_would_take_one_name_fail():
-    _, ours, _ = extract_cmax.read(CASES / "magic.spice")
-    _, theirs, _ = extract_cmax.read(CASES / "signoff.spice")
-    theirs[0] = (["a", "a", "vss", "vss"], theirs[0][1])
-    with pytest.raises(extract_cmax.ExtractError, match="device 0"):
+    theirs[index] = (nets, theirs[index][1])
+    with pytest.raises(extract_cmax.ExtractError, match=words):
         extract_cmax.net_names(ours, theirs)
 
 
@@ -105,7 +101,7 @@ def test_a_missing_layout_stops_in_one_line(tmp_path, capsys):
     code = extract_cmax.main(["--gds", str(tmp_path / "none.gds"), "--nominal", str(CASES / "signoff.spice"),
                               "--out", str(tmp_path / "out.spice"), "--work", str(tmp_path / "work")])
     assert code == 1
-    assert capsys.readouterr().err.strip() == f"extract_cmax.py: {tmp_path / 'none.gds'}: no layout"
+    assert capsys.readouterr().err.strip() == f"extract_cmax.py: {tmp_path / 'none.gds'}: no layout, build the cell first"
     assert not (tmp_path / "out.spice").exists()
 
 

@@ -1,7 +1,6 @@
 """The comparator's wiring extracted at the kit's maximum capacitance, for signoff/comparator_cmax.toml."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from arcus_cells.magic import MagicError, extract as extract_cell  # noqa: E402
+from arcus_cells.check import InputError, read_layout  # noqa: E402
+from arcus_cells.magic import MagicError, extract as extract_cell, femtofarads  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "comparator.gds"
 NOMINAL = ROOT / "build" / "extracted" / "comparator.spice"
@@ -19,8 +19,6 @@ CELL = "comparator"
 NOMINAL_STYLE = "ngspice()"
 MAXIMUM_STYLE = "ngspice(hrhc)"     # sky130A.tech: parasitic capacitance values for maximum corner
 TOLERANCE = 1e-4                    # fF, on the nominal run against signoff's netlist (5 digits printed)
-VALUE = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)([afp]?)")
-UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
 
 
 class ExtractError(Exception):
@@ -31,16 +29,10 @@ class ExtractError(Exception):
 
 def flatten(gds, out):
     """The block as sign-off reads it: the subcells' labels dropped and the top cell flattened."""
-    if not Path(gds).is_file():
-        raise ExtractError(f"{gds}: no layout")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ExtractError(f"{gds}: unreadable GDS: {error}") from None
-    if not layout.has_cell(CELL):
-        raise ExtractError(f"{gds}: no cell {CELL}")
-    top = layout.cell(CELL)
+        layout, top = read_layout(gds, CELL)
+    except InputError as error:
+        raise ExtractError(str(error)) from None
     for cell in layout.each_cell():
         if cell.cell_index() == top.cell_index():
             continue
@@ -67,10 +59,10 @@ def magic(gds, style, folder):
 
 def farads(word, where):
     """A capacitance in fF, from Magic's 1.5f or signoff's 1.5e-15."""
-    match = VALUE.fullmatch(word.lower())
-    if not match:
+    value = femtofarads(word)
+    if value is None:
         raise ExtractError(f"{where}: unreadable capacitance {word!r}")
-    return float(match.group(1)) * UNITS[match.group(2)]
+    return value
 
 
 def read(path):
@@ -129,9 +121,10 @@ def net_names(own, signoff):
         if rest != their_rest:
             raise ExtractError(f"device {index}: {' '.join(rest)} against signoff's {' '.join(their_rest)}")
         for net, theirs in zip(nets, their_nets):
-            if names.setdefault(net, theirs) != theirs or back.setdefault(theirs, net) != net:
-                raise ExtractError(f"device {index}: net {net} is both {names[net]} and {theirs} in signoff's "
-                                   "netlist, or two nets are one there")
+            if names.setdefault(net, theirs) != theirs:
+                raise ExtractError(f"device {index}: net {net} is both {names[net]} and {theirs} in signoff's netlist")
+            if back.setdefault(theirs, net) != net:
+                raise ExtractError(f"device {index}: nets {back[theirs]} and {net} are both {theirs} in signoff's netlist")
     return names
 
 

@@ -29,11 +29,9 @@ ERROR = 0.2                 # fF
 LARGEST = 3                 # cells named a net
 NAMES = {f"{layer}/{datatype}": name for name, (layer, datatype) in kit.LAYERS.items()}
 WELL_LABEL = (64, 5)
-VALUE = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)([afp]?)")
 QUOTED = re.compile(r'"[^"\s]+"')
 EXT_WORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters", "node", "equiv",
              "substrate", "cap", "device"}
-UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
 
 # BLOCK NETS of each primitive's nets, left half and axis; a right twin takes them through layout.SWAP
 NETS_OF = {
@@ -276,10 +274,9 @@ def capacitors(spice, cell):
             inside = None
         elif inside != cell.lower() or words[0][0] == "x":
             continue
-        elif words[0][0] == "c" and len(words) == 4 and VALUE.fullmatch(words[3]):
-            match = VALUE.fullmatch(words[3])
+        elif words[0][0] == "c" and len(words) == 4 and magic.femtofarads(words[3]) is not None:
             pair = tuple(sorted(words[1:3]))
-            found[pair] = found.get(pair, 0.0) + float(match[1]) * UNITS[match[2]]
+            found[pair] = found.get(pair, 0.0) + magic.femtofarads(words[3])
         else:
             raise FloorError(f"{spice}:{number}: unexpected line: {line.strip()}")
     if not found:
